@@ -1,0 +1,49 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# parallel xschem runs can exit 1 with no netlist unless undo stays in memory
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+CELLS := ota
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists layouts setup test signoff pending clean
+
+all: netlists layouts
+
+netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym | $(HOME)/.xschem
+	mkdir -p build/xschem
+	$(XSCHEM) -o build/xschem $<
+	test -s $@
+
+$(HOME)/.xschem:
+	mkdir -p $@
+
+build/gds/ota.gds: build/xschem/ota.spice $(wildcard layout/*.py)
+	mkdir -p build/gds
+	klayout -zz -r layout/ota.py
+	test -s $@
+
+setup: | $(HOME)/.xschem
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/mdac.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

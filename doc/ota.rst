@@ -1,0 +1,162 @@
+OTA
+===
+
+The OTA of the MDAC stage is a p-input folded cascode with a single-ended
+output. The PMOS tail M3 feeds the input pair M1 and M2, whose drains fa and fb
+fold into the NMOS sinks M4 and M5. The NMOS cascodes M6 and M7 carry the
+difference of the sink and pair currents up into a low-voltage PMOS cascode
+mirror (M8 to M11), which turns the two branches into the output vout. The
+inverting input is vinn, on the output side, and is the input that the
+summing node of the stage drives.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+   * - vss
+     - supply
+     - ground and substrate
+   * - ibias
+     - input
+     - 10 uA sunk by the block into the diode M17
+   * - vinp
+     - input
+     - non-inverting input, held at vcm (0.9 V) in the stage
+   * - vinn
+     - input
+     - inverting input, the summing node of the stage
+   * - vout
+     - output
+     - 0.3 to 1.5 V
+
+Gain at the bottom of the output range
+--------------------------------------
+
+With vout at 0.3 V the sink M5 and the cascode M7 share 0.3 V, so neither can
+sit well inside saturation at 85 C. M7 is therefore gain-boosted. The booster
+is a five-transistor amplifier with a PMOS input (M12 to M16), because its
+inputs sit near 0.15 V. It compares the sink drain fb with the reference vref
+and drives the gate of M7. Its input devices are long and narrow and their
+wells are tied to vdd, so their sources sit more than 1 V above the inputs and
+leave M13 in saturation with vboost near 0.8 V. The mirror-side cascode M6 is
+not boosted, because the mirror input is a low-impedance node.
+
+Bias
+----
+
+Every bias is mirrored from ibias. M17 is the reference diode. M18 feeds the
+PMOS diode M19 that sets vbp for the tail, the booster tail and two 5 uA
+branches. The cascode gates come from wide-swing diodes, M21 for vbpc and M23
+for vbnc, which are narrow so that their gate-source voltage exceeds that of
+the cascodes they bias by the drain-source voltage wanted below them. M24 to
+M26 are a replica of the sink and the mirror-side cascode at 5 uA, biased from
+vbnc. Its middle node is vref, so the booster holds fb at the voltage that fa
+takes, which tracks the sink's saturation voltage over process and
+temperature and keeps the two sinks at equal drain voltage.
+
+Sizes
+-----
+
+The sizes are a first cut, set by hand in ngspice from the plan's budget at
+the nine corners of the specification. The schematic xschem/ota.sch holds the
+values, and the layout reads them from its netlist. The currents are design
+values at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - W / L (um)
+     - Fingers
+     - Current (uA)
+   * - M1, M2
+     - input pair
+     - 210 / 0.45
+     - 20
+     - 61
+   * - M3
+     - tail
+     - 120 / 1
+     - 24
+     - 122
+   * - M4, M5
+     - sinks
+     - 360 / 0.9
+     - 36
+     - 128
+   * - M6, M7
+     - NMOS cascodes (M7 boosted)
+     - 120 / 0.45
+     - 12
+     - 67
+   * - M8, M9
+     - PMOS mirror
+     - 100 / 0.9
+     - 10
+     - 67
+   * - M10, M11
+     - PMOS cascodes
+     - 80 / 0.9
+     - 8
+     - 67
+   * - M12
+     - booster tail
+     - 15 / 1
+     - 3
+     - 15
+   * - M13, M14
+     - booster input pair
+     - 10 / 2
+     - 1
+     - 7.5
+   * - M15, M16
+     - booster load mirror
+     - 4 / 4
+     - 1
+     - 7.5
+   * - M17
+     - reference diode
+     - 24 / 0.9
+     - 4
+     - 10
+   * - M18, M19
+     - vbp branch
+     - 19.2 / 0.9, 10 / 1
+     - 4, 2
+     - 10
+   * - M20, M21
+     - vbpc branch
+     - 10 / 0.9, 1.2 / 1
+     - 2, 1
+     - 5
+   * - M22, M23
+     - vbnc branch
+     - 5 / 1, 3 / 1
+     - 1, 1
+     - 5
+   * - M24 to M26
+     - replica branch
+     - 5 / 1, 9 / 0.45, 14 / 0.9
+     - 1, 1, 2
+     - 5
+
+M18 is 20 %
+narrower than M17 because its drain sits near 2.5 V, where the short-channel
+output conductance of the hv device adds that much current.
+
+Known limits of the first cut
+-----------------------------
+
+By hand, the booster's unity-gain frequency is near 25 MHz at tt (about 50 uS
+of gm in M13 against some 300 fF at the gate of M7). That is below the loop crossover of the stage, and a slow
+doublet in the step response is to be expected. The step bench of the stage
+and the Namset solver are to settle this.

@@ -1,0 +1,14 @@
+** deliberate test bug: the netlist stops after M12 with no .ends
+.subckt ota vdd vss ibias vinp vinn vout
+XM1 fa vinp tail vdd sg13_hv_pmos w=210u l=0.45u ng=20 m=1
+XM2 fb vinn tail vdd sg13_hv_pmos w=210u l=0.45u ng=20 m=1
+XM3 tail vbp vdd vdd sg13_hv_pmos w=240u l=1u ng=24 m=1
+XM4 fa ibias vss vss sg13_hv_nmos w=400u l=1u ng=40 m=1
+XM5 fb ibias vss vss sg13_hv_nmos w=400u l=1u ng=40 m=1
+XM6 na vbnc fa vss sg13_hv_nmos w=100u l=0.45u ng=10 m=1
+XM7 vout vboost fb vss sg13_hv_nmos w=100u l=0.45u ng=10 m=1
+XM8 pa na vdd vdd sg13_hv_pmos w=200u l=1u ng=20 m=1
+XM9 pb na vdd vdd sg13_hv_pmos w=200u l=1u ng=20 m=1
+XM10 na vbpc pa vdd sg13_hv_pmos w=200u l=0.45u ng=20 m=1
+XM11 vout vbpc pb vdd sg13_hv_pmos w=200u l=0.45u ng=20 m=1
+XM12 btail vbp vdd vdd sg13_hv_pmos w=30u l=1u ng=3 m=1

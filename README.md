@@ -1,0 +1,75 @@
+# Namset
+
+Namset sizes switched-capacitor stages on the IHP SG13G2 3.3 V devices
+(sg13_hv_nmos, sg13_hv_pmos and cap_cmim). Its first design is the flip-around
+MDAC of the column-parallel cyclic ADC in "A 12-bit, 2.5-bit/Phase
+Column-Parallel Cyclic ADC" (Section II): a single-ended stage with Cs = 3 Cf
+that settles to vout = 4 Vin* - 3 Vdac within 40 ns at fclk = 10 MHz, driving
+0.5 pF.
+
+The stage is built around a p-input folded-cascode OTA. Its output-side NMOS
+cascode is gain-boosted by a small PMOS-input amplifier, so that the OTA keeps
+its gain with the output at 0.3 V, where the NMOS sink and cascode share 0.3 V
+between them. A wide-swing cascode bias, fed by a 10 uA current that the block
+sinks on its ibias pin, sets every bias voltage. A replica of the sink and
+cascode gives the booster its reference, so the boosted sink drain sits at the
+same voltage as the one on the mirror side.
+
+## State
+
+| Cell | Schematic | Layout | Sign-off |
+|---|---|---|---|
+| ota | xschem/ota.sch, xschem/ota.sym | layout/ota.py | drc, lvs, pex, and ota_gain at nine corners on the extracted cell |
+| mdac | not drawn | not drawn | its rows stand in signoff/pending |
+
+The device sizes in xschem/ota.sch are the first cut, set by hand in ngspice
+from the plan's budget. The Namset solver will replace them.
+
+Everything that is not yet built or not yet met is listed in signoff/pending,
+one row each with its reason. Rows under `mdac:` are items of the sign-off
+command, and rows under `namset:` are the project's own.
+
+## Tools
+
+The project needs these on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification over corners |
+| xschem | schematics and their netlists |
+| KLayout | layout generators (SG13_dev PCells) |
+| ngspice | benches |
+| Magic, netgen | extraction and LVS, run by `signoff` |
+| Python 3.11, pytest | tests |
+
+`signoff run signoff/mdac.toml` judges the whole design. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
+is listed in signoff/pending.
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up. The first builds every
+netlist and layout from source and runs the sign-off:
+
+    make signoff
+
+The second installs pytest and runs the tests:
+
+    make test
+
+`make all` builds without signing off, and `make pending` prints the open
+items. The Makefile exports `PDK=ihp-sg13g2` and `KLAYOUT_PATH`, and creates
+`$HOME/.xschem`, which xschem needs. CI runs `.ci/run`, which does the same on
+a clean clone and prints signoff/pending at the end.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| xschem/ | schematics and symbols |
+| layout/ | KLayout generators, run as `klayout -zz -r layout/NAME.py` |
+| benches/ | ngspice testbenches of the specification |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes and the design review table |
+| tests/ | pytest tests, with inputs in tests/cases/ |
+| build/ | netlists, GDS and sign-off runs (never committed) |
