@@ -34,13 +34,13 @@ build/gds/ota.gds: build/xschem/ota.spice $(wildcard layout/*.py)
 	test -s $@
 
 setup: | $(HOME)/.xschem
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/mdac.toml
+	signoff run signoff/mdac.toml -v
 
 pending:
 	@cat signoff/pending

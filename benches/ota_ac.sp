@@ -25,6 +25,7 @@ let levels[0] = 0.3
 let levels[1] = 0.9
 let levels[2] = 1.5
 let gains = vector(3)
+let missed = 0
 let index = 0
 while index < 3
   let shift = 0.9 - levels[index]
@@ -32,6 +33,9 @@ while index < 3
   op
   let vout_op = v(vout)
   print vout_op
+  if abs(vout_op - levels[index]) > 0.01
+    let missed = 1
+  end
   ac dec 20 1 10g
   meas ac gain_at_level find vdb(vout) at=10
   if index = 1
@@ -45,11 +49,16 @@ end
 let gain_low_db = gains[0]
 let gain_mid_db = gains[1]
 let gain_high_db = gains[2]
-let gain_db = vecmin(gains)
 print gain_low_db
 print gain_mid_db
 print gain_high_db
-print gain_db
+* a level the servo did not reach leaves gain_db unprinted, so the row fails
+if missed = 0
+  let gain_db = vecmin(gains)
+  print gain_db
+else
+  echo "error: the servo did not hold vout within 10 mV of every level"
+end
 .endc
 
 .end

@@ -3,9 +3,9 @@ Design review findings
 
 The findings below come from the design review of the MDAC plan, held against
 the requirements before any design work. Each names the failing case, the
-change made to the plan and the test or run that covers it. A test that belongs to a part not yet
-built is named with its status, and the part stays listed in signoff/pending
-until the test runs in CI.
+change made to the plan and the test or run that covers it. A test that belongs
+to a part not yet built is named with its status, and the part stays listed in
+signoff/pending until the test runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,8 @@ until the test runs in CI.
        and temperature.
      - ota_ac (benches/ota_ac.sp) holds the output at 0.3, 0.9 and 1.5 V and
        runs on the extracted OTA at all nine corners in every sign-off, which
-       covers the hot corners at 0.3 V. The printout of each output-branch
+       covers the hot corners at 0.3 V (79.3, 79.9 and 80.2 dB at ss_hot,
+       sf_hot and ff_hot_low in the CI job on commit 62e834f). The printout of each output-branch
        device's VDS and Vdsat, and Namset's prediction within 3 dB, are not
        built yet (hot-corner study and solver).
    * - DR4

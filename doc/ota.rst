@@ -6,8 +6,8 @@ output. The PMOS tail M3 feeds the input pair M1 and M2, whose drains fa and fb
 fold into the NMOS sinks M4 and M5. The NMOS cascodes M6 and M7 carry the
 difference of the sink and pair currents up into a low-voltage PMOS cascode
 mirror (M8 to M11), which turns the two branches into the output vout. The
-inverting input is vinn, on the output side, and is the input that the
-summing node of the stage drives.
+inverting input is vinn, on the output side, and is the input that the summing
+node of the stage drives.
 
 Ports
 -----
@@ -59,14 +59,14 @@ for vbnc, which are narrow so that their gate-source voltage exceeds that of
 the cascodes they bias by the drain-source voltage wanted below them. M24 to
 M26 are a replica of the sink and the mirror-side cascode at 5 uA, biased from
 vbnc. Its middle node is vref, so the booster holds fb at the voltage that fa
-takes, which tracks the sink's saturation voltage over process and
-temperature and keeps the two sinks at equal drain voltage.
+takes, which tracks the sink's saturation voltage over process and temperature
+and keeps the two sinks at equal drain voltage.
 
 Sizes
 -----
 
-The sizes are a first cut, set by hand in ngspice from the plan's budget at
-the nine corners of the specification. The schematic xschem/ota.sch holds the
+The sizes are a first cut, set by hand in ngspice from the plan's budget at the
+nine corners of the specification. The schematic xschem/ota.sch holds the
 values, and the layout reads them from its netlist. The currents are design
 values at tt.
 
@@ -149,9 +149,93 @@ values at tt.
      - 1, 1, 2
      - 5
 
-M18 is 20 %
-narrower than M17 because its drain sits near 2.5 V, where the short-channel
-output conductance of the hv device adds that much current.
+M18 is 20 % narrower than M17 because its drain sits near 2.5 V, where the
+short-channel output conductance of the hv device adds that much current.
+
+Layout
+------
+
+layout/ota.py places the kit's nmosHV and pmosHV PCells in rows, with every
+size read from the netlist that xschem writes. From the top: the PMOS mirror M8
+and M9 in ABBA order between the halves of the PMOS cascodes, the row of
+devices gated by vbp (the tail split in two halves around the booster and bias
+devices), the input pair, the NMOS cascodes in ABBA order beside the NMOS bias
+devices, and the sinks over two rows (ABBA above BAAB). The input pair is the
+cell ota_pair, with its units in a mirrored ABBA order, a shorted dummy finger
+at each end and a closed n-tap ring tied to vdd. Sources and drains run on
+Metal2 over the devices, the rows are joined by Metal3 columns, and TopMetal1
+is left free for the summing node of the stage. Every port is labelled on
+Metal2 in the top cell.
+
+Results
+-------
+
+The figures below are from the CI job (``.ci/run`` on a clean clone of commit
+62e834f), in which ``signoff run signoff/mdac.toml`` ran the ota_ac bench on
+the extracted OTA. Each corner's run.log holds the gain with the output held at
+each level, and ugf_mhz with 0.5 pF on the output and the output at 0.9 V. The
+servo held the output within 5 mV of each level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 0.3 V (dB)
+     - Gain at 0.9 V (dB)
+     - Gain at 1.5 V (dB)
+     - ugf_mhz
+   * - tt
+     - 83.2
+     - 90.2
+     - 89.7
+     - 156
+   * - ss_hot
+     - 79.3
+     - 83.3
+     - 82.6
+     - 123
+   * - ff_cold
+     - 80.5
+     - 95.0
+     - 96.4
+     - 187
+   * - ss_cold
+     - 88.8
+     - 91.4
+     - 90.8
+     - 167
+   * - ff_hot_low
+     - 80.2
+     - 84.2
+     - 83.3
+     - 136
+   * - sf_hot
+     - 79.9
+     - 84.0
+     - 83.2
+     - 129
+   * - fs_cold
+     - 80.4
+     - 94.5
+     - 95.8
+     - 182
+   * - ss_capbcs
+     - 82.9
+     - 89.4
+     - 88.9
+     - 149
+   * - ff_capwcs
+     - 83.0
+     - 90.8
+     - 90.2
+     - 162
+
+ota_gain is the least of the three, which falls at 0.3 V at every corner, and
+is 79.3 dB at ss_hot in the worst case. The specification asks for 66 dB and
+sets a stretch bar of 78 dB, so both are met, the stretch bar with 1.3 dB to
+spare. The same run reports a cell of 59.35 um by 87.07 um (5168 um2) with 695
+fF of extracted wiring capacitance, clean in the kit's DRC deck and matched in
+LVS.
 
 Known limits of the first cut
 -----------------------------
