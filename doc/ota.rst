@@ -65,10 +65,10 @@ and keeps the two sinks at equal drain voltage.
 Sizes
 -----
 
-The sizes are a first cut, set by hand in ngspice from the plan's budget at the
-nine corners of the specification. The schematic xschem/ota.sch holds the
-values, and the layout reads them from its netlist. The currents are design
-values at tt.
+The sizes are a first cut, taken from the plan's budget and adjusted in ngspice
+runs at the nine corners of the specification. The schematic xschem/ota.sch
+holds the values, and the layout reads them from its netlist. The currents are
+design values at tt.
 
 .. list-table::
    :header-rows: 1
@@ -240,7 +240,8 @@ LVS.
 Known limits of the first cut
 -----------------------------
 
-By hand, the booster's unity-gain frequency is near 25 MHz at tt (about 50 uS
-of gm in M13 against some 300 fF at the gate of M7). That is below the loop crossover of the stage, and a slow
-doublet in the step response is to be expected. The step bench of the stage
-and the Namset solver are to settle this.
+An estimate from the device figures puts the booster's unity-gain frequency
+near 25 MHz at tt (about 50 uS of gm in M13 against some 300 fF at the gate of
+M7). That is below the loop crossover of the stage, and a slow doublet in the
+step response is to be expected. The step bench of the stage and the Namset
+solver are to settle this.

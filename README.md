@@ -22,8 +22,9 @@ same voltage as the one on the mirror side.
 | ota | xschem/ota.sch, xschem/ota.sym | layout/ota.py | drc, lvs, pex, and ota_gain at nine corners on the extracted cell |
 | mdac | not drawn | not drawn | its rows stand in signoff/pending |
 
-The device sizes in xschem/ota.sch are the first cut, set by hand in ngspice
-from the plan's budget. The Namset solver will replace them.
+The device sizes in xschem/ota.sch are the first cut, taken from the plan's
+budget and adjusted in ngspice runs at the nine corners of the specification.
+The Namset solver will replace them.
 
 Everything that is not yet built or not yet met is listed in signoff/pending,
 one row each with its reason. Rows under `mdac:` are items of the sign-off
@@ -43,8 +44,8 @@ The project needs these on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
 | Python 3.11, pytest | tests |
 
 `signoff run signoff/mdac.toml` judges the whole design. Only a run whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
-is listed in signoff/pending.
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
+listed in signoff/pending.
 
 ## Set-up and use
 
