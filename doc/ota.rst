@@ -240,8 +240,8 @@ LVS.
 Known limits of the first cut
 -----------------------------
 
-An estimate from the device figures puts the booster's unity-gain frequency
-near 25 MHz at tt (about 50 uS of gm in M13 against some 300 fF at the gate of
-M7). That is below the loop crossover of the stage, and a slow doublet in the
-step response is to be expected. The step bench of the stage and the Namset
+The booster's unity-gain frequency is set by the gm of M13 against the gate
+capacitance of M7, which is wide and works in weak inversion. It has not been
+measured yet. If it lies below three times the loop crossover, a slow doublet
+will show in the step response. The step bench of the stage and the Namset
 solver are to settle this.
