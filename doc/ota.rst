@@ -149,8 +149,8 @@ design values at tt.
      - 1, 1, 2
      - 5
 
-M18 is 20 % narrower than M17 because its drain sits near 2.5 V, where the
-short-channel output conductance of the hv device adds that much current.
+M18 is narrower than M17 because its drain sits near 2.5 V, where the output
+conductance of the hv device adds current that the smaller width takes back.
 
 Layout
 ------
