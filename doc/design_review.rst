@@ -54,9 +54,9 @@ signoff/pending until the test runs in CI.
      - ota_ac (benches/ota_ac.sp) holds the output at 0.3, 0.9 and 1.5 V and
        runs on the extracted OTA at all nine corners in every sign-off, which
        covers the hot corners at 0.3 V (79.3, 79.9 and 80.2 dB at ss_hot,
-       sf_hot and ff_hot_low in the CI job on commit 62e834f). The printout of each output-branch
-       device's VDS and Vdsat, and Namset's prediction within 3 dB, are not
-       built yet (hot-corner study and solver).
+       sf_hot and ff_hot_low in the CI job on commit d0ed81a). The printout of
+       each output-branch device's VDS and Vdsat, and Namset's prediction
+       within 3 dB, are not built yet (hot-corner study and solver).
    * - DR4
      - Noise at ff_hot_low with 16 capacitor units. The sinks carry 2.2 times
        the pair current, so the OTA noise factor is about 4.8, and the sampled

@@ -171,7 +171,7 @@ Results
 -------
 
 The figures below are from the CI job (``.ci/run`` on a clean clone of commit
-62e834f), in which ``signoff run signoff/mdac.toml`` ran the ota_ac bench on
+d0ed81a), in which ``signoff run signoff/mdac.toml`` ran the ota_ac bench on
 the extracted OTA. Each corner's run.log holds the gain with the output held at
 each level, and ugf_mhz with 0.5 pF on the output and the output at 0.9 V. The
 servo held the output within 5 mV of each level.
