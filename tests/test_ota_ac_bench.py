@@ -28,13 +28,18 @@ def run_bench(standin, folder):
     return run, figures
 
 
+def clean_run(standin, folder):
+    run, figures = run_bench(standin, folder)
+    assert run.returncode == 0 and "Error" not in run.stdout, run.stdout + run.stderr
+    return figures
+
+
 def gain_db(conductance):
     return 20 * math.log10(GM / conductance)
 
 
 def test_least_gain_at_the_top_level(tmp_path):
-    run, figures = run_bench("falling.spice", tmp_path)
-    assert run.returncode == 0 and "Error" not in run.stdout, run.stdout + run.stderr
+    figures = clean_run("falling.spice", tmp_path)
     expected = [gain_db(0.5e-6 * math.exp((level - 0.3) / 0.6)) for level in (0.3, 0.9, 1.5)]
     assert figures["gain_low_db"][0] == pytest.approx(expected[0], abs=0.05)
     assert figures["gain_mid_db"][0] == pytest.approx(expected[1], abs=0.05)
@@ -43,30 +48,28 @@ def test_least_gain_at_the_top_level(tmp_path):
 
 
 def test_least_gain_at_the_bottom_level(tmp_path):
-    run, figures = run_bench("rising.spice", tmp_path)
-    assert run.returncode == 0 and "Error" not in run.stdout, run.stdout + run.stderr
+    figures = clean_run("rising.spice", tmp_path)
     expected = [gain_db(0.5e-6 * math.exp((1.5 - level) / 0.6)) for level in (0.3, 0.9, 1.5)]
     assert figures["gain_db"] == pytest.approx([expected[0]], abs=0.05)
     assert figures["gain_high_db"][0] == pytest.approx(expected[2], abs=0.05)
 
 
 def test_gain_just_under_the_limit(tmp_path):
-    run, figures = run_bench("low_gain.spice", tmp_path)
-    assert run.returncode == 0 and "Error" not in run.stdout, run.stdout + run.stderr
+    figures = clean_run("low_gain.spice", tmp_path)
     assert figures["gain_db"] == pytest.approx([65.9], abs=0.02)
 
 
 def test_unity_gain_frequency_by_hand(tmp_path):
-    _, figures = run_bench("falling.spice", tmp_path)
+    figures = clean_run("falling.spice", tmp_path)
     assert figures["ugf_mhz"] == pytest.approx([GM / (2 * math.pi * CLOAD) / 1e6], rel=0.01)
 
 
 def test_output_levels_held(tmp_path):
-    _, figures = run_bench("rising.spice", tmp_path)
+    figures = clean_run("rising.spice", tmp_path)
     assert figures["vout_op"] == pytest.approx([0.3, 0.9, 1.5], abs=0.01)
 
 
 @pytest.mark.parametrize("standin", ["wrong_name.spice", "open_output.spice"])
 def test_broken_standin_gives_no_gain(standin, tmp_path):
-    run, figures = run_bench(standin, tmp_path)
+    _, figures = run_bench(standin, tmp_path)
     assert "gain_db" not in figures
