@@ -12,9 +12,9 @@ CELLS := ota
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts setup test signoff pending clean
+.PHONY: all netlists layouts check-ring setup test signoff pending clean
 
-all: netlists layouts
+all: netlists layouts check-ring
 
 netlists: $(NETLISTS)
 
@@ -33,8 +33,11 @@ build/gds/ota.gds: build/xschem/ota.spice $(wildcard layout/*.py)
 	klayout -zz -r layout/ota.py
 	test -s $@
 
+check-ring: build/gds/ota.gds
+	$(PYTHON) layout/check_guard_ring.py build/gds/ota.gds
+
 setup: | $(HOME)/.xschem
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest klayout
 
 test: setup
 	$(PYTHON) -m pytest -q tests

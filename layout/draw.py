@@ -337,19 +337,7 @@ class RingedRow(Row):
     def draw(self):
         canvas = self.canvas
         self.draw_units()
-        inner, outer = self.ring_inner, self.ring_outer
-        across = canvas.pcell("ntap1", w=f"{outer.width() / 1000:g}u", l=f"{TAP / 1000:g}u")
-        side = canvas.pcell("ntap1", w=f"{TAP / 1000:g}u", l=f"{inner.height() / 1000:g}u")
-        canvas.place(across, outer.left, inner.top)
-        canvas.place(across, outer.left, outer.bottom)
-        canvas.place(side, outer.left, inner.bottom)
-        canvas.place(side, inner.right, inner.bottom)
-        # the pieces' own Metal1 stops short at the corners
-        for x1, y1, x2, y2 in ((outer.left, inner.top, outer.right, outer.top),
-                               (outer.left, outer.bottom, outer.right, inner.bottom),
-                               (outer.left, outer.bottom, inner.left, outer.top),
-                               (inner.right, outer.bottom, outer.right, outer.top)):
-            canvas.box("Metal1", x1 + 30, y1 + 30, x2 - 30, y2 - 30)
+        inner = self.ring_inner
 
         # end dummies strapped to the ring across their sources and drains
         middle = (self.band_bottom + self.band_top) // 2
@@ -363,6 +351,22 @@ class RingedRow(Row):
         self.draw_implants()
         well = self.well_extent()
         canvas.box("NWell", well.left, well.bottom, well.right, well.top)
+
+    def draw_ring(self):
+        canvas = self.canvas
+        inner, outer = self.ring_inner, self.ring_outer
+        across = canvas.pcell("ntap1", w=f"{outer.width() / 1000:g}u", l=f"{TAP / 1000:g}u")
+        side = canvas.pcell("ntap1", w=f"{TAP / 1000:g}u", l=f"{inner.height() / 1000:g}u")
+        canvas.place(across, outer.left, inner.top)
+        canvas.place(across, outer.left, outer.bottom)
+        canvas.place(side, outer.left, inner.bottom)
+        canvas.place(side, inner.right, inner.bottom)
+        # the pieces' own Metal1 stops short at the corners
+        for x1, y1, x2, y2 in ((outer.left, inner.top, outer.right, outer.top),
+                               (outer.left, outer.bottom, outer.right, inner.bottom),
+                               (outer.left, outer.bottom, inner.left, outer.top),
+                               (inner.right, outer.bottom, outer.right, outer.top)):
+            canvas.box("Metal1", x1 + 30, y1 + 30, x2 - 30, y2 - 30)
 
     def well_extent(self):
         return self.ring_outer.enlarged(TAP_WELL, TAP_WELL)

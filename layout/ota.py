@@ -143,8 +143,9 @@ def build(subcircuit, gds):
     tracks = [track for row in rows for track in row.tracks.values()]
     for row in rows:
         row.draw()
-    draw.draw_wells(rows, top)
     pair = next(row for row in rows if row.name == "pair")
+    pair.draw_ring()
+    draw.draw_wells(rows, top)
     left = min(row.left for row in rows)
     right = max(row.right for row in rows)
     # the output stays off the inputs, which the stage's summing node reaches

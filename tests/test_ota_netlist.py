@@ -1,6 +1,3 @@
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +8,6 @@ sys.path.insert(0, str(ROOT / "layout"))
 from netlist import logical_lines  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-SCHEMATIC = ROOT / "xschem" / "ota.sch"
 REFERENCE = CASES / "ota_topology.spice"
 MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 PINS = ("drain", "gate", "source", "body")
@@ -104,32 +100,8 @@ def differences(netlist, reference):
 
 
 @pytest.fixture(scope="module")
-def built_netlist(tmp_path_factory):
-    xschem = shutil.which("xschem")
-    if xschem is None:
-        pytest.fail("xschem is not on PATH, so xschem/ota.sch cannot be netlisted")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set, so the kit's xschemrc cannot be found")
-    rcfile = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
-    if not rcfile.is_file():
-        pytest.fail(f"{rcfile} does not exist")
-
-    home = tmp_path_factory.mktemp("home")
-    (home / ".xschem").mkdir()
-    output = tmp_path_factory.mktemp("xschem")
-    environment = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2", PWD=str(output))
-    command = [
-        xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-        "--tcl", "set top_is_subckt 1; set undo_type memory",
-        "-o", str(output), str(SCHEMATIC),
-    ]
-    run = subprocess.run(command, cwd=output, env=environment, stdin=subprocess.DEVNULL,
-                         capture_output=True, text=True)
-    netlist = output / "ota.spice"
-    if run.returncode != 0 or not netlist.is_file():
-        pytest.fail(f"xschem exited with {run.returncode}\n{run.stdout}\n{run.stderr}")
-    return netlist.read_text()
+def built_netlist(ota_netlist):
+    return ota_netlist.read_text()
 
 
 def test_schematic_matches_topology(built_netlist):
