@@ -1,0 +1,10 @@
+* the branch sits in a subcircuit of its own, so the netlist is not flat
+.subckt branch vdd vss ibias vboost vbpc na vout
+X0 fb ibias vss vss sg13_hv_nmos w=10u l=0.9u
+X1 vout vboost fb vss sg13_hv_nmos w=10u l=0.45u
+X2 vout vbpc pb vdd sg13_hv_pmos w=10u l=0.9u
+X3 pb na vdd vdd sg13_hv_pmos w=10u l=0.9u
+.ends
+.subckt ota vdd vss ibias vinp vinn vout
+X0 vdd vss ibias vboost vbpc na vout branch
+.ends
