@@ -12,7 +12,7 @@ CELLS := ota
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts check-ring setup test signoff pending clean
+.PHONY: all netlists layouts check-ring setup test signoff pending studies headroom offset clean
 
 all: netlists layouts check-ring
 
@@ -47,6 +47,24 @@ signoff: all
 
 pending:
 	@cat signoff/pending
+
+HOT_CORNERS := ss_hot sf_hot ff_hot_low
+
+studies: headroom offset
+
+# output branch at 0.3 V and the gain there, on the schematic and on the extracted cell
+headroom: all
+	for corner in $(HOT_CORNERS); do \
+	    for view in --schematic ""; do \
+	        signoff sim signoff/mdac.toml ota_ac --corner $$corner $$view || exit 1; \
+	        signoff sim signoff/mdac.toml headroom --corner $$corner $$view || exit 1; \
+	    done; \
+	done
+
+offset: build/xschem/ota.spice
+	$(PYTHON) benches/offset_hand.py build/xschem/ota.spice
+	$(PYTHON) benches/offset_hand.py --per-finger build/xschem/ota.spice
+	$(PYTHON) benches/offset_split.py build/xschem/ota.spice
 
 clean:
 	rm -rf build

@@ -73,7 +73,7 @@ def instance(device):
     return f"@n.xdut.{device.name}.n{device.model}"
 
 
-def estimate(netlist, folder):
+def estimate(netlist, folder, per_finger=False):
     ota = reader.read_subcircuit(netlist, "ota")
     names = [name for group in GROUPS.values() for name in group]
     ota.require(names)
@@ -117,10 +117,13 @@ def estimate(netlist, folder):
             gm = values[f"{instance(device)}[gm]"]
             slope = abs(values[f"@n.x{name}b.n{device.model}[ids]"] - values[f"@n.x{name}a.n{device.model}[ids]"])
             terms["vt"] += (gm * parameters[device.kind, "delvto_mm"] / math.sqrt(area)) ** 2
-            terms["length"] += slope ** 2
+            # the kit draws dl and dw once for each instance, whatever its area, so fingers extracted as
+            # separate devices average them
+            draws = device.ng if per_finger else 1
+            terms["length"] += slope ** 2 / draws
             width_term = parameters[device.kind, "dw_mm"] / (device.w_nm * 1e-9)
             terms["mobility"] += current ** 2 * ((parameters[device.kind, "factuo_mm"] / math.sqrt(area)) ** 2
-                                                 + width_term ** 2)
+                                                 + draws * width_term ** 2)
         rows.append((group, {term: math.sqrt(value) / gm_input for term, value in terms.items()}))
     total = math.sqrt(sum(value ** 2 for _, terms in rows for value in terms.values()))
     area_only = math.sqrt(sum(terms["vt"] ** 2 + terms["mobility"] ** 2 for _, terms in rows))
@@ -130,9 +133,11 @@ def estimate(netlist, folder):
 def main():
     parser = argparse.ArgumentParser(description="hand Pelgrom sum of the ota offset at tt")
     parser.add_argument("netlist", nargs="?", default="build/xschem/ota.spice")
+    parser.add_argument("--per-finger", action="store_true",
+                        help="each finger a device of its own, as in the extracted netlist")
     arguments = parser.parse_args()
     with tempfile.TemporaryDirectory() as folder:
-        rows, total, area_only = estimate(arguments.netlist, Path(folder))
+        rows, total, area_only = estimate(arguments.netlist, Path(folder), arguments.per_finger)
     print(f"{'group':8} {'vt (mV)':>9} {'length (mV)':>12} {'mobility (mV)':>14}")
     for group, terms in rows:
         print(f"{group:8} {terms['vt'] * 1e3:9.3f} {terms['length'] * 1e3:12.3f} {terms['mobility'] * 1e3:14.3f}")

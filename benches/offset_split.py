@@ -60,9 +60,12 @@ def split(netlist, folder):
         raise kit.KitError(f"{deck} printed {len(outputs)} operating points, not {1 + 4 * len(names)}")
 
     # central differences, because the sinks sit near the edge of saturation and answer unevenly
-    shifts = [abs(up - down) / 2 for up, down in zip(outputs[1::2], outputs[2::2])]
-    rows = [(name, shifts[2 * index], shifts[2 * index + 1]) for index, name in enumerate(names)]
-    total = math.sqrt(sum(vt ** 2 + length ** 2 for _, vt, length in rows))
+    nominal = outputs[0]
+    rows = []
+    for index, name in enumerate(names):
+        up, down, longer, shorter = (value - nominal for value in outputs[1 + 4 * index:5 + 4 * index])
+        rows.append((name, abs(up - down) / 2, abs(longer - shorter) / 2, up, down))
+    total = math.sqrt(sum(vt ** 2 + length ** 2 for _, vt, length, *_ in rows))
     return rows, total
 
 
@@ -72,9 +75,9 @@ def main():
     arguments = parser.parse_args()
     with tempfile.TemporaryDirectory() as folder:
         rows, total = split(arguments.netlist, Path(folder))
-    print(f"{'device':8} {'vt (mV)':>9} {'length (mV)':>12}")
-    for name, vt, length in rows:
-        print(f"{name:8} {vt * 1e3:9.3f} {length * 1e3:12.3f}")
+    print(f"{'device':8} {'vt (mV)':>9} {'length (mV)':>12} {'vt +1 sigma':>12} {'vt -1 sigma':>12}")
+    for name, vt, length, up, down in rows:
+        print(f"{name:8} {vt * 1e3:9.3f} {length * 1e3:12.3f} {up * 1e3:12.3f} {down * 1e3:12.3f}")
     print(f"sigma_split_mv = {total * 1e3:.3f}")
 
 

@@ -76,7 +76,7 @@ def test_split_against_hand_and_sigma(sigma, ota_netlist, tmp_path):
     (tmp_path / "split").mkdir()
     groups, _, _ = offset_hand.estimate(ota_netlist, tmp_path / "hand")
     rows, total = offset_split.split(ota_netlist, tmp_path / "split")
-    by_device = {name: (vt, length) for name, vt, length in rows}
+    by_device = {name: (vt, length) for name, vt, length, *_ in rows}
     pair_length = math.hypot(by_device["xm1"][1], by_device["xm2"][1])
     pair_vt = math.hypot(by_device["xm1"][0], by_device["xm2"][0])
     hand_pair = dict(groups)["pair"]
@@ -85,6 +85,15 @@ def test_split_against_hand_and_sigma(sigma, ota_netlist, tmp_path):
     assert pair_length == pytest.approx(hand_pair["length"], rel=0.1)
     assert pair_vt == pytest.approx(hand_pair["vt"], rel=0.1)
     assert 0.7 < total / sigma < 1.4
+
+
+def test_per_finger_divides_length_terms(ota_netlist, tmp_path):
+    whole, _, area_whole = offset_hand.estimate(ota_netlist, tmp_path)
+    fingers, _, area_fingers = offset_hand.estimate(ota_netlist, tmp_path, per_finger=True)
+    pair, pair_fingers = dict(whole)["pair"], dict(fingers)["pair"]
+    assert pair_fingers["length"] == pytest.approx(pair["length"] / math.sqrt(20), rel=1e-6)
+    assert pair_fingers["vt"] == pytest.approx(pair["vt"], rel=1e-9)
+    assert area_fingers == pytest.approx(area_whole, rel=1e-3)
 
 
 def test_missing_mismatch_parameter_fails():
