@@ -42,7 +42,7 @@ setup: | $(HOME)/.xschem
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: setup all
 	signoff run signoff/mdac.toml -v
 
 pending:

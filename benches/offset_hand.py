@@ -16,16 +16,21 @@ VCM = 0.9
 KINDS = {"n": "sg13g2_hv_nmos", "p": "sg13g2_hv_pmos"}
 MISMATCH = ("delvto_mm", "factuo_mm", "dl_mm", "dw_mm")
 
+# the circuit of benches/offset.sp at tt
+UNITY_GAIN = f"""\
+vsup vdd 0 3.3
+vgnd vss 0 0
+iref vdd ibias 10u
+vin vinp 0 {VCM}
+xdut vdd vss ibias vinp vout vout ota
+"""
+
 BENCH = """\
 * offset_hand: nominal operating point of the ota in unity gain
 .lib cornerMOShv.lib mos_tt
 .temp 27
 .include {netlist}
-vsup vdd 0 3.3
-vgnd vss 0 0
-iref vdd ibias 10u
-vin vinp 0 {vcm}
-xdut vdd vss ibias vinp vout vout ota
+{circuit}
 .control
 op
 {prints}
@@ -85,7 +90,8 @@ def estimate(netlist, folder, per_finger=False):
     prints = [f"print {node(net)}" for net in nets]
     prints += [f"print {instance(device)}[{quantity}]" for device in devices for quantity in ("ids", "gm")]
     bench = folder / "ota_op.sp"
-    bench.write_text(BENCH.format(netlist=Path(netlist).resolve(), vcm=VCM, prints="\n".join(prints)))
+    bench.write_text(BENCH.format(netlist=Path(netlist).resolve(), circuit=UNITY_GAIN,
+                                  prints="\n".join(prints)))
     values = kit.printed(kit.run(bench, folder))
     volts = {net: values[node(net)] for net in nets}
 

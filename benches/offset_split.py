@@ -17,11 +17,7 @@ DECK = """\
 .subckt ota {ports}
 {devices}
 .ends
-vsup vdd 0 3.3
-vgnd vss 0 0
-iref vdd ibias 10u
-vin vinp 0 {vcm}
-xdut vdd vss ibias vinp vout vout ota
+{circuit}
 .control
 op
 print v(vout)
@@ -52,7 +48,7 @@ def split(netlist, folder):
             steps.append(f"alterparam {kind}_{tag}=0")
     deck = folder / "split.sp"
     deck.write_text(DECK.format(parameters=" ".join(settings), ports=" ".join(ota.ports), devices="\n".join(lines),
-                                vcm=offset_hand.VCM, steps="\n".join(steps)))
+                                circuit=offset_hand.UNITY_GAIN, steps="\n".join(steps)))
     output = kit.run(deck, folder)
 
     outputs = kit.printed_all(output, "v(vout)")

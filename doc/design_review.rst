@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The findings below come from the design review of the MDAC plan, held against
-the requirements before any design work. Each names the failing case, the
+Findings DR1 to DR7 come from the design review of the MDAC plan, held against
+the requirements before any design work, and DR8 to DR10 from the review of the
+landed OTA simulated in a stage of ideal capacitors and hv switches. Each names the failing case, the
 change made to the plan and the test or run that covers it. A test that belongs
 to a part not yet built is named with its status, and the part stays listed in
 signoff/pending until the test runs in CI.
@@ -52,11 +53,16 @@ signoff/pending until the test runs in CI.
        Namset predicts the gain with gds at the real VDS of each output level
        and temperature.
      - ota_ac (benches/ota_ac.sp) holds the output at 0.3, 0.9 and 1.5 V and
-       runs on the extracted OTA at all nine corners in every sign-off, which
-       covers the hot corners at 0.3 V (79.3, 79.9 and 80.2 dB at ss_hot,
-       sf_hot and ff_hot_low in the CI job on commit d0ed81a). The printout of
-       each output-branch device's VDS and Vdsat, and Namset's prediction
-       within 3 dB, are not built yet (hot-corner study and solver).
+       runs on the extracted OTA at all nine corners in every sign-off. The
+       headroom bench (benches/headroom.py) prints VDS and the saturation
+       voltage of M5, M7, M9 and M11 at 0.3 V; ``make headroom`` runs both at
+       ss_hot, sf_hot and ff_hot_low on the schematic and on the extracted
+       cell (Output branch at the bottom of the range, run on commit 654291b).
+       The gain at 0.3 V is 79.3, 79.9 and 80.2 dB there, so the booster holds
+       66 dB, while the sink M5 is 35, 27 and 17 mV out of saturation. The
+       printout is tested against node voltages and 2 ID / gm in
+       tests/test_headroom.py. Namset's prediction within 3 dB is not built
+       (solver).
    * - DR4
      - Noise at ff_hot_low with 16 capacitor units. The sinks carry 2.2 times
        the pair current, so the OTA noise factor is about 4.8, and the sampled
@@ -100,6 +106,40 @@ signoff/pending until the test runs in CI.
        match, and names it.
      - Tests that must fail: the ss table at 85 C removed, a truncated table,
        and a Spec that names the kit nokit. Not built (tables and solver).
+
+   * - DR8
+     - Down step at ss_hot. Between p1 and p2 the plates float, the charge of
+       the opening input switches pulls sum down, and the OTA, open-loop with
+       its reset off, runs the output to about 1.05 V before p2 starts. The
+       step grows by about 0.15 V and the error at 40 ns reaches 0.066 %.
+     - high
+     - The output reset lasts until p2 starts, or the plates are held through
+       the gap, and the switch sizes are chosen with their on-resistance in the
+       loop.
+     - Step bench at ss_hot on the schematic with the output at the start of
+       p2 and the error at 40 ns. Not built (stage).
+   * - DR9
+     - The booster's own loop crosses over at 1.05 to 1.15 times the main
+       loop's crossover, not the three times that avoids a slow doublet.
+     - medium
+     - More booster gm or less capacitance on vboost, within the current row.
+     - Booster and main crossovers side by side at each corner, and the step
+       error at 40, 48 and 70 ns. Not built (OTA mends).
+   * - DR10
+     - Up step at ss_hot. The output swing kicks vbpc through M11 by 40 mV, and
+       the undecoupled 5 uA diode recovers in 50 to 70 ns, so the error grows
+       after 40 ns.
+     - medium
+     - MIM decoupling on vbpc and vbp, a stiffer vbpc branch, and more
+       headroom for M8 and M9.
+     - Step bench error at 40, 48 and 70 ns at ss_hot, and the bias-line
+       voltages at 40 ns. Not built (OTA mends).
+
+The same review of the landed OTA saw the sinks 16 to 36 mV short of
+saturation at the hot corners. The headroom study confirms it for M5 with the
+output at 0.3 V (17 to 35 mV) and shows that the gain holds. The OTA offset
+study traces part of the offset to the same cause: the replica and the vbp
+branch reach the offset through the sinks' low output resistance.
 
 The budget review found no fault in the current (about 310 uA), the phase
 margin (65 to 75 deg by hand), the area (about 0.012 mm2) or the lookup tables.

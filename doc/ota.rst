@@ -167,6 +167,15 @@ Metal2 over the devices, the rows are joined by Metal3 columns, and TopMetal1
 is left free for the summing node of the stage. Every port is labelled on
 Metal2 in the top cell.
 
+The ring around ota_pair is checked by the project's own rule,
+layout/check_guard_ring.py, which ``make`` runs on every built OTA. It fails
+unless the n-tap active around the pair is closed, encloses every gate of the
+pair, lies in NWell outside pSD, and carries contacts under Metal1 along each
+side with no run longer than 1 um without one. The built ring is 55.76 um by
+15.98 um with 492 contacts on each long side and 123 on each short one. The
+sign-off's guard_ring fault deletes the ring from the generator and must make
+the rule fail.
+
 Results
 -------
 
@@ -236,6 +245,15 @@ sets a stretch bar of 78 dB, so both are met, the stretch bar with 1.3 dB to
 spare. The same run reports a cell of 59.35 um by 87.07 um (5168 um2) with 695
 fF of extracted wiring capacitance, clean in the kit's DRC deck and matched in
 LVS.
+
+A run of ``.ci/run`` on a clean clone of commit 654291b gave the same gains and
+measured the stretch row offset on the extracted cell at tt over 40 mismatch
+samples: a mean of -0.11 mV and a sigma of 2.48 mV, so mean plus or
+minus 3 sigma spans -7.55 to +7.32 mV against the 6 mV stretch bar, which is
+missed. The OTA offset study gives the schematic figures, a hand estimate and
+the parts of the offset. The study of the output branch at the bottom of the
+range shows that the sink M5 is 17 to 35 mV out of saturation at 0.3 V at the
+hot corners while the booster keeps the gain at 79.3 dB or more.
 
 Known limits of the first cut
 -----------------------------

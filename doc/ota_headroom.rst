@@ -1,0 +1,85 @@
+Output branch at the bottom of the range
+========================================
+
+With the output at 0.3 V, the sink M5 and the boosted cascode M7 share 0.3 V.
+The booster holds the sink drain fb at vref, which the replica M24 to M26 sets
+at the drain voltage of a sink carrying 5 uA, so the VDS of M5 is whatever the
+replica gives and M7 takes the rest. This study measures, at the three hot
+corners where the saturation voltages are largest, each output-branch device's
+VDS and saturation voltage beside the OTA gain at the same operating point
+(finding DR3 of the design review).
+
+Method
+------
+
+The headroom bench (benches/headroom.py, a command of signoff/mdac.toml) holds
+the output at 0.3 V with the servo of the ota_ac bench and prints VDS and the
+model's saturation voltage (vdss of PSP) of M5, M7, M9 and M11. It finds each
+device by its gate net and channel nets, so it reads the schematic and the
+extracted netlist alike, and with fingers extracted as separate devices it
+prints the finger with the least margin. The gain is gain_low_db of the ota_ac
+bench at the same corner. ``make headroom`` runs both benches through
+``signoff sim`` at ss_hot, sf_hot and ff_hot_low, once with ``--schematic`` and
+once on the extracted cell.
+
+Results
+-------
+
+The figures are from ``make headroom`` in a clean clone of commit 654291b. The
+schematic and the extracted cell gave the same operating point to within 0.01
+mV, because the extraction adds only wiring capacitance, and the same gain to
+within 0.005 dB. The table gives the extracted cell's figures. VDS, saturation
+voltage and margin are in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 0.3 V (dB)
+     - M5 sink
+     - M7 cascode
+     - M9 mirror
+     - M11 cascode
+   * - ss_hot
+     - 79.34
+     - 114.1, 148.9, -34.9
+     - 188.2, 146.6, +41.6
+     - 230.4, 198.9, +31.5
+     - 2467, 214, +2253
+   * - sf_hot
+     - 79.93
+     - 121.1, 148.6, -27.4
+     - 181.5, 146.6, +34.9
+     - 225.3, 197.3, +27.9
+     - 2472, 212, +2260
+   * - ff_hot_low
+     - 80.16
+     - 130.4, 147.5, -17.1
+     - 174.1, 146.4, +27.8
+     - 222.9, 198.7, +24.2
+     - 2473, 214, +2259
+
+Conclusions
+-----------
+
+The booster holds the gain at 0.3 V at all three hot corners: the least is
+79.34 dB at ss_hot, 13.3 dB above the 66 dB of the specification and 1.3 dB
+above the stretch bar. No mend of the design is needed for the gain.
+
+The sink M5 is out of saturation at all three corners, by 17 to 35 mV. Its
+saturation voltage meets the plan's aim of at most 0.15 V at 85 C (147.5 to
+148.9 mV), but M5 and M7 together need 295.5 mV at ss_hot, and the servo leaves
+them 302 mV, so only 6.7 mV is left for both. The replica puts the shortfall on
+the sink, whose low output resistance the boosted M7 multiplies, which is why
+the gain holds. The mirror-side sink M4 sits at the same drain voltage by
+design.
+
+The low output resistance of the sinks has a cost elsewhere. It makes the
+offset depend on the replica and on the vbp branch, which set vref, and the
+answer is uneven because the sinks are at the edge of saturation (OTA offset,
+Sources of the offset). More headroom needs lower saturation voltages in
+M5 and M7 (wider devices at lower current density), which adds capacitance on
+the folding node, so it is left to the Namset solver and the OTA mends.
+
+Namset's predicted gain at 0.3 V and 85 C, which DR3 also asks for, is not run
+yet, because the solver is not written.

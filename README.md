@@ -19,7 +19,7 @@ same voltage as the one on the mirror side.
 
 | Cell | Schematic | Layout | Sign-off |
 |---|---|---|---|
-| ota | xschem/ota.sch, xschem/ota.sym | layout/ota.py | drc, lvs, pex, and ota_gain at nine corners on the extracted cell |
+| ota | xschem/ota.sch, xschem/ota.sym | layout/ota.py | drc, lvs, pex, the guard-ring rule and its fault, ota_gain at nine corners and offset over 40 mismatch samples on the extracted cell |
 | mdac | not drawn | not drawn | its rows stand in signoff/pending |
 
 The device sizes in xschem/ota.sch are the first cut, taken from the plan's
@@ -41,7 +41,7 @@ The project needs these on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
 | KLayout | layout generators (SG13_dev PCells) |
 | ngspice | benches |
 | Magic, netgen | extraction and LVS, run by `signoff` |
-| Python 3.11, pytest | tests |
+| Python 3.11, pytest, klayout (Python module) | tests and the guard-ring rule |
 
 `signoff run signoff/mdac.toml` judges the whole design. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
@@ -49,18 +49,23 @@ listed in signoff/pending.
 
 ## Set-up and use
 
-On a fresh machine two commands do all the set-up. The first builds every
-netlist and layout from source and runs the sign-off:
+On a fresh machine two commands do all the set-up. The first installs the
+Python modules, builds every netlist and layout from source and runs the
+sign-off:
 
     make signoff
 
-The second installs pytest and runs the tests:
+The second installs the same modules where they are missing and runs the
+tests:
 
     make test
 
-`make all` builds without signing off, and `make pending` prints the open
-items. The Makefile exports `PDK=ihp-sg13g2` and `KLAYOUT_PATH`, and creates
-`$HOME/.xschem`, which xschem needs. CI runs `.ci/run`, which does the same on
+`make all` builds without signing off and runs the guard-ring rule on the
+built OTA, and `make pending` prints the open items. `make headroom` runs the
+study of the output branch at 0.3 V at the hot corners, and `make offset`
+prints the hand estimate and the device split of the OTA offset. The Makefile
+exports `PDK=ihp-sg13g2` and `KLAYOUT_PATH`, and creates `$HOME/.xschem`,
+which xschem needs. CI runs `.ci/run`, which does the same on
 a clean clone and prints signoff/pending at the end.
 
 ## Layout of the repository
@@ -69,7 +74,7 @@ a clean clone and prints signoff/pending at the end.
 |---|---|
 | xschem/ | schematics and symbols |
 | layout/ | KLayout generators, run as `klayout -zz -r layout/NAME.py` |
-| benches/ | ngspice testbenches of the specification |
+| benches/ | ngspice testbenches of the specification and the OTA studies |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
 | tests/ | pytest tests, with inputs in tests/cases/ |
