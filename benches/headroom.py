@@ -5,6 +5,9 @@ from pathlib import Path
 
 import kit
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import netlist as reader  # noqa: E402
+
 LEVEL = 0.3
 VCM = 0.9
 MODELS = {"sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos"}
@@ -51,25 +54,14 @@ class HeadroomError(Exception):
     pass
 
 
-def logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise HeadroomError(f"line {number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:]}")
-        else:
-            lines.append((number, line))
-    return lines
-
-
 def read_ota(text):
     devices = []
     inside = found = False
-    for number, line in logical_lines(text):
+    try:
+        lines = reader.logical_lines(text)
+    except reader.NetlistError as error:
+        raise HeadroomError(str(error)) from None
+    for number, line in lines:
         fields = line.lower().split()
         if fields[0] == ".subckt":
             inside = len(fields) > 1 and fields[1] == "ota"

@@ -37,9 +37,12 @@ def run(deck, folder):
     return result.stdout
 
 
+PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$", re.M)
+
+
 def printed(output):
     values = {}
-    for name, value in re.findall(r"^(\S+)\s*=\s*(\S+)\s*$", output, re.M):
+    for name, value in PRINTED.findall(output):
         try:
             values[name.lower()] = float(value)
         except ValueError:
@@ -48,5 +51,4 @@ def printed(output):
 
 
 def printed_all(output, name):
-    return [float(value) for found, value in re.findall(r"^(\S+)\s*=\s*(\S+)\s*$", output, re.M)
-            if found.lower() == name]
+    return [float(value) for found, value in PRINTED.findall(output) if found.lower() == name]

@@ -106,7 +106,7 @@ def estimate(netlist, folder, per_finger=False):
                 lines.append(f"v{terminal} {terminal} 0 {volts[net]:.9g}")
             length = device.l_nm * 1e-9 + extra
             lines.append(f"{name} {' '.join(terminals)} {device.model} w={device.w_nm * 1e-9:.9g} "
-                         f"l={length:.9g} ng={device.ng} mm_ok=0")
+                         f"l={length:.9g} ng={device.ng}")
             prints.append(f"print @n.{name}.n{device.model}[ids]")
     alone = folder / "devices.sp"
     alone.write_text(DEVICES.format(lines="\n".join(lines), prints="\n".join(prints)))
