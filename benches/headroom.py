@@ -21,26 +21,15 @@ BRANCH = {
     "m9": ("sg13_hv_pmos", "na", {"pb", "vdd"}),
 }
 
+BENCH = Path(__file__).resolve().parent / "ota_ac.sp"
+
 DECK = """\
 * headroom: output-branch vds and vdsat of the ota with the output held at {level} v
 .include {header}
 .include {netlist}
-
-vsup vdd 0 {{vdd}}
-vgnd vss 0 0
-iref vdd ibias 10u
-vcm vinp 0 {vcm}
-
-* the ota_ac servo, set for one level
-eshift shift 0 vout 0 1
-vlevel servo shift dc {shift}
-lservo servo vinn 1e12
-cservo vinn 0 1
-cload vout 0 0.5p
-
-xdut vdd vss ibias vinp vinn vout ota
-
+{circuit}
 .control
+alter vlevel dc = {shift}
 op
 print v(vout)
 {prints}
@@ -90,6 +79,17 @@ def read_ota(text):
     return devices
 
 
+# the circuit of the ota_ac bench, so that both benches see one operating point
+def ota_ac_circuit(path=BENCH):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise HeadroomError(f"cannot read {path}: {error.strerror}") from None
+    if ".control" not in lines or not any(line.startswith("vlevel ") for line in lines):
+        raise HeadroomError(f"{path} has no servo source vlevel before a .control section")
+    return "\n".join(lines[1:lines.index(".control")])
+
+
 def branch_fingers(devices):
     fingers = {}
     for role, (model, gate, channel) in BRANCH.items():
@@ -129,8 +129,8 @@ def main():
     prints = [f"print {probe(name, model, quantity)}"
               for role in fingers for name, model, *_ in fingers[role] for quantity in ("vds", "vdss")]
     deck = folder / "headroom.sp"
-    deck.write_text(DECK.format(level=LEVEL, header=header, netlist=netlist, vcm=VCM, shift=VCM - LEVEL,
-                                prints="\n".join(prints)))
+    deck.write_text(DECK.format(level=LEVEL, header=header, netlist=netlist, circuit=ota_ac_circuit(),
+                                shift=VCM - LEVEL, prints="\n".join(prints)))
     output = kit.run(deck, folder)
     (folder / "headroom.out").write_text(output)
     values = kit.printed(output)

@@ -59,6 +59,13 @@ def test_least_margin_over_fingers(order):
     assert (vds, name) == (0.12, devices[order.index(0.12)][0])
 
 
+def test_bench_without_servo_fails(tmp_path):
+    deck = tmp_path / "ota_ac.sp"
+    deck.write_text("* no servo\nxdut vdd vss ibias vinp vinn vout ota\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(headroom.HeadroomError, match="no servo source vlevel"):
+        headroom.ota_ac_circuit(deck)
+
+
 def test_missing_environment_fails(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     run = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
@@ -82,16 +89,9 @@ def test_against_operating_point(ota_netlist, tmp_path):
     # the same point from node voltages, and the saturation voltage by hand as 2 ID / gm
     deck = tmp_path / "check.sp"
     deck.write_text(header() + f""".include {ota_netlist}
-vsup vdd 0 3.3
-vgnd vss 0 0
-iref vdd ibias 10u
-vcm vinp 0 0.9
-eshift shift 0 vout 0 1
-vlevel servo shift dc 0.6
-lservo servo vinn 1e12
-cservo vinn 0 1
-xdut vdd vss ibias vinp vinn vout ota
+{headroom.ota_ac_circuit()}
 .control
+alter vlevel dc = 0.6
 op
 print v(vout) v(xdut.fb) v(xdut.pb)
 print @n.xdut.xm5.nsg13_hv_nmos[ids] @n.xdut.xm5.nsg13_hv_nmos[gm]
