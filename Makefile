@@ -12,7 +12,7 @@ CELLS := ota
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts check-ring setup test signoff pending studies headroom offset clean
+.PHONY: all netlists layouts check-ring setup test signoff pending tables studies headroom offset clean
 
 all: netlists layouts check-ring
 
@@ -37,7 +37,7 @@ check-ring: build/gds/ota.gds
 	$(PYTHON) layout/check_guard_ring.py build/gds/ota.gds
 
 setup: | $(HOME)/.xschem
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e ".[test]"
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -47,6 +47,10 @@ signoff: setup all
 
 pending:
 	@cat signoff/pending
+
+# gm/ID tables of both devices at every corner and temperature, in build/tables or $(NAMSET_TABLES)
+tables: setup
+	$(PYTHON) -m namset tables --devices sg13_hv_nmos,sg13_hv_pmos --corners all
 
 HOT_CORNERS := ss_hot sf_hot ff_hot_low
 
