@@ -2,7 +2,7 @@ import multiprocessing
 import re
 import shutil
 import subprocess
-from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from functools import cache
 from pathlib import Path
@@ -130,7 +130,7 @@ def batch(jobs, kit, folder, workers=1, progress=None, reduce=None):
         pending = {pool.submit(_run_in_worker, job, reduce): job for job in jobs}
         try:
             while pending:
-                done, _ = wait(pending, return_when=FIRST_EXCEPTION)
+                done, _ = wait(pending, return_when=FIRST_COMPLETED)
                 for future in done:
                     job = pending.pop(future)
                     value = future.result()

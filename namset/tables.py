@@ -334,7 +334,11 @@ def sweep_values(result):
     return np.concatenate(blocks, axis=3)
 
 
-def build(devices, corners, temperatures, folder=None, kit=None, workers=None, progress=print, command=""):
+def say(text):
+    print(text, flush=True)
+
+
+def build(devices, corners, temperatures, folder=None, kit=None, workers=None, progress=say, command=""):
     kit = kit or Kit()
     folder = Path(folder) if folder else default_folder()
     for device in devices:

@@ -71,3 +71,11 @@ def test_batch_stops_at_the_first_failure(tmp_path):
     jobs = [job("good", ("good.raw",)), job("error", ("error.raw",))]
     with pytest.raises(SpiceError, match=r"error\.sp"):
         list(batch(jobs, Kit(), tmp_path, workers=1))
+
+
+def test_batch_gives_results_before_the_last_job_ends(tmp_path):
+    jobs = [Job(f"good{index}", (CASES / "good.sp").read_text(), ("good.raw",), index) for index in range(8)]
+    results = batch(jobs, Kit(), tmp_path, workers=1)
+    next(results)
+    results.close()
+    assert len(list((tmp_path / "worker0").glob("good*.out"))) < 8

@@ -86,6 +86,39 @@ def test_off_grid_lookup_matches_a_direct_operating_point(tmp_path, device, poin
         assert looked[name] == pytest.approx(direct[name], rel=0.02), name
 
 
+def test_noise_densities_match_a_noise_analysis(table, tmp_path):
+    kit = Kit()
+    l, vgs, vds, vsb = 0.53, 0.8437, 0.2712, 0.5
+    deck = f"""* drain current noise of one device, read as a voltage through a 1 V/A transresistance
+.lib {kit.corner_library} mos_tt
+.temp 27
+vg g 0 {vgs} ac 1
+vd d 0 {vds}
+vb b 0 {-vsb}
+vsense d inner 0
+x1 inner g 0 b sg13_hv_nmos w=20u l={l}u ng=2
+h1 out 0 vsense 1
+rload out 0 1e12
+.control
+noise v(out) vg dec 1 10 1e9
+setplot noise1
+let density = onoise_spectrum^2
+print density[0] density[8]
+.endc
+.end
+"""
+    (tmp_path / "noise.sp").write_text(deck)
+    shutil.copy(kit.spiceinit, tmp_path / ".spiceinit")
+    run = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, env=kit.environment(),
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    printed = dict(re.findall(r"^density\[(\d)\] = (\S+)$", run.stdout, re.M))
+    assert set(printed) == {"0", "8"}, run.stdout + run.stderr
+    looked = table.point(l, vgs, vds, vsb)
+    # at 1 GHz the gate and access resistances add about 4 % of thermal noise
+    assert looked["sid"] * 20 == pytest.approx(float(printed["8"]), rel=0.06)
+    assert (looked["sid"] + looked["sfl"] / 10) * 20 == pytest.approx(float(printed["0"]), rel=0.02)
+
+
 def test_grid_point_returns_the_stored_value(table):
     for indices in [(0, 0, 0, 0), (1, 2, 3, 1), (3, 4, 4, 3), (2, 1, 0, 2)]:
         point = [axis[index] for axis, index in zip(table.axes, indices)]
