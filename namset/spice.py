@@ -79,7 +79,8 @@ def read_raw(path, deck):
     if not path.is_file() or path.stat().st_size == 0:
         raise SpiceError(f"ngspice wrote no {path.name} for {deck}")
     try:
-        raw = RawRead(str(path), verbose=False)
+        # read every trace in one pass; trace-by-trace reading rereads the file and takes about 1 GB
+        raw = RawRead(str(path), traces_to_read="*", verbose=False)
         names = raw.get_trace_names()
         waves = {name.lower(): np.asarray(raw.get_trace(name).get_wave(), dtype=float) for name in names}
     except Exception as error:
