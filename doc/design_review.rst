@@ -105,7 +105,11 @@ signoff/pending until the test runs in CI.
        size when a table is missing, truncated or has a header that does not
        match, and names it.
      - Tests that must fail: the ss table at 85 C removed, a truncated table,
-       and a Spec that names the kit nokit. Not built (tables and solver).
+       and a Spec that names the kit nokit. The table side is in
+       tests/test_tables.py (a missing ss table at 85 C, a truncated, garbled
+       or changed table, a header of another temperature, corner, device,
+       model set or grid, the corner nokit and the kit nokit, each naming the
+       file). The solver's refusal is not built.
 
    * - DR8
      - Down step at ss_hot. Between p1 and p2 the plates float, the charge of

@@ -184,6 +184,45 @@ def test_gm_id_just_outside_the_range_fails(table):
             table.gmid(outside, 0.6, 0.3, 0.4)
 
 
+def synthetic_table(ratio):
+    """gm equal to the given gm/ID along VGS, and id, gds and cgg of 1 everywhere."""
+    vgs = [0.1 * index for index in range(len(ratio))]
+    grid = {"l": [1.0, 2.0, 3.0, 4.0], "vgs": vgs, "vds": [0.1, 0.2, 0.3, 0.4], "vsb": [0.0, 0.2, 0.4, 0.6]}
+    shape = (4, 4, len(vgs), 4, 4)
+    data = np.ones(shape)
+    data[1] = np.asarray(ratio, dtype=float)[None, :, None, None]
+    header = {"grid": grid, "quantities": ["id", "gm", "gds", "cgg"]}
+    return T.Table(Path("synthetic.npz"), header, data)
+
+
+def test_gm_id_view_takes_the_falling_side_of_the_peak():
+    rising_then_falling = synthetic_table([5, 10, 20, 25, 20, 15, 10, 8, 6, 5, 4])
+    assert rising_then_falling.gmid(15.0, 2.0, 0.2, 0.2)["vgs"] == pytest.approx(0.5, abs=1e-9)
+    falling = synthetic_table([25, 20, 15, 10, 8, 6, 5, 4, 3, 2, 1])
+    assert falling.gmid(15.0, 2.0, 0.2, 0.2)["vgs"] == pytest.approx(0.2, abs=1e-9)
+    with pytest.raises(T.TableError, match="synthetic.npz: gm/ID = 26 /V is outside"):
+        rising_then_falling.gmid(26.0, 2.0, 0.2, 0.2)
+
+
+def sweep_result(plots, printed):
+    from namset.spice import Job, Result
+    return Result(Job("case", "", (), ("sg13_hv_nmos", "tt", 27, 0)), plots, printed)
+
+
+def test_sweep_on_another_grid_is_an_error():
+    short = {"v(g)": np.zeros(10), "v(d)": np.zeros(10)}
+    with pytest.raises(SpiceError, match=r"case: vds0\.raw holds 10 points of v\(g\)"):
+        T.sweep_values(sweep_result({"vds0.raw": short}, {}))
+
+
+def test_sweep_without_device_values_is_an_error():
+    grid = T.standard_grid()
+    vds = T.sweep_points(*T.VDS_SWEEPS[0])
+    plots = {"vds0.raw": {"v(g)": np.tile(grid["vgs"], len(vds)), "v(d)": np.repeat(vds, len(grid["vgs"]))}}
+    with pytest.raises(SpiceError, match="case: ngspice gave no"):
+        T.sweep_values(sweep_result(plots, {"cgb0": 1e-16}))
+
+
 # sweep
 
 def test_fresh_sweep_agrees_with_the_committed_slice(table, tmp_path):

@@ -22,6 +22,11 @@ same voltage as the one on the mirror side.
 | ota | xschem/ota.sch, xschem/ota.sym | layout/ota.py | drc, lvs, pex, the guard-ring rule and its fault, ota_gain at nine corners and offset over 40 mismatch samples on the extracted cell |
 | mdac | not drawn | not drawn | its rows stand in signoff/pending |
 
+The Namset package (namset/) builds gm/ID lookup tables of sg13_hv_nmos and
+sg13_hv_pmos at every MOS corner and temperature of the specification; doc/tables.rst
+describes them. The solver that will size the OTA and the stage from them is
+not written yet.
+
 The device sizes in xschem/ota.sch are the first cut, taken from the plan's
 budget and adjusted in ngspice runs at the nine corners of the specification.
 The Namset solver will replace them.
@@ -41,7 +46,8 @@ The project needs these on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
 | KLayout | layout generators (SG13_dev PCells) |
 | ngspice | benches |
 | Magic, netgen | extraction and LVS, run by `signoff` |
-| Python 3.11, pytest, klayout (Python module) | tests and the guard-ring rule |
+| Python 3.11 with numpy, scipy, spicelib, jinja2 | the namset package |
+| pytest, klayout (Python module) | tests and the guard-ring rule |
 
 `signoff run signoff/mdac.toml` judges the whole design. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
@@ -60,6 +66,16 @@ tests:
 
     make test
 
+`make setup` installs the namset package from pyproject.toml (editable, with
+its test extras), which gives the `namset` command. Every package that
+pyproject.toml names is served by PyPI. The lookup tables are built with
+
+    namset tables --devices sg13_hv_nmos,sg13_hv_pmos --corners all
+
+in build/tables, or in the folder that `$NAMSET_TABLES` names (`make tables`
+does the same). `--corners tt` builds the tt tables alone, and
+`--temperatures 27` a single temperature.
+
 `make all` builds without signing off and runs the guard-ring rule on the
 built OTA, and `make pending` prints the open items. `make headroom` runs the
 study of the output branch at 0.3 V at the hot corners, and `make offset`
@@ -72,6 +88,7 @@ a clean clone and prints signoff/pending at the end.
 
 | Path | Contents |
 |---|---|
+| namset/ | the Namset package and its `namset` command |
 | xschem/ | schematics and symbols |
 | layout/ | KLayout generators, run as `klayout -zz -r layout/NAME.py` |
 | benches/ | ngspice testbenches of the specification and the OTA studies |
