@@ -1,8 +1,6 @@
 import math
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +9,7 @@ import pytest
 from namset import cli
 from namset import tables as T
 from namset.kit import Kit, KitError
-from namset.spice import SpiceError
+from namset.spice import Job, Result, RunFolder, SpiceError
 
 CASES = Path(__file__).resolve().parent / "cases" / "tables"
 SLICE = CASES / "nmos-tt-27C-slice.npz"
@@ -48,13 +46,7 @@ print {' '.join(f'{name}[{item}]' for item in T.OUTPUTS)}
 .endc
 .end
 """
-    folder = Path(folder)
-    (folder / "direct.sp").write_text(deck)
-    shutil.copy(kit.spiceinit, folder / ".spiceinit")
-    run = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, env=kit.environment(),
-                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert run.returncode == 0, run.stdout + run.stderr
-    printed = {key.lower(): float(value) for key, value in re.findall(r"^(\S+)\s*=\s*(\S+)\s*$", run.stdout, re.M)}
+    printed = RunFolder(folder, kit).run(Job("direct", deck)).printed
 
     def value(item):
         return printed[f"{name}[{item}]".lower()]
@@ -107,16 +99,12 @@ print density[0] density[8]
 .endc
 .end
 """
-    (tmp_path / "noise.sp").write_text(deck)
-    shutil.copy(kit.spiceinit, tmp_path / ".spiceinit")
-    run = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, env=kit.environment(),
-                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    printed = dict(re.findall(r"^density\[(\d)\] = (\S+)$", run.stdout, re.M))
-    assert set(printed) == {"0", "8"}, run.stdout + run.stderr
+    printed = RunFolder(tmp_path, kit).run(Job("noise", deck)).printed
+    density = [printed["density[0]"], printed["density[8]"]]
     looked = table.point(l, vgs, vds, vsb)
     # at 1 GHz the gate and access resistances add about 4 % of thermal noise
-    assert looked["sid"] * 20 == pytest.approx(float(printed["8"]), rel=0.06)
-    assert (looked["sid"] + looked["sfl"] / 10) * 20 == pytest.approx(float(printed["0"]), rel=0.02)
+    assert looked["sid"] * 20 == pytest.approx(density[1], rel=0.06)
+    assert (looked["sid"] + looked["sfl"] / 10) * 20 == pytest.approx(density[0], rel=0.02)
 
 
 def test_grid_point_returns_the_stored_value(table):
@@ -205,7 +193,6 @@ def test_gm_id_view_takes_the_falling_side_of_the_peak():
 
 
 def sweep_result(plots, printed):
-    from namset.spice import Job, Result
     return Result(Job("case", "", (), ("sg13_hv_nmos", "tt", 27, 0)), plots, printed)
 
 
@@ -229,6 +216,9 @@ def test_fresh_sweep_agrees_with_the_committed_slice(table, tmp_path):
     assert cli.main(["tables", "--devices", "sg13_hv_nmos", "--corners", "tt", "--temperatures", "27",
                      "--out", str(tmp_path), "--jobs", "2"]) == 0
     fresh = T.Tables(tmp_path).get("sg13_hv_nmos", "tt", 27)
+    assert T.Tables(tmp_path).check(["sg13_hv_nmos"], ["tt"], [27])[0].path == fresh.path
+    with pytest.raises(T.TableError, match=r"sg13_hv_nmos-tt-85C\.npz: no such table"):
+        T.Tables(tmp_path).check(["sg13_hv_nmos"], ["tt"], [27, 85])
     assert fresh.header["grid"] == T.standard_grid()
     assert not (tmp_path / ".runs").exists()
     picks = [np.searchsorted(whole, part) for whole, part in zip(fresh.axes, table.axes)]
