@@ -12,7 +12,7 @@ CELLS := ota
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts check-ring setup test signoff pending tables studies headroom offset clean
+.PHONY: all netlists layouts check-ring setup test signoff pending tables size gains studies headroom offset clean
 
 all: netlists layouts check-ring
 
@@ -39,7 +39,11 @@ check-ring: build/gds/ota.gds
 setup: | $(HOME)/.xschem
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e ".[test]"
 
-test: setup
+NAMSET_TABLES ?= build/tables
+export NAMSET_TABLES
+TABLES := $(NAMSET_TABLES)/.built
+
+test: setup $(TABLES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all
@@ -49,8 +53,19 @@ pending:
 	@cat signoff/pending
 
 # gm/ID tables of both devices at every corner and temperature, in build/tables or $(NAMSET_TABLES)
-tables: setup
+tables: $(TABLES)
+
+$(TABLES): namset/tables.py namset/templates/sweep.sp.j2 | setup
 	$(PYTHON) -m namset tables --devices sg13_hv_nmos,sg13_hv_pmos --corners all
+	touch $@
+
+# sizing table of the stage; SIZE_FLAGS=--write puts the sizes into xschem/ota.sch
+size: $(TABLES)
+	$(PYTHON) -m namset size mdac $(SIZE_FLAGS)
+
+# Namset's OTA gain beside the ota_ac bench of the last sign-off run
+gains: $(TABLES)
+	$(PYTHON) -m namset gains
 
 HOT_CORNERS := ss_hot sf_hot ff_hot_low
 

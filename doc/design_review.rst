@@ -61,8 +61,10 @@ signoff/pending until the test runs in CI.
        The gain at 0.3 V is 79.3, 79.9 and 80.2 dB there, so the booster holds
        66 dB, while the sink M5 is 35, 27 and 17 mV out of saturation. The
        printout is tested against node voltages and 2 ID / gm in
-       tests/test_headroom.py. Namset's prediction within 3 dB is not built
-       (solver).
+       tests/test_headroom.py. ``namset gains``, which CI runs after the
+       sign-off, prints Namset's predicted gain beside the extracted OTA's at
+       every corner and level (doc/solver.rst gives the figures). At 0.3 V
+       and 85 C the prediction lies within 3 dB at all three hot corners.
    * - DR4
      - Noise at ff_hot_low with 16 capacitor units. The sinks carry 2.2 times
        the pair current, so the OTA noise factor is about 4.8, and the sampled
@@ -109,7 +111,10 @@ signoff/pending until the test runs in CI.
        tests/test_tables.py (a missing ss table at 85 C, a truncated, garbled
        or changed table, a header of another temperature, corner, device,
        model set or grid, the corner nokit and the kit nokit, each naming the
-       file). The solver's refusal is not built.
+       file). The solver's refusal is in tests/test_mdac.py: the NMOS ss table
+       at 85 C left out, a truncated PMOS ss table at 85 C, a tt table under
+       the ff -40 C name, an empty folder (all 18 tables named) and a Spec
+       naming the kit nokit.
 
    * - DR8
      - Down step at ss_hot. Between p1 and p2 the plates float, the charge of

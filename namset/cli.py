@@ -1,11 +1,17 @@
 import argparse
+from pathlib import Path
 import shlex
 import sys
 import time
 
 from .kit import Kit, KitError
+from .mdac import default_schematic, size_mdac
+from .report import ReportError, gain_table, predicted_gains, simulated_gains
+from .ota import SizingError
+from .schematic import SchematicError
+from .spec import Spec, SpecError, parse_quantity
 from .spice import SpiceError
-from .tables import CORNERS, DEVICES, TEMPERATURES, TableError, build, read_table, slice_table
+from .tables import CORNERS, DEVICES, TEMPERATURES, TableError, Tables, build, read_table, slice_table
 
 
 def listed(text, every):
@@ -47,6 +53,45 @@ def slice_command(arguments):
     print(f"wrote {path} ({path.stat().st_size / 1e3:.1f} kB)")
 
 
+def quantity(text):
+    try:
+        return parse_quantity(text)
+    except SpecError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def size_command(arguments):
+    spec = Spec.load(arguments.spec)
+    changes = {}
+    if arguments.gain is not None:
+        changes["gain"] = arguments.gain
+    if arguments.range is not None:
+        changes["output_low"], changes["output_high"] = arguments.range
+    for name, attribute in (("fclk", "fclk"), ("cload", "load"), ("settle", "settling_accuracy")):
+        if getattr(arguments, name) is not None:
+            changes[attribute] = getattr(arguments, name)
+    if changes:
+        spec = spec.replace(**changes)
+    tables = Tables(arguments.tables, Kit(spec.kit)) if arguments.tables else None
+    progress = (lambda text: print(text, file=sys.stderr, flush=True)) if arguments.verbose else None
+    sizing = size_mdac(spec, tables, arguments.schematic, progress)
+    print(sizing.table(), end="")
+    if arguments.write:
+        changed = sizing.write()
+        print(f"wrote {len(changed)} values into {sizing.schematic}")
+    return 2 if sizing.misses() else 0
+
+
+def gains_command(arguments):
+    spec = Spec.load(arguments.spec)
+    tables = Tables(arguments.tables, Kit(spec.kit))
+    folder = Path(arguments.signoff) / "spec" / "ota_ac"
+    simulated = {corner.name: simulated_gains(folder / corner.name / "run.log") for corner in spec.corners}
+    schematic = arguments.schematic or default_schematic(spec)
+    predicted = predicted_gains(spec, tables, schematic)
+    print(gain_table(spec, predicted, simulated, str(folder)), end="")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="namset", description="gm/ID sizing of switched-capacitor stages on IHP SG13G2")
     commands = top.add_subparsers(dest="command_name", required=True)
@@ -67,6 +112,27 @@ def parser():
     for name in ("l", "vgs", "vds", "vsb"):
         cut.add_argument(f"--{name}", type=span, metavar="LOW:HIGH")
     cut.set_defaults(run=slice_command)
+
+    size = commands.add_parser("size", help="size a stage from the tables at every corner of its Spec")
+    size.add_argument("stage", choices=["mdac"])
+    size.add_argument("--spec", default="specs/mdac.yaml", help="the stage's Spec (default specs/mdac.yaml)")
+    size.add_argument("--gain", type=int, help="closed-loop gain, 1 + Cs/Cf")
+    size.add_argument("--range", type=span, metavar="LOW:HIGH", help="output range (V)")
+    size.add_argument("--fclk", type=quantity, help="clock frequency (Hz)")
+    size.add_argument("--cload", type=quantity, help="load capacitance (F), such as 0.5p")
+    size.add_argument("--settle", type=quantity, help="settling error as a fraction of the output range")
+    size.add_argument("--tables", default=None, help="folder of the tables (default $NAMSET_TABLES or build/tables)")
+    size.add_argument("--schematic", default=None, help="the OTA schematic (default xschem/ota.sch beside the Spec)")
+    size.add_argument("--write", action="store_true", help="write the sizes into the schematic's instances")
+    size.add_argument("--verbose", action="store_true", help="print the search on stderr")
+    size.set_defaults(run=size_command)
+
+    gains = commands.add_parser("gains", help="predicted OTA gain beside the ota_ac bench of a sign-off run")
+    gains.add_argument("--spec", default="specs/mdac.yaml")
+    gains.add_argument("--signoff", default="build/signoff/mdac", help="the sign-off's folder of the design")
+    gains.add_argument("--tables", default=None)
+    gains.add_argument("--schematic", default=None)
+    gains.set_defaults(run=gains_command)
     return top
 
 
@@ -75,11 +141,11 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     arguments.command = shlex.join(["namset", *argv])
     try:
-        arguments.run(arguments)
-    except (KitError, SpiceError, TableError) as error:
+        status = arguments.run(arguments)
+    except (KitError, SpiceError, TableError, SpecError, SizingError, SchematicError, ReportError) as error:
         print(f"namset: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -67,3 +67,30 @@ class Kit:
 
     def environment(self):
         return dict(os.environ, PDK_ROOT=str(self.root), PDK=self.name, OMP_NUM_THREADS="1")
+
+    @cached_property
+    def mim(self):
+        """cap_cmim per square um and per um of edge, for each section of cornerCAP.lib."""
+        corners = self.models / "cornerCAP.lib"
+        devices = self.models / "capacitors_mod.lib"
+        for path in (corners, devices):
+            if not path.is_file():
+                raise KitError(f"{path} does not exist")
+        fringe = re.search(r"\.model\s+cmim_core\s+C\s*\(([^)]*)\)", devices.read_text(errors="replace"), re.I)
+        edge = re.search(r"\bCJSW\s*=\s*([\d.eE+-]+)", fringe.group(1)) if fringe else None
+        if edge is None:
+            raise KitError(f"{devices} has no cmim_core model with CJSW")
+        found = {}
+        for name, body in re.findall(r"^\.LIB\s+cap_(typ|bcs|wcs)\s*$(.*?)^\.ENDL", corners.read_text(errors="replace"),
+                                     re.I | re.M | re.S):
+            area = re.search(r"\.param\s+cap_carea\s*=\s*([\d.eE+*-]+)", body, re.I)
+            if area is None:
+                raise KitError(f"{corners} section cap_{name} sets no cap_carea")
+            value = 1.0
+            for factor in area.group(1).split("*"):
+                value *= float(factor)
+            found[name.lower()] = (value, float(edge.group(1)))
+        missing = {"typ", "bcs", "wcs"} - set(found)
+        if missing:
+            raise KitError(f"{corners} has no section {', '.join(sorted('cap_' + name for name in missing))}")
+        return found

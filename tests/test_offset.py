@@ -4,6 +4,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
+from namset.schematic import read_sizes
 
 from conftest import ROOT, header
 import kit
@@ -91,7 +92,8 @@ def test_per_finger_divides_length_terms(ota_netlist, tmp_path):
     whole, _, area_whole = offset_hand.estimate(ota_netlist, tmp_path)
     fingers, _, area_fingers = offset_hand.estimate(ota_netlist, tmp_path, per_finger=True)
     pair, pair_fingers = dict(whole)["pair"], dict(fingers)["pair"]
-    assert pair_fingers["length"] == pytest.approx(pair["length"] / math.sqrt(20), rel=1e-6)
+    count = read_sizes(ROOT / "xschem" / "ota.sch")["M1"]["ng"]
+    assert pair_fingers["length"] == pytest.approx(pair["length"] / math.sqrt(count), rel=1e-6)
     assert pair_fingers["vt"] == pytest.approx(pair["vt"], rel=1e-9)
     assert area_fingers == pytest.approx(area_whole, rel=1e-3)
 

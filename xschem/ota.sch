@@ -142,47 +142,47 @@ C {ipin.sym} 1220 -380 0 0 {name=p4 lab=vinp}
 C {ipin.sym} 1220 -330 0 0 {name=p5 lab=vinn}
 C {opin.sym} 2300 -350 0 0 {name=p6 lab=vout}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -380 0 0 {name=M1
-w=210u
+w=222.64u
 l=0.45u
-ng=20
+ng=22
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 -380 0 1 {name=M2
-w=210u
+w=222.64u
 l=0.45u
-ng=20
+ng=22
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1470 -520 0 0 {name=M3
-w=120u
+w=126.25u
 l=1u
-ng=24
+ng=25
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -90 0 1 {name=M4
-w=360u
+w=373.33u
 l=0.9u
-ng=36
+ng=37
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -90 0 0 {name=M5
-w=360u
+w=373.33u
 l=0.9u
-ng=36
+ng=37
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -260 0 1 {name=M6
-w=120u
+w=123.12u
 l=0.45u
 ng=12
 m=1
@@ -190,7 +190,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -260 0 1 {name=M7
-w=120u
+w=123.12u
 l=0.45u
 ng=12
 m=1
@@ -198,23 +198,23 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -560 0 1 {name=M8
-w=100u
+w=105.6u
 l=0.9u
-ng=10
+ng=11
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -560 0 0 {name=M9
-w=100u
+w=105.6u
 l=0.9u
-ng=10
+ng=11
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -440 0 1 {name=M10
-w=80u
+w=84u
 l=0.9u
 ng=8
 m=1
@@ -222,7 +222,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -440 0 0 {name=M11
-w=80u
+w=84u
 l=0.9u
 ng=8
 m=1

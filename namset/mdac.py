@@ -1,0 +1,537 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import ota as O
+from .kit import Kit
+from .schematic import read_sizes, write_sizes
+from .tables import TableError, Tables
+
+BOLTZMANN = 1.380649e-23
+CELSIUS = 273.15
+
+# sizing search
+GM_ID_STEP = 0.5
+TAIL_BISECTIONS = 24
+FULL_ATTEMPTS = 8
+TAIL_STEP = 1.01
+
+
+# stage equations
+
+def summing_node(cs, cf, cgg, parasitic, coupling=0.0):
+    """Every capacitance on sum."""
+    return cs + cf + coupling + cgg + parasitic
+
+
+def feedback_factor(cs, cf, cgg, parasitic, coupling=0.0):
+    return (cf + coupling) / summing_node(cs, cf, cgg, parasitic, coupling)
+
+
+def effective_load(load, output, cf, beta):
+    """The load, the OTA's own output capacitance and Cf in series with the rest of sum."""
+    return load + output + cf * (1 - beta)
+
+
+def time_constant(load_effective, beta, gm):
+    return load_effective / (beta * gm)
+
+
+def sampled_noise(temperature, c_node, cs, cf):
+    """Charge frozen on sum at the end of p1, referred to the input (V rms)."""
+    return math.sqrt(BOLTZMANN * (temperature + CELSIUS) * c_node) / (cs + cf)
+
+
+def amplifier_noise(thermal, flicker, beta, crossover, band):
+    """Output noise (V rms) of the closed loop in p2 for an input-referred density
+    thermal (V^2/Hz) plus flicker/f, with a single pole at the closed-loop bandwidth crossover."""
+    low, high = band
+    white = thermal / beta ** 2 * crossover * (math.atan(high / crossover) - math.atan(low / crossover))
+    pink = flicker / beta ** 2 * 0.5 * math.log(high ** 2 * (1 + (low / crossover) ** 2)
+                                                 / (low ** 2 * (1 + (high / crossover) ** 2)))
+    return math.sqrt(white + pink)
+
+
+def start_of_amplification(vin, vdac, vcm, cs, cf, c_sum, c_out):
+    """sum and vout just after p2 starts, before the OTA moves: vout (at vcm from its reset)
+    shares charge with the bottom plate of Cf (at vin), and Cs steps from vin to vdac.
+    c_sum is the rest of the summing node (gate and parasitic), c_out the load and OTA output."""
+    # node sum: cs (s - vdac) + cf (s - o) + c_sum s = (cs + cf) (vcm - vin) + c_sum vcm
+    # node vout: c_out o + cf (o - s) = c_out vcm + cf (vin - vcm)
+    matrix = np.array([[cs + cf + c_sum, -cf], [-cf, c_out + cf]])
+    right = np.array([(cs + cf) * (vcm - vin) + cs * vdac + c_sum * vcm, c_out * vcm + cf * (vin - vcm)])
+    summing, output = np.linalg.solve(matrix, right)
+    return float(summing), float(output)
+
+
+def settled_output(vin, vdac, cs, cf):
+    return (1 + cs / cf) * vin - cs / cf * vdac
+
+
+def settling(step, slew_rate, tau, error):
+    """Slewing then linear settling of a single-pole loop: the OTA slews until the remaining
+    step is slew_rate * tau, where the linear response would ask no faster edge."""
+    step = abs(step)
+    if step <= error:
+        return 0.0, 0.0
+    linear_start = slew_rate * tau
+    if step > linear_start:
+        slewing = step / slew_rate - tau
+        linear = tau * math.log(linear_start / error)
+    else:
+        slewing = 0.0
+        linear = tau * math.log(step / error)
+    return slewing, linear
+
+
+def worst(values, sense):
+    """Key of the worst entry: sense 'max' picks the largest value, 'min' the least."""
+    if not values:
+        raise ValueError("no values to pick the worst of")
+    pick = max if sense == "max" else min
+    if sense not in ("max", "min"):
+        raise ValueError(f"sense must be max or min, not {sense!r}")
+    return pick(values, key=lambda key: values[key])
+
+
+def mim_unit(side, area, fringe):
+    """cap_cmim of a square side (um): the kit's area and perimeter terms."""
+    return area * side ** 2 + fringe * 4 * side
+
+
+def residue_steps(spec):
+    """(segment, direction, vin, vdac) at both ends of the output range in each DAC segment."""
+    cases = []
+    ratio = spec.gain - 1
+    for level in spec.dac_levels:
+        for name, target in (("down", spec.output_low), ("up", spec.output_high)):
+            vin = (target + ratio * level) / spec.gain
+            cases.append((level, name, vin))
+    return cases
+
+
+# figures at one corner
+
+@dataclass
+class CornerFigures:
+    corner: object
+    cs: float
+    cf: float
+    cgg: float
+    c_node: float
+    beta: float
+    c_out: float
+    load_effective: float
+    gm: float
+    tau: float
+    slew_rate: float
+    tail: float
+    steps: list
+    slewing: float
+    linear: float
+    settle: float
+    crossover: float
+    phase_margin: float
+    gains_db: dict
+    sampled_noise: float
+    amplifier_noise: float
+    noise: float
+    noise_parts: dict
+    current: float
+    points: dict = field(repr=False, default_factory=dict)
+
+
+def step_times(spec, cs, cf, c_sum, c_out, slew_rate, tau):
+    results = []
+    for level, direction, vin in residue_steps(spec):
+        summing, start = start_of_amplification(vin, level, spec.vcm, cs, cf, c_sum, spec.load + c_out)
+        final = settled_output(vin, level, cs, cf)
+        slewing, linear = settling(final - start, slew_rate, tau, spec.settling_error)
+        results.append({"vdac": level, "direction": direction, "vin": vin, "start": start, "final": final,
+                        "step": final - start, "slewing": slewing, "linear": linear, "time": slewing + linear})
+    return results
+
+
+def corner_figures(spec, sizes, tables, corner, unit):
+    cs, cf = spec.cs_units * unit, spec.cf_units * unit
+    levels = (spec.output_low, (spec.output_low + spec.output_high) / 2, spec.output_high)
+    points = {level: O.operating_point(sizes, tables, corner.vdd, spec.vcm, level, spec.ibias) for level in levels}
+    middle = points[levels[1]]
+    gm = middle["M2"].gm
+    cgg = middle["M2"].cgg
+    c_node = summing_node(cs, cf, cgg, spec.sum_parasitic, spec.coupling)
+    beta = feedback_factor(cs, cf, cgg, spec.sum_parasitic, spec.coupling)
+    c_out = O.output_capacitance(middle) + spec.output_parasitic
+    load_effective = effective_load(spec.load, c_out, cf, beta)
+    tau = time_constant(load_effective, beta, gm)
+    tail = middle["M3"].id
+    slew_rate = tail / load_effective
+    steps = step_times(spec, cs, cf, cgg + spec.sum_parasitic, c_out, slew_rate, tau)
+    longest = max(steps, key=lambda item: item["time"])
+    crossover = beta * gm / (2 * math.pi * load_effective)
+    margin = O.phase_margin(crossover, O.poles(middle))
+    thermal, flicker, parts = O.input_noise_density(middle)
+    sampled = sampled_noise(corner.temperature, c_node, cs, cf)
+    amplifier = amplifier_noise(thermal, flicker, beta, crossover, spec.noise_band)
+    noise = math.sqrt(sampled ** 2 + (amplifier / spec.gain) ** 2)
+    current = max(O.supply_current(point) for point in points.values()) + spec.ibias
+    gains = {level: O.dc_gain_db(point) for level, point in points.items()}
+    return CornerFigures(
+        corner=corner, cs=cs, cf=cf, cgg=cgg, c_node=c_node, beta=beta, c_out=c_out,
+        load_effective=load_effective, gm=gm, tau=tau, slew_rate=slew_rate, tail=tail, steps=steps,
+        slewing=longest["slewing"], linear=longest["linear"], settle=longest["time"], crossover=crossover,
+        phase_margin=margin, gains_db=gains, sampled_noise=sampled, amplifier_noise=amplifier / spec.gain,
+        noise=noise, noise_parts=parts, current=current, points=points)
+
+
+# fast model for the search
+
+class CornerModel:
+    """One corner reduced to what the search needs: the tail and sink currents per um from
+    their bias diodes, the pair's gm, gate capacitance and noise against current density,
+    and per-ampere figures of the devices whose density the bias network fixes."""
+
+    def __init__(self, spec, tables, corner, kept, design):
+        self.corner = corner
+        n, p = tables.of(O.NMOS), tables.of(O.PMOS)
+        vdd = corner.vdd
+        local = O.design_point(spec, tables, kept, vdd)
+        self.tail = local["tail"] / design["tail"]
+        self.sink = local["sink"] / design["sink"]
+        sink = n.point(spec.ota["sink"].l, O.gate_voltage(n, kept["M17"], spec.ibias), local["fb"], 0.0)
+        self.sink_noise = (sink["sid"] / sink["id"], sink["sfl"] / sink["id"])
+
+        pair = spec.ota["pair"]
+        grid = p.axes[1]
+        grid = grid[grid > 0.3]
+        vsb = min(max(vdd - spec.vcm - 1.1, 0.0), 1.8)
+        values = {name: p.lookup(name, pair.l, grid, O.NOMINAL["pair"]["vds"], vsb)
+                  for name in ("id", "gm", "cgg", "sid", "sfl")}
+        usable = np.all([values[name] > 0 for name in values], axis=0)
+        self.pair_log_density = np.log(values["id"][usable])
+        if np.any(np.diff(self.pair_log_density) <= 0):
+            raise O.SizingError(f"the pair's current does not rise with VSG at {corner.name}")
+        self.pair = {name: np.log(values[name][usable]) for name in ("gm", "cgg", "sid", "sfl")}
+
+        self.per_ampere = {}
+        for role, table in (("cascode_n", n), ("mirror_p", p), ("cascode_p", p)):
+            nominal = O.NOMINAL[role]
+            probe = O.Mos(role, 1.0, spec.ota[role].l, 1)
+            vgs = O.gate_voltage(table, probe, design[role], vds=nominal["vds"], vsb=nominal["vsb"])
+            point = table.point(spec.ota[role].l, vgs, nominal["vds"], nominal["vsb"])
+            self.per_ampere[role] = {name: point[name] / point["id"] for name in ("cdd", "sid", "sfl")}
+
+    def pair_at(self, density):
+        x = math.log(density)
+        if not self.pair_log_density[0] <= x <= self.pair_log_density[-1]:
+            return None
+        return {name: math.exp(np.interp(x, self.pair_log_density, curve)) for name, curve in self.pair.items()}
+
+
+def fast_figures(spec, model, tail_current, pair_width, unit, correction=None):
+    corner = model.corner
+    noise_scale, time_scale, current_scale = (correction or {}).get(corner.name, (1.0, 1.0, 1.0))
+    cs, cf = spec.cs_units * unit, spec.cf_units * unit
+    tail = tail_current * model.tail
+    sink = (0.5 + spec.cascode_ratio) * tail_current * model.sink
+    branch = sink - tail / 2
+    pair = model.pair_at(tail / 2 / pair_width)
+    if branch <= 0 or pair is None:
+        return None
+    gm, cgg = pair["gm"] * pair_width, pair["cgg"] * pair_width
+    c_out = branch * (model.per_ampere["cascode_n"]["cdd"] + model.per_ampere["cascode_p"]["cdd"]) + spec.output_parasitic
+    beta = feedback_factor(cs, cf, cgg, spec.sum_parasitic, spec.coupling)
+    load_effective = effective_load(spec.load, c_out, cf, beta)
+    tau = time_constant(load_effective, beta, gm)
+    steps = step_times(spec, cs, cf, cgg + spec.sum_parasitic, c_out, tail / load_effective, tau)
+    thermal = (2 * pair["sid"] * pair_width + 2 * sink * model.sink_noise[0]
+               + 2 * branch * model.per_ampere["mirror_p"]["sid"]) / gm ** 2
+    flicker = (2 * pair["sfl"] * pair_width + 2 * sink * model.sink_noise[1]
+               + 2 * branch * model.per_ampere["mirror_p"]["sfl"]) / gm ** 2
+    crossover = beta * gm / (2 * math.pi * load_effective)
+    sampled = sampled_noise(corner.temperature, summing_node(cs, cf, cgg, spec.sum_parasitic, spec.coupling), cs, cf)
+    amplifier = amplifier_noise(thermal, flicker, beta, crossover, spec.noise_band) / spec.gain * noise_scale
+    current = (tail + 2 * branch + spec.bias_current + spec.booster_current + spec.ibias) * current_scale
+    return {"settle": max(item["time"] for item in steps) * time_scale, "noise": math.hypot(sampled, amplifier),
+            "amplifier": amplifier / noise_scale, "sampled": sampled, "current": current / current_scale}
+
+
+# the solver
+
+def check_tables(spec, tables):
+    """Every table that the Spec's corners need, with every fault named at once."""
+    faults = []
+    for corner in spec.corners:
+        for device in (O.NMOS, O.PMOS):
+            try:
+                tables.get(device, corner.process, table_temperature(corner))
+            except (TableError, O.SizingError) as error:
+                faults.append(str(error))
+    if faults:
+        raise TableError("namset will not size with these tables:\n  " + "\n  ".join(faults))
+
+
+def table_temperature(corner):
+    if corner.temperature != round(corner.temperature):
+        raise TableError(f"corner {corner.name} is at {corner.temperature:g} C; tables are built at whole degrees")
+    return int(round(corner.temperature))
+
+
+def corner_tables(tables, corner):
+    temperature = table_temperature(corner)
+    return O.CornerTables(tables.get(O.NMOS, corner.process, temperature),
+                          tables.get(O.PMOS, corner.process, temperature))
+
+
+def sizing_corner(spec):
+    for corner in spec.corners:
+        if corner.process == "tt" and corner.temperature == 27:
+            return corner
+    raise O.SizingError("the Spec has no tt corner at 27 C, at which the devices are sized")
+
+
+@dataclass
+class Sizing:
+    spec: object
+    unit_side: float
+    units: dict
+    sizes: dict
+    tail_current: float
+    pair_gm_id: float
+    corners: dict
+    attempts: list
+    tables: object
+    schematic: Path
+
+    def worst(self, name, sense):
+        return worst({key: getattr(figures, name) for key, figures in self.corners.items()}, sense)
+
+    def misses(self):
+        return misses(self.spec, {key: {"settle": f.settle, "noise": f.noise, "current": f.current,
+                                        "gain": min(f.gains_db.values()), "phase_margin": f.phase_margin}
+                                  for key, f in self.corners.items()})
+
+    def table(self):
+        return render(self)
+
+    def write(self, path=None):
+        path = Path(path) if path else self.schematic
+        wanted = {name: {"w": mos.w, "l": mos.l, "ng": mos.ng} for name, mos in self.sizes.items() if name in O.SIZED}
+        return write_sizes(path, wanted)
+
+
+def misses(spec, figures):
+    """Rows of the Spec that the predicted figures break, one line each, at their worst corner."""
+    rows = (("settle", "max", spec.settling_time, "settling time", 1e9, "ns"),
+            ("noise", "max", spec.noise_limit, "noise", 1e6, "uV"),
+            ("current", "max", spec.current_limit, "current", 1e6, "uA"))
+    found = []
+    for key, sense, limit, label, scale, unit in rows:
+        corner = worst({name: values[key] for name, values in figures.items()}, sense)
+        value = figures[corner][key]
+        if value > limit:
+            found.append(f"{label} {value * scale:.4g} {unit} at {corner}, limit {limit * scale:.4g} {unit}")
+    return found
+
+
+def size_mdac(spec, tables=None, schematic=None, progress=None):
+    kit = Kit(spec.kit)
+    tables = tables if tables is not None else Tables(kit=kit)
+    check_tables(spec, tables)
+    schematic = Path(schematic) if schematic else default_schematic(spec)
+    drawn = read_sizes(schematic)
+    missing = [name for name in O.KEPT + O.SIZED if name not in drawn]
+    if missing:
+        raise O.SizingError(f"{schematic} lacks {', '.join(missing)}")
+    kept = {name: O.Mos(name, drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) for name in O.KEPT}
+    mim = kit.mim
+    nominal = sizing_corner(spec)
+    nominal_tables = corner_tables(tables, nominal)
+    design = O.design_point(spec, nominal_tables, kept, nominal.vdd)
+    models = [CornerModel(spec, corner_tables(tables, corner), corner, kept, design) for corner in spec.corners]
+    low, high = spec.unit_side
+    sides = [round(low + index * spec.side_step, 6)
+             for index in range(int(round((high - low) / spec.side_step)) + 1)]
+    gm_ids = np.arange(spec.ota["pair"].gm_id[0], spec.ota["pair"].gm_id[1] + 1e-9, GM_ID_STEP)
+    densities = {float(g): O.pair_density(spec, nominal_tables, float(g)) for g in gm_ids}
+
+    def units_at(side):
+        return {corner.name: mim_unit(side, *mim[corner.cap]) for corner in spec.corners}
+
+    def fast(tail, width, units, correction):
+        results = {}
+        for model in models:
+            figures = fast_figures(spec, model, tail, width, units[model.corner.name], correction)
+            if figures is None:
+                return None
+            results[model.corner.name] = figures
+        return results
+
+    def settles(found):
+        return found is not None and max(item["settle"] for item in found.values()) <= spec.settling_time
+
+    def least_tail(side, correction):
+        units = units_at(side)
+        best = None
+        for g, density in densities.items():
+            low_tail, high_tail = 1e-6, spec.current_limit
+            if not settles(fast(high_tail, high_tail / 2 / density, units, correction)):
+                continue
+            for _ in range(TAIL_BISECTIONS):
+                middle = (low_tail + high_tail) / 2
+                if settles(fast(middle, middle / 2 / density, units, correction)):
+                    high_tail = middle
+                else:
+                    low_tail = middle
+            if best is None or high_tail < best[0]:
+                best = (high_tail, g, high_tail / 2 / density)
+        if best is None:
+            return None
+        tail, g, width = best
+        found = fast(tail, width, units, correction)
+        return {"side": side, "tail": tail, "gm_id": g, "width": width,
+                "noise": max(item["noise"] for item in found.values()),
+                "current": max(item["current"] for item in found.values())}
+
+    def meets(candidate):
+        return (candidate is not None and candidate["noise"] <= spec.noise_aim
+                and candidate["current"] <= spec.current_aim)
+
+    def search(correction):
+        """The least unit that meets the noise aim within the current aim, found by bisection
+        on the unit side, since noise falls as the unit grows; when no unit does, the unit of least
+        noise among those within the current aim."""
+        cache = {}
+
+        def at(index):
+            if index not in cache:
+                cache[index] = least_tail(sides[index], correction)
+                found = cache[index]
+                if progress and found:
+                    progress(f"  unit {found['side']:.2f} um: tail {found['tail'] * 1e6:.1f} uA at gm/ID "
+                             f"{found['gm_id']:g}, noise {found['noise'] * 1e6:.1f} uV, current "
+                             f"{found['current'] * 1e6:.1f} uA")
+            return cache[index]
+
+        if meets(at(len(sides) - 1)):
+            low_index, high_index = -1, len(sides) - 1
+            while high_index - low_index > 1:
+                middle = (low_index + high_index) // 2
+                if meets(at(middle)):
+                    high_index = middle
+                else:
+                    low_index = middle
+            return at(high_index)
+        coarse = range(0, len(sides), max(1, len(sides) // 16))
+        within = [at(index) for index in coarse if at(index) and at(index)["current"] <= spec.current_aim]
+        if not within:
+            raise O.SizingError(f"no unit from {low:g} to {high:g} um settles in {spec.settling_time * 1e9:g} ns "
+                                f"within the current aim of {spec.current_aim * 1e6:g} uA")
+        return min(within, key=lambda item: item["noise"])
+
+    # search on the reduced model, then evaluate every device at its real bias and correct the model
+    correction = {}
+    attempts = []
+    retry = False
+    for attempt in range(FULL_ATTEMPTS):
+        if progress:
+            progress(f"search {attempt + 1}")
+        if not retry:
+            chosen = search(correction)
+        retry = False
+        units = units_at(chosen["side"])
+        sizes = O.size_ota(spec, design, chosen["tail"], chosen["width"], kept)
+        corners = {corner.name: corner_figures(spec, sizes, corner_tables(tables, corner), corner, units[corner.name])
+                   for corner in spec.corners}
+        settle = max(f.settle for f in corners.values())
+        noise = max(f.noise for f in corners.values())
+        attempts.append(dict(chosen, full_settle=settle, full_noise=noise))
+        if progress:
+            progress(f"  sized circuit: settling {settle * 1e9:.2f} ns, noise {noise * 1e6:.1f} uV")
+        fresh = {}
+        for model in models:
+            name = model.corner.name
+            reduced = fast_figures(spec, model, chosen["tail"], chosen["width"], units[name])
+            fresh[name] = (corners[name].amplifier_noise / reduced["amplifier"], corners[name].settle / reduced["settle"],
+                           corners[name].current / reduced["current"])
+        current = max(f.current for f in corners.values())
+        settled = settle <= spec.settling_time and current <= spec.current_aim and noise <= spec.noise_aim
+        if settled:
+            break
+        if converged(fresh, correction):
+            if settle <= spec.settling_time:
+                break
+            # the model has converged but the sized circuit is just slow: more tail, same gm/ID
+            chosen = dict(chosen, tail=chosen["tail"] * TAIL_STEP, width=chosen["width"] * TAIL_STEP)
+            retry = True
+        correction = fresh
+    return Sizing(spec=spec, unit_side=chosen["side"], units=units, sizes=sizes, tail_current=chosen["tail"],
+                  pair_gm_id=chosen["gm_id"], corners=corners, attempts=attempts, tables=tables,
+                  schematic=schematic)
+
+
+def converged(fresh, previous, tolerance=0.01):
+    if not previous:
+        return False
+    return all(abs(new / old - 1) <= tolerance
+               for name in fresh for new, old in zip(fresh[name], previous[name]))
+
+
+def default_schematic(spec):
+    root = Path(spec.path).resolve().parent.parent if spec.path else Path.cwd()
+    return root / "xschem" / "ota.sch"
+
+
+# printout
+
+ROLE_OF = {name: role for role, names in O.ROLES.items() for name in names}
+
+
+def render(sizing):
+    spec = sizing.spec
+    nominal = sizing_corner(spec)
+    figures = sizing.corners[nominal.name]
+    middle = figures.points[(spec.output_low + spec.output_high) / 2]
+    lines = [f"namset size {spec.stage}: gain {spec.gain:g}, output {spec.output_low:g} to {spec.output_high:g} V, "
+             f"fclk {spec.fclk / 1e6:g} MHz, load {spec.load * 1e12:g} pF, settling to {spec.settling_accuracy:g} "
+             f"of {spec.output_span:g} V in {spec.settling_time * 1e9:g} ns",
+             f"tables: {sizing.tables.folder}", ""]
+    typical = sizing.units[nominal.name]
+    lines += [f"capacitors: unit cap_cmim {sizing.unit_side:.2f} x {sizing.unit_side:.2f} um, "
+              f"{typical * 1e15:.2f} fF at typ; Cs {spec.cs_units} units {spec.cs_units * typical * 1e15:.1f} fF, "
+              f"Cf {spec.cf_units} units {spec.cf_units * typical * 1e15:.1f} fF", ""]
+    lines.append(f"devices at {nominal.name} with vout at {middle.vout:g} V:")
+    lines.append(f"{'device':<8}{'role':<11}{'W um':>9}{'L um':>7}{'ng':>5}{'I uA':>9}{'gm/ID':>8}{'VDS V':>8}{'Vdsat V':>9}")
+    for name in O.SIZED + O.KEPT:
+        mos = sizing.sizes[name]
+        device = middle[name]
+        lines.append(f"{name:<8}{ROLE_OF.get(name, 'kept'):<11}{mos.w:>9.2f}{mos.l:>7.2f}{mos.ng:>5d}"
+                     f"{device.id * 1e6:>9.2f}{device.gm / device.id:>8.2f}{device.vds:>8.3f}{device.vdsat:>9.3f}")
+    lines.append("")
+    header = (f"{'corner':<12}{'beta':>7}{'Cg fF':>7}{'CL fF':>7}{'tau ns':>8}{'SR V/us':>9}{'slew ns':>9}"
+              f"{'lin ns':>8}{'set ns':>8}{'A0.3 dB':>9}{'A0.9 dB':>9}{'A1.5 dB':>9}{'PM deg':>8}"
+              f"{'fc MHz':>8}{'kTC uV':>8}{'amp uV':>8}{'tot uV':>8}{'I uA':>8}")
+    lines.append(header)
+    for name, f in sizing.corners.items():
+        gains = list(f.gains_db.values())
+        lines.append(f"{name:<12}{f.beta:>7.4f}{f.cgg * 1e15:>7.1f}{f.load_effective * 1e15:>7.0f}{f.tau * 1e9:>8.3f}"
+                     f"{f.slew_rate / 1e6:>9.1f}{f.slewing * 1e9:>9.2f}{f.linear * 1e9:>8.2f}{f.settle * 1e9:>8.2f}"
+                     f"{gains[0]:>9.1f}{gains[1]:>9.1f}{gains[2]:>9.1f}{f.phase_margin:>8.1f}"
+                     f"{f.crossover / 1e6:>8.1f}{f.sampled_noise * 1e6:>8.1f}{f.amplifier_noise * 1e6:>8.1f}"
+                     f"{f.noise * 1e6:>8.1f}{f.current * 1e6:>8.1f}")
+    lines.append("")
+    for label, key, sense in (("settling", "settle", "max"), ("noise", "noise", "max"),
+                              ("current", "current", "max"), ("phase margin", "phase_margin", "min")):
+        lines.append(f"worst {label}: {sizing.worst(key, sense)}")
+    gain_corner = worst({name: min(f.gains_db.values()) for name, f in sizing.corners.items()}, "min")
+    lines.append(f"worst gain: {gain_corner}")
+    lines.append("")
+    lines.append("noise parts at the worst noise corner, input-referred thermal density (nV/rtHz):")
+    noisy = sizing.corners[sizing.worst("noise", "max")]
+    parts = sorted(noisy.noise_parts.items(), key=lambda item: -item[1])
+    lines.append("  " + ", ".join(f"{name} {math.sqrt(value) * 1e9:.2f}" for name, value in parts))
+    found = sizing.misses()
+    lines.append("misses: " + ("; ".join(found) if found else "none"))
+    return "\n".join(lines) + "\n"

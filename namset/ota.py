@@ -1,0 +1,433 @@
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+from scipy.optimize import brentq
+
+from .tables import TableError
+
+NMOS = "sg13_hv_nmos"
+PMOS = "sg13_hv_pmos"
+BOLTZMANN = 1.380649e-23
+
+# sized by the solver, with the devices of each role
+ROLES = {
+    "pair": ("M1", "M2"),
+    "tail": ("M3",),
+    "sink": ("M4", "M5"),
+    "cascode_n": ("M6", "M7"),
+    "mirror_p": ("M8", "M9"),
+    "cascode_p": ("M10", "M11"),
+}
+SIZED = tuple(name for names in ROLES.values() for name in names)
+
+# bias network and booster, kept as drawn
+KEPT = tuple(f"M{number}" for number in range(12, 27))
+
+MODELS = {name: PMOS for name in ("M1", "M2", "M3", "M8", "M9", "M10", "M11", "M12", "M13", "M14",
+                                  "M19", "M21", "M22", "M24")}
+MODELS.update({f"M{number}": NMOS for number in range(1, 27) if f"M{number}" not in MODELS})
+
+# where each device's drain noise current lands, relative to the output current:
+# the pair, sinks and mirror fully, the cascodes through their source degeneration,
+# the booster and the replica through the sink drain; the tail and the cascode and
+# sink gate lines are common to both branches and cancel in the mirror
+SIGNAL_PATH = ("M1", "M2", "M4", "M5", "M8", "M9")
+BOOSTER = ("M13", "M14", "M15", "M16")
+
+# bias at which the gm/ID of a role is looked up before the real one is known
+NOMINAL = {
+    "pair": {"vds": 1.8, "vsb": 1.3},
+    "cascode_n": {"vds": 0.7, "vsb": 0.18},
+    "mirror_p": {"vds": 0.35, "vsb": 0.0},
+    "cascode_p": {"vds": 1.9, "vsb": 0.35},
+}
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    w: float
+    l: float
+    ng: int
+
+    @property
+    def model(self):
+        return MODELS[self.name]
+
+
+def fingers(width, finger_width, even=False):
+    count = max(1, round(width / finger_width))
+    if even:
+        count = max(2, 2 * round(width / (2 * finger_width)))
+    return count
+
+
+def quantise(name, width, length, finger_width, even=False):
+    count = fingers(width, finger_width, even)
+    return Mos(name, round(width / count, 2) * count, length, count)
+
+
+# table access
+
+class CornerTables:
+    """The NMOS and PMOS tables of one process corner and temperature."""
+
+    def __init__(self, nmos, pmos):
+        self.tables = {NMOS: nmos, PMOS: pmos}
+
+    def of(self, mos_or_model):
+        model = mos_or_model if isinstance(mos_or_model, str) else mos_or_model.model
+        return self.tables[model]
+
+
+def current(table, mos, vgs, vds, vsb):
+    return mos.w * table.lookup("id", mos.l, vgs, vds, vsb)
+
+
+def gate_voltage(table, mos, target, vds=None, vsb=0.0):
+    """VGS at which the device carries target; vds None makes it a diode."""
+    grid = table.axes[1]
+    grid = grid[grid >= 0.05]
+    drains = grid if vds is None else vds
+    currents = mos.w * table.lookup("id", mos.l, grid, drains, vsb)
+    above = np.nonzero(currents >= target)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise SizingError(f"{mos.name} ({mos.w:g}/{mos.l:g} um) cannot carry {target * 1e6:.3g} uA "
+                          f"at VDS = {'VGS' if vds is None else f'{vds:.3f} V'} in {table.path.name}")
+    index = int(above[0])
+
+    def excess(vgs):
+        return mos.w * table.lookup("id", mos.l, vgs, vgs if vds is None else vds, vsb) - target
+
+    return brentq(excess, grid[index - 1], grid[index], xtol=1e-7)
+
+
+def drain_voltage(table, mos, vgs, target, vsb=0.0, low=0.05, high=1.5):
+    """VDS at which the device carries target, or None when it cannot even in saturation."""
+    def excess(vds):
+        return current(table, mos, vgs, vds, vsb) - target
+    if excess(high) < 0:
+        return None
+    if excess(low) > 0:
+        return low
+    return brentq(excess, low, high, xtol=1e-7)
+
+
+@dataclass
+class Device:
+    """A device at its operating point; small-signal values are for the whole width."""
+    mos: Mos
+    vgs: float
+    vds: float
+    vsb: float
+    values: dict
+
+    def __getattr__(self, name):
+        values = self.__dict__.get("values")
+        if values is not None and name in values:
+            return values[name]
+        raise AttributeError(name)
+
+
+def bias(table, mos, vgs, vds, vsb):
+    if vds < 0.05:
+        raise SizingError(f"{mos.name} has VDS = {vds * 1e3:.0f} mV, below the tables' 50 mV")
+    point = table.point(mos.l, vgs, vds, vsb)
+    values = {name: (value if name in ("vth", "vdsat") else value * mos.w) for name, value in point.items()}
+    return Device(mos, vgs, vds, vsb, values)
+
+
+# operating point
+
+@dataclass
+class OperatingPoint:
+    vout: float
+    nodes: dict
+    devices: dict
+    booster_gain: float
+    notes: list
+
+    def __getitem__(self, name):
+        return self.devices[name]
+
+
+def operating_point(sizes, tables, vdd, vcm, vout, ibias):
+    """Node voltages and every device's bias with the output held at vout."""
+    mos = sizes
+    n, p = tables.of(NMOS), tables.of(PMOS)
+
+    # references
+    vgs17 = gate_voltage(n, mos["M17"], ibias)
+    vsg19 = 0.9
+    for _ in range(3):
+        i18 = current(n, mos["M18"], vgs17, vdd - vsg19, 0.0)
+        vsg19 = gate_voltage(p, mos["M19"], i18)
+    vbp = vdd - vsg19
+
+    vbnc = 0.7
+    for _ in range(3):
+        i22 = current(p, mos["M22"], vsg19, vdd - vbnc, 0.0)
+        vbnc = gate_voltage(n, mos["M23"], i22)
+
+    vbpc = vdd - 1.0
+    for _ in range(3):
+        i20 = current(n, mos["M20"], vgs17, vbpc, 0.0)
+        vbpc = vdd - gate_voltage(p, mos["M21"], i20)
+
+    # replica: M26 sets vref at the current that M24 sources, and M25 takes up the rest of
+    # the voltage; only when M25 cannot pass that current at its gate does it set vref
+    i24 = current(p, mos["M24"], vsg19, vsg19, 0.0)
+    vref = replica_voltage(n, mos, vgs17, vbnc, i24, vdd)
+    fb = vref
+
+    # tail and pair
+    tail = vcm + 1.1
+    for _ in range(4):
+        itail = current(p, mos["M3"], vsg19, vdd - tail, 0.0)
+        vsg1 = gate_voltage(p, mos["M2"], itail / 2, vds=tail - fb, vsb=vdd - tail)
+        tail = vcm + vsg1
+
+    # mirror side: sink, plain cascode, mirror diode and its cascode
+    fa, na, pa = fb, vdd - 0.9, vbpc + 1.0
+    for _ in range(4):
+        i4 = current(n, mos["M4"], vgs17, fa, 0.0)
+        icascode_a = i4 - itail / 2
+        if icascode_a <= 0:
+            raise SizingError(f"the sink M4 carries {i4 * 1e6:.1f} uA, less than half the tail's {itail * 1e6:.1f} uA")
+        vgs6 = gate_voltage(n, mos["M6"], icascode_a, vds=max(na - fa, 0.05), vsb=fa)
+        fa = vbnc - vgs6
+        vsg10 = gate_voltage(p, mos["M10"], icascode_a, vds=max(pa - na, 0.05), vsb=vdd - pa)
+        pa = vbpc + vsg10
+        vsg8 = gate_voltage(p, mos["M8"], icascode_a, vds=max(vdd - pa, 0.05))
+        na = vdd - vsg8
+    if fa < 0.05:
+        raise SizingError(f"the cascode M6 leaves the sink M4 {fa * 1e3:.0f} mV")
+
+    # output side
+    i5 = current(n, mos["M5"], vgs17, fb, 0.0)
+    icascode_b = i5 - itail / 2
+    if icascode_b <= 0:
+        raise SizingError(f"the sink M5 carries {i5 * 1e6:.1f} uA, less than half the tail's {itail * 1e6:.1f} uA")
+    if vout - fb < 0.05:
+        raise SizingError(f"vout = {vout:g} V leaves the boosted cascode M7 {(vout - fb) * 1e3:.0f} mV")
+    vgs7 = gate_voltage(n, mos["M7"], icascode_b, vds=vout - fb, vsb=fb)
+    vboost = fb + vgs7
+    pb = vbpc + 1.0
+    for _ in range(4):
+        i9 = current(p, mos["M9"], vsg8, max(vdd - pb, 0.05), 0.0)
+        if vdd - pb <= 0.05 or pb - vout <= 0.05:
+            break
+        vsg11 = gate_voltage(p, mos["M11"], i9, vds=pb - vout, vsb=vdd - pb)
+        pb = vbpc + vsg11
+    if vdd - pb < 0.05 or pb - vout < 0.05:
+        raise SizingError(f"vout = {vout:g} V leaves the PMOS cascode M11 or the mirror M9 below 50 mV")
+
+    # booster; its input wells sit at vdd, which can put VSB beyond the tables
+    notes = []
+    body_limit = p.axes[3][-1]
+    i12 = current(p, mos["M12"], vsg19, vsg19, 0.0)
+    vgs15 = gate_voltage(n, mos["M15"], i12 / 2)
+    btail = fb + 1.2
+    for _ in range(3):
+        vsg13 = gate_voltage(p, mos["M13"], i12 / 2, vds=max(btail - vboost, 0.05), vsb=min(vdd - btail, body_limit))
+        btail = fb + vsg13
+    vsg14 = vsg13
+    booster_body = min(vdd - btail, body_limit)
+    if vdd - btail > body_limit:
+        notes.append(f"M13 and M14 taken at VSB = {body_limit:g} V, not {vdd - btail:.2f} V")
+
+    nodes = {"vdd": vdd, "vbp": vbp, "vbnc": vbnc, "vbpc": vbpc, "ibias": vgs17, "vref": vref, "fb": fb,
+             "fa": fa, "tail": tail, "na": na, "pa": pa, "pb": pb, "vout": vout, "vboost": vboost,
+             "btail": btail, "bd": vgs15}
+    devices = {
+        "M1": bias(p, mos["M1"], vsg1, tail - fa, vdd - tail),
+        "M2": bias(p, mos["M2"], vsg1, tail - fb, vdd - tail),
+        "M3": bias(p, mos["M3"], vsg19, vdd - tail, 0.0),
+        "M4": bias(n, mos["M4"], vgs17, fa, 0.0),
+        "M5": bias(n, mos["M5"], vgs17, fb, 0.0),
+        "M6": bias(n, mos["M6"], vgs6, na - fa, fa),
+        "M7": bias(n, mos["M7"], vgs7, vout - fb, fb),
+        "M8": bias(p, mos["M8"], vsg8, vdd - pa, 0.0),
+        "M9": bias(p, mos["M9"], vsg8, vdd - pb, 0.0),
+        "M10": bias(p, mos["M10"], vsg10, pa - na, vdd - pa),
+        "M11": bias(p, mos["M11"], pb - vbpc, pb - vout, vdd - pb),
+        "M12": bias(p, mos["M12"], vsg19, vdd - btail, 0.0),
+        "M13": bias(p, mos["M13"], vsg13, max(btail - vboost, 0.05), booster_body),
+        "M14": bias(p, mos["M14"], vsg14, max(btail - vgs15, 0.05), booster_body),
+        "M15": bias(n, mos["M15"], vgs15, vgs15, 0.0),
+        "M16": bias(n, mos["M16"], vgs15, vboost, 0.0),
+        "M17": bias(n, mos["M17"], vgs17, vgs17, 0.0),
+        "M18": bias(n, mos["M18"], vgs17, vbp, 0.0),
+        "M19": bias(p, mos["M19"], vsg19, vsg19, 0.0),
+        "M20": bias(n, mos["M20"], vgs17, vbpc, 0.0),
+        "M21": bias(p, mos["M21"], vdd - vbpc, vdd - vbpc, 0.0),
+        "M22": bias(p, mos["M22"], vsg19, vdd - vbnc, 0.0),
+        "M23": bias(n, mos["M23"], vbnc, vbnc, 0.0),
+        "M24": bias(p, mos["M24"], vsg19, vsg19, 0.0),
+        "M25": bias(n, mos["M25"], vbnc - vref, vdd - 0.3 - vref, vref),
+        "M26": bias(n, mos["M26"], vgs17, vref, 0.0),
+    }
+    m13, m16 = devices["M13"], devices["M16"]
+    booster_gain = m13.gm / (m13.gds + m16.gds)
+    return OperatingPoint(vout, nodes, devices, booster_gain, notes)
+
+
+# small-signal figures
+
+def output_resistance(op):
+    """Looking down through the boosted cascode and up through the PMOS cascode."""
+    m2, m5, m7, m9, m11 = (op[name] for name in ("M2", "M5", "M7", "M9", "M11"))
+    r_fb = 1 / (m5.gds + m2.gds)
+    r7 = 1 / m7.gds
+    down = r7 + r_fb + (m7.gm * (1 + op.booster_gain) + m7.gmb) * r7 * r_fb
+    r9, r11 = 1 / m9.gds, 1 / m11.gds
+    up = r11 + r9 + (m11.gm + m11.gmb) * r11 * r9
+    return down, up
+
+
+def dc_gain(op):
+    down, up = output_resistance(op)
+    return op["M1"].gm * down * up / (down + up)
+
+
+def dc_gain_db(op):
+    return 20 * math.log10(dc_gain(op))
+
+
+def noise_weights(op):
+    """Share of each device's drain noise current that reaches the output, as a power ratio."""
+    m2, m4, m5, m6, m7, m8, m9, m11, m13 = (op[name] for name in ("M2", "M4", "M5", "M6", "M7", "M8", "M9", "M11", "M13"))
+    g_fb = m5.gds + m2.gds
+    g_fa = m4.gds + op["M1"].gds
+    weights = {name: 0.0 for name in op.devices}
+    for name in SIGNAL_PATH:
+        weights[name] = 1.0
+    weights["M7"] = (1 / (1 + (m7.gm * (1 + op.booster_gain) + m7.gmb) / g_fb)) ** 2
+    weights["M6"] = (1 / (1 + (m6.gm + m6.gmb) / g_fa)) ** 2
+    weights["M11"] = (1 / (1 + (m11.gm + m11.gmb) / m9.gds)) ** 2
+    weights["M10"] = (1 / (1 + (op["M10"].gm + op["M10"].gmb) / m8.gds)) ** 2
+    for name in BOOSTER:
+        weights[name] = (g_fb / m13.gm) ** 2
+
+    # the booster copies vref to fb, and vref is the drain of M26, which carries M24's current
+    # at a low conductance, so replica and bias-line noise reach the output amplified
+    replica = (g_fb / (op["M26"].gds + op["M24"].gds)) ** 2
+    weights["M24"] = weights["M26"] = replica
+    weights["M18"] = weights["M19"] = replica * (op["M24"].gm / op["M19"].gm) ** 2
+    # M17's noise moves the gates of M18 and M26 together, and the two paths oppose at vref
+    through_m24 = op["M24"].gm * op["M18"].gm / op["M19"].gm
+    weights["M17"] = replica * ((through_m24 - op["M26"].gm) / op["M17"].gm) ** 2
+    return weights
+
+
+def input_noise_density(op):
+    """Differential input-referred thermal density (V^2/Hz) and flicker density at 1 Hz."""
+    weights = noise_weights(op)
+    gm = op["M1"].gm
+    thermal = sum(weights[name] * device.sid for name, device in op.devices.items()) / gm ** 2
+    flicker = sum(weights[name] * device.sfl for name, device in op.devices.items()) / gm ** 2
+    parts = {name: weights[name] * (device.sid) / gm ** 2 for name, device in op.devices.items() if weights[name] > 0}
+    return thermal, flicker, parts
+
+
+def supply_current(op):
+    names = ("M3", "M8", "M9", "M12", "M19", "M21", "M22", "M24")
+    return sum(op[name].id for name in names)
+
+
+def poles(op):
+    """Non-dominant poles (Hz): folding node, PMOS cascode source and the mirror node."""
+    d = op.devices
+    c_fold = d["M2"].cdd + d["M5"].cdd + d["M7"].cgs + d["M13"].cgg
+    c_source = d["M9"].cdd + d["M11"].cgs
+    c_mirror = d["M8"].cgg + d["M9"].cgg + d["M10"].cdd + d["M6"].cdd
+    return {
+        "fold": d["M7"].gm / (2 * math.pi * c_fold),
+        "cascode_p": (d["M11"].gm + d["M11"].gmb) / (2 * math.pi * c_source),
+        "mirror": d["M8"].gm / (2 * math.pi * c_mirror),
+    }
+
+
+def phase_margin(crossover, pole):
+    """Degrees; the mirror pole comes with a zero at twice its frequency."""
+    lag = math.atan(crossover / pole["fold"]) + math.atan(crossover / pole["cascode_p"])
+    lag += math.atan(crossover / pole["mirror"]) - math.atan(crossover / (2 * pole["mirror"]))
+    return 90 - math.degrees(lag)
+
+
+def output_capacitance(op):
+    return op["M7"].cdd + op["M11"].cdd
+
+
+# sizing by gm/ID
+
+def density_at(table, gm_id, length, nominal):
+    point = table.gmid(gm_id, length, nominal["vds"], nominal["vsb"])
+    return point["id"]
+
+
+def design_point(spec, tables, kept, vdd):
+    """Current densities (A/um) at the sizing corner: the tail and sinks from their bias
+    diodes, the cascodes and the mirror from their gm/ID."""
+    n, p = tables.of(NMOS), tables.of(PMOS)
+    ota = spec.ota
+    vgs17 = gate_voltage(n, kept["M17"], spec.ibias)
+    vsg19 = gate_voltage(p, kept["M19"], current(n, kept["M18"], vgs17, vdd - 0.9, 0.0))
+    fb = sink_drain(spec.ibias, tables, kept, vdd)
+    design = {
+        "vdd": vdd,
+        "fb": fb,
+        "tail": current(p, Mos("M3", 1.0, ota["tail"].l, 1), vsg19, vdd - spec.vcm - 1.1, 0.0),
+        "sink": current(n, Mos("M5", 1.0, ota["sink"].l, 1), vgs17, fb, 0.0),
+    }
+    for role, table in (("cascode_n", n), ("mirror_p", p), ("cascode_p", p)):
+        design[role] = density_at(table, ota[role].gm_id, ota[role].l, NOMINAL[role])
+    return design
+
+
+def pair_density(spec, tables, gm_id):
+    return density_at(tables.of(PMOS), gm_id, spec.ota["pair"].l, NOMINAL["pair"])
+
+
+def size_ota(spec, design, tail_current, pair_width, kept):
+    """Sizes of the folded cascode for a tail current (A) at the sizing corner, with ibias fixed."""
+    fw = spec.finger_width
+    ota = spec.ota
+    sizes = dict(kept)
+    for name in ROLES["pair"]:
+        sizes[name] = quantise(name, pair_width, ota["pair"].l, fw, even=True)
+    sizes["M3"] = quantise("M3", tail_current / design["tail"], ota["tail"].l, fw / 2)
+    sink_width = (0.5 + spec.cascode_ratio) * tail_current / design["sink"]
+    for name in ROLES["sink"]:
+        sizes[name] = quantise(name, sink_width, ota["sink"].l, fw)
+    branch = spec.cascode_ratio * tail_current
+    for role in ("cascode_n", "mirror_p", "cascode_p"):
+        for name in ROLES[role]:
+            sizes[name] = quantise(name, branch / design[role], ota[role].l, fw)
+    return sizes
+
+
+def replica_voltage(table, mos, vgs17, vbnc, target, vdd):
+    vref = drain_voltage(table, mos["M26"], vgs17, target)
+    top_vds = vdd - 0.3
+    if vref is not None and current(table, mos["M25"], vbnc - vref, top_vds - vref, vref) >= target:
+        return vref
+    guess = vref if vref is not None else 0.2
+    for _ in range(3):
+        guess = vbnc - gate_voltage(table, mos["M25"], target, vds=top_vds - guess, vsb=guess)
+    return guess
+
+
+def sink_drain(ibias, tables, kept, vdd):
+    """Drain voltage of the sinks: the replica's vref, which the booster copies to fb."""
+    n, p = tables.of(NMOS), tables.of(PMOS)
+    vgs17 = gate_voltage(n, kept["M17"], ibias)
+    vsg19 = gate_voltage(p, kept["M19"], current(n, kept["M18"], vgs17, vdd - 0.9, 0.0))
+    vbnc = gate_voltage(n, kept["M23"], current(p, kept["M22"], vsg19, vdd - 0.7, 0.0))
+    i24 = current(p, kept["M24"], vsg19, vsg19, 0.0)
+    return replica_voltage(n, kept, vgs17, vbnc, i24, vdd)

@@ -1,0 +1,3 @@
+stage: mdac
+gain: 4
+gain: 8

@@ -1,0 +1,3 @@
+- stage: mdac
+- kit: ihp-sg13g2
+- gain: 4

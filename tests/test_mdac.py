@@ -1,0 +1,263 @@
+import difflib
+import math
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+import yaml
+
+from namset import cli
+from namset import mdac as M
+from namset.kit import KitError
+from namset.schematic import read_sizes
+from namset.spec import Spec
+from namset.tables import TableError, Tables
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "mdac.yaml"
+SCHEMATIC = ROOT / "xschem" / "ota.sch"
+BOLTZMANN = 1.380649e-23
+
+
+def table_folder():
+    folder = Path(os.environ.get("NAMSET_TABLES") or ROOT / "build" / "tables")
+    if not (folder / "sg13_hv_nmos-tt-27C.npz").is_file():
+        pytest.fail(f"no tables in {folder}; make tables builds them")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return M.size_mdac(Spec.load(SPEC), Tables(table_folder()), SCHEMATIC)
+
+
+# hand calculations at one point each
+
+def test_sampled_noise_uses_the_whole_summing_node():
+    # 900 fF + 300 fF of capacitors, 200 fF of gate and 25 fF of wiring at 85 C:
+    # sqrt(1.380649e-23 * 358.15 * 1.425e-12) / 1.2e-12 = 69.95 uV
+    node = M.summing_node(900e-15, 300e-15, 200e-15, 25e-15)
+    assert node == pytest.approx(1.425e-12)
+    assert M.sampled_noise(85, node, 900e-15, 300e-15) == pytest.approx(69.95e-6, rel=1e-3)
+    # kT/(Cs + Cf) alone would give 64.19 uV
+    assert M.sampled_noise(85, 1.2e-12, 900e-15, 300e-15) == pytest.approx(64.19e-6, rel=1e-3)
+
+
+def test_feedback_factor_counts_the_gate():
+    assert M.feedback_factor(900e-15, 300e-15, 200e-15, 25e-15) == pytest.approx(0.21053, rel=1e-4)
+    assert M.feedback_factor(900e-15, 300e-15, 0.0, 0.0) == pytest.approx(0.25)
+
+
+def test_effective_load_has_cf_in_series():
+    # 0.5 pF + 100 fF + 300 fF * (1 - 0.21053) = 836.8 fF
+    assert M.effective_load(0.5e-12, 100e-15, 300e-15, 0.21053) == pytest.approx(836.84e-15, rel=1e-4)
+
+
+def test_time_constant():
+    # 836.8 fF / (0.21053 * 0.8 mS) = 4.969 ns
+    assert M.time_constant(836.84e-15, 0.21053, 0.8e-3) == pytest.approx(4.969e-9, rel=1e-3)
+
+
+def test_settling_splits_into_slewing_and_linear():
+    tau = 4.969e-9
+    slew_rate = 122e-6 / 836.84e-15          # 145.8 V/us, so the linear range is 0.7245 V
+    slewing, linear = M.settling(1.0, slew_rate, tau, 0.6e-3)
+    assert slewing == pytest.approx(1.890e-9, rel=2e-3)      # 1 V / 145.8 V/us - tau
+    assert linear == pytest.approx(35.26e-9, rel=1e-3)       # tau ln(0.7245 / 0.6 mV)
+    slewing, linear = M.settling(-0.5, slew_rate, tau, 0.6e-3)
+    assert slewing == 0
+    assert linear == pytest.approx(33.41e-9, rel=1e-3)       # tau ln(0.5 / 0.6 mV)
+    assert M.settling(0.5e-3, slew_rate, tau, 0.6e-3) == (0.0, 0.0)
+
+
+def test_charge_sharing_leaves_the_output_below_the_reset_level():
+    # Cs 0.9, Cf 0.3, gate and wiring 0.225, load and output 0.6 pF; Vin* 0.6 V, vdac 0.3 V, vcm 0.9 V:
+    # vout = 0.5 + sum / 3 and 1.425 sum - 0.3 vout = 0.8325, so sum = 0.7415 V and vout = 0.7472 V
+    summing, output = M.start_of_amplification(0.6, 0.3, 0.9, 0.9e-12, 0.3e-12, 0.225e-12, 0.6e-12)
+    assert summing == pytest.approx(0.74151, abs=1e-4)
+    assert output == pytest.approx(0.74717, abs=1e-4)
+    assert M.settled_output(0.6, 0.3, 0.9e-12, 0.3e-12) == pytest.approx(1.5)
+
+
+def test_amplifier_noise_matches_the_single_pole_formula():
+    # 2 gamma kT / (beta C) with gamma = 2/3, beta = 0.2, C = 1 pF at 300 K: 166.2 uV
+    gm, beta, load = 1e-3, 0.2, 1e-12
+    thermal = 2 * 4 * BOLTZMANN * 300 * (2 / 3) / gm
+    crossover = beta * gm / (2 * math.pi * load)
+    value = M.amplifier_noise(thermal, 0.0, beta, crossover, (1.0, 1e13))
+    assert value == pytest.approx(166.2e-6, rel=2e-3)
+
+
+def test_flicker_is_integrated_over_the_band():
+    # K/beta^2 * ln(f2/f1) when the band ends well below the crossover
+    value = M.amplifier_noise(0.0, 1e-12, 0.5, 1e12, (1e3, 1e6))
+    assert value ** 2 == pytest.approx(4e-12 * math.log(1e3), rel=1e-6)
+
+
+def test_mim_unit_from_the_kit_terms():
+    # 1.5 fF/um2 * 5.77^2 + 0.04 fF/um * 4 * 5.77 = 50.86 fF
+    assert M.mim_unit(5.77, 1.5e-15, 4e-17) == pytest.approx(50.86e-15, rel=1e-3)
+
+
+def test_residue_steps_are_the_bench_conversions():
+    spec = Spec.load(SPEC)
+    cases = {(round(level, 6), direction): vin for level, direction, vin in M.residue_steps(spec)}
+    assert cases[(0.3, "up")] == pytest.approx(0.6)
+    assert cases[(0.8, "down")] == pytest.approx(0.675)
+    assert len(cases) == 6
+
+
+# worst corner and misses
+
+@pytest.mark.parametrize("values, sense, expected", [
+    ({"tt": 1.0, "ss_hot": 2.0}, "max", "ss_hot"),
+    ({"tt": 2.0, "ss_hot": 1.0}, "max", "tt"),
+    ({"tt": 1.0, "ss_hot": 2.0}, "min", "tt"),
+    ({"tt": 2.0, "ss_hot": 1.0}, "min", "ss_hot"),
+])
+def test_worst_in_both_orders(values, sense, expected):
+    assert M.worst(values, sense) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        M.worst({}, "max")
+    with pytest.raises(ValueError):
+        M.worst({"tt": 1.0}, "largest")
+
+
+def figures(settle=36e-9, noise=140e-6, current=320e-6):
+    return {"settle": settle, "noise": noise, "current": current}
+
+
+@pytest.mark.parametrize("row, just_inside, just_past, label", [
+    ("noise", 149.9e-6, 150.1e-6, "noise 150.1 uV at ss_hot"),
+    ("current", 349.9e-6, 350.1e-6, "current 350.1 uA at ss_hot"),
+    ("settle", 36.99e-9, 37.01e-9, "settling time 37.01 ns at ss_hot"),
+])
+def test_misses_just_past_each_limit(row, just_inside, just_past, label):
+    spec = Spec.load(SPEC)
+    inside = {"tt": figures(), "ss_hot": figures(**{row: just_inside})}
+    assert M.misses(spec, inside) == []
+    past = {"tt": figures(), "ss_hot": figures(**{row: just_past})}
+    found = M.misses(spec, past)
+    assert len(found) == 1 and found[0].startswith(label)
+
+
+def test_misses_name_the_worst_corner_in_both_orders():
+    spec = Spec.load(SPEC)
+    first = M.misses(spec, {"tt": figures(noise=151e-6), "ss_hot": figures(noise=160e-6)})
+    second = M.misses(spec, {"tt": figures(noise=160e-6), "ss_hot": figures(noise=151e-6)})
+    assert "at ss_hot" in first[0] and "at tt" in second[0]
+
+
+# refusals (design review DR7)
+
+def linked_tables(tmp_path, leave_out=()):
+    source = table_folder()
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for path in source.glob("*.npz"):
+        if path.name not in leave_out:
+            (folder / path.name).symlink_to(path)
+    return folder
+
+
+def test_refuses_without_the_ss_table_at_85_c(tmp_path):
+    folder = linked_tables(tmp_path, leave_out=("sg13_hv_nmos-ss-85C.npz",))
+    with pytest.raises(TableError) as error:
+        M.size_mdac(Spec.load(SPEC), Tables(folder), SCHEMATIC)
+    text = str(error.value)
+    assert "sg13_hv_nmos-ss-85C.npz: no such table" in text
+    assert text.count("no such table") == 1
+
+
+def test_refuses_a_truncated_table(tmp_path):
+    name = "sg13_hv_pmos-ss-85C.npz"
+    folder = linked_tables(tmp_path, leave_out=(name,))
+    data = (table_folder() / name).read_bytes()
+    (folder / name).write_bytes(data[: len(data) // 2])
+    with pytest.raises(TableError, match=f"{name}: truncated or garbled"):
+        M.size_mdac(Spec.load(SPEC), Tables(folder), SCHEMATIC)
+
+
+def test_refuses_a_table_of_another_corner(tmp_path):
+    name = "sg13_hv_nmos-ff-m40C.npz"
+    folder = linked_tables(tmp_path, leave_out=(name,))
+    shutil.copy(table_folder() / "sg13_hv_nmos-tt-27C.npz", folder / name)
+    with pytest.raises(TableError, match=f"{name}: header section is mos_tt"):
+        M.size_mdac(Spec.load(SPEC), Tables(folder), SCHEMATIC)
+
+
+def test_refuses_an_empty_folder_naming_every_table(tmp_path):
+    with pytest.raises(TableError) as error:
+        M.size_mdac(Spec.load(SPEC), Tables(tmp_path), SCHEMATIC)
+    assert str(error.value).count("no such table") == 18
+
+
+def test_refuses_a_spec_naming_another_kit(tmp_path):
+    data = yaml.safe_load(SPEC.read_text())
+    data["kit"] = "nokit"
+    data["lock"] = None
+    path = tmp_path / "nokit.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(KitError, match="nokit"):
+        M.size_mdac(Spec.load(path), schematic=SCHEMATIC)
+
+
+def test_command_rejects_a_malformed_spec(tmp_path, capsys):
+    data = yaml.safe_load(SPEC.read_text())
+    del data["settling"]["time"]
+    data["lock"] = str(ROOT / "signoff" / "mdac.limits.toml")
+    path = tmp_path / "broken.yaml"
+    path.write_text(yaml.safe_dump(data))
+    assert cli.main(["size", "mdac", "--spec", str(path)]) == 1
+    assert "settling.time" in capsys.readouterr().err
+
+
+# the sized stage
+
+def test_command_and_api_print_the_same_table(sizing, capsys, monkeypatch):
+    monkeypatch.setenv("NAMSET_TABLES", str(table_folder()))
+    monkeypatch.chdir(ROOT)
+    status = cli.main(["size", "mdac", "--gain", "4", "--range", "0.3:1.5", "--fclk", "10e6",
+                       "--cload", "0.5p", "--settle", "5e-4"])
+    assert status in (0, 2)
+    assert capsys.readouterr().out == sizing.table()
+
+
+def test_table_holds_every_corner_and_device(sizing):
+    text = sizing.table()
+    for corner in Spec.load(SPEC).corners:
+        assert f"\n{corner.name} " in text
+    for number in range(1, 27):
+        assert f"\nM{number} " in text
+
+
+def test_write_changes_only_the_sized_instances(sizing, tmp_path):
+    copy = tmp_path / "ota.sch"
+    original = SCHEMATIC.read_text()
+    copy.write_text(original)
+    sizing.write(copy)
+    written = read_sizes(copy)
+    for name, mos in sizing.sizes.items():
+        assert written[name]["w"] == pytest.approx(mos.w, abs=1e-3)
+        assert written[name]["l"] == pytest.approx(mos.l, abs=1e-3)
+        assert written[name]["ng"] == mos.ng
+    changed = [line for line in difflib.ndiff(original.splitlines(), copy.read_text().splitlines())
+               if line.startswith(("+ ", "- "))]
+    assert all(line[2:].startswith(("w=", "l=", "ng=")) for line in changed)
+
+
+def test_committed_schematic_holds_the_solver_sizes(sizing):
+    drawn = read_sizes(SCHEMATIC)
+    for name, mos in sizing.sizes.items():
+        assert (drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) == pytest.approx((mos.w, mos.l, mos.ng), abs=1e-3)
+
+
+def test_sized_stage_settles_in_time_at_every_corner(sizing):
+    spec = sizing.spec
+    for name, corner in sizing.corners.items():
+        assert corner.settle <= spec.settling_time * 1.0001, name
+        assert corner.current <= spec.current_limit, name

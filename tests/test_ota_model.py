@@ -1,0 +1,104 @@
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from namset import ota as O
+from namset.kit import Kit
+from namset.schematic import read_sizes
+from namset.spice import Job, RunFolder
+from namset.tables import Tables
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def table_folder():
+    folder = Path(os.environ.get("NAMSET_TABLES") or ROOT / "build" / "tables")
+    if not (folder / "sg13_hv_nmos-tt-27C.npz").is_file():
+        pytest.fail(f"no tables in {folder}; make tables builds them")
+    return folder
+
+
+def namset_point(process, temperature, vdd, vout):
+    tables = Tables(table_folder())
+    corner = O.CornerTables(tables.get(O.NMOS, process, temperature), tables.get(O.PMOS, process, temperature))
+    drawn = read_sizes(ROOT / "xschem" / "ota.sch")
+    sizes = {name: O.Mos(name, value["w"], value["l"], value["ng"]) for name, value in drawn.items()}
+    return O.operating_point(sizes, corner, vdd, 0.9, vout, 10e-6)
+
+
+def simulate(folder, netlist, process, temperature, vdd, vout):
+    """The schematic OTA with its output held at vout, as in the ota_ac bench."""
+    kit = Kit()
+    deck = f"""* ota at one bias, {process} {temperature} C
+.lib {kit.corner_library} mos_{process}
+.temp {temperature}
+.include {netlist}
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+iref vdd ibias 10u
+vcm vcm 0 0.9
+vin vinp vcm dc 0 ac 1
+eshift shift 0 vout 0 1
+vlevel servo shift dc {0.9 - vout}
+lservo servo vinn 1e12
+cservo vinn 0 1
+cload vout 0 0.5p
+xdut vdd vss ibias vinp vinn vout ota
+.control
+op
+let fb = v(xdut.fb)
+let tail = v(xdut.tail)
+let pb = v(xdut.pb)
+let tail_current = @n.xdut.xm3.nsg13_hv_pmos[ids]
+let pair_gm = @n.xdut.xm2.nsg13_hv_pmos[gm]
+print fb tail pb tail_current pair_gm
+ac dec 10 1 1e9
+meas ac gain_db find vdb(vout) at=10
+noise v(vout) vin lin 1 1e6 1e6 1
+setplot noise1
+let density = inoise_spectrum
+print density
+.endc
+.end
+"""
+    return RunFolder(folder, kit).run(Job("ota_point", deck)).printed
+
+
+@pytest.fixture(scope="module")
+def typical(ota_netlist, tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("ota_tt"), ota_netlist, "tt", 27, 3.3, 0.9), namset_point("tt", 27, 3.3, 0.9)
+
+
+@pytest.fixture(scope="module")
+def hot(ota_netlist, tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("ota_ss"), ota_netlist, "ss", 85, 3.0, 0.9), namset_point("ss", 85, 3.0, 0.9)
+
+
+def test_bias_matches_a_direct_simulation(typical):
+    simulated, point = typical
+    assert point.nodes["tail"] == pytest.approx(simulated["tail"], abs=0.01)
+    assert point.nodes["pb"] == pytest.approx(simulated["pb"], abs=0.01)
+    assert point["M3"].id == pytest.approx(simulated["tail_current"], rel=0.03)
+    assert point["M2"].gm == pytest.approx(simulated["pair_gm"], rel=0.03)
+
+
+def test_sink_drain_within_25_mv(typical):
+    simulated, point = typical
+    assert point.nodes["fb"] == pytest.approx(simulated["fb"], abs=0.025)
+
+
+def test_dc_gain_within_3_db(typical):
+    simulated, point = typical
+    assert O.dc_gain_db(point) == pytest.approx(simulated["gain_db"], abs=3.0)
+
+
+def test_input_noise_density_within_a_factor_of_1_6(hot):
+    # the replica and bias-line terms are summed as if uncorrelated, and the sink drain is
+    # taken lower than simulated, so Namset lies above the noise analysis here
+    simulated, point = hot
+    thermal, flicker, _ = O.input_noise_density(point)
+    ratio = math.sqrt(thermal + flicker / 1e6) / simulated["density"]
+    print(f"Namset over ngspice at 1 MHz, ss 85 C: {ratio:.3f}")
+    assert 1 / 1.6 < ratio < 1.6
