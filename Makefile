@@ -39,7 +39,7 @@ check-ring: build/gds/ota.gds
 setup: | $(HOME)/.xschem
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e ".[test]"
 
-NAMSET_TABLES ?= build/tables
+NAMSET_TABLES ?= $(CURDIR)/build/tables
 export NAMSET_TABLES
 TABLES := $(NAMSET_TABLES)/.built
 

@@ -97,8 +97,8 @@ def load(path):
         raise SchematicError(f"{path}: is not UTF-8 text: {error}") from error
 
 
-def closing_brace(path, text, start):
-    """Offset of the brace that closes the one at start, skipping backslash escapes."""
+def walk(text, start=0):
+    """(offset, character, depth after it) for every character outside backslash escapes."""
     depth, index = 0, start
     while index < len(text):
         char = text[index]
@@ -109,29 +109,26 @@ def closing_brace(path, text, start):
             depth += 1
         elif char == "}":
             depth -= 1
-            if depth == 0:
-                return index
+        yield index, char, depth
         index += 1
+
+
+def closing_brace(path, text, start):
+    """Offset of the brace that closes the one at start, skipping backslash escapes."""
+    for index, char, depth in walk(text, start):
+        if char == "}" and depth == 0:
+            return index
     raise SchematicError(f"{path}: brace at offset {start} is never closed")
 
 
 def top_level_lines(path, text):
     """Offsets of the line starts that lie outside every brace, where xschem objects begin."""
-    starts, depth, index = {0}, 0, 0
-    while index < len(text):
-        char = text[index]
-        if char == "\\":
-            index += 2
-            continue
-        if char == "{":
-            depth += 1
-        elif char == "}":
-            depth -= 1
-            if depth < 0:
-                raise SchematicError(f"{path}: unmatched closing brace at offset {index}")
-        elif char == "\n" and depth == 0:
+    starts, depth = {0}, 0
+    for index, char, depth in walk(text):
+        if depth < 0:
+            raise SchematicError(f"{path}: unmatched closing brace at offset {index}")
+        if char == "\n" and depth == 0:
             starts.add(index + 1)
-        index += 1
     if depth:
         raise SchematicError(f"{path}: unclosed brace at the end of the file")
     return starts

@@ -49,3 +49,10 @@ def ota_netlist(tmp_path_factory):
     if run.returncode != 0 or not netlist.is_file():
         pytest.fail(f"xschem exited with {run.returncode}\n{run.stdout}\n{run.stderr}")
     return netlist
+
+
+def table_folder():
+    folder = Path(os.environ.get("NAMSET_TABLES") or ROOT / "build" / "tables").resolve()
+    if not (folder / "sg13_hv_nmos-tt-27C.npz").is_file():
+        pytest.fail(f"no tables in {folder}; make tables builds them")
+    return folder

@@ -1,6 +1,5 @@
 import difflib
 import math
-import os
 import shutil
 from pathlib import Path
 
@@ -14,17 +13,12 @@ from namset.schematic import read_sizes
 from namset.spec import Spec
 from namset.tables import TableError, Tables
 
+from conftest import table_folder
+
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "mdac.yaml"
 SCHEMATIC = ROOT / "xschem" / "ota.sch"
 BOLTZMANN = 1.380649e-23
-
-
-def table_folder():
-    folder = Path(os.environ.get("NAMSET_TABLES") or ROOT / "build" / "tables")
-    if not (folder / "sg13_hv_nmos-tt-27C.npz").is_file():
-        pytest.fail(f"no tables in {folder}; make tables builds them")
-    return folder
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,4 @@
 import math
-import os
 from pathlib import Path
 
 import pytest
@@ -10,14 +9,9 @@ from namset.schematic import read_sizes
 from namset.spice import Job, RunFolder
 from namset.tables import Tables
 
+from conftest import table_folder
+
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def table_folder():
-    folder = Path(os.environ.get("NAMSET_TABLES") or ROOT / "build" / "tables")
-    if not (folder / "sg13_hv_nmos-tt-27C.npz").is_file():
-        pytest.fail(f"no tables in {folder}; make tables builds them")
-    return folder
 
 
 def namset_point(process, temperature, vdd, vout):
