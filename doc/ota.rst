@@ -65,10 +65,12 @@ and keeps the two sinks at equal drain voltage.
 Sizes
 -----
 
-The sizes are a first cut, taken from the plan's budget and adjusted in ngspice
-runs at the nine corners of the specification. The schematic xschem/ota.sch
-holds the values, and the layout reads them from its netlist. The currents are
-design values at tt.
+M1 to M11 are sized by ``namset size mdac`` (doc/solver.rst) and written into
+xschem/ota.sch by its ``--write``. The bias network and the booster are the
+first cut, taken from the plan's budget and adjusted in ngspice runs at the
+nine corners of the specification. The layout reads every size from the
+netlist of the schematic. The currents are Namset's at tt with the output at
+0.9 V for M1 to M11, and design values for the rest.
 
 .. list-table::
    :header-rows: 1
@@ -80,34 +82,34 @@ design values at tt.
      - Current (uA)
    * - M1, M2
      - input pair
-     - 210 / 0.45
-     - 20
-     - 61
+     - 222.64 / 0.45
+     - 22
+     - 64
    * - M3
      - tail
-     - 120 / 1
-     - 24
-     - 122
+     - 126.25 / 1
+     - 25
+     - 128
    * - M4, M5
      - sinks
-     - 360 / 0.9
-     - 36
-     - 128
+     - 373.33 / 0.9
+     - 37
+     - 135
    * - M6, M7
      - NMOS cascodes (M7 boosted)
-     - 120 / 0.45
+     - 123.12 / 0.45
      - 12
-     - 67
+     - 71
    * - M8, M9
      - PMOS mirror
-     - 100 / 0.9
-     - 10
-     - 67
+     - 105.6 / 0.9
+     - 11
+     - 72
    * - M10, M11
      - PMOS cascodes
-     - 80 / 0.9
+     - 84 / 0.9
      - 8
-     - 67
+     - 74
    * - M12
      - booster tail
      - 15 / 1
@@ -171,8 +173,9 @@ The ring around ota_pair is checked by the project's own rule,
 layout/check_guard_ring.py, which ``make`` runs on every built OTA. It fails
 unless the n-tap active around the pair is closed, encloses every gate of the
 pair, lies in NWell outside pSD, and carries contacts under Metal1 along each
-side with no run longer than 1 um without one. The built ring is 55.76 um by
-15.98 um with 492 contacts on each long side and 123 on each short one. The
+side with no run longer than 1 um without one. The ring built from the sizes
+of commit f3fbe7e is 78.28 um by 15.64 um with 690 contacts on each long side
+and 120 on each short one. The
 sign-off's guard_ring fault deletes the ring from the generator and must make
 the rule fail.
 
@@ -180,10 +183,10 @@ Results
 -------
 
 The figures below are from the CI job (``.ci/run`` on a clean clone of commit
-d0ed81a), in which ``signoff run signoff/mdac.toml`` ran the ota_ac bench on
-the extracted OTA. Each corner's run.log holds the gain with the output held at
-each level, and ugf_mhz with 0.5 pF on the output and the output at 0.9 V. The
-servo held the output within 5 mV of each level.
+bc97fa1, with the sizes that Namset wrote), in which ``signoff run
+signoff/mdac.toml`` ran the ota_ac bench on the extracted OTA. Each corner's
+run.log holds the gain with the output held at each level, and ``namset gains``
+prints them beside Namset's prediction (doc/solver.rst).
 
 .. list-table::
    :header-rows: 1
@@ -192,68 +195,55 @@ servo held the output within 5 mV of each level.
      - Gain at 0.3 V (dB)
      - Gain at 0.9 V (dB)
      - Gain at 1.5 V (dB)
-     - ugf_mhz
    * - tt
-     - 83.2
-     - 90.2
-     - 89.7
-     - 156
+     - 83.6
+     - 90.8
+     - 90.3
    * - ss_hot
-     - 79.3
-     - 83.3
-     - 82.6
-     - 123
+     - 79.7
+     - 83.7
+     - 83.1
    * - ff_cold
+     - 80.8
+     - 95.5
+     - 96.9
+   * - ss_cold
+     - 89.2
+     - 92.0
+     - 91.4
+   * - ff_hot_low
      - 80.5
+     - 84.7
+     - 83.9
+   * - sf_hot
+     - 80.3
+     - 84.5
+     - 83.8
+   * - fs_cold
+     - 80.7
      - 95.0
      - 96.4
-     - 187
-   * - ss_cold
-     - 88.8
-     - 91.4
-     - 90.8
-     - 167
-   * - ff_hot_low
-     - 80.2
-     - 84.2
-     - 83.3
-     - 136
-   * - sf_hot
-     - 79.9
-     - 84.0
-     - 83.2
-     - 129
-   * - fs_cold
-     - 80.4
-     - 94.5
-     - 95.8
-     - 182
    * - ss_capbcs
-     - 82.9
-     - 89.4
-     - 88.9
-     - 149
+     - 83.3
+     - 89.9
+     - 89.5
    * - ff_capwcs
-     - 83.0
-     - 90.8
-     - 90.2
-     - 162
+     - 83.4
+     - 91.4
+     - 90.9
 
 ota_gain is the least of the three, which falls at 0.3 V at every corner, and
-is 79.3 dB at ss_hot in the worst case. The specification asks for 66 dB and
-sets a stretch bar of 78 dB, so both are met, the stretch bar with 1.3 dB to
-spare. The same run reports a cell of 59.35 um by 87.07 um (5168 um2) with 695
-fF of extracted wiring capacitance, clean in the kit's DRC deck and matched in
-LVS.
-
-A run of ``.ci/run`` on a clean clone of commit 654291b gave the same gains and
-measured the stretch row offset on the extracted cell at tt over 40 mismatch
-samples: a mean of -0.11 mV and a sigma of 2.48 mV, so mean plus or
-minus 3 sigma spans -7.55 to +7.32 mV against the 6 mV stretch bar, which is
-missed. The OTA offset study gives the schematic figures, a hand estimate and
-the parts of the offset. The study of the output branch at the bottom of the
-range shows that the sink M5 is 17 to 35 mV out of saturation at 0.3 V at the
-hot corners while the booster keeps the gain at 79.3 dB or more.
+is 79.66 dB at ss_hot in the worst case, against 66 dB and the stretch bar of
+78 dB. The same run reports a cell of 80.88 um by 87.57 um (7083 um2) with
+759.4 fF of extracted wiring capacitance, clean in the kit's DRC deck and
+matched in LVS, and the stretch row offset on the extracted cell at tt over 40
+mismatch samples at -7.06 to +7.00 mV (mean -0.03 mV, sigma 2.34 mV) against
+the 6 mV stretch bar, which is missed. The first-cut sizes gave 79.3 dB at
+ss_hot, 5168 um2 and -7.55 to +7.32 mV (``.ci/run`` on commit 654291b). The
+OTA offset study gives the schematic figures of the first cut, a hand estimate
+and the parts of the offset. The study of the output branch at the bottom of
+the range, run on the first cut, shows that the sink M5 is 17 to 35 mV out of
+saturation at 0.3 V at the hot corners.
 
 Known limits of the first cut
 -----------------------------

@@ -1,0 +1,262 @@
+MDAC and OTA solver
+===================
+
+``namset size mdac`` sizes the flip-around MDAC and its folded-cascode OTA from
+the gm/ID tables at every corner of the stage's Spec. The same table is printed
+by the command and by the API::
+
+    namset size mdac --gain 4 --range 0.3:1.5 --fclk 10e6 --cload 0.5p --settle 5e-4
+
+    from namset.mdac import size_mdac
+    from namset.spec import Spec
+    print(size_mdac(Spec.load("specs/mdac.yaml")).table())
+
+The command reads specs/mdac.yaml and replaces the values given on its line.
+With ``--write`` the sizes of M1 to M11 go into the w, l and ng attributes of
+their instances in xschem/ota.sch, and no other byte of the file changes. The
+command exits with 0 when every row of the Spec is predicted to be met, 2 when
+the table lists a miss and 1 when it refuses to run. ``make size`` runs it
+(``SIZE_FLAGS=--write`` writes).
+
+Spec
+----
+
+specs/mdac.yaml holds the stage's requirements, the nine corners of the
+specification and every value that is not computed. ``Spec.load`` refuses a
+missing, unknown, mistyped or inconsistent field and a corner list that differs
+from the locked one in signoff/mdac.limits.toml, naming the field.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Value
+     - Use
+   * - gain, output_range, vcm, references
+     - 4, 0.3 to 1.5 V, 0.9 V, 0.3 and 1.5 V
+     - Cs = 3 Cf, the DAC levels 0.3, 0.5 and 0.8 V of "A 12-bit, 2.5-bit/Phase
+       Column-Parallel Cyclic ADC" (Section II), the residue steps
+   * - load, settling
+     - 0.5 pF; 0.05 % of 1.2 V within 40 ns, sized for 37 ns
+     - settling
+   * - noise
+     - 150 uV limit, 130 uV aim, 1 kHz to 10 GHz
+     - unit capacitor
+   * - current
+     - 350 uA limit, 330 uA aim, ibias 10 uA
+     - tail current
+   * - assumptions
+     - 25 fF on sum, 0.2 fF coupling, 40 fF on vout besides the OTA's drains,
+       cascode branch at 0.55 times the tail, 25 uA of bias, 15 uA of booster
+     - beta, load and current
+   * - capacitors
+     - 6 Cf units, square sides of 4 to 12 um in 50 nm steps
+     - unit capacitor
+   * - ota
+     - L of each role, pair gm/ID from 10 to 16 /V, cascodes and mirror at
+       19.7, 8.8 and 8.1 /V, 10 um fingers
+     - device sizes
+
+The pair's gm/ID stops at 16 /V because above it the pair grows faster than its
+gm. With 20 /V allowed the solver chose a 542 um pair, and the OTA cell grew
+to 185 um by 87 um.
+
+Equations
+---------
+
+The summing node carries Cs, Cf, the coupling, the gate capacitance Cgg of the
+inverting input device and the wiring Cp. The feedback factor and the sampled
+noise referred to the input are
+
+    beta = Cf / (Cs + Cf + Cc + Cgg + Cp)
+
+    v_sampled^2 = kT (Cs + Cf + Cc + Cgg + Cp) / (Cs + Cf)^2
+
+The OTA drives the load, its own output capacitance (the drain capacitance of
+M7 and M11 from the tables plus the 40 fF assumption) and Cf in series with the
+rest of the summing node, Cf (1 - beta). The time constant is the effective load
+over beta gm, and the OTA slews at the tail current over the same load.
+
+At the start of p2 the output, reset to vcm, shares charge with the bottom
+plate of Cf, and Cs steps from Vin* to vdac. Solving the two charge equations
+gives the output before the OTA moves, so the step that the OTA must settle is
+found for both ends of the residue in each of the three DAC segments. The
+largest at ss_hot is 0.77 V, up to 1.5 V from 0.73 V with vdac at 0.3 V. A step larger than the
+slew rate times tau slews until that much is left, and then settles linearly to
+0.6 mV.
+
+The amplification-phase noise is the input-referred density of the OTA divided
+by beta squared, integrated over the band through a single pole at the closed
+loop's bandwidth, and divided by the gain. The density sums the thermal and
+flicker density of every device, each weighted by the share of its drain
+current that reaches the output:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Weight
+   * - M1, M2, M4, M5, M8, M9
+     - 1
+   * - M6, M7, M10, M11
+     - through the degeneration of the node below each cascode
+   * - M13 to M16 (booster)
+     - (g_fb / gm13)^2, because the booster moves fb by its own noise
+   * - M24, M26 (replica)
+     - (g_fb / g_vref)^2, because vref sits at the drain of M26 and the
+       booster copies it to fb
+   * - M18, M19, M17
+     - the replica weight through the vbp and ibias lines
+   * - M3, M12, M20 to M23, M25
+     - 0, common to both branches or in series with a current source
+
+Here g_fb is the conductance at fb (the sink and the pair's drain) and g_vref
+that at vref.
+
+Operating point
+---------------
+
+Every device is placed at its real bias for vout at 0.3, 0.9 and 1.5 V at each
+corner: the reference diodes M17 and M19 at 10 uA, the tail from M19 and its
+VSD, vref where M26 carries the current of M24, fb at vref, the sinks at fb,
+the cascode currents as sink minus half the tail, vbpc and vbnc from their
+diodes, and the PMOS cascode source where M11 carries the mirrored current. The
+DC gain is gm1 times the parallel output resistance of the boosted NMOS cascode
+over the sink and the pair, and of the PMOS cascode over the mirror. The
+booster's gain is gm13 over gds13 plus gds16. The phase margin estimate takes
+the folding node, the PMOS cascode source and the mirror node (with its zero at
+twice its pole) against the loop crossover.
+
+The booster's input devices sit in wells tied to vdd, so their VSB can exceed
+the tables' 1.8 V. They are then taken at 1.8 V, and the operating point notes
+it.
+
+Search
+------
+
+Cs + Cf, the tail current and the pair's gm/ID are searched on a reduced model
+of each corner (tail and sink currents from their bias diodes, the pair's gm,
+Cgg and noise against current density, and per-ampere figures of the cascodes
+and mirror). For each unit side the least tail current that settles in 37 ns at
+every corner is found by bisection at each pair gm/ID. The unit side is the least
+that meets the noise aim within the current aim, found by bisection, or, when
+no unit does, the one of least noise within the current aim. The OTA is then
+sized and evaluated at every corner at the real bias of every device, the
+reduced model is corrected by the ratio of each corner's noise, settling time
+and current, and the search is repeated until the corrections agree within
+1 %, at most eight times. A sized circuit that is slow by a little gets 1 %
+more tail current at the same gm/ID.
+
+The tail, sinks, cascodes and mirror are sized by gm/ID at tt and 27 C. Their
+gates are driven by the bias network, which is kept as drawn, so the tail and
+sink widths follow from the current of their bias diodes at their drain
+voltage. Finger counts are the width over 10 um, even for the pair.
+
+Refusals
+--------
+
+The solver loads every table that the Spec's corners need before it sizes, and
+refuses when any is missing, truncated, garbled or has a header that does not
+match the kit, the installed ngspice or the standard grid. It names every such
+table at once. A Spec naming a kit that is not under PDK_ROOT is refused, and
+so is a schematic that lacks one of M1 to M26.
+
+Result
+------
+
+``namset size mdac`` on commit f3fbe7e (tables of that commit) chose a unit of
+6.00 um by 6.00 um (54.96 fF at typ, Cs 989 fF, Cf 330 fF) and a tail of
+126 uA, with the pair at gm/ID 16 /V. These are the sizes in xschem/ota.sch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L (um)
+     - Fingers
+     - Current at tt (uA)
+   * - M1, M2
+     - 222.64 / 0.45
+     - 22
+     - 63.8
+   * - M3
+     - 126.25 / 1
+     - 25
+     - 128.0
+   * - M4, M5
+     - 373.33 / 0.9
+     - 37
+     - 135.8, 134.6
+   * - M6, M7
+     - 123.12 / 0.45
+     - 12
+     - 71.9, 70.6
+   * - M8, M9
+     - 105.6 / 0.9
+     - 11
+     - 71.9
+   * - M10, M11
+     - 84 / 0.9
+     - 8
+     - 73.6, 74.1
+
+The predicted figures at the worst corners are 36.75 ns of settling at ss_hot
+(0.72 ns of it slewing), a phase margin of 73.6 deg at ff_cold with the loop
+crossing at 43.6 MHz, 328.7 uA at ff_hot_low and ff_capwcs, and 499.2 uV of
+noise at ff_hot_low, of which 72.7 uV is sampled. The noise misses the
+specification's 150 uV. Nearly all of it is the replica and bias-line noise
+that the booster copies from vref to fb (M26 alone 34 nV/rtHz input-referred),
+which the pair and sinks (4 and 6 nV/rtHz) cannot outweigh. A noise analysis
+of the schematic OTA at ss and 85 C finds 44.9 nV/rtHz at 1 MHz against
+Namset's 62.3 (tests/test_ota_model.py), which confirms the order of this
+noise. Namset's sum leaves out the pole of the vref node, so it overstates the
+integrated part.
+
+Gain against the extracted OTA
+------------------------------
+
+``namset gains`` prints Namset's DC gain beside the ota_ac bench of a sign-off
+run. The printout below is from ``.ci/run`` on a clean clone of commit
+bc97fa1, on the extracted OTA with the sizes above.
+
+::
+
+    predicted (Namset) and simulated (build/signoff/mdac/spec/ota_ac) OTA DC gain, dB
+    corner        0.3 V pred     sim   diff  0.9 V pred     sim   diff  1.5 V pred     sim   diff
+    tt                  86.6    83.6   +3.0        89.6    90.8   -1.2        89.1    90.3   -1.3
+    ss_hot              79.2    79.7   -0.5        82.4    83.7   -1.3        81.9    83.1   -1.2
+    ff_cold             91.7    80.8  +10.8        95.9    95.5   +0.4        95.7    96.9   -1.3
+    ss_cold             90.2    89.2   +1.0        91.8    92.0   -0.2        91.2    91.4   -0.1
+    ff_hot_low          78.4    80.5   -2.1        81.3    84.7   -3.4        80.5    83.9   -3.4
+    sf_hot              79.3    80.3   -1.0        82.4    84.5   -2.1        81.7    83.8   -2.0
+    fs_cold             91.8    80.7  +11.1        95.6    95.0   +0.6        95.3    96.4   -1.1
+    ss_capbcs           86.4    83.3   +3.1        89.4    89.9   -0.5        89.0    89.5   -0.5
+    ff_capwcs           86.6    83.4   +3.2        89.8    91.4   -1.6        89.2    90.9   -1.7
+    largest difference +11.1 dB at fs_cold, 0.3 V; 6 of 27 beyond 3 dB
+      miss: ff_cold at 0.3 V, predicted 91.7 dB, simulated 80.8 dB
+      miss: ff_hot_low at 0.9 V, predicted 81.3 dB, simulated 84.7 dB
+      miss: ff_hot_low at 1.5 V, predicted 80.5 dB, simulated 83.9 dB
+      miss: fs_cold at 0.3 V, predicted 91.8 dB, simulated 80.7 dB
+      miss: ss_capbcs at 0.3 V, predicted 86.4 dB, simulated 83.3 dB
+      miss: ff_capwcs at 0.3 V, predicted 86.6 dB, simulated 83.4 dB
+
+At 0.3 V and 85 C, the case that the design review asked about, the prediction
+lies within 3 dB at ss_hot, ff_hot_low and sf_hot. Six of the 27 values miss
+the 3 dB aim. At 0.3 V at ff_cold and fs_cold Namset is 11 dB high, and at
+0.3 V at the 27 C corners 3 dB high. In a direct simulation of the schematic
+at tt the sink drain fb sits 18 mV above Namset's vref, which lowers gds of the
+sinks, and the table's single finger geometry differs from the 6 and 7 um
+fingers of M17 and M26, whose current ratio sets vref.
+
+Checks of the model
+-------------------
+
+The stage equations are checked against hand calculations in
+tests/test_mdac.py (sampled noise with the whole summing node, beta, the
+effective load, the time constant, the slewing and linear split, the charge
+sharing at the start of p2, the integrated amplifier noise and the unit
+capacitor). The operating point, gain and noise density are checked against a
+direct ngspice run of the schematic OTA in tests/test_ota_model.py: tail node
+and PMOS cascode source within 10 mV, tail current and pair gm within 3 %, fb
+within 25 mV and the DC gain within 3 dB at tt, and the input noise density
+within a factor of 1.6 at ss and 85 C.

@@ -24,12 +24,14 @@ same voltage as the one on the mirror side.
 
 The Namset package (namset/) builds gm/ID lookup tables of sg13_hv_nmos and
 sg13_hv_pmos at every MOS corner and temperature of the specification; doc/tables.rst
-describes them. The solver that will size the OTA and the stage from them is
-not written yet.
+describes them. `namset size mdac` sizes the stage and its OTA from those
+tables at every corner of specs/mdac.yaml and prints the sizing table;
+doc/solver.rst describes it and its result.
 
-The device sizes in xschem/ota.sch are the first cut, taken from the plan's
-budget and adjusted in ngspice runs at the nine corners of the specification.
-The Namset solver will replace them.
+The sizes of M1 to M11 in xschem/ota.sch were written by
+`namset size mdac --write`. The bias network and the booster (M12 to M26) are
+kept as first drawn. The solver predicts that the stage misses the noise row,
+and signoff/pending says why.
 
 Everything that is not yet built or not yet met is listed in signoff/pending,
 one row each with its reason. Rows under `mdac:` are items of the sign-off
@@ -46,7 +48,7 @@ The project needs these on PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
 | KLayout | layout generators (SG13_dev PCells) |
 | ngspice | benches |
 | Magic, netgen | extraction and LVS, run by `signoff` |
-| Python 3.11 with numpy, scipy, spicelib, jinja2 | the namset package |
+| Python 3.11 with numpy, scipy, spicelib, jinja2, PyYAML | the namset package |
 | pytest, klayout (Python module) | tests and the guard-ring rule |
 
 `signoff run signoff/mdac.toml` judges the whole design. Only a run whose last
@@ -61,8 +63,8 @@ sign-off:
 
     make signoff
 
-The second installs the same modules where they are missing and runs the
-tests:
+The second installs the same modules where they are missing, builds the
+lookup tables when they are missing and runs the tests:
 
     make test
 
@@ -73,8 +75,15 @@ pyproject.toml names is served by PyPI. The lookup tables are built with
     namset tables --devices sg13_hv_nmos,sg13_hv_pmos --corners all
 
 in build/tables, or in the folder that `$NAMSET_TABLES` names (`make tables`
-does the same). `--corners tt` builds the tt tables alone, and
-`--temperatures 27` a single temperature.
+does the same, about 40 s on eight cores and 1.4 GB). `--corners tt` builds
+the tt tables alone, and `--temperatures 27` a single temperature. The
+sizing table is printed by
+
+    namset size mdac --gain 4 --range 0.3:1.5 --fclk 10e6 --cload 0.5p --settle 5e-4
+
+(`make size`), which exits with 2 when it predicts a miss; `--write` puts the
+sizes into xschem/ota.sch. After a sign-off, `namset gains` (`make gains`)
+prints Namset's OTA gain beside the extracted one at every corner.
 
 `make all` builds without signing off and runs the guard-ring rule on the
 built OTA, and `make pending` prints the open items. `make headroom` runs the
@@ -92,6 +101,7 @@ a clean clone and prints signoff/pending at the end.
 | xschem/ | schematics and symbols |
 | layout/ | KLayout generators, run as `klayout -zz -r layout/NAME.py` |
 | benches/ | ngspice testbenches of the specification and the OTA studies |
+| specs/ | the stages' Specs, read by `namset size` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
 | tests/ | pytest tests, with inputs in tests/cases/ |
