@@ -1,14 +1,11 @@
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import brentq
 
-from .tables import TableError
-
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
-BOLTZMANN = 1.380649e-23
 
 # sized by the solver, with the devices of each role
 ROLES = {

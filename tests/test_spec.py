@@ -155,31 +155,20 @@ def test_not_positive(write, change, field):
 
 # consistency
 
-@pytest.mark.parametrize("aim, good", [(150.001e-6, False), (149.999e-6, True)])
-def test_noise_aim_against_limit(write, aim, good):
-    path = write(lambda data: data["noise"].update(aim=aim))
+@pytest.mark.parametrize("section, key, value, attribute, good", [
+    ("noise", "aim", 150.001e-6, "noise_aim", False),
+    ("noise", "aim", 149.999e-6, "noise_aim", True),
+    ("settling", "time", 40.001e-9, "settling_time", False),
+    ("settling", "time", 40.0e-9, "settling_time", True),
+    ("settling", "window", 100.0e-9, "settling_window", False),
+    ("settling", "window", 99.9e-9, "settling_window", True),
+])
+def test_value_against_its_bound(write, section, key, value, attribute, good):
+    path = write(lambda data: data[section].update({key: value}))
     if good:
-        assert Spec.load(path).noise_aim == aim
+        assert getattr(Spec.load(path), attribute) == value
     else:
-        fails(path, "noise.aim")
-
-
-@pytest.mark.parametrize("time, good", [(40.001e-9, False), (40.0e-9, True)])
-def test_settling_time_against_window(write, time, good):
-    path = write(lambda data: data["settling"].update(time=time))
-    if good:
-        assert Spec.load(path).settling_time == time
-    else:
-        fails(path, "settling.time")
-
-
-@pytest.mark.parametrize("window, good", [(100.0e-9, False), (99.9e-9, True)])
-def test_settling_window_against_clock_period(write, window, good):
-    path = write(lambda data: data["settling"].update(window=window))
-    if good:
-        assert Spec.load(path).settling_window == window
-    else:
-        fails(path, "settling.window")
+        fails(path, f"{section}.{key}")
 
 
 # the lock is dropped here so that only the temperature range is checked
