@@ -6,11 +6,11 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # parallel xschem runs can exit 1 with no netlist unless undo stays in memory
-XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize xschem]'
 
-CELLS := ota
+CELLS := ota mdac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := build/gds/ota.gds
 
 .PHONY: all netlists layouts check-ring setup test signoff pending tables size gains studies headroom offset clean
 
@@ -24,6 +24,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | $(HOME)/.xschem
 	mkdir -p build/xschem
 	$(XSCHEM) -o build/xschem $<
 	test -s $@
+	! grep -n 'IS MISSING' $@
+
+build/xschem/mdac.spice: xschem/ota.sch xschem/ota.sym
 
 $(HOME)/.xschem:
 	mkdir -p $@

@@ -4,9 +4,7 @@ import sys
 from pathlib import Path
 
 import kit
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-import netlist as reader  # noqa: E402
+from namset import netlist as reader
 
 LEVEL = 0.3
 VCM = 0.9

@@ -6,9 +6,7 @@ import tempfile
 from pathlib import Path
 
 import kit
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-import netlist as reader  # noqa: E402
+from namset import netlist as reader
 
 GROUPS = {"pair": ("xm1", "xm2"), "sinks": ("xm4", "xm5"), "mirror": ("xm8", "xm9")}
 INPUT = "xm1"

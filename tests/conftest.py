@@ -12,21 +12,22 @@ sys.path.insert(0, str(ROOT / "benches"))
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
-def header(process="tt", temperature=27, vdd=3.3, seed=None):
+def header(process="tt", temperature=27, vdd=3.3, seed=None, cap=None):
     section = f"mos_{process}_mismatch" if seed is not None else f"mos_{process}"
     lines = [f"* run at {process}, {vdd} V, {temperature} C",
              f".lib {MODELS / 'cornerMOShv.lib'} {section}"]
+    if cap is not None:
+        lines.append(f".lib {MODELS / 'cornerCAP.lib'} cap_{cap}")
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines += [f".temp {temperature}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 
-@pytest.fixture(scope="session")
-def ota_netlist(tmp_path_factory):
+def xschem_netlist(tmp_path_factory, cell):
     xschem = shutil.which("xschem")
     if xschem is None:
-        pytest.fail("xschem is not on PATH, so xschem/ota.sch cannot be netlisted")
+        pytest.fail(f"xschem is not on PATH, so xschem/{cell}.sch cannot be netlisted")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         pytest.fail("PDK_ROOT is not set, so the kit's xschemrc cannot be found")
@@ -40,15 +41,25 @@ def ota_netlist(tmp_path_factory):
     environment = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2", PWD=str(output))
     command = [
         xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-        "--tcl", "set top_is_subckt 1; set undo_type memory",
-        "-o", str(output), str(ROOT / "xschem" / "ota.sch"),
+        "--tcl", f"set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :{ROOT / 'xschem'}",
+        "-o", str(output), str(ROOT / "xschem" / f"{cell}.sch"),
     ]
     run = subprocess.run(command, cwd=output, env=environment, stdin=subprocess.DEVNULL,
                          capture_output=True, text=True)
-    netlist = output / "ota.spice"
-    if run.returncode != 0 or not netlist.is_file():
+    netlist = output / f"{cell}.spice"
+    if run.returncode != 0 or not netlist.is_file() or "IS MISSING" in netlist.read_text():
         pytest.fail(f"xschem exited with {run.returncode}\n{run.stdout}\n{run.stderr}")
     return netlist
+
+
+@pytest.fixture(scope="session")
+def ota_netlist(tmp_path_factory):
+    return xschem_netlist(tmp_path_factory, "ota")
+
+
+@pytest.fixture(scope="session")
+def mdac_netlist(tmp_path_factory):
+    return xschem_netlist(tmp_path_factory, "mdac")
 
 
 def table_folder():

@@ -149,6 +149,10 @@ def copy_generator(tree):
     (tree / "layout").mkdir()
     for source in (ROOT / "layout").glob("*.py"):
         shutil.copy(source, tree / "layout")
+    # the generator reads the netlist with the namset package's reader
+    (tree / "namset").mkdir()
+    for name in ("__init__.py", "netlist.py"):
+        shutil.copy(ROOT / "namset" / name, tree / "namset")
     return tree
 
 

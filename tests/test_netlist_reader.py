@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-import netlist  # noqa: E402
+from namset import netlist  # noqa: E402
 import ota  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "netlist"

@@ -1,11 +1,10 @@
-import sys
 from pathlib import Path
 
 import pytest
 
+from namset.netlist import logical_lines
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
-from netlist import logical_lines  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 REFERENCE = CASES / "ota_topology.spice"

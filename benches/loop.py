@@ -1,0 +1,156 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import kit
+import stage_netlist
+
+LEVELS = {"low": 0.3, "mid": 0.9, "high": 1.5}
+LEVEL_TOLERANCE = 0.01
+SCHEMATIC = "build/xschem/mdac.spice"
+
+DECK = """\
+* loop: loop gain of the mdac stage in the amplification phase, vout held at {level:g} v
+.include {header}
+.include {netlist}
+vsup vdd 0 {{vdd}}
+vgnd vss 0 0
+iref vdd ibias 10u
+vcm vcm 0 0.9
+vin vin 0 0.6
+vdac vdac 0 0.5
+vp1 p1 0 0
+vp1e p1e 0 0
+vp2 p2 0 {{vdd}}
+cload vout 0 0.5p
+xdut vdd vss vin vdac vcm ibias p1 p1e p2 vout mdac
+.control
+op
+let vout_op = v(vout)
+print vout_op
+alter @v.xdut.vtian[acmag] = 1
+ac dec 50 10k 10g
+let vx = v(xdut.sum)
+let ix = i(v.xdut.vtian)
+alter @v.xdut.vtian[acmag] = 0
+alter @i.xdut.itian[acmag] = 1
+ac dec 50 10k 10g
+let vx1 = ac1.vx
+let ix1 = ac1.ix
+let vx2 = v(xdut.sum)
+let ix2 = i(v.xdut.vtian)
+set wr_singlescale
+set wr_vecnames
+wrdata {data} vx1 ix1 vx2 ix2
+.endc
+.end
+"""
+
+
+class LoopError(Exception):
+    pass
+
+
+def read_probe(path):
+    """Frequency and the four probe vectors (voltage run vx, ix, then current run vx, ix) from wrdata."""
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise LoopError(f"cannot read the probe data {path}: {error}") from None
+    if rows.shape[0] < 2 or rows.shape[1] != 9:
+        raise LoopError(f"{path} holds {rows.shape[0]} rows of {rows.shape[1]} columns, not frequency "
+                        "and four complex vectors")
+    values = rows[:, 1::2] + 1j * rows[:, 2::2]
+    return rows[:, 0], values.T
+
+
+def tian(vx1, ix1, vx2, ix2):
+    """Loop gain from the voltage run (1) and the current run (2) of Tian's probe."""
+    return -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
+
+
+def margin(frequency, gain):
+    """(crossover in Hz, least phase margin in deg over every crossing of unity)."""
+    magnitude = np.abs(gain)
+    if not np.all(np.isfinite(gain)):
+        raise LoopError("the loop gain is not finite at every frequency")
+    if magnitude[0] <= 1:
+        raise LoopError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, not above 1")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if math.cos(math.radians(phase[0])) <= 0:
+        raise LoopError(f"the loop gain has a phase of {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, "
+                        "so the feedback is not negative")
+    phase -= 360 * round(phase[0] / 360)
+
+    level = np.log(magnitude)
+    crossings = []
+    for index in np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]:
+        share = level[index] / (level[index] - level[index + 1])
+        crossover = frequency[index] * (frequency[index + 1] / frequency[index]) ** share
+        crossings.append((180 + phase[index] + share * (phase[index + 1] - phase[index]), crossover))
+    if not crossings:
+        raise LoopError(f"the loop gain stays above 1 up to {frequency[-1]:.3g} Hz")
+    return crossings[0][1], min(crossings)[0]
+
+
+def check_level(vout, level):
+    if abs(vout - level) > LEVEL_TOLERANCE:
+        raise LoopError(f"the servo left vout at {vout:.4f} V, more than 10 mV from {level:g} V")
+
+
+def measure(level, header, netlist, schematic, folder):
+    copy, moved = stage_netlist.stage_copy(netlist.read_text(), level, True, schematic.read_text(), str(netlist))
+    flat = folder / f"stage_{level:g}.spice"
+    flat.write_text(copy)
+    data = folder / f"probe_{level:g}.txt"
+    data.unlink(missing_ok=True)
+    deck = folder / f"loop_{level:g}.sp"
+    deck.write_text(DECK.format(level=level, header=header, netlist=flat.name, data=data.name))
+    output = kit.run(deck, folder)
+    values = kit.printed(output)
+    if "vout_op" not in values:
+        raise LoopError(f"{deck.name}: ngspice printed no operating point")
+    frequency, vectors = read_probe(data)
+    crossover, least = margin(frequency, tian(*vectors))
+    return values["vout_op"], crossover, least, moved
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop gain of the mdac stage, run by signoff")
+    parser.add_argument("--schematic", default=SCHEMATIC, help=f"schematic netlist (default {SCHEMATIC})")
+    arguments = parser.parse_args(argv)
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise LoopError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
+    for path in (header, netlist, Path(arguments.schematic)):
+        if not path.is_file():
+            raise LoopError(f"{path} does not exist")
+
+    results = {}
+    for name, level in LEVELS.items():
+        vout, crossover, least, moved = measure(level, header, netlist, Path(arguments.schematic), folder)
+        results[name] = (least, crossover)
+        print(f"vout_op = {vout:.6f}")
+        print(f"pm_{name}_deg = {least:.3f}")
+        print(f"crossover_{name}_mhz = {crossover / 1e6:.4f}")
+        check_level(vout, level)
+    print(f"moved_gates = {moved[0]}")
+    print(f"moved_width_um = {moved[1]:.4f}")
+    least, crossover = min(results.values())
+    print(f"pm_deg = {least:.3f}")
+    print(f"crossover_mhz = {crossover / 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LoopError, stage_netlist.StageError, kit.KitError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

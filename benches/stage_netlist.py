@@ -1,0 +1,115 @@
+import argparse
+import sys
+from pathlib import Path
+
+from namset import netlist as reader
+
+CELL = "mdac"
+SUM = "sum"
+GATES = "sum_gates"
+VCM = 0.9
+# moved and drawn widths of the input device agree to this share, well inside one of its fingers
+WIDTH_TOLERANCE = 1e-3
+
+
+class StageError(Exception):
+    pass
+
+
+def flat_stage(text, cell=CELL):
+    try:
+        stage = reader.flatten(reader.read_circuits(text), cell)
+    except reader.NetlistError as error:
+        raise StageError(str(error)) from None
+    if not any(SUM in element.nodes for element in stage.elements):
+        raise StageError(f"subcircuit {cell} has no net {SUM}")
+    if any(GATES in element.nodes for element in stage.elements) or GATES in stage.ports:
+        raise StageError(f"subcircuit {cell} already has a net {GATES}")
+    return stage
+
+
+def gates_on_sum(stage):
+    return [element for element in stage.elements if reader.is_mos(element) and element.nodes[1] == SUM]
+
+
+def total_width(elements):
+    try:
+        return sum(reader.width_um(element) for element in elements)
+    except reader.NetlistError as error:
+        raise StageError(str(error)) from None
+
+
+def move_gates(stage):
+    moved = gates_on_sum(stage)
+    if not moved:
+        raise StageError(f"no device of subcircuit {stage.name} has its gate on {SUM}")
+    for element in moved:
+        element.nodes[1] = GATES
+    return moved
+
+
+def check_width(moved, drawn):
+    width, reference = total_width(moved), total_width(drawn)
+    if abs(width - reference) > WIDTH_TOLERANCE * reference:
+        raise StageError(f"moved {len(moved)} gates of {width:.4g} um in all off {SUM}, but the schematic's "
+                         f"inverting input is {reference:.4g} um wide")
+    return width, reference
+
+
+def stage_copy(text, level=None, probe=False, schematic=None, source="netlist"):
+    """The flattened stage with a dc servo that holds vout at level, and Tian's probe at the gates on sum.
+
+    With probe, schematic is the text of the schematic netlist, whose gates on sum give the width
+    that must be moved. Returns the netlist text and (devices moved, width moved, schematic width).
+    """
+    stage = flat_stage(text)
+    moved = None
+    if probe:
+        if schematic is None:
+            raise StageError("the loop break needs the schematic netlist for the width of the input device")
+        drawn = gates_on_sum(flat_stage(schematic))
+        elements = move_gates(stage)
+        moved = (len(elements), *check_width(elements, drawn))
+
+    lines = [f"* flat copy of {stage.name} from {source}",
+             f".subckt {stage.name} {' '.join(stage.ports)}"]
+    lines += [element.text() for element in stage.elements]
+    if level is not None:
+        lines += [f"* dc servo from vout to {SUM}, open above 1 Hz, holds vout at {level:g} V",
+                  "lservo vout servo 1e12",
+                  f"vservo servo {SUM} dc {level - VCM:.6g}"]
+    if probe:
+        lines += [f"* tian's probe between {SUM} and the gates moved off it",
+                  f"vtian {SUM} {GATES} dc 0 ac 0",
+                  f"itian 0 {SUM} dc 0 ac 0"]
+    lines += [f".ends {stage.name}", ""]
+    return "\n".join(lines), moved
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="copy of a stage netlist for the loop and noise benches")
+    parser.add_argument("netlist", help="schematic or extracted netlist holding subcircuit mdac")
+    parser.add_argument("out", help="the copy to write")
+    parser.add_argument("--level", type=float, help="output level held by the dc servo (V)")
+    parser.add_argument("--probe", action="store_true", help="break the loop at the gates on sum")
+    parser.add_argument("--schematic", help="schematic netlist of the stage, for the width check")
+    arguments = parser.parse_args(argv)
+    try:
+        text = Path(arguments.netlist).read_text()
+        schematic = Path(arguments.schematic).read_text() if arguments.schematic else None
+    except OSError as error:
+        print(f"stage_netlist: cannot read {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+    try:
+        copy, moved = stage_copy(text, arguments.level, arguments.probe, schematic, arguments.netlist)
+    except StageError as error:
+        print(f"stage_netlist: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.out).write_text(copy)
+    if moved:
+        print(f"moved {moved[0]} gates of {moved[1]:.4f} um off {SUM}; schematic width {moved[2]:.4f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
