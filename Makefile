@@ -12,7 +12,7 @@ CELLS := ota mdac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/gds/ota.gds
 
-.PHONY: all netlists layouts check-ring setup test signoff pending tables size gains studies headroom offset clean
+.PHONY: all netlists layouts check-ring setup test signoff pending tables size gains studies headroom offset switch-study clean
 
 all: netlists layouts check-ring
 
@@ -72,7 +72,7 @@ gains: $(TABLES)
 
 HOT_CORNERS := ss_hot sf_hot ff_hot_low
 
-studies: headroom offset
+studies: headroom offset switch-study
 
 # output branch at 0.3 V and the gain there, on the schematic and on the extracted cell
 headroom: all
@@ -82,6 +82,10 @@ headroom: all
 	        signoff sim signoff/mdac.toml headroom --corner $$corner $$view || exit 1; \
 	    done; \
 	done
+
+# step errors of the stage at ss_hot against the widths of its switches
+switch-study: build/xschem/mdac.spice
+	$(PYTHON) benches/switch_study.py --corner ss_hot
 
 offset: build/xschem/ota.spice
 	$(PYTHON) benches/offset_hand.py build/xschem/ota.spice
