@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -113,15 +112,7 @@ def least_margin(fingers, values):
 
 
 def main():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        raise HeadroomError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
-    for path in (header, netlist):
-        if not path.is_file():
-            raise HeadroomError(f"{path} does not exist")
+    header, netlist, folder = kit.signoff_paths()
 
     fingers = branch_fingers(read_ota(netlist.read_text()))
     prints = [f"print {probe(name, model, quantity)}"

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 from namset.kit import Kit, KitError
@@ -27,3 +28,15 @@ def printed(output):
 
 def printed_all(output, name):
     return [float(value) for found, value in PRINTED.findall(output) if found.lower() == name]
+
+
+def signoff_paths():
+    """SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR of a command bench."""
+    try:
+        paths = [Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+    except KeyError as missing:
+        raise KitError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
+    for path in paths[:2]:
+        if not path.is_file():
+            raise KitError(f"{path} does not exist")
+    return paths

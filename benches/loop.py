@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -123,15 +122,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="loop gain of the mdac stage, run by signoff")
     parser.add_argument("--schematic", default=SCHEMATIC, help=f"schematic netlist (default {SCHEMATIC})")
     arguments = parser.parse_args(argv)
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        raise LoopError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
-    for path in (header, netlist, Path(arguments.schematic)):
-        if not path.is_file():
-            raise LoopError(f"{path} does not exist")
+    header, netlist, folder = kit.signoff_paths()
+    if not Path(arguments.schematic).is_file():
+        raise LoopError(f"{arguments.schematic} does not exist; make netlists writes it")
 
     results = {}
     for name, level in LEVELS.items():

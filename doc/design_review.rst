@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 Findings DR1 to DR7 come from the design review of the MDAC plan, held against
-the requirements before any design work, and DR8 to DR10 from the review of the
-landed OTA simulated in a stage of ideal capacitors and hv switches. Each names the failing case, the
+the requirements before any design work, DR8 to DR10 from the review of the
+landed OTA simulated in a stage of ideal capacitors and hv switches, and DR11
+to DR18 from the review of the landed solver and of the stage's noise. Each names the failing case, the
 change made to the plan and the test or run that covers it. A test that belongs
 to a part not yet built is named with its status, and the part stays listed in
 signoff/pending until the test runs in CI.
@@ -28,9 +29,12 @@ signoff/pending until the test runs in CI.
        vout at 0.3, 0.9 or 1.5 V. Each bench prints vout_op and fails when it
        lies more than 10 mV off.
      - Loop bench at tt with and without the servo, printing vout_op, and the
-       margin at tt against the overshoot of a small-step transient. Not built:
-       the stage, stage_netlist.py and the loop bench come with the MDAC
-       schematic.
+       margin at tt against the overshoot of a small-step transient. Done on
+       the schematic in tests/test_loop.py: with the servo vout_op lies within
+       0.9 mV of 0.3, 0.9 and 1.5 V, without it the output sits at 1.13 V. The
+       margin of 75.4 deg at 33.1 MHz predicts, for a two-pole loop, an
+       overshoot of 0.001 % and a time constant of 2.51 ns, against 0.036 %
+       and 2.43 ns from a 10 mV step (doc/mdac.rst, commit 6fcddcd).
    * - DR2
      - The loop broken at the drains on vout of the extracted stage. Magic
        extracts each finger as a device and orders source and drain by
@@ -42,7 +46,12 @@ signoff/pending until the test runs in CI.
        equals the schematic width of that device.
      - Unit tests of stage_netlist.py on a schematic and an extracted netlist
        (device count and width moved), a garbled netlist and a missing net, and
-       schematic against extracted margin within 3 deg at tt. Not built.
+       schematic against extracted margin within 3 deg at tt. The unit tests
+       are in tests/test_stage_netlist.py (the xschem netlist and a
+       hierarchical one, one gate moved; an extracted-style netlist with 22
+       fingers in either orientation; no net sum, a garbled line, a width one
+       finger short and widths 0.11 % off, which fail). The margin on the
+       extracted stage waits for its layout.
    * - DR3
      - ota_ac with the output held at 0.3 V at ss_hot, sf_hot and ff_hot_low. A
        plain NMOS sink and cascode need more than the 0.3 V left to them, and
@@ -86,7 +95,11 @@ signoff/pending until the test runs in CI.
        capacitance from its tables, and sizes for 37 ns. The step bench uses
        the two largest steps.
      - Step bench at ss_hot on the schematic and on the extracted stage, with
-       tau_ns against Namset's prediction. Not built.
+       tau_ns against Namset's prediction. The step bench runs on the schematic
+       at every corner in CI. At ss_hot tau_ns is 3.59 ns against 4.91 ns for
+       load / (beta gm) from the operating point and 5.13 ns from Namset
+       (tests/test_stage_benches.py, doc/mdac.rst, commit 6fcddcd). Namset's
+       single-pole tau is DR18. The extracted stage waits for its layout.
    * - DR6
      - Residue after extraction at a bcs corner. Coupling from sum to vout costs
        0.5 % of gain per fF and to the Cf bottom plates 0.375 % per fF, so a
@@ -126,14 +139,19 @@ signoff/pending until the test runs in CI.
        the gap, and the switch sizes are chosen with their on-resistance in the
        loop.
      - Step bench at ss_hot on the schematic with the output at the start of
-       p2 and the error at 40 ns. Not built (stage).
+       p2 and the error at 40 ns. Done in CI at every corner: the reset is
+       driven by the complement of p2, so the output is 0.912 V at the start
+       of p2 at ss_hot, and with the switches of doc/mdac.rst the error at
+       40 ns is 0.0278 % up and 0.0202 % down (commit 6fcddcd). The crossover
+       stays at 23.3 MHz.
    * - DR9
      - The booster's own loop crosses over at 1.05 to 1.15 times the main
        loop's crossover, not the three times that avoids a slow doublet.
      - medium
      - More booster gm or less capacitance on vboost, within the current row.
      - Booster and main crossovers side by side at each corner, and the step
-       error at 40, 48 and 70 ns. Not built (OTA mends).
+       error at 40, 48 and 70 ns. The step bench prints the errors at every
+       corner (doc/mdac.rst). The booster crossover is not measured.
    * - DR10
      - Up step at ss_hot. The output swing kicks vbpc through M11 by 40 mV, and
        the undecoupled 5 uA diode recovers in 50 to 70 ns, so the error grows
@@ -142,7 +160,68 @@ signoff/pending until the test runs in CI.
      - MIM decoupling on vbpc and vbp, a stiffer vbpc branch, and more
        headroom for M8 and M9.
      - Step bench error at 40, 48 and 70 ns at ss_hot, and the bias-line
-       voltages at 40 ns. Not built (OTA mends).
+       voltages at 40 ns. The step bench gives +0.0278, +0.0186 and
+       +0.0182 % on the up step at ss_hot (commit 6fcddcd). The bias-line
+       voltages and the decoupling are not done.
+   * - DR11
+     - Switch on-resistance is in none of Namset's tau, phase margin or noise,
+       so every switch width gives the same sizing. The feedback switch at
+       ss_hot has about 7.0 kOhm um.
+     - medium
+     - Switch sizes are Spec fields, and Ron from the nmos table enters the
+       margin, tau and the noise sum.
+     - A test with a hand Ron at ss_hot. Not built. The study of the switch
+       sizes in doc/mdac.rst measures 6.51 kOhm um for the feedback switch at
+       ss_hot, which tests/test_switch_study.py compares with the tables.
+   * - DR12
+     - fclk = 20 MHz is accepted and still sized for 37 ns of settling.
+     - medium
+     - The settling window follows from fclk and the phase timing, or is
+       refused.
+     - A test at 20 MHz that must fail or resize. Not built.
+   * - DR13
+     - A sizing with 55 dB of gain and 30 deg of margin lists no miss.
+     - medium
+     - The gain and margin limits are read from the lock and counted as misses.
+     - Tests just past each limit. Not built.
+   * - DR14
+     - The booster's unity-gain frequency is not computed.
+     - medium
+     - f_boost is printed beside the crossover, and a ratio under 3 is a miss.
+     - A test, and the ratio at every corner. Not built.
+   * - DR15
+     - The unit search skips its bisection and screens with the current before
+       its correction.
+     - medium
+     - Bisection at side_step for the largest side within the aim, with the
+       corrected current.
+     - A test of the search against a hand-placed case. Not built.
+   * - DR16
+     - Stage noise of 170 to 179 uV at the hot corners against 150 uV; Namset
+       predicts 441 to 499 uV of amplifier noise.
+     - high
+     - Lower the noise on the fold node fb or its path to vout, and make
+       Namset's sum follow each source's spectrum.
+     - Noise bench at every corner and level, and Namset within 30 %. Not
+       built.
+   * - DR17
+     - The replica node rd has no defined DC level, and its kick after the up
+       step at ff_hot_low decays over about 100 ns.
+     - medium
+     - A defined bias for the replica branch, or a reference from a node that
+       has one.
+     - Operating point of every OTA node at the nine corners, and the step
+       error at 40, 48 and 70 ns at ff_hot_low. The step bench gives +0.0058,
+       +0.0108 and +0.0191 % on the up step there (commit 6fcddcd). The
+       operating points are not printed.
+   * - DR18
+     - Namset's tau is single-pole, while the measured tau is 0.55 to 0.89 of
+       it, and its crossover is 3 to 25 % above the measured one.
+     - medium
+     - Predict the closed-loop settling from the two-pole loop.
+     - The report's tau column against the step bench at every corner. Not
+       built. The loop bench measures 23.3 MHz at ss_hot on the schematic
+       against Namset's 31.0 MHz.
 
 The same review of the landed OTA saw the sinks 16 to 36 mV short of
 saturation at the hot corners. The headroom study confirms it for M5 with the

@@ -1,0 +1,365 @@
+MDAC stage
+==========
+
+The stage is the flip-around MDAC of "A 12-bit, 2.5-bit/Phase Column-Parallel
+Cyclic ADC" (Section II), drawn at transistor level in xschem/mdac.sch around
+the OTA of doc/ota.rst. Eighteen cap_cmim units form Cs and six form Cf, all
+with their top plates on the summing node sum. In the sampling phase p1 both
+bottom plates follow Vin*, sum is held at vcm and the output is reset to vcm.
+The sum switch opens first, on p1e, so the sampled charge does not depend on
+the input. In the amplification phase p2 the bottom plate of Cs goes to vdac
+and that of Cf to the output, which settles to 4 Vin* - 3 Vdac.
+
+The output reset is driven by p2b, the complement of p2 made by an inverter
+inside the cell, so the output stays tied to vcm through the gap between p1
+and p2 and the OTA never runs open-loop there (DR8). The reset and the
+feedback switch may overlap for the inverter's delay when p2 rises. The
+charge on sum is already frozen by then, so the overlap costs settling time
+but no accuracy.
+
+The netlist is written by ``make netlists`` into build/xschem/mdac.spice,
+with the ota subcircuit after the stage.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 3.3 V, 3.0 to 3.6 V
+   * - vss
+     - supply
+     - ground and substrate
+   * - vin
+     - input
+     - Vin*, 0.3 to 0.975 V
+   * - vdac
+     - input
+     - DAC level, 0.3, 0.5 or 0.8 V
+   * - vcm
+     - input
+     - 0.9 V, the level of sum and of the output reset
+   * - ibias
+     - input
+     - 10 uA sunk by the OTA's reference diode
+   * - p1, p1e, p2
+     - input
+     - non-overlapping clock phases, 0 V to vdd
+   * - vout
+     - output
+     - residue, loaded by 0.5 pF
+
+Timing
+------
+
+Each edge takes 0.5 ns and starts at the time given. "40 ns into the
+amplification phase" is counted from the 50 % point of the rising edge of p2,
+at 50.25 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time (ns)
+   * - clock period (fclk = 10 MHz)
+     - 100
+   * - p1 high
+     - 0 to 48
+   * - p1e high
+     - 0 to 47
+   * - p2 high
+     - 50 to 98
+   * - output reset (p2b) on
+     - while p2 is low
+
+Devices
+-------
+
+Every switch is an sg13_hv_nmos device of L = 0.45 um with its body on vss
+and its gate driven from 0 V to vdd. The capacitor unit is the one that
+``namset size mdac`` chose (doc/solver.rst), 54.96 fF at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - W / L (um)
+     - Between
+     - Gate
+   * - Cs1 to Cs18
+     - cap_cmim
+     - 6 / 6
+     - sum, ns
+     -
+   * - Cf1 to Cf6
+     - cap_cmim
+     - 6 / 6
+     - sum, nf
+     -
+   * - Msum
+     - sg13_hv_nmos
+     - 2 / 0.45
+     - sum, vcm
+     - p1e
+   * - Mins, Minf
+     - sg13_hv_nmos
+     - 10 / 0.45
+     - vin, ns and vin, nf
+     - p1
+   * - Mdac
+     - sg13_hv_nmos
+     - 10 / 0.45
+     - vdac, ns
+     - p2
+   * - Mfb
+     - sg13_hv_nmos
+     - 10 / 0.45
+     - vout, nf
+     - p2
+   * - Mrst
+     - sg13_hv_nmos
+     - 10 / 0.45
+     - vout, vcm
+     - p2b
+   * - Minvp, Minvn
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 4 / 0.45, 2 / 0.45
+     - inverter from p2 to p2b
+     - p2
+   * - xota
+     - ota
+     -
+     - vinp on vcm, vinn on sum
+     -
+
+Switch sizes
+------------
+
+The switches were sized at ss_hot, where the channel resistance is highest and
+the OTA slowest. ``make switch-study`` runs the step bench there with the sum
+switch at 2, 5 and 10 um and the other five switches at 5, 10 and 20 um. The
+figures below are from that study in a clean clone of commit a9feba1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sum, other switches (um)
+     - Residue offset (mV)
+     - sum at the start of p2, up step (V)
+     - Error at 40 ns, up and down (%)
+   * - 2, 10
+     - +20.9
+     - 0.807
+     - 0.0278, 0.0202
+   * - 5, 10
+     - +36.6
+     - 0.803
+     - 0.0286, 0.0174
+   * - 10, 10
+     - +60.6
+     - 0.799
+     - 0.0297, 0.0146
+   * - 2, 5
+     - +20.8
+     - 0.841
+     - 0.0287, 0.0240
+   * - 2, 20
+     - +21.0
+     - 0.754
+     - 0.0210, 0.0454
+
+The sum switch sets the offset of the residue. Its channel charge is left on
+sum when p1e opens, about 5 mV of residue for each um of width, so 10 um
+gives +61 mV and 2 um +21 mV at ss_hot. The residue then reaches 1.52 V at the
+top of the range instead of 1.5 V, and the down step ends at 0.32 V. The
+error at 40 ns of the down step is higher with the narrow switch, because the
+output then ends nearer 0.3 V, where the sink and the cascode share the least
+headroom. The sum switch only has to hold sum at vcm during p1. With 3.17
+kOhm um at ss_hot it has 1.6 kOhm, and with the input switch the sampling
+network has a time constant of about 2.8 ns, a seventeenth of p1e.
+
+The other switches sit in the loop or on the plates. The feedback switch
+passes up to 1.5 V with 3.0 V on its gate, 6.51 kOhm um at ss_hot (checked
+against the tables in tests/test_switch_study.py), so 10 um give 651 Ohm.
+With Cf in series with the rest of the summing node (about 287 fF) that is a
+pole near 850 MHz, 1.6 deg of lag at the 23.3 MHz crossover. The DAC switch
+has 296 Ohm at 0.8 V. Wider switches lower the resistance but inject more
+charge onto the floating plates when p1 opens, which pulls sum from 0.90 V to
+0.75 V at 20 um and makes the down step start with a kick the wrong way
+(0.045 % at 40 ns). Narrower ones add resistance and leave the output further
+from vcm at the start of p2. 10 um is the best of the three at ss_hot in both
+steps. The reset switch holds the output within 12.5 mV of vcm at the start
+of p2 while the OTA, whose inverting input sits about 94 mV below vcm in the
+gap, pushes against it.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Kind
+     - Prints
+   * - loop (benches/loop.py)
+     - command
+     - vout_op, pm_low_deg, pm_mid_deg, pm_high_deg and the crossover at each
+       level, then pm_deg (the least) and crossover_mhz
+   * - step (benches/step.sp)
+     - deck
+     - for each step the settled value, the output and sum at the start of
+       p2, the signed error at 40, 48 and 70 ns and the time constant, then
+       settle_error_pct and tau_ns (the larger of the two)
+   * - supply (benches/supply.sp)
+     - deck
+     - ibias_ua, p1_current_ua, p2_current_ua and current_ua (the larger)
+
+The loop bench copies the netlist that it is given with benches/stage_netlist.py,
+which flattens it, adds the DC servo from vout to sum (1 TH in series with a
+DC source) and moves every gate on sum to a new node, with Tian's probe
+between that node and sum. The copy is refused unless the moved width equals
+the width of the gates on sum in build/xschem/mdac.spice within 0.1 %, which
+is less than a finger. The switches of p2 are held on by DC levels, vdac is
+0.5 V and the servo holds the output at 0.3, 0.9 and 1.5 V in turn. The loop
+gain comes from the voltage and current runs of the probe, and the margin is
+the least over every crossing of unity. A level that the servo misses by more
+than 10 mV stops the bench before pm_deg is printed.
+
+The step bench runs the conversion with Vin* = 0.6 V and vdac = 0.3 V (up to
+1.5 V) and the one with Vin* = 0.675 V and vdac = 0.8 V (down to 0.3 V). p2 is
+held for 1 us, and the settled value is read at its end. Up to 98 ns the
+transient is the clocked one, so the errors at 40 and 48 ns are those of a
+real amplification phase. The error is signed and taken against the 1.2 V
+range. tau is the time between the last crossings of 1 % and 0.1 % of the
+step divided by ln 10. The supply bench runs three clock periods with the up
+step and averages the vdd current over each phase of the third. ibias comes
+from a supply of its own and is added once.
+
+The benches' own figures are compared with hand calculations on first-order
+stand-ins (tests/test_stage_benches.py) and with second simulations of the
+stage (below).
+
+Results on the schematic
+------------------------
+
+The sign-off runs the three benches on the schematic at all nine corners,
+as the items phase_margin/schematic, settling/schematic and
+current/schematic. The figures are from ``.ci/run`` on a clean clone of
+commit 6fcddcd. Every row is met. The worst figures are a margin of
+72.3 deg at ff_cold with the output at 1.5 V, an error of 0.0278 % at
+ss_hot on the up step and 340.5 uA at ff_capwcs.
+
+Loop gain:
+
+.. list-table::
+   :header-rows: 1
+
+Steps (the residue offset is the settled value against 1.5 V and 0.3 V):
+
+   * - Corner
+     - Margin at 0.3, 0.9, 1.5 V (deg)
+     - Crossover (MHz)
+     - vout_op off its level (mV)
+   * - tt
+     - 76.2, 75.4, 74.9
+     - 31.7, 33.1, 33.6
+     - 0.9
+   * - ss_hot
+     - 80.5, 79.4, 78.3
+     - 22.2, 23.3, 23.7
+     - 2.2
+   * - ff_cold
+     - 73.3, 72.6, 72.3
+     - 41.0, 42.8, 43.4
+     - 0.3
+   * - ss_cold
+     - 75.9, 75.5, 74.6
+     - 34.3, 35.2, 35.6
+     - 1.5
+   * - ff_hot_low
+     - 78.9, 77.6, 76.8
+     - 25.8, 27.2, 27.7
+     - 4.5
+   * - sf_hot
+     - 79.5, 78.2, 77.3
+     - 24.1, 25.3, 25.7
+     - 2.6
+   * - fs_cold
+     - 74.1, 73.6, 73.4
+     - 39.5, 40.9, 41.4
+     - 0.5
+   * - ss_capbcs
+     - 76.7, 76.0, 75.5
+     - 29.9, 31.1, 31.6
+     - 1.4
+   * - ff_capwcs
+     - 75.8, 74.9, 74.5
+     - 32.7, 34.5, 35.0
+     - 0.6
+
+Current, ibias included:
+
+.. list-table::
+   :header-rows: 1
+
+At ss_hot the loop crosses over at 23.3 MHz with 79.4 deg at 0.9 V, below the
+35 to 50 MHz of the first-cut budget, and the stage still settles with 44 % of
+the error budget to spare. At the hot corners the up step is still 0.011 to
+0.019 % off at 48 and 70 ns, and the down step drifts to -0.016 to -0.021 %
+by 70 ns. This slow part comes from the bias lines that the output swing kicks
+(DR10) and the replica node rd (DR17). The residue offset of +4 to +36 mV is the
+charge of the sum switch and the OTA's own offset, which is largest at
+ff_hot_low.
+
+The tail_quarter fault (tests/faults/tail_quarter.patch, M3 at a quarter of
+its width) is caught by settling/schematic in the same run, with 9.60 % at
+ss_hot and more than 0.75 % at every corner.
+
+Checks of the benches
+---------------------
+
+The figures of this section are printed by the tests named when pytest runs
+with -s. They were read from such a run in the clean clone of commit 6fcddcd
+that CI ran above.
+
+Margin against a small step (tests/test_loop.py, tt, output at 0.9 V). A
+step of 10 mV on vdac in the loop bench's configuration overshoots by
+0.036 % and decays with 2.43 ns from 10 % to 1 % of the step. A two-pole loop
+with the bench's 75.4 deg at 33.1 MHz has a damping of 0.963, an overshoot of
+0.001 % and a slower closed-loop time constant of 2.51 ns. A margin of half
+the measured one would give an overshoot of 20 % or more, and no margin
+(90 deg) a time constant of 4.8 ns. Without the servo the operating point puts
+the output at 1.13 V, 230 mV off its level, which the bench refuses (DR1).
+
+Time constant against the operating point (tests/test_stage_benches.py,
+ss_hot). The operating point at 0.9 V gives gm = 0.855 mS for the inverting
+input device, beta = 0.209 with its gate capacitance and the kit's unit
+capacitor at wcs, and 877 fF of load (0.5 pF, 91 fF of drains on vout and Cf
+in series with the rest of sum), so load / (beta gm) is 4.91 ns. The step
+bench gives 2.80 ns up and 3.59 ns down, 0.73 of the hand figure for the
+larger. The second pole speeds up the dominant closed-loop pole (DR18), and
+the test accepts 0.45 to 1.0, which a factor of 2 either way leaves.
+
+Current against the devices (tests/test_stage_benches.py, tt). In the
+sampling phase the nine devices fed from vdd carry 305.9 uA, 315.9 uA with
+ibias, against 318.9 uA from the supply bench. The rest is the charge of the
+clock edges. The amplification phase draws 14.8 uA more, while the output
+slews and settles on the step up.
+
+The probe itself is checked on a loop of known gain (tests/cases/loop/toy.sp)
+to 1e-4, and stage_netlist.py on a hierarchical and an extracted-style
+netlist with 22 fingers in either orientation, a netlist with no sum, a
+garbled line and a width one finger short (tests/test_stage_netlist.py).
+
+Not yet done
+------------
+
+The stage has no layout, so none of its rows is judged on an extracted
+netlist. The residue and noise benches are not written. These stand in
+signoff/pending.

@@ -20,13 +20,18 @@ same voltage as the one on the mirror side.
 | Cell | Schematic | Layout | Sign-off |
 |---|---|---|---|
 | ota | xschem/ota.sch, xschem/ota.sym | layout/ota.py | drc, lvs, pex, the guard-ring rule and its fault, ota_gain at nine corners and offset over 40 mismatch samples on the extracted cell |
-| mdac | not drawn | not drawn | its rows stand in signoff/pending |
+| mdac | xschem/mdac.sch, xschem/mdac.sym | not drawn | phase_margin, settling and current on the schematic at nine corners (loop, step and supply benches) and the tail_quarter fault; the extracted rows and the rest stand in signoff/pending |
 
 The Namset package (namset/) builds gm/ID lookup tables of sg13_hv_nmos and
 sg13_hv_pmos at every MOS corner and temperature of the specification; doc/tables.rst
 describes them. `namset size mdac` sizes the stage and its OTA from those
 tables at every corner of specs/mdac.yaml and prints the sizing table;
 doc/solver.rst describes it and its result.
+
+The stage (doc/mdac.rst) holds the OTA, 24 cap_cmim units of the size that
+Namset chose and sg13_hv_nmos switches sized by simulation at ss_hot. Its
+output reset is held until the amplification phase starts, so the OTA never
+runs open-loop between the phases.
 
 The sizes of M1 to M11 in xschem/ota.sch were written by
 `namset size mdac --write`. The bias network and the booster (M12 to M26) are
@@ -87,8 +92,10 @@ prints Namset's OTA gain beside the extracted one at every corner.
 
 `make all` builds without signing off and runs the guard-ring rule on the
 built OTA, and `make pending` prints the open items. `make headroom` runs the
-study of the output branch at 0.3 V at the hot corners, and `make offset`
-prints the hand estimate and the device split of the OTA offset. The Makefile
+study of the output branch at 0.3 V at the hot corners, `make offset`
+prints the hand estimate and the device split of the OTA offset, and
+`make switch-study` runs the step bench of the stage at ss_hot with other
+switch widths. The Makefile
 exports `PDK=ihp-sg13g2` and `KLAYOUT_PATH`, and creates `$HOME/.xschem`,
 which xschem needs. CI runs `.ci/run`, which does the same on
 a clean clone and prints signoff/pending at the end.
