@@ -260,8 +260,6 @@ Loop gain:
 .. list-table::
    :header-rows: 1
 
-Steps (the residue offset is the settled value against 1.5 V and 0.3 V):
-
    * - Corner
      - Margin at 0.3, 0.9, 1.5 V (deg)
      - Crossover (MHz)
@@ -303,10 +301,117 @@ Steps (the residue offset is the settled value against 1.5 V and 0.3 V):
      - 32.7, 34.5, 35.0
      - 0.6
 
+Steps (the residue offset is the settled value against 1.5 V and 0.3 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error at 40 ns, up and down (%)
+     - At 48 ns (%)
+     - At 70 ns (%)
+     - tau up and down (ns)
+     - vout and sum at the start of p2 (V)
+     - Residue offset up and down (mV)
+   * - tt
+     - +0.0093, +0.0211
+     - +0.0099, +0.0050
+     - +0.0043, -0.0033
+     - 1.47, 2.22
+     - 0.910, 0.811
+     - +10.6, +10.8
+   * - ss_hot
+     - +0.0278, +0.0202
+     - +0.0186, -0.0076
+     - +0.0182, -0.0161
+     - 2.80, 3.59
+     - 0.912, 0.806
+     - +20.9, +21.3
+   * - ff_cold
+     - +0.0039, -0.0040
+     - +0.0029, -0.0043
+     - +0.0004, -0.0008
+     - 2.36, 2.72
+     - 0.909, 0.816
+     - +17.6, +17.8
+   * - ss_cold
+     - -0.0038, +0.0099
+     - -0.0012, +0.0029
+     - +0.0002, -0.0002
+     - 1.96, 2.24
+     - 0.910, 0.816
+     - +4.1, +4.2
+   * - ff_hot_low
+     - +0.0058, +0.0043
+     - +0.0107, -0.0042
+     - +0.0191, -0.0205
+     - 2.26, 3.30
+     - 0.912, 0.812
+     - +36.0, +36.4
+   * - sf_hot
+     - +0.0193, -0.0021
+     - +0.0131, -0.0054
+     - +0.0177, -0.0163
+     - 2.46, 3.21
+     - 0.913, 0.809
+     - +24.4, +24.8
+   * - fs_cold
+     - +0.0018, -0.0010
+     - +0.0020, -0.0031
+     - +0.0003, -0.0007
+     - 2.07, 1.41
+     - 0.909, 0.813
+     - +14.4, +14.6
+   * - ss_capbcs
+     - +0.0068, +0.0218
+     - +0.0056, +0.0093
+     - +0.0029, -0.0026
+     - 4.67, 2.19
+     - 0.911, 0.809
+     - +8.9, +9.1
+   * - ff_capwcs
+     - +0.0084, +0.0180
+     - +0.0092, +0.0021
+     - +0.0035, -0.0031
+     - 1.41, 2.31
+     - 0.910, 0.812
+     - +11.4, +11.5
+
 Current, ibias included:
 
 .. list-table::
    :header-rows: 1
+
+   * - Corner
+     - Sampling phase (uA)
+     - Amplification phase (uA)
+   * - tt
+     - 318.9
+     - 333.7
+   * - ss_hot
+     - 310.1
+     - 324.4
+   * - ff_cold
+     - 321.2
+     - 335.4
+   * - ss_cold
+     - 299.5
+     - 315.2
+   * - ff_hot_low
+     - 326.3
+     - 337.7
+   * - sf_hot
+     - 315.8
+     - 329.0
+   * - fs_cold
+     - 317.3
+     - 332.1
+   * - ss_capbcs
+     - 311.3
+     - 325.9
+   * - ff_capwcs
+     - 325.2
+     - 340.5
 
 At ss_hot the loop crosses over at 23.3 MHz with 79.4 deg at 0.9 V, below the
 35 to 50 MHz of the first-cut budget, and the stage still settles with 44 % of
