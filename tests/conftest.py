@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -22,6 +23,20 @@ def header(process="tt", temperature=27, vdd=3.3, seed=None, cap=None):
         lines.append(f".option seed={seed}")
     lines += [f".temp {temperature}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
+
+
+def run_command(script, netlist, folder, header_text, *arguments):
+    """A command bench as the sign-off starts it; figures holds every value printed under each name."""
+    folder.mkdir(exist_ok=True)
+    (folder / "header.spice").write_text(header_text)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(folder))
+    run = subprocess.run([sys.executable, str(script), *arguments], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M):
+        figures.setdefault(name, []).append(float(value))
+    return run, figures
 
 
 def xschem_netlist(tmp_path_factory, cell):

@@ -1,12 +1,10 @@
 import os
-import re
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, header
+from conftest import ROOT, header, run_command
 import headroom
 import kit
 
@@ -19,14 +17,8 @@ def fingers(case):
 
 
 def run_script(netlist, folder):
-    folder.mkdir(exist_ok=True)
-    (folder / "header.spice").write_text(header())
-    environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(folder))
-    run = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True,
-                         text=True, stdin=subprocess.DEVNULL)
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M)}
-    return run, figures
+    run, figures = run_command(SCRIPT, netlist, folder, header())
+    return run, {name: values[-1] for name, values in figures.items()}
 
 
 def test_extracted_fingers_found_in_either_order():

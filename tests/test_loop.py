@@ -1,14 +1,11 @@
 import math
-import os
-import re
 import shutil
 import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from conftest import ROOT, header
+from conftest import ROOT, header, run_command
 import kit
 import loop
 import stage_netlist
@@ -102,22 +99,10 @@ def test_missing_or_garbled_probe_data(text, message, tmp_path):
         loop.read_probe(path)
 
 
-def run_bench(netlist, folder, corner=TT):
-    folder.mkdir(exist_ok=True)
-    (folder / "header.spice").write_text(header(**corner))
-    environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(folder))
-    run = subprocess.run([sys.executable, str(SCRIPT), "--schematic", str(netlist)], cwd=ROOT, env=environment,
-                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M):
-        figures.setdefault(name, []).append(float(value))
-    return run, figures
-
-
 @pytest.fixture(scope="module")
 def tt_loop(mdac_netlist, tmp_path_factory):
-    run, figures = run_bench(mdac_netlist, tmp_path_factory.mktemp("loop"))
+    run, figures = run_command(SCRIPT, mdac_netlist, tmp_path_factory.mktemp("loop"), header(**TT),
+                               "--schematic", str(mdac_netlist))
     assert run.returncode == 0, run.stdout + run.stderr
     return figures
 
