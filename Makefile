@@ -12,7 +12,7 @@ CELLS := ota mdac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/gds/ota.gds
 
-.PHONY: all netlists layouts check-ring setup test signoff pending tables size gains studies headroom offset switch-study clean
+.PHONY: all netlists layouts check-ring setup test signoff pending tables size gains report studies headroom offset switch-study clean
 
 all: netlists layouts check-ring
 
@@ -69,6 +69,10 @@ size: $(TABLES)
 # Namset's OTA gain beside the ota_ac bench of the last sign-off run
 gains: $(TABLES)
 	$(PYTHON) -m namset gains
+
+# Namset's tau, gain and noise of the drawn stage beside the last sign-off run
+report: $(TABLES)
+	$(PYTHON) -m namset report mdac
 
 HOT_CORNERS := ss_hot sf_hot ff_hot_low
 

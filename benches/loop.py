@@ -8,8 +8,6 @@ import numpy as np
 import kit
 import stage_netlist
 
-LEVELS = {"low": 0.3, "mid": 0.9, "high": 1.5}
-LEVEL_TOLERANCE = 0.01
 SCHEMATIC = "build/xschem/mdac.spice"
 
 DECK = """\
@@ -96,10 +94,6 @@ def margin(frequency, gain):
     return crossings[0][1], min(crossings)[0]
 
 
-def check_level(vout, level):
-    if abs(vout - level) > LEVEL_TOLERANCE:
-        raise LoopError(f"the servo left vout at {vout:.4f} V, more than 10 mV from {level:g} V")
-
 
 def measure(level, header, netlist, schematic, folder):
     copy, moved = stage_netlist.stage_copy(netlist.read_text(), level, True, schematic.read_text(), str(netlist))
@@ -127,13 +121,13 @@ def main(argv=None):
         raise LoopError(f"{arguments.schematic} does not exist; make netlists writes it")
 
     results = {}
-    for name, level in LEVELS.items():
+    for name, level in stage_netlist.LEVELS.items():
         vout, crossover, least, moved = measure(level, header, netlist, Path(arguments.schematic), folder)
         results[name] = (least, crossover)
         print(f"vout_op = {vout:.6f}")
         print(f"pm_{name}_deg = {least:.3f}")
         print(f"crossover_{name}_mhz = {crossover / 1e6:.4f}")
-        check_level(vout, level)
+        stage_netlist.check_level(vout, level)
     print(f"moved_gates = {moved[0]}")
     print(f"moved_width_um = {moved[1]:.4f}")
     least, crossover = min(results.values())

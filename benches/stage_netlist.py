@@ -7,7 +7,11 @@ from namset import netlist as reader
 CELL = "mdac"
 SUM = "sum"
 GATES = "sum_gates"
+SWITCHED = "sum_switch"
+CHARGE = "charge"
 VCM = 0.9
+LEVELS = {"low": 0.3, "mid": 0.9, "high": 1.5}
+LEVEL_TOLERANCE = 0.01
 # moved and drawn widths of the input device agree to this share, well inside one of its fingers
 WIDTH_TOLERANCE = 1e-3
 
@@ -23,8 +27,9 @@ def flat_stage(text, cell=CELL):
         raise StageError(str(error)) from None
     if not any(SUM in element.nodes for element in stage.elements):
         raise StageError(f"subcircuit {cell} has no net {SUM}")
-    if any(GATES in element.nodes for element in stage.elements) or GATES in stage.ports:
-        raise StageError(f"subcircuit {cell} already has a net {GATES}")
+    for name in (GATES, SWITCHED, CHARGE):
+        if any(name in element.nodes for element in stage.elements) or name in stage.ports:
+            raise StageError(f"subcircuit {cell} already has a net {name}")
     return stage
 
 
@@ -39,12 +44,38 @@ def total_width(elements):
         raise StageError(str(error)) from None
 
 
+def check_level(vout, level):
+    """The servo's operating point, which every bench on a copy checks before it measures."""
+    if abs(vout - level) > LEVEL_TOLERANCE:
+        raise StageError(f"the servo left vout at {vout:.4f} V, more than 10 mV from {level:g} V")
+
+
 def move_gates(stage):
     moved = gates_on_sum(stage)
     if not moved:
         raise StageError(f"no device of subcircuit {stage.name} has its gate on {SUM}")
     for element in moved:
         element.nodes[1] = GATES
+    return moved
+
+
+def move_channels(stage):
+    """Every drain or source on sum moves to one node, so that the charge into sum flows through one
+    source. Capacitors and gates on sum stay, since they only hold charge."""
+    moved = []
+    for element in stage.elements:
+        if SUM not in element.nodes:
+            continue
+        if reader.is_mos(element):
+            if SUM in (element.nodes[0], element.nodes[2]):
+                element.nodes[0::2] = [SWITCHED if node == SUM else node for node in element.nodes[0::2]]
+                moved.append(element)
+            if element.nodes[3] == SUM:
+                raise StageError(f"{element.name} has its bulk on {SUM}")
+        elif element.kind != "c" and not (element.kind == "x" and element.model == "cap_cmim"):
+            raise StageError(f"{element.name} conducts from {SUM}, which the charge meter does not follow")
+    if not moved:
+        raise StageError(f"no switch of subcircuit {stage.name} has its drain or source on {SUM}")
     return moved
 
 
@@ -56,14 +87,18 @@ def check_width(moved, drawn):
     return width, reference
 
 
-def stage_copy(text, level=None, probe=False, schematic=None, source="netlist"):
+def stage_copy(text, level=None, probe=False, schematic=None, source="netlist", charge=False):
     """The flattened stage with a dc servo that holds vout at level, and Tian's probe at the gates on sum.
 
     With probe, schematic is the text of the schematic netlist, whose gates on sum give the width
     that must be moved. Returns the netlist text and (devices moved, width moved, schematic width).
+    With charge, the current of the switches into sum charges 1 uF at node charge, whose voltage is
+    then the charge on sum over 1 uF.
     """
     stage = flat_stage(text)
     moved = None
+    if charge:
+        moved = (len(move_channels(stage)), 0.0, 0.0)
     if probe:
         if schematic is None:
             raise StageError("the loop break needs the schematic netlist for the width of the input device")
@@ -82,6 +117,13 @@ def stage_copy(text, level=None, probe=False, schematic=None, source="netlist"):
         lines += [f"* tian's probe between {SUM} and the gates moved off it",
                   f"vtian {SUM} {GATES} dc 0 ac 0",
                   f"itian 0 {SUM} dc 0 ac 0"]
+    if charge:
+        # the leak is noiseless, or its own noise would swamp the charge above 1 kHz
+        lines += [f"* charge meter: the switch current into {SUM} integrated on 1 uF, leaking below 0.2 Hz",
+                  f"vcharge {SWITCHED} {SUM} dc 0",
+                  f"fcharge 0 {CHARGE} vcharge 1",
+                  f"ccharge {CHARGE} 0 1u",
+                  f"rcharge {CHARGE} 0 1e6 noisy=0"]
     lines += [f".ends {stage.name}", ""]
     return "\n".join(lines), moved
 

@@ -6,7 +6,8 @@ import time
 
 from .kit import Kit, KitError
 from .mdac import default_schematic, size_mdac
-from .report import ReportError, gain_table, predicted_gains, simulated_gains
+from .report import (ReportError, gain_table, predicted_gains, predicted_stage, simulated_gains, simulated_stage,
+                     stage_table)
 from .ota import SizingError
 from .schematic import SchematicError
 from .spec import Spec, SpecError, parse_quantity
@@ -92,6 +93,17 @@ def gains_command(arguments):
     print(gain_table(spec, predicted, simulated, str(folder)), end="")
 
 
+def report_command(arguments):
+    spec = Spec.load(arguments.spec)
+    tables = Tables(arguments.tables, Kit(spec.kit))
+    schematic = Path(arguments.schematic) if arguments.schematic else default_schematic(spec)
+    simulated, netlists = simulated_stage(spec, arguments.signoff)
+    figures = predicted_stage(spec, tables, schematic, default_schematic(spec).with_name("mdac.sch"))
+    text, misses = stage_table(spec, figures, simulated, netlists, arguments.signoff)
+    print(text, end="")
+    return 2 if misses else 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="namset", description="gm/ID sizing of switched-capacitor stages on IHP SG13G2")
     commands = top.add_subparsers(dest="command_name", required=True)
@@ -133,6 +145,14 @@ def parser():
     gains.add_argument("--tables", default=None)
     gains.add_argument("--schematic", default=None)
     gains.set_defaults(run=gains_command)
+
+    report = commands.add_parser("report", help="predicted tau, gain and noise of a stage beside its sign-off")
+    report.add_argument("stage", choices=["mdac"])
+    report.add_argument("--spec", default="specs/mdac.yaml")
+    report.add_argument("--signoff", default="build/signoff/mdac", help="the sign-off's folder of the design")
+    report.add_argument("--tables", default=None)
+    report.add_argument("--schematic", default=None, help="the OTA schematic (default xschem/ota.sch beside the Spec)")
+    report.set_defaults(run=report_command)
     return top
 
 

@@ -1,13 +1,29 @@
+import csv
+import math
 import re
 from pathlib import Path
 
 from . import ota as O
-from .mdac import corner_tables
-from .schematic import read_sizes
+from .kit import Kit
+from .mdac import corner_figures, corner_tables, mim_unit
+from .schematic import read_caps, read_sizes
 
 LEVELS = ("gain_low_db", "gain_mid_db", "gain_high_db")
-LINE = re.compile(r"^\s*(gain_(?:low|mid|high)_db)\s*=\s*(\S+)\s*$")
+PRINTED = re.compile(r"^\s*(\w+)\s*=(.*)$")
+NUMBER = re.compile(r"\s*(\S+)\s*")
+
+# predicted against simulated
+TAU_AIM = 0.30
 GAIN_AIM_DB = 3.0
+NOISE_AIM = 0.30
+AIMS = {"tau": TAU_AIM, "gain": GAIN_AIM_DB, "noise": NOISE_AIM}
+RELATIVE = ("tau", "noise")
+SHOWN = {"tau": (1e9, "ns", 3), "gain": (1.0, "dB", 1), "noise": (1e6, "uV", 1)}
+
+HEADER = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = ("layout", "schematic")
+SPLIT_CORNER = "ff_hot_low"
+SPLIT_LINES = ("amplifier_mid_uv", "sink_m4_uv", "sink_m5_uv")
 
 
 class ReportError(Exception):
@@ -18,29 +34,46 @@ def output_levels(spec):
     return (spec.output_low, (spec.output_low + spec.output_high) / 2, spec.output_high)
 
 
-def simulated_gains(path):
-    """The three gains that the ota_ac bench printed in one corner's run.log."""
+def printed(path, names):
+    """The last value that a bench printed as "name = number" in its log, for each of names."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: no such log (the sign-off writes it)")
     found = {}
     for line in path.read_text(errors="replace").splitlines():
-        match = LINE.match(line)
-        if match:
+        match = PRINTED.match(line)
+        if match and match[1] in names:
+            number = NUMBER.fullmatch(match[2])
             try:
-                found[match[1]] = float(match[2])
+                value = float(number[1]) if number else math.nan
             except ValueError:
-                raise ReportError(f"{path}: {line.strip()!r} is not a number") from None
-    missing = [name for name in LEVELS if name not in found]
+                value = math.nan
+            if not math.isfinite(value):
+                raise ReportError(f"{path}: {line.strip()!r} is not a number")
+            found[match[1]] = value
+    missing = [name for name in names if name not in found]
     if missing:
         raise ReportError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def simulated_gains(path):
+    """The three gains that the ota_ac bench printed in one corner's run.log."""
+    found = printed(path, LEVELS)
     return [found[name] for name in LEVELS]
+
+
+def drawn_ota(schematic):
+    drawn = read_sizes(schematic)
+    missing = [name for name in O.SIZED + O.KEPT if name not in drawn]
+    if missing:
+        raise ReportError(f"{schematic}: no {', '.join(missing)}")
+    return {name: O.Mos(name, drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) for name in O.SIZED + O.KEPT}
 
 
 def predicted_gains(spec, tables, schematic):
     """Namset's DC gain (dB) of the drawn OTA at every corner of the Spec and every output level."""
-    drawn = read_sizes(schematic)
-    sizes = {name: O.Mos(name, drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) for name in O.SIZED + O.KEPT}
+    sizes = drawn_ota(schematic)
     gains = {}
     for corner in spec.corners:
         tables_here = corner_tables(tables, corner)
@@ -78,3 +111,197 @@ def gain_table(spec, predicted, simulated, source, aim=GAIN_AIM_DB):
     for corner, index, guess, found, difference in misses:
         lines.append(f"  miss: {corner} at {levels[index]:g} V, predicted {guess:.1f} dB, simulated {found:.1f} dB")
     return "\n".join(lines) + "\n"
+
+
+# stage report
+
+def unit_side(schematic):
+    """Side (um) of the square cap_cmim unit that every capacitor of the stage schematic is drawn with."""
+    caps = read_caps(schematic)
+    if not caps:
+        raise ReportError(f"{schematic}: no cap_cmim instance")
+    drawn = {}
+    for name, cap in caps.items():
+        drawn.setdefault((cap["w"], cap["l"], cap["m"]), []).append(name)
+    if len(drawn) > 1:
+        listing = "; ".join(f"{w:g} x {l:g} um m={m}: {', '.join(names)}" for (w, l, m), names in drawn.items())
+        raise ReportError(f"{schematic}: the cap_cmim instances are not all one unit ({listing})")
+    w, l, m = next(iter(drawn))
+    if w != l or m != 1:
+        raise ReportError(f"{schematic}: the cap_cmim unit is {w:g} x {l:g} um with m={m}, not a square with m=1")
+    return w
+
+
+def predicted_stage(spec, tables, schematic, stage):
+    """Namset's figures of the drawn stage at every corner of the Spec."""
+    sizes = drawn_ota(schematic)
+    side = unit_side(stage)
+    mim = Kit(spec.kit).mim
+    return {corner.name: corner_figures(spec, sizes, corner_tables(tables, corner), corner,
+                                        mim_unit(side, *mim[corner.cap]))
+            for corner in spec.corners}
+
+
+def predicted_figures(figures):
+    return {name: {"tau": f.tau, "gain": min(f.gains_db.values()), "noise": f.noise} for name, f in figures.items()}
+
+
+def read_values(path):
+    """{(row, where): [(value, unit, netlist), ...]} of a sign-off's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such file (the sign-off writes it)")
+    lines = list(csv.reader(path.read_text(errors="replace").splitlines()))
+    if not lines or lines[0] != HEADER:
+        raise ReportError(f"{path}: header {','.join(lines[0]) if lines else ''!r} is not {','.join(HEADER)!r}")
+    values = {}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(HEADER):
+            raise ReportError(f"{path}: line {number} has {len(fields)} fields, not {len(HEADER)}")
+        row, where, text, unit, netlist = fields
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ReportError(f"{path}: line {number}: value {text!r} is not a number")
+        if netlist not in NETLISTS:
+            raise ReportError(f"{path}: line {number}: netlist {netlist!r} is neither layout nor schematic")
+        values.setdefault((row, where), []).append((value, unit, netlist))
+    return values
+
+
+def value_at(values, path, row, corner, unit):
+    found = values.get((row, corner), [])
+    if len(found) != 1:
+        raise ReportError(f"{path}: {len(found) or 'no'} {row} rows at {corner}, one expected")
+    value, written, netlist = found[0]
+    if written != unit:
+        raise ReportError(f"{path}: {row} at {corner} is in {written!r}, not {unit}")
+    return value, netlist
+
+
+def simulated_stage(spec, signoff):
+    """The sign-off's tau (s), gain (dB) and noise (V rms) at every corner of the Spec,
+    with the netlist that produced each figure."""
+    folder = Path(signoff) / "spec"
+    path = folder / "values.csv"
+    values = read_values(path)
+    simulated, netlists = {}, {kind: {} for kind in AIMS}
+    for corner in (corner.name for corner in spec.corners):
+        gain, netlists["gain"][corner] = value_at(values, path, "ota_gain", corner, "dB")
+        noise, netlists["noise"][corner] = value_at(values, path, "noise", corner, "uV")
+        _, netlists["tau"][corner] = value_at(values, path, "settling", corner, "%")
+        tau = printed(folder / "step" / corner / "run.log", ("tau_ns",))["tau_ns"]
+        simulated[corner] = {"tau": tau * 1e-9, "gain": gain, "noise": noise * 1e-6}
+    return simulated, netlists
+
+
+def compare_stage(predicted, simulated):
+    """Rows of (corner, kind, predicted, simulated, difference) and the rows beyond their aim.
+    The difference is predicted / simulated - 1 for tau and noise and predicted - simulated for gain."""
+    if set(predicted) != set(simulated):
+        raise ReportError(f"corners differ: predicted {sorted(predicted)}, simulated {sorted(simulated)}")
+    rows, misses = [], []
+    for corner in predicted:
+        for kind, aim in AIMS.items():
+            guess, found = predicted[corner][kind], simulated[corner][kind]
+            if not (math.isfinite(guess) and math.isfinite(found)):
+                raise ReportError(f"{kind} at {corner}: predicted {guess}, simulated {found}")
+            if kind in RELATIVE:
+                if found <= 0:
+                    raise ReportError(f"simulated {kind} at {corner} is {found:g}, so no ratio can be taken")
+                difference = guess / found - 1
+            else:
+                difference = guess - found
+            row = (corner, kind, guess, found, difference)
+            rows.append(row)
+            if abs(difference) > aim:
+                misses.append(row)
+    return rows, misses
+
+
+def worst_rows(rows):
+    """The row of largest difference of each kind."""
+    return {kind: max((row for row in rows if row[1] == kind), key=lambda row: abs(row[4])) for kind in AIMS}
+
+
+def shown(kind, value):
+    scale, unit, places = SHOWN[kind]
+    return f"{value * scale:.{places}f} {unit}"
+
+
+def difference_text(kind, difference):
+    return f"{difference * 100:+.1f} %" if kind in RELATIVE else f"{difference:+.1f} dB"
+
+
+def aim_text(kind):
+    return f"{AIMS[kind] * 100:g} %" if kind in RELATIVE else f"{AIMS[kind]:g} dB"
+
+
+def where_from(netlists):
+    """The netlist of a kind's figures, named by its corners when they differ."""
+    groups = {}
+    for corner, netlist in netlists.items():
+        groups.setdefault(netlist, []).append(corner)
+    if len(groups) == 1:
+        return f"the {next(iter(groups))} netlist"
+    return "; ".join(f"the {netlist} netlist at {', '.join(corners)}" for netlist, corners in groups.items())
+
+
+def noise_split(spec, figures, signoff):
+    """Namset's amplifier noise at the split corner and the share of it from the sinks,
+    beside the noise bench's figures for the same corner, as text lines."""
+    if SPLIT_CORNER not in figures:
+        raise ReportError(f"the Spec has no corner {SPLIT_CORNER}, where the noise is split")
+    here = figures[SPLIT_CORNER]
+    parts = here.noise_parts
+    missing = [name for name in O.ROLES["sink"] if name not in parts]
+    if missing:
+        raise ReportError(f"Namset's noise sum at {SPLIT_CORNER} has no part from {', '.join(missing)}")
+    share = sum(parts[name] for name in O.ROLES["sink"]) / sum(parts.values())
+    log = Path(signoff) / "spec" / "noise" / SPLIT_CORNER / "command.log"
+    found = printed(log, SPLIT_LINES)
+    amplifier, sink_m4, sink_m5 = (found[name] for name in SPLIT_LINES)
+    if not amplifier > 0 or sink_m4 ** 2 + sink_m5 ** 2 > amplifier ** 2:
+        raise ReportError(f"{log}: sinks of {sink_m4:g} and {sink_m5:g} uV do not fit in an amplifier part "
+                          f"of {amplifier:g} uV")
+    simulated_share = (sink_m4 ** 2 + sink_m5 ** 2) / amplifier ** 2
+    middle = (spec.output_low + spec.output_high) / 2
+    return [f"amplifier noise at {SPLIT_CORNER}, input-referred, vout {middle:g} V "
+            f"(simulated: {log})",
+            f"{'':<28}{'Namset':>10}{'simulated':>11}",
+            f"{'amplifier part uV':<28}{here.amplifier_noise * 1e6:>10.1f}{amplifier:>11.1f}",
+            f"{'share of M4 and M5 %':<28}{share * 100:>10.1f}{simulated_share * 100:>11.1f}",
+            "Namset's share is of the thermal densities, the simulated one of the integrated noise."]
+
+
+def stage_table(spec, figures, simulated, netlists, signoff):
+    """The stage report as text, and its misses."""
+    predicted = predicted_figures(figures)
+    rows, misses = compare_stage(predicted, simulated)
+    folder = Path(signoff) / "spec"
+    lines = [f"predicted (Namset) and simulated ({signoff}) stage figures",
+             f"tau: tau_ns of {folder / 'step' / '<corner>' / 'run.log'}, on {where_from(netlists['tau'])}",
+             f"gain: ota_gain rows of {folder / 'values.csv'}, on {where_from(netlists['gain'])}",
+             f"noise: noise rows of {folder / 'values.csv'}, on {where_from(netlists['noise'])}",
+             "",
+             f"{'corner':<12}{'tau ns':>9}{'sim':>8}{'diff %':>8}{'gain dB':>10}{'sim':>7}{'diff':>7}"
+             f"{'noise uV':>11}{'sim':>8}{'diff %':>8}"]
+    for corner in predicted:
+        cells = {row[1]: row for row in rows if row[0] == corner}
+        tau, gain, noise = cells["tau"], cells["gain"], cells["noise"]
+        lines.append(f"{corner:<12}{tau[2] * 1e9:>9.3f}{tau[3] * 1e9:>8.3f}{tau[4] * 100:>+8.1f}"
+                     f"{gain[2]:>10.1f}{gain[3]:>7.1f}{gain[4]:>+7.1f}"
+                     f"{noise[2] * 1e6:>11.1f}{noise[3] * 1e6:>8.1f}{noise[4] * 100:>+8.1f}")
+    lines.append("")
+    for kind, (corner, _, _, _, difference) in worst_rows(rows).items():
+        lines.append(f"largest {kind} difference {difference_text(kind, difference)} at {corner}, "
+                     f"aim {aim_text(kind)}")
+    for corner, kind, guess, found, difference in misses:
+        lines.append(f"  miss: {corner} {kind}, predicted {shown(kind, guess)}, simulated {shown(kind, found)}, "
+                     f"{difference_text(kind, difference)}")
+    lines.append(f"{len(misses)} of {len(rows)} beyond their aim")
+    lines.append("")
+    lines += noise_split(spec, figures, signoff)
+    return "\n".join(lines) + "\n", misses

@@ -1,6 +1,7 @@
 """Read and write the MOS sizes of an xschem schematic, changing nothing else in the file.
 
-Only components whose symbol is one of MOS_SYMBOLS are looked at. Their attribute block
+Only components whose symbol is one of MOS_SYMBOLS are looked at, and CAP_SYMBOL when the
+capacitors are read. Their attribute block
 (`{name=M1 w=210u ...}` after the component line) is split into key=value tokens as xschem
 writes them: tokens are separated by white space, a value is either a run of non-blank
 characters or a double-quoted string with backslash escapes. Anything else in such a block
@@ -15,6 +16,7 @@ import tempfile
 from pathlib import Path
 
 MOS_SYMBOLS = ("sg13g2_pr/sg13_hv_nmos.sym", "sg13g2_pr/sg13_hv_pmos.sym")
+CAP_SYMBOL = "sg13g2_pr/cap_cmim.sym"
 LENGTHS = ("w", "l")
 WRITABLE = ("w", "l", "ng")
 
@@ -134,12 +136,12 @@ def top_level_lines(path, text):
     return starts
 
 
-def blocks(path, text):
-    """The MOS blocks of the file by instance name, in file order."""
+def blocks(path, text, symbols=MOS_SYMBOLS):
+    """The blocks of the file's components drawn with symbols, by instance name, in file order."""
     found = {}
     starts = top_level_lines(path, text)
     for component in COMPONENT.finditer(text):
-        if component.start() not in starts or component.group(1) not in MOS_SYMBOLS:
+        if component.start() not in starts or component.group(1) not in symbols:
             continue
         opening = component.end() - 1
         closing = closing_brace(path, text, opening)
@@ -153,6 +155,12 @@ def blocks(path, text):
 def read_sizes(path):
     """{instance: {"w": um, "l": um, "ng": int, "model": str}} of every MOS in the schematic."""
     return {name: block.sizes() for name, block in blocks(path, load(path)).items()}
+
+
+def read_caps(path):
+    """{instance: {"w": um, "l": um, "m": int}} of every cap_cmim in the schematic."""
+    return {name: {"w": block.length("w"), "l": block.length("l"), "m": block.count("m")}
+            for name, block in blocks(path, load(path), (CAP_SYMBOL,)).items()}
 
 
 def format_length(nanometres):

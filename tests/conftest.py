@@ -9,6 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import kit  # noqa: E402
+import stage_netlist  # noqa: E402
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
@@ -82,3 +84,49 @@ def table_folder():
     if not (folder / "sg13_hv_nmos-tt-27C.npz").is_file():
         pytest.fail(f"no tables in {folder}; make tables builds them")
     return folder
+
+
+OPERATING_POINT = """\
+* operating point of the stage
+{header}.include stage.spice
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+iref vdd ibias 10u
+vcm vcm 0 0.9
+vin vin 0 0.6
+vdac vdac 0 {vdac}
+vp1 p1 0 {p1}
+vp1e p1e 0 {p1}
+vp2 p2 0 {p2}
+cload vout 0 0.5p
+xdut vdd vss vin vdac vcm ibias p1 p1e p2 vout mdac
+.control
+op
+{prints}
+.endc
+.end
+"""
+
+
+def probe(element, quantity):
+    kind = "nsg13_hv_pmos" if element.model == "sg13_hv_pmos" else "nsg13_hv_nmos"
+    return f"@n.xdut.{element.name}.{kind}[{quantity}]"
+
+
+def operating_point(netlist, folder, corner, prints, level=None, amplifying=True):
+    copy, _ = stage_netlist.stage_copy(netlist.read_text(), level, False)
+    (folder / "stage.spice").write_text(copy)
+    vdd = corner["vdd"]
+    deck = folder / "op.sp"
+    deck.write_text(OPERATING_POINT.format(header=header(**corner), vdd=vdd, vdac=0.5 if amplifying else 0.3,
+                                           p1=0 if amplifying else vdd, p2=vdd if amplifying else 0,
+                                           prints="\n".join(f"print {name}" for name in prints)))
+    output = kit.run(deck, folder)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in output.splitlines() if line.startswith("@n.") and " = " in line)}
+
+
+def unit_capacitor(cap):
+    # cap_cmim of the kit: area term scaled by the corner, 40 aF/um of perimeter
+    area = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}[cap] * 1.5e-15
+    return area * 6 * 6 + 40e-18 * 4 * 6

@@ -79,10 +79,10 @@ def test_loop_gain_that_cannot_be_judged(gain, message):
     (0.3, 0.3101, False), (0.3, 0.2899, False), (1.5, 1.5099, True), (1.5, 1.4901, True)])
 def test_output_level_just_past_10_mv(level, vout, passes):
     if passes:
-        loop.check_level(vout, level)
+        stage_netlist.check_level(vout, level)
     else:
-        with pytest.raises(loop.LoopError, match="more than 10 mV"):
-            loop.check_level(vout, level)
+        with pytest.raises(stage_netlist.StageError, match="more than 10 mV"):
+            stage_netlist.check_level(vout, level)
 
 
 @pytest.mark.parametrize("text, message", [

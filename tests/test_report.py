@@ -1,11 +1,16 @@
-import os
+import math
+import re
+import shutil
 from pathlib import Path
 
 import pytest
 
+from namset import cli
 from namset import report as R
 from namset.spec import Spec
 from namset.tables import Tables
+
+from conftest import table_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 LOG = ROOT / "tests" / "fixtures" / "report" / "ota_ac-tt-run.log"
@@ -56,3 +61,203 @@ def test_largest_difference_in_both_orders():
 def test_corners_must_agree():
     with pytest.raises(R.ReportError, match="corners differ"):
         R.compare({"tt": [1, 2, 3]}, {"ss_hot": [1, 2, 3]})
+
+
+# stage report
+
+SPEC = ROOT / "specs" / "mdac.yaml"
+OTA = ROOT / "xschem" / "ota.sch"
+STAGE = ROOT / "xschem" / "mdac.sch"
+STAND_IN = ROOT / "tests" / "cases" / "report" / "signoff"
+
+
+@pytest.fixture(scope="module")
+def figures():
+    return R.predicted_stage(Spec.load(SPEC), Tables(table_folder()), OTA, STAGE)
+
+
+@pytest.fixture
+def signoff(tmp_path):
+    folder = tmp_path / "signoff"
+    shutil.copytree(STAND_IN, folder)
+    return folder
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def single(tau=4e-9, gain=80.0, noise=100e-6):
+    return {"tt": {"tau": tau, "gain": gain, "noise": noise}}
+
+
+@pytest.mark.parametrize("kind, predicted, missed", [
+    ("tau", 1.299 * 4e-9, False), ("tau", 1.301 * 4e-9, True),
+    ("tau", 0.701 * 4e-9, False), ("tau", 0.699 * 4e-9, True),
+    ("gain", 82.99, False), ("gain", 83.01, True), ("gain", 77.01, False), ("gain", 76.99, True),
+    ("noise", 1.299 * 100e-6, False), ("noise", 1.301 * 100e-6, True),
+    ("noise", 0.701 * 100e-6, False), ("noise", 0.699 * 100e-6, True),
+])
+def test_stage_aims_just_inside_and_past(kind, predicted, missed):
+    rows, misses = R.compare_stage(single(**{kind: predicted}), single())
+    assert len(rows) == 3
+    assert [row[1] for row in misses] == ([kind] if missed else [])
+
+
+@pytest.mark.parametrize("kind, small, large", [("tau", 5.6e-9, 6.4e-9), ("gain", 85.0, 90.0),
+                                                ("noise", 140e-6, 180e-6)])
+def test_worst_of_unequal_misses_in_both_orders(kind, small, large):
+    simulated = {"tt": single()["tt"], "ss_hot": single()["tt"]}
+    for first, second, expected in ((small, large, "ss_hot"), (large, small, "tt")):
+        predicted = {"tt": dict(single()["tt"], **{kind: first}), "ss_hot": dict(single()["tt"], **{kind: second})}
+        rows, misses = R.compare_stage(predicted, simulated)
+        assert len(misses) == 2
+        assert R.worst_rows(rows)[kind][0] == expected
+
+
+def test_zero_simulated_noise_fails():
+    with pytest.raises(R.ReportError, match="no ratio"):
+        R.compare_stage(single(), single(noise=0.0))
+
+
+def test_stand_in_is_read(signoff):
+    simulated, netlists = R.simulated_stage(Spec.load(SPEC), signoff)
+    assert simulated["tt"] == pytest.approx({"tau": 2.2178724320e-9, "gain": 83.58717, "noise": 140e-6})
+    assert set(netlists["gain"].values()) == {"layout"}
+    assert set(netlists["tau"].values()) == {"schematic"}
+
+
+def test_missing_values_fail(signoff):
+    (signoff / "spec" / "values.csv").unlink()
+    with pytest.raises(R.ReportError, match="values.csv: no such file"):
+        R.simulated_stage(Spec.load(SPEC), signoff)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("ota_gain,ss_hot,79.65985,", "ota_gain,ss_hot,79.6x5985,", "line 3: value '79.6x5985' is not a number"),
+    ("noise,tt,140.0,", "noise,tt,nan,", "value 'nan' is not a number"),
+    ("row,where,value,unit,netlist", "row,where,value,netlist", "header"),
+    ("noise,ff_capwcs,140.0,uV,schematic\n", "", "no noise rows at ff_capwcs"),
+    ("settling,tt,0.021066666667,%,schematic", "settling,tt,0.021066666667,%,schematic,x", "6 fields, not 5"),
+    ("ota_gain,sf_hot,80.27556,dB,layout", "ota_gain,sf_hot,80.27556,dB,extracted", "neither layout nor schematic"),
+    ("ota_gain,tt,83.58717,dB,layout", "ota_gain,tt,83.58717,dB,layout\nota_gain,tt,83.6,dB,layout",
+     "2 ota_gain rows at tt"),
+    ("noise,tt,140.0,uV", "noise,tt,140.0,mV", "noise at tt is in 'mV', not uV"),
+    ("settling,fs_cold,0.0018333333333,%,schematic\n", "", "no settling rows at fs_cold"),
+])
+def test_garbled_values_fail(signoff, old, new, message):
+    edit(signoff / "spec" / "values.csv", old, new)
+    with pytest.raises(R.ReportError, match=re.escape(message)):
+        R.simulated_stage(Spec.load(SPEC), signoff)
+
+
+def test_missing_step_log_fails(signoff):
+    (signoff / "spec" / "step" / "ss_cold" / "run.log").unlink()
+    with pytest.raises(R.ReportError, match="ss_cold/run.log: no such log"):
+        R.simulated_stage(Spec.load(SPEC), signoff)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("tau_ns = 2.2417760002e+00\n", "", "no tau_ns"),
+    ("tau_ns = 2.2417760002e+00", "tau_ns = 2.24e+0x", "is not a number"),
+    ("tau_ns = 2.2417760002e+00", "tau_ns = 2.24 ns", "is not a number"),
+])
+def test_garbled_step_log_fails(signoff, old, new, message):
+    edit(signoff / "spec" / "step" / "ss_cold" / "run.log", old, new)
+    with pytest.raises(R.ReportError, match=message):
+        R.simulated_stage(Spec.load(SPEC), signoff)
+
+
+def test_last_tau_is_taken(signoff):
+    path = signoff / "spec" / "step" / "tt" / "run.log"
+    path.write_text("tau_ns = 9.0\n" + path.read_text())
+    assert R.simulated_stage(Spec.load(SPEC), signoff)[0]["tt"]["tau"] == pytest.approx(2.2178724320e-9)
+
+
+def test_unequal_cap_units_fail(tmp_path):
+    copy = tmp_path / "mdac.sch"
+    copy.write_text(STAGE.read_text().replace("{name=Cf2 model=cap_cmim w=6u l=6u", "{name=Cf2 model=cap_cmim w=6u l=6.5u"))
+    with pytest.raises(R.ReportError, match="not all one unit.*6 x 6.5 um m=1: Cf2"):
+        R.unit_side(copy)
+
+
+def test_stage_without_caps_fails(tmp_path):
+    copy = tmp_path / "mdac.sch"
+    copy.write_text("".join(line for line in STAGE.read_text().splitlines(True) if "cap_cmim.sym" not in line))
+    with pytest.raises(R.ReportError, match="no cap_cmim instance"):
+        R.unit_side(copy)
+
+
+def test_drawn_unit():
+    assert R.unit_side(STAGE) == 6.0
+
+
+def test_missing_noise_log_fails(signoff, figures):
+    (signoff / "spec" / "noise" / "ff_hot_low" / "command.log").unlink()
+    with pytest.raises(R.ReportError, match="ff_hot_low/command.log: no such log"):
+        R.noise_split(Spec.load(SPEC), figures, signoff)
+
+
+def test_sinks_beyond_the_amplifier_fail(signoff, figures):
+    edit(signoff / "spec" / "noise" / "ff_hot_low" / "command.log", "sink_m5_uv = 3.0000000000e+01",
+         "sink_m5_uv = 1.2000000000e+02")
+    with pytest.raises(R.ReportError, match="do not fit"):
+        R.noise_split(Spec.load(SPEC), figures, signoff)
+
+
+def test_noise_split_shares(signoff, figures):
+    lines = R.noise_split(Spec.load(SPEC), figures, signoff)
+    parts = figures["ff_hot_low"].noise_parts
+    share = (parts["M4"] + parts["M5"]) / sum(parts.values())
+    # stand-in sinks of 30 uV each in an amplifier part of 120 uV
+    assert lines[3].split()[-2:] == [f"{share * 100:.1f}", "12.5"]
+
+
+def test_hand_check_at_tt(signoff, figures):
+    spec = Spec.load(SPEC)
+    simulated, netlists = R.simulated_stage(spec, signoff)
+    text, _ = R.stage_table(spec, figures, simulated, netlists, signoff)
+    row = next(line.split() for line in text.splitlines() if line.startswith("tt "))
+    tt = figures["tt"]
+    assert float(row[1]) * 1e-9 == pytest.approx(tt.load_effective / (tt.beta * tt.gm), rel=1e-3)
+    assert float(row[7]) * 1e-6 == pytest.approx(math.hypot(tt.sampled_noise, tt.amplifier_noise), rel=1e-3)
+
+
+def report(signoff, capsys):
+    status = cli.main(["report", "mdac", "--spec", str(SPEC), "--signoff", str(signoff),
+                       "--tables", str(table_folder()), "--schematic", str(OTA)])
+    return status, capsys.readouterr().out
+
+
+def test_report_on_the_stand_in(capsys):
+    status, out = report(STAND_IN, capsys)
+    assert status == 2
+    assert f"tau: tau_ns of {STAND_IN / 'spec' / 'step' / '<corner>' / 'run.log'}, on the schematic netlist" in out
+    assert "  miss: ff_hot_low noise, predicted 499.2 uV, simulated 140.0 uV, +256.6 %" in out
+
+
+def test_report_without_misses(signoff, figures, capsys):
+    # simulated figures a little off the predicted ones, within every aim
+    lines = ["row,where,value,unit,netlist"]
+    for name, f in figures.items():
+        lines += [f"ota_gain,{name},{min(f.gains_db.values()) + 1:.5f},dB,layout",
+                  f"settling,{name},0.02,%,schematic",
+                  f"noise,{name},{f.noise * 0.8e6:.3f},uV,schematic"]
+        (signoff / "spec" / "step" / name / "run.log").write_text(f"tau_ns = {f.tau * 1.2e9:.4f}\n")
+    (signoff / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    status, out = report(signoff, capsys)
+    assert status == 0
+    assert "0 of 27 beyond their aim" in out
+
+
+def test_refusal_exits_with_1(signoff, capsys):
+    (signoff / "spec" / "values.csv").unlink()
+    status, _ = report(signoff, capsys)
+    assert status == 1
+
+
+def test_mixed_netlists_are_named():
+    assert R.where_from({"tt": "layout", "ss_hot": "schematic", "ff_cold": "layout"}) == \
+        "the layout netlist at tt, ff_cold; the schematic netlist at ss_hot"

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from conftest import ROOT, header
+from conftest import ROOT, header, operating_point, probe, unit_capacitor
 from namset import netlist as reader
 import kit
 import stage_netlist
@@ -68,52 +68,6 @@ def test_supply_figures_of_a_standin(case, p1, p2, tmp_path):
     assert figures["p1_current_ua"] == pytest.approx(p1, rel=2e-3)
     assert figures["p2_current_ua"] == pytest.approx(p2, rel=2e-3)
     assert figures["current_ua"] == pytest.approx(max(p1, p2), rel=2e-3)
-
-
-OPERATING_POINT = """\
-* operating point of the stage
-{header}.include stage.spice
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-iref vdd ibias 10u
-vcm vcm 0 0.9
-vin vin 0 0.6
-vdac vdac 0 {vdac}
-vp1 p1 0 {p1}
-vp1e p1e 0 {p1}
-vp2 p2 0 {p2}
-cload vout 0 0.5p
-xdut vdd vss vin vdac vcm ibias p1 p1e p2 vout mdac
-.control
-op
-{prints}
-.endc
-.end
-"""
-
-
-def probe(element, quantity):
-    kind = "nsg13_hv_pmos" if element.model == "sg13_hv_pmos" else "nsg13_hv_nmos"
-    return f"@n.xdut.{element.name}.{kind}[{quantity}]"
-
-
-def operating_point(netlist, folder, corner, prints, level=None, amplifying=True):
-    copy, _ = stage_netlist.stage_copy(netlist.read_text(), level, False)
-    (folder / "stage.spice").write_text(copy)
-    vdd = corner["vdd"]
-    deck = folder / "op.sp"
-    deck.write_text(OPERATING_POINT.format(header=header(**corner), vdd=vdd, vdac=0.5 if amplifying else 0.3,
-                                           p1=0 if amplifying else vdd, p2=vdd if amplifying else 0,
-                                           prints="\n".join(f"print {name}" for name in prints)))
-    output = kit.run(deck, folder)
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in output.splitlines() if line.startswith("@n.") and " = " in line)}
-
-
-def unit_capacitor(cap):
-    # cap_cmim of the kit: area term scaled by the corner, 40 aF/um of perimeter
-    area = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}[cap] * 1.5e-15
-    return area * 6 * 6 + 40e-18 * 4 * 6
 
 
 def test_tau_against_the_operating_point_at_ss_hot(mdac_netlist, tmp_path):

@@ -16,8 +16,8 @@ def copy_of(case, level=0.9, probe=True, schematic=HIERARCHICAL):
     return stage_netlist.stage_copy((CASES / case).read_text(), level, probe, schematic)
 
 
-# the servo and the probe are ideal bench elements, which the cell reader refuses
-ADDED = ("lservo ", "vservo ", "vtian ", "itian ")
+# the servo, the probe and the charge meter are ideal bench elements, which the cell reader refuses
+ADDED = ("lservo ", "vservo ", "vtian ", "itian ", "vcharge ", "fcharge ", "rcharge ")
 
 
 def flat(text):
@@ -78,6 +78,32 @@ def test_servo_alone_moves_no_gate():
 def test_plain_copy_without_servo_or_probe():
     copy, _ = copy_of("extracted.spice", level=None, probe=False)
     assert "servo" not in copy and "tian" not in copy
+
+
+@pytest.mark.parametrize("case, names", [("hierarchical.spice", ["xmsum"]), ("extracted.spice", ["x46"])])
+def test_charge_meter_takes_every_switch_off_sum(case, names):
+    copy, moved = stage_netlist.stage_copy((CASES / case).read_text(), charge=True)
+    assert moved[0] == len(names)
+    stage = flat(copy)
+    switched = [element.name for element in stage.elements if "sum_switch" in element.nodes]
+    assert switched == names
+    # only capacitors and gates are left on sum
+    assert not any(reader.is_mos(element) and "sum" in element.nodes[0::2] for element in stage.elements)
+    assert "vcharge sum_switch sum dc 0\nfcharge 0 charge vcharge 1\nccharge charge 0 1u\n" in copy
+    assert "rcharge charge 0 1e6 noisy=0\n" in copy
+
+
+@pytest.mark.parametrize("change, message", [
+    (("XMsum sum p1e vcm", "XMsum vcm p1e vcm"), "no switch of subcircuit mdac has its drain or source on sum"),
+    (("XMsum sum p1e vcm vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1", "rsum sum vcm 1k"), "rsum conducts from sum"),
+    (("XMsum sum p1e vcm vss", "XMsum sum p1e vcm sum"), "xmsum has its bulk on sum"),
+    (("XCs1 sum ns", "XCs1 sum charge"), "already has a net charge"),
+])
+def test_charge_meter_refuses(change, message):
+    text = HIERARCHICAL.replace(*change)
+    assert text != HIERARCHICAL
+    with pytest.raises(stage_netlist.StageError, match=message):
+        stage_netlist.stage_copy(text, charge=True)
 
 
 @pytest.mark.parametrize("case, message", [
