@@ -85,7 +85,17 @@ signoff/pending until the test runs in CI.
        the extracted sum net.
      - Noise bench at ff_hot_low and ss_hot with the sampled and amplifier
        parts beside Namset's split and the hand formula, and ngspice's
-       per-device parts for the sinks. Not built.
+       per-device parts for the sinks. The noise bench (benches/noise.py)
+       runs on the schematic at every corner in CI and prints the sinks of
+       both sides at 0.9 V. tests/test_noise.py sums C_node from the netlist
+       (the 24 units with the kit's capacitance, the gate of the input device
+       and the sum switch from the operating point) and compares the sampled
+       part with sqrt(kT C_node) / (Cs + Cf) within 10 %: 75.1 against
+       72.2 uV at ff_hot_low and 65.2 against 63.9 uV at ss_hot.
+       ``namset report mdac`` prints Namset's amplifier part and its share of
+       the sinks beside the bench's (493.9 against 183.6 uV, 3.0 against
+       18.5 % at ff_hot_low; doc/solver.rst). Runs of commit 940ea7a. C_node
+       of the extracted sum net waits for the stage layout.
    * - DR5
      - Full-scale up-step at ss_hot (vdac = 0.3 V, Vin* = 0.6 V). Charge sharing
        pulls the reset level to 0.78 V, so the step is 0.72 V, and the output
@@ -110,7 +120,14 @@ signoff/pending until the test runs in CI.
        Spec, and the project's own check that sums those couplings from the
        extracted netlist.
      - Residue bench at tt on the schematic and on the extracted stage, and
-       tests of the coupling check with a case just past 0.2 fF. Not built.
+       tests of the coupling check with a case just past 0.2 fF. The residue
+       bench (benches/residue.sp with benches/residue.py) runs on the
+       schematic at every corner and over ten mismatch samples in CI, with
+       -0.0087 % at tt and -0.0193 % at worst (ss_capbcs, commit 940ea7a).
+       Its post script is tested in tests/test_residue.py, and deck and post
+       script together on an ideal stage with a known ratio error and
+       injected charge. The extracted stage, and with it the layout term, and
+       the coupling check wait for the stage layout.
    * - DR7
      - Only tt tables in the table folder. Namset would size at tt as if it were
        the worst corner and write the schematic, and the miss would show only
@@ -202,8 +219,14 @@ signoff/pending until the test runs in CI.
      - high
      - Lower the noise on the fold node fb or its path to vout, and make
        Namset's sum follow each source's spectrum.
-     - Noise bench at every corner and level, and Namset within 30 %. Not
-       built.
+     - Noise bench at every corner and level, and Namset within 30 %. The
+       noise bench prints the amplifier part of each device group at 0.3, 0.9
+       and 1.5 V at every corner (doc/mdac.rst, commit 940ea7a). On the
+       schematic the stage gives 203.8, 200.3 and 198.1 uV at ss_hot,
+       ff_hot_low and sf_hot, with the bias network and replica at 121 to
+       127 uV and the booster at 81 to 104 uV of the amplifier part at 0.9 V.
+       ``namset report mdac`` puts Namset 2.4 to 3.7 times above the bench at
+       every corner. Neither the fold node nor Namset's sum is mended.
    * - DR17
      - The replica node rd has no defined DC level, and its kick after the up
        step at ff_hot_low decays over about 100 ns.
@@ -219,9 +242,11 @@ signoff/pending until the test runs in CI.
        it, and its crossover is 3 to 25 % above the measured one.
      - medium
      - Predict the closed-loop settling from the two-pole loop.
-     - The report's tau column against the step bench at every corner. Not
-       built. The loop bench measures 23.3 MHz at ss_hot on the schematic
-       against Namset's 31.0 MHz.
+     - The report's tau column against the step bench at every corner.
+       ``namset report mdac`` gives Namset 0.95 to 1.95 times the step
+       bench's tau_ns, beyond 30 % at seven corners (+94.5 % at tt, commit
+       940ea7a). The loop bench measures 23.3 MHz at ss_hot on the schematic
+       against Namset's 31.0 MHz. The two-pole prediction is not built.
 
 The same review of the landed OTA saw the sinks 16 to 36 mV short of
 saturation at the hot corners. The headroom study confirms it for M5 with the
@@ -233,4 +258,8 @@ The budget review found no fault in the current (about 310 uA), the phase
 margin (65 to 75 deg by hand), the area (about 0.012 mm2) or the lookup tables.
 It asked that the 27-conversion residue transient on the extracted stage be
 timed first, because CI on two cores fits in 60 minutes only if one such run
-takes about 2 minutes or less. That timing is not done yet.
+takes about 2 minutes or less. On the schematic one such run takes 13.3 s at
+tt on one core with its post script, and the nine corners with the ten
+mismatch samples take 2 min 20 s on two cores (``signoff sim`` under taskset,
+commit 940ea7a, doc/mdac.rst). The extracted stage is not timed, because it
+has no layout yet.

@@ -219,6 +219,17 @@ Benches
    * - supply (benches/supply.sp)
      - deck
      - ibias_ua, p1_current_ua, p2_current_ua and current_ua (the larger)
+   * - residue (benches/residue.sp, post script benches/residue.py)
+     - deck with a post script
+     - for each DAC segment its level, gain error and offset, then offset_mv
+       (their mean), residue_error_mv (the largest error of any point) and
+       gain_error_pct (the worst segment), all signed
+   * - noise (benches/noise.py)
+     - command
+     - the switches and capacitance of the charge meter, sampled_noise_uv,
+       vout_op and amplifier_low_uv, amplifier_mid_uv and amplifier_high_uv
+       with the part of each device group, the sinks of both sides at 0.9 V,
+       then amplifier_noise_uv (the largest) and input_noise_uv
 
 The loop bench copies the netlist that it is given with benches/stage_netlist.py,
 which flattens it, adds the DC servo from vout to sum (1 TH in series with a
@@ -241,19 +252,64 @@ step divided by ln 10. The supply bench runs three clock periods with the up
 step and averages the vdd current over each phase of the third. ibias comes
 from a supply of its own and is added once.
 
-The benches' own figures are compared with hand calculations on first-order
-stand-ins (tests/test_stage_benches.py) and with second simulations of the
-stage (below).
+The residue bench runs 27 conversions in one transient of 2.7 us with the
+clocks of the supply bench. Its control script computes the three DAC levels
+from VRL = 0.3 V and VRH = 1.5 V with the equations of "A 12-bit,
+2.5-bit/Phase Column-Parallel Cyclic ADC" (Section II), which give 0.3, 0.5
+and 0.8 V. In each segment Vin* takes nine equal steps from the value whose
+residue is VRL to the one whose residue is VRH, so every segment covers 0.3 to
+1.5 V in steps of 0.15 V and Vin* spans 0.3 to 0.975 V. vin and vdac change at
+99 ns of each period, after p2 and before the next p1. The script writes Vin*
+as sampled at 47 ns, vdac and the residue at 98 ns, the end of p2, to
+residue.txt in the run folder. The post script computes the same levels and
+bounds in Python, refuses the file unless every conversion ran at its planned
+Vin* and vdac within 1 uV, and fits each segment's slope by least squares.
+The gain error of a segment is its slope against 4, and its offset is the
+fitted residue against 4 Vin* - 3 Vdac at the centre of the residue range,
+0.9 V, where a gain error adds nothing. A missing, truncated or non-numeric
+file stops the post script with an error.
+
+The noise bench copies the netlist with stage_netlist.py twice. For the
+sampled part every drain and source on sum (the sum switch) is moved to a node
+of its own, and a 0 V source between that node and sum feeds a copy of the
+switch current into 1 uF with a noiseless leak. The voltage on it is the
+charge delivered to sum over 1 uF. A .noise analysis with p1 and p1e on then
+gives the rms charge that the sum switch freezes when it opens, from 1 kHz to
+10 GHz, and the gain from vin to the same node at 1 kHz gives the capacitance
+that vin charges, Cs + Cf. Their ratio is the sampled noise referred to the
+input. No capacitance of the stage is typed into the bench. For the
+amplification phase the copy holds the DC servo at 0.3, 0.9 and 1.5 V in
+turn, with p2 on and p1, p1e off. The output noise from 1 kHz to 10 GHz is
+divided by 4. The device parts that ngspice integrates for each noise source
+are summed into groups (the roles of the OTA, the switches, the capacitors),
+and the bench refuses a run whose parts do not add up to the total within
+1 %. The line that ngspice prints for a whole kit device is not used, because
+for these OSDI devices it does not equal the sum of the device's sources (at
+ff_hot_low, 136.1 uV for the feedback switch against 10.2 uV from its
+sources). The sinks are found from the netlist as the NMOS devices from the
+drains of the input pair to vss, so every finger of an extracted sink is
+counted. The largest amplifier part of the three levels and the sampled part
+give input_noise_uv as their root sum of squares.
+
+The benches' own figures are compared with hand calculations on stand-ins
+(tests/test_stage_benches.py, tests/test_residue.py, tests/test_noise.py) and
+with second simulations of the stage (below).
 
 Results on the schematic
 ------------------------
 
-The sign-off runs the three benches on the schematic at all nine corners,
-as the items phase_margin/schematic, settling/schematic and
-current/schematic. The figures are from ``.ci/run`` on a clean clone of
-commit 6fcddcd. Every row is met. The worst figures are a margin of
-72.3 deg at ff_cold with the output at 1.5 V, an error of 0.0278 % at
-ss_hot on the up step and 340.5 uA at ff_capwcs.
+The sign-off runs the five benches on the schematic at all nine corners, as
+the items phase_margin/schematic, settling/schematic, gain_error/schematic,
+noise/schematic and current/schematic, and the residue bench over the ten
+mismatch samples at tt as gain_error_mismatch/schematic. The loop, step and
+supply figures are from ``.ci/run`` on a clean clone of commit 6fcddcd, and
+the residue and noise figures from ``.ci/run`` on a clean clone of commit
+940ea7a, which gave the same loop, step and supply figures. Every row but
+noise is met. The worst figures are a margin of 72.3 deg at ff_cold with the
+output at 1.5 V, an error of 0.0278 % at ss_hot on the up step, a gain error
+of -0.0193 % at ss_capbcs, -0.0836 % in the worst mismatch sample and
+340.5 uA at ff_capwcs. The noise is 203.8 uV at ss_hot against 150 uV, and
+ff_hot_low and sf_hot miss as well.
 
 Loop gain:
 
@@ -413,6 +469,130 @@ Current, ibias included:
      - 325.2
      - 340.5
 
+Residue, with the gain error of the segments at vdac = 0.3, 0.5 and 0.8 V,
+the offset at the residue centre and the largest error of any point against
+4 Vin* - 3 Vdac:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain error by segment (%)
+     - Offset (mV)
+     - Largest error (mV)
+   * - tt
+     - -0.0009, -0.0066, -0.0087
+     - +10.8
+     - +11.0
+   * - ss_hot
+     - -0.0035, -0.0114, -0.0112
+     - +21.2
+     - +21.4
+   * - ff_cold
+     - -0.0002, -0.0054, -0.0044
+     - +17.7
+     - +17.8
+   * - ss_cold
+     - -0.0110, -0.0161, -0.0173
+     - +4.2
+     - +4.4
+   * - ff_hot_low
+     - -0.0104, -0.0162, -0.0157
+     - +36.2
+     - +36.5
+   * - sf_hot
+     - -0.0080, -0.0154, -0.0141
+     - +24.7
+     - +24.9
+   * - fs_cold
+     - -0.0040, -0.0058, -0.0082
+     - +14.5
+     - +14.7
+   * - ss_capbcs
+     - -0.0098, -0.0179, -0.0193
+     - +9.0
+     - +9.4
+   * - ff_capwcs
+     - +0.0017, -0.0037, -0.0062
+     - +11.5
+     - +11.7
+
+Noise, input-referred, with the amplifier part at 0.3, 0.9 and 1.5 V and at
+0.9 V the parts of the sinks (M4, M5), of the bias network with the replica
+(M17 to M26) and of the booster (M12 to M16):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sampled (uV)
+     - Amplifier (uV)
+     - Sinks, bias, booster at 0.9 V (uV)
+     - Total (uV)
+   * - tt
+     - 63.7
+     - 112.1, 116.2, 118.0
+     - 72.5, 37.3, 53.0
+     - 134.1
+   * - ss_hot
+     - 65.2
+     - 186.3, 190.5, 193.1
+     - 73.5, 125.4, 103.7
+     - 203.8
+   * - ff_cold
+     - 60.5
+     - 94.7, 98.4, 100.0
+     - 65.1, 22.9, 40.8
+     - 116.8
+   * - ss_cold
+     - 52.8
+     - 98.1, 100.3, 102.5
+     - 62.4, 25.0, 49.3
+     - 115.3
+   * - ff_hot_low
+     - 75.1
+     - 179.5, 183.6, 185.7
+     - 79.0, 126.7, 81.2
+     - 200.3
+   * - sf_hot
+     - 69.7
+     - 178.8, 183.1, 185.4
+     - 75.5, 120.8, 92.9
+     - 198.1
+   * - fs_cold
+     - 56.2
+     - 93.9, 97.0, 98.4
+     - 64.3, 21.6, 40.3
+     - 113.3
+   * - ss_capbcs
+     - 67.5
+     - 119.3, 123.0, 124.9
+     - 72.9, 40.7, 63.4
+     - 142.0
+   * - ff_capwcs
+     - 60.5
+     - 106.2, 111.1, 112.8
+     - 71.6, 32.8, 46.9
+     - 128.0
+
+The gain error stays under 0.02 % at every corner, well inside 0.5 %, since
+the loop gain at 0.3 to 1.5 V is 80 dB or more and the units of Cs and Cf
+are alike. The offset of +4 to +36 mV is the charge of the sum switch and the
+OTA's own offset, as in the step bench. The residue at Vin* = 0.6 V and
+vdac = 0.3 V at tt is 1.51082 V at the end of p2, 0.2 mV above the settled
+1.5106 V of the step bench, which is that step's error at 48 ns. Over the ten
+mismatch samples at tt the gain error runs from -0.0836 to +0.0434 % and the
+offset from -8.5 to +47.1 mV, the OTA's offset (2.34 mV sigma, doc/ota_offset.rst)
+times the noise gain of 4 around the mean.
+
+The noise misses at the three hot corners at vdd = 3.0 V. There the bias
+network and replica give 121 to 127 uV and the booster 81 to 104 uV of the
+amplifier part at 0.9 V, more than the sinks (74 to 79 uV) or the pair (44 to
+47 uV). Their noise reaches the output through the fold node fb, which the
+booster ties to vref while the sink M5 works below its saturation voltage
+(DR16). The sampled part, 53 to 75 uV, is a third of the total there. The
+amplifier part grows by only 2 to 4 % from 0.3 to 1.5 V.
+
 At ss_hot the loop crosses over at 23.3 MHz with 79.4 deg at 0.9 V, below the
 35 to 50 MHz of the first-cut budget, and the stage still settles with 44 % of
 the error budget to spare. At the hot corners the up step is still 0.011 to
@@ -457,14 +637,50 @@ ibias, against 318.9 uA from the supply bench. The rest is the charge of the
 clock edges. The amplification phase draws 14.8 uA more, while the output
 slews and settles on the step up.
 
+Sampled noise against the summing node (tests/test_noise.py, ff_hot_low and
+ss_hot). C_node is summed from the netlist: the 24 cap_cmim units with the
+kit's capacitance at the corner, and from the operating point of the sampling
+phase the gate of the inverting input device and the side of the sum switch
+on sum. At ff_hot_low the units give 1189.4 fF and the devices 303.1 fF, so
+sqrt(kT C_node) / (Cs + Cf) is 72.23 uV against the bench's 75.14 uV
+(ratio 1.040). At ss_hot the figures are 1448.6 fF, 286.1 fF, 63.93 uV and
+65.23 uV (1.020). The test accepts 10 %, and the capacitance that vin charges
+in the bench (1189.7 and 1449.0 fF) must match the units within 1 %. The
+sum leaves out the gate-bulk overlap of the input device, which the
+operating point does not give.
+
+The residue deck and its post script are run together on an ideal stand-in
+(tests/cases/residue/ideal.spice) with Cf 2 % large and 1 fF from p1 to sum,
+whose gain error (-1.4710 %) and offsets (3.3 fC over 306 fF less the ratio
+error at each segment's centre) are known by hand, and on a copy of the deck
+with a wrong DAC level, which the post script refuses. The post script alone
+is tested with a slope just past 0.5 % in each sense, unequal segment errors
+in both orders, a missing file, a truncated file, a line cut short and a
+non-numeric line. The noise bench's two analyses are run on stand-ins whose
+noise is one resistor: 10 kohm charging 1.4 pF, which freezes sqrt(kT 1.4 pF)
+on sum, and 100 kohm at the input of a 1 mS transconductor, whose output noise
+is 4kTR / beta^2 through the closed-loop pole (tests/cases/noise). Both match
+within 1 %.
+
 The probe itself is checked on a loop of known gain (tests/cases/loop/toy.sp)
 to 1e-4, and stage_netlist.py on a hierarchical and an extracted-style
 netlist with 22 fingers in either orientation, a netlist with no sum, a
-garbled line and a width one finger short (tests/test_stage_netlist.py).
+garbled line and a width one finger short (tests/test_stage_netlist.py). Its
+charge meter is tested on both netlists and refuses a resistor or a bulk on
+sum, a stage with no switch on sum and a net already named charge.
+
+Run time
+--------
+
+One residue transient of 27 conversions on the schematic at tt takes 13.3 s
+on one core with its post script. The nine corners and the ten mismatch
+samples take 2 min 20 s on two cores, and the noise bench at nine corners
+17 s (``signoff sim`` under taskset, commit 940ea7a). The extracted stage is
+not timed yet.
 
 Not yet done
 ------------
 
 The stage has no layout, so none of its rows is judged on an extracted
-netlist. The residue and noise benches are not written. These stand in
-signoff/pending.
+netlist. The noise row is missed on the schematic at the hot corners. These
+stand in signoff/pending.

@@ -210,7 +210,9 @@ which the pair and sinks (4 and 6 nV/rtHz) cannot outweigh. A noise analysis
 of the schematic OTA at ss and 85 C finds 44.9 nV/rtHz at 1 MHz against
 Namset's 62.3 (tests/test_ota_model.py), which confirms the order of this
 noise. Namset's sum leaves out the pole of the vref node, so it overstates the
-integrated part.
+integrated part. The noise bench on the schematic finds 200.3 uV at
+ff_hot_low, with 75.1 uV sampled (doc/mdac.rst), so the stage misses the row
+by less than Namset predicts.
 
 Gain against the extracted OTA
 ------------------------------
@@ -247,6 +249,76 @@ the 3 dB aim. At 0.3 V at ff_cold and fs_cold Namset is 11 dB high, and at
 at tt the sink drain fb sits 18 mV above Namset's vref, which lowers gds of the
 sinks, and the table's single finger geometry differs from the 6 and 7 um
 fingers of M17 and M26, whose current ratio sets vref.
+
+Predicted against simulated
+---------------------------
+
+``namset report mdac`` (``make report``) prints Namset's time constant, DC
+gain and noise of the drawn stage at every corner beside the last sign-off.
+The OTA sizes come from xschem/ota.sch and the capacitor unit from
+xschem/mdac.sch, whose cap_cmim instances must all be one square unit. The
+simulated gain and noise are the ota_gain and noise rows of
+build/signoff/mdac/spec/values.csv, and tau is tau_ns of the step bench's log
+at each corner. The report names the netlist that gave each kind. The aims
+are 30 % for tau and noise and 3 dB for the gain, and the command exits with 2
+when any figure lies beyond its aim, 1 when a file is missing or garbled. CI
+runs it after the sign-off. The printout below is from ``.ci/run`` on a clean
+clone of commit 940ea7a.
+
+::
+
+    predicted (Namset) and simulated (build/signoff/mdac) stage figures
+    tau: tau_ns of build/signoff/mdac/spec/step/<corner>/run.log, on the schematic netlist
+    gain: ota_gain rows of build/signoff/mdac/spec/values.csv, on the layout netlist
+    noise: noise rows of build/signoff/mdac/spec/values.csv, on the schematic netlist
+
+    corner         tau ns     sim  diff %   gain dB    sim   diff   noise uV     sim  diff %
+    tt              4.313   2.218   +94.5      86.6   83.6   +3.0      446.0   134.1  +232.6
+    ss_hot          5.130   3.588   +43.0      79.2   79.7   -0.5      486.9   203.8  +138.9
+    ff_cold         3.653   2.716   +34.5      91.7   80.8  +10.8      435.5   116.8  +272.7
+    ss_cold         4.090   2.242   +82.5      90.2   89.2   +1.0      387.5   115.3  +236.2
+    ff_hot_low      4.718   3.299   +43.0      78.4   80.5   -2.1      499.2   200.3  +149.3
+    sf_hot          4.862   3.212   +51.4      79.3   80.3   -1.0      487.8   198.1  +146.3
+    fs_cold         3.836   2.066   +85.6      91.8   80.7  +11.1      422.2   113.3  +272.6
+    ss_capbcs       4.431   4.666    -5.0      86.4   83.3   +3.1      456.8   142.0  +221.8
+    ff_capwcs       4.231   2.309   +83.3      86.6   83.4   +3.2      439.5   128.0  +243.3
+
+    largest tau difference +94.5 % at tt, aim 30 %
+    largest gain difference +11.1 dB at fs_cold, aim 3 dB
+    largest noise difference +272.7 % at ff_cold, aim 30 %
+      miss: tt tau, predicted 4.313 ns, simulated 2.218 ns, +94.5 %
+      miss: tt noise, predicted 446.0 uV, simulated 134.1 uV, +232.6 %
+      miss: ss_hot tau, predicted 5.130 ns, simulated 3.588 ns, +43.0 %
+      miss: ss_hot noise, predicted 486.9 uV, simulated 203.8 uV, +138.9 %
+      miss: ff_cold tau, predicted 3.653 ns, simulated 2.716 ns, +34.5 %
+      miss: ff_cold gain, predicted 91.7 dB, simulated 80.8 dB, +10.8 dB
+      miss: ff_cold noise, predicted 435.5 uV, simulated 116.8 uV, +272.7 %
+      miss: ss_cold tau, predicted 4.090 ns, simulated 2.242 ns, +82.5 %
+      miss: ss_cold noise, predicted 387.5 uV, simulated 115.3 uV, +236.2 %
+      miss: ff_hot_low tau, predicted 4.718 ns, simulated 3.299 ns, +43.0 %
+      miss: ff_hot_low noise, predicted 499.2 uV, simulated 200.3 uV, +149.3 %
+      miss: sf_hot tau, predicted 4.862 ns, simulated 3.212 ns, +51.4 %
+      miss: sf_hot noise, predicted 487.8 uV, simulated 198.1 uV, +146.3 %
+      miss: fs_cold tau, predicted 3.836 ns, simulated 2.066 ns, +85.6 %
+      miss: fs_cold gain, predicted 91.8 dB, simulated 80.7 dB, +11.1 dB
+      miss: fs_cold noise, predicted 422.2 uV, simulated 113.3 uV, +272.6 %
+      miss: ss_capbcs gain, predicted 86.4 dB, simulated 83.3 dB, +3.1 dB
+      miss: ss_capbcs noise, predicted 456.8 uV, simulated 142.0 uV, +221.8 %
+      miss: ff_capwcs tau, predicted 4.231 ns, simulated 2.309 ns, +83.3 %
+      miss: ff_capwcs gain, predicted 86.6 dB, simulated 83.4 dB, +3.2 dB
+      miss: ff_capwcs noise, predicted 439.5 uV, simulated 128.0 uV, +243.3 %
+    21 of 27 beyond their aim
+
+    amplifier noise at ff_hot_low, input-referred, vout 0.9 V (simulated: build/signoff/mdac/spec/noise/ff_hot_low/command.log)
+                                    Namset  simulated
+    amplifier part uV                493.9      183.6
+    share of M4 and M5 %               3.0       18.5
+    Namset's share is of the thermal densities, the simulated one of the integrated noise.
+
+Namset's tau is the single-pole figure, 0.95 to 1.95 times the step bench's
+(DR18), and its noise 2.4 to 3.7 times the bench's, because its amplifier part
+integrates the 1 MHz densities flat over the closed-loop band (DR16). Both stand
+in signoff/pending, with the gain misses of the table above.
 
 Checks of the model
 -------------------

@@ -20,7 +20,7 @@ same voltage as the one on the mirror side.
 | Cell | Schematic | Layout | Sign-off |
 |---|---|---|---|
 | ota | xschem/ota.sch, xschem/ota.sym | layout/ota.py | drc, lvs, pex, the guard-ring rule and its fault, ota_gain at nine corners and offset over 40 mismatch samples on the extracted cell |
-| mdac | xschem/mdac.sch, xschem/mdac.sym | not drawn | phase_margin, settling and current on the schematic at nine corners (loop, step and supply benches) and the tail_quarter fault; the extracted rows and the rest stand in signoff/pending |
+| mdac | xschem/mdac.sch, xschem/mdac.sym | not drawn | phase_margin, settling, gain_error and current on the schematic at nine corners and gain_error_mismatch over ten samples (loop, step, residue and supply benches), the tail_quarter fault; noise (noise bench) is missed on the schematic at the hot corners, and it, the extracted rows and the rest stand in signoff/pending |
 
 The Namset package (namset/) builds gm/ID lookup tables of sg13_hv_nmos and
 sg13_hv_pmos at every MOS corner and temperature of the specification; doc/tables.rst
@@ -36,7 +36,8 @@ runs open-loop between the phases.
 The sizes of M1 to M11 in xschem/ota.sch were written by
 `namset size mdac --write`. The bias network and the booster (M12 to M26) are
 kept as first drawn. The solver predicts that the stage misses the noise row,
-and signoff/pending says why.
+and the noise bench confirms it at the three hot corners (198 to 204 uV
+against 150 uV on the schematic); signoff/pending says why.
 
 Everything that is not yet built or not yet met is listed in signoff/pending,
 one row each with its reason. Rows under `mdac:` are items of the sign-off
@@ -88,7 +89,9 @@ sizing table is printed by
 
 (`make size`), which exits with 2 when it predicts a miss; `--write` puts the
 sizes into xschem/ota.sch. After a sign-off, `namset gains` (`make gains`)
-prints Namset's OTA gain beside the extracted one at every corner.
+prints Namset's OTA gain beside the extracted one at every corner, and
+`namset report mdac` (`make report`) Namset's time constant, gain and noise of
+the stage beside the simulated ones, with the misses listed.
 
 `make all` builds without signing off and runs the guard-ring rule on the
 built OTA, and `make pending` prints the open items. `make headroom` runs the
