@@ -575,15 +575,19 @@ Noise, input-referred, with the amplifier part at 0.3, 0.9 and 1.5 V and at
      - 71.6, 32.8, 46.9
      - 128.0
 
-The gain error stays under 0.02 % at every corner, well inside 0.5 %, since
-the loop gain at 0.3 to 1.5 V is 80 dB or more and the units of Cs and Cf
-are alike. The offset of +4 to +36 mV is the charge of the sum switch and the
-OTA's own offset, as in the step bench. The residue at Vin* = 0.6 V and
-vdac = 0.3 V at tt is 1.51082 V at the end of p2, 0.2 mV above the settled
-1.5106 V of the step bench, which is that step's error at 48 ns. Over the ten
-mismatch samples at tt the gain error runs from -0.0836 to +0.0434 % and the
-offset from -8.5 to +47.1 mV, the OTA's offset (2.34 mV sigma, doc/ota_offset.rst)
-times the noise gain of 4 around the mean.
+The gain error stays under 0.02 % at every corner, well inside 0.5 %. The
+OTA's gain of 79.7 dB or more with beta near 0.21 bounds the static error
+1/(A beta) below 0.05 %, and the units of Cs and Cf are alike. The offset of
++4 to +36 mV is the charge of the sum switch and the OTA's own offset, as in
+the step bench. The residue at Vin* = 0.6 V and vdac = 0.3 V at tt is
+1.51082 V at the end of p2, 0.21 mV above the settled 1.51062 V of the step
+bench, whose own output 48 ns into p2 lies 0.12 mV above it. The two runs
+differ in that this conversion follows eight others in the residue bench and
+is the first in the step bench. Over the ten mismatch samples at tt the gain
+error runs from -0.0836 to +0.0434 % and the offset from -8.5 to +47.1 mV
+(18.4 mV sigma). That spread is larger than the OTA's offset of
+doc/ota_offset.rst (2.34 mV sigma over 40 samples) times 1/beta, about
+11 mV, and its cause is not traced.
 
 The noise misses at the three hot corners at vdd = 3.0 V. There the bias
 network and replica give 121 to 127 uV and the booster 81 to 104 uV of the

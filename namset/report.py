@@ -115,11 +115,14 @@ def gain_table(spec, predicted, simulated, source, aim=GAIN_AIM_DB):
 
 # stage report
 
-def unit_side(schematic):
-    """Side (um) of the square cap_cmim unit that every capacitor of the stage schematic is drawn with."""
+def unit_side(schematic, count=None):
+    """Side (um) of the square cap_cmim unit that every capacitor of the stage schematic is drawn with,
+    of which there must be count."""
     caps = read_caps(schematic)
     if not caps:
         raise ReportError(f"{schematic}: no cap_cmim instance")
+    if count is not None and len(caps) != count:
+        raise ReportError(f"{schematic}: {len(caps)} cap_cmim instances, not the {count} units of Cs and Cf")
     drawn = {}
     for name, cap in caps.items():
         drawn.setdefault((cap["w"], cap["l"], cap["m"]), []).append(name)
@@ -135,7 +138,7 @@ def unit_side(schematic):
 def predicted_stage(spec, tables, schematic, stage):
     """Namset's figures of the drawn stage at every corner of the Spec."""
     sizes = drawn_ota(schematic)
-    side = unit_side(stage)
+    side = unit_side(stage, spec.cs_units + spec.cf_units)
     mim = Kit(spec.kit).mim
     return {corner.name: corner_figures(spec, sizes, corner_tables(tables, corner), corner,
                                         mim_unit(side, *mim[corner.cap]))

@@ -192,6 +192,14 @@ def test_stage_without_caps_fails(tmp_path):
 
 def test_drawn_unit():
     assert R.unit_side(STAGE) == 6.0
+    assert R.unit_side(STAGE, 24) == 6.0
+
+
+def test_missing_unit_fails(tmp_path):
+    copy = tmp_path / "mdac.sch"
+    copy.write_text("".join(line for line in STAGE.read_text().splitlines(True) if "{name=Cs18 " not in line))
+    with pytest.raises(R.ReportError, match="23 cap_cmim instances, not the 24 units"):
+        R.unit_side(copy, 24)
 
 
 def test_missing_noise_log_fails(signoff, figures):
