@@ -244,7 +244,7 @@ signoff/pending until the test runs in CI.
      - Predict the closed-loop settling from the two-pole loop.
      - The report's tau column against the step bench at every corner.
        ``namset report mdac`` gives Namset 0.95 to 1.95 times the step
-       bench's tau_ns, beyond 30 % at seven corners (+94.5 % at tt, commit
+       bench's tau_ns, beyond 30 % at eight corners (+94.5 % at tt, commit
        940ea7a). The loop bench measures 23.3 MHz at ss_hot on the schematic
        against Namset's 31.0 MHz. The two-pole prediction is not built.
 
