@@ -20,7 +20,7 @@ cload vout 0 0.5p
 xdut vdd vss vin vdac vcm ibias p1 p1e p2 vout mdac
 
 .control
-* dac levels of the subrange algorithm, with cs = 3 cf
+* dac levels of "A 12-bit, 2.5-bit/Phase Column-Parallel Cyclic ADC", Section II, with cs = 3 cf
 let vrl = 0.3
 let vrh = 1.5
 let ratio = 3
