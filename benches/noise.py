@@ -58,7 +58,6 @@ print all
 .end
 """
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # ngspice's integrated part of one noise source of one device; the device's own line without a source
 # does not add up with the others for the kit's osdi devices, so only the sources are summed
 SOURCE = re.compile(rf"^onoise_total_\w\.xdut\.(\w+)\.\w+?_(?:flicker|i\w+|r\w+|thermal|1overf|shot)\s*=\s*(\S+)\s*$",
@@ -76,13 +75,21 @@ class NoiseError(Exception):
     pass
 
 
+def number(text, what, deck):
+    try:
+        found = float(text)
+    except ValueError:
+        found = math.nan
+    if not math.isfinite(found):
+        raise NoiseError(f"{deck}: {what} = {text} is not a number")
+    return found
+
+
 def value(output, name, deck):
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.M)
+    found = [text for printed, text in kit.PRINTED.findall(output) if printed.lower() == name]
     if len(found) != 1:
         raise NoiseError(f"{deck}: ngspice printed {len(found)} values of {name}, not one")
-    if not re.fullmatch(NUMBER, found[0]) or not math.isfinite(float(found[0])):
-        raise NoiseError(f"{deck}: {name} = {found[0]} is not a number")
-    return float(found[0])
+    return number(found[0], name, deck)
 
 
 
@@ -98,9 +105,7 @@ def device_parts(output, deck):
     """Integrated output noise power of every element of the stage."""
     parts = {}
     for name, text in SOURCE.findall(output):
-        if not re.fullmatch(NUMBER, text):
-            raise NoiseError(f"{deck}: the noise of {name} is {text}, not a number")
-        parts[name] = parts.get(name, 0.0) + float(text) ** 2
+        parts[name] = parts.get(name, 0.0) + number(text, f"the noise of {name}", deck) ** 2
     if not parts:
         raise NoiseError(f"{deck}: ngspice printed no noise part of any device")
     return parts

@@ -19,22 +19,17 @@ class ResidueError(Exception):
     pass
 
 
-def dac_levels(vrl, vrh):
-    # A 12-bit, 2.5-bit/Phase Column-Parallel Cyclic ADC, Section II
-    return (vrl, (vrh + 5 * vrl) / 6, (7 * vrl + 5 * vrh) / 12)
-
-
 def segment_bounds(level, vrl, vrh, gain):
-    """vin* at which the residue 4 vin* - 3 vdac reaches vrl and vrh, for gain 4."""
+    """vin* at which the residue gain vin* - (gain - 1) vdac reaches vrl and vrh."""
     ratio = gain - 1
     return (vrl + ratio * level) / gain, (vrh + ratio * level) / gain
 
 
-def plan(vrl, vrh, gain, points=POINTS):
-    """(vin*, vdac) of every conversion, segment by segment."""
+def plan(spec, points=POINTS):
+    """(vin*, vdac) of every conversion, segment by segment, at the Spec's DAC levels."""
     conversions = []
-    for level in dac_levels(vrl, vrh):
-        low, high = segment_bounds(level, vrl, vrh, gain)
+    for level in spec.dac_levels:
+        low, high = segment_bounds(level, spec.vrl, spec.vrh, spec.gain)
         conversions += [(vin, level) for vin in np.linspace(low, high, points)]
     return np.array(conversions)
 
@@ -102,8 +97,8 @@ def signed_worst(values):
 
 
 def report(path, spec):
-    levels = dac_levels(spec.vrl, spec.vrh)
-    planned = plan(spec.vrl, spec.vrh, spec.gain)
+    levels = spec.dac_levels
+    planned = plan(spec)
     measured = read_residue(path, len(planned))
     check_plan(measured, planned)
     segments, largest = figures(measured, spec.gain, (spec.vrl + spec.vrh) / 2)

@@ -261,9 +261,10 @@ residue is VRL to the one whose residue is VRH, so every segment covers 0.3 to
 1.5 V in steps of 0.15 V and Vin* spans 0.3 to 0.975 V. vin and vdac change at
 99 ns of each period, after p2 and before the next p1. The script writes Vin*
 as sampled at 47 ns, vdac and the residue at 98 ns, the end of p2, to
-residue.txt in the run folder. The post script computes the same levels and
-bounds in Python, refuses the file unless every conversion ran at its planned
-Vin* and vdac within 1 uV, and fits each segment's slope by least squares.
+residue.txt in the run folder. The post script takes the same levels from
+the stage's Spec, which computes them with the same equations, plans the same
+bounds, refuses the file unless every conversion ran at its planned Vin* and
+vdac within 1 uV, and fits each segment's slope by least squares.
 The gain error of a segment is its slope against 4, and its offset is the
 fitted residue against 4 Vin* - 3 Vdac at the centre of the residue range,
 0.9 V, where a gain error adds nothing. A missing, truncated or non-numeric

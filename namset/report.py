@@ -34,6 +34,14 @@ def output_levels(spec):
     return (spec.output_low, (spec.output_low + spec.output_high) / 2, spec.output_high)
 
 
+def finite(text):
+    """The number that text holds, or nan when it holds none."""
+    try:
+        return float(text)
+    except ValueError:
+        return math.nan
+
+
 def printed(path, names):
     """The last value that a bench printed as "name = number" in its log, for each of names."""
     path = Path(path)
@@ -44,10 +52,7 @@ def printed(path, names):
         match = PRINTED.match(line)
         if match and match[1] in names:
             number = NUMBER.fullmatch(match[2])
-            try:
-                value = float(number[1]) if number else math.nan
-            except ValueError:
-                value = math.nan
+            value = finite(number[1]) if number else math.nan
             if not math.isfinite(value):
                 raise ReportError(f"{path}: {line.strip()!r} is not a number")
             found[match[1]] = value
@@ -162,10 +167,7 @@ def read_values(path):
         if len(fields) != len(HEADER):
             raise ReportError(f"{path}: line {number} has {len(fields)} fields, not {len(HEADER)}")
         row, where, text, unit, netlist = fields
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
+        value = finite(text)
         if not math.isfinite(value):
             raise ReportError(f"{path}: line {number}: value {text!r} is not a number")
         if netlist not in NETLISTS:

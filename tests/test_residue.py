@@ -19,7 +19,7 @@ TT = dict(process="tt", temperature=27, vdd=3.3, cap="typ")
 def write_data(path, slopes=(0.0, 0.0, 0.0), offset=0.0, rows=None):
     """The deck's file for a stage whose segments are off by the given relative slopes about the
     residue centre, plus an offset (V)."""
-    planned = residue.plan(SPEC.vrl, SPEC.vrh, SPEC.gain)
+    planned = residue.plan(SPEC)
     vin, vdac = planned.T
     ideal = residue.model(vin, vdac, SPEC.gain)
     error = np.repeat(slopes, residue.POINTS) * (ideal - (SPEC.vrl + SPEC.vrh) / 2)
@@ -42,14 +42,14 @@ def post(path):
 
 
 def test_dac_levels_of_the_paper():
-    assert residue.dac_levels(0.3, 1.5) == pytest.approx((0.3, 0.5, 0.8), abs=1e-12)
-    assert residue.dac_levels(SPEC.vrl, SPEC.vrh) == pytest.approx(SPEC.dac_levels, abs=1e-12)
+    assert (SPEC.vrl, SPEC.vrh) == (0.3, 1.5)
+    assert SPEC.dac_levels == pytest.approx((0.3, 0.5, 0.8), abs=1e-12)
 
 
 def test_segments_cover_the_residue_range():
-    bounds = [residue.segment_bounds(level, 0.3, 1.5, 4) for level in residue.dac_levels(0.3, 1.5)]
+    bounds = [residue.segment_bounds(level, 0.3, 1.5, 4) for level in SPEC.dac_levels]
     assert bounds == [pytest.approx(pair, abs=1e-12) for pair in ((0.3, 0.6), (0.45, 0.75), (0.675, 0.975))]
-    planned = residue.plan(0.3, 1.5, 4)
+    planned = residue.plan(SPEC)
     assert len(planned) == 27
     values = residue.model(*planned.T, 4)
     assert values.min() == pytest.approx(0.3) and values.max() == pytest.approx(1.5)
