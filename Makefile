@@ -12,7 +12,7 @@ CELLS := ota mdac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/gds/ota.gds
 
-.PHONY: all netlists layouts check-ring setup test signoff pending tables size gains report studies headroom offset switch-study clean
+.PHONY: all netlists layouts check-ring setup test signoff pending tables size gains report studies headroom op offset switch-study clean
 
 all: netlists layouts check-ring
 
@@ -85,6 +85,19 @@ headroom: all
 	        signoff sim signoff/mdac.toml ota_ac --corner $$corner $$view || exit 1; \
 	        signoff sim signoff/mdac.toml headroom --corner $$corner $$view || exit 1; \
 	    done; \
+	done
+
+CORNERS := tt ss_hot ff_cold ss_cold ff_hot_low sf_hot fs_cold ss_capbcs ff_capwcs
+
+# node voltages, node impedances and device margins of the ota on the schematic, in build/op/CORNER;
+# a failed command is also looked for in its log, because signoff sim can exit 0 after one
+op: netlists
+	for corner in $(CORNERS); do \
+	    log=build/op/$$corner/spec/operating_point/$$corner/command.log; \
+	    signoff sim signoff/mdac.toml operating_point --schematic --corner $$corner --out build/op/$$corner || exit 1; \
+	    if grep -q '^operating_point: ' $$log || ! grep -q '^largest_impedance_kohm = ' $$log; then \
+	        echo "op: the bench failed at $$corner, see $$log"; exit 1; \
+	    fi; \
 	done
 
 # step errors of the stage at ss_hot against the widths of its switches

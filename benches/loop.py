@@ -43,6 +43,19 @@ let ix2 = i(v.xdut.vtian)
 set wr_singlescale
 set wr_vecnames
 wrdata {data} vx1 ix1 vx2 ix2
+alter @i.xdut.itian[acmag] = 0
+alter @v.xdut.vtianb[acmag] = 1
+ac dec 50 10k 10g
+let bx = v(xdut.{boost})
+let jx = i(v.xdut.vtianb)
+alter @v.xdut.vtianb[acmag] = 0
+alter @i.xdut.itianb[acmag] = 1
+ac dec 50 10k 10g
+let bx3 = ac3.bx
+let jx3 = ac3.jx
+let bx4 = v(xdut.{boost})
+let jx4 = i(v.xdut.vtianb)
+wrdata {booster} bx3 jx3 bx4 jx4
 .endc
 .end
 """
@@ -96,20 +109,28 @@ def margin(frequency, gain):
 
 
 def measure(level, header, netlist, schematic, folder):
-    copy, moved = stage_netlist.stage_copy(netlist.read_text(), level, True, schematic.read_text(), str(netlist))
+    """vout, (crossover, least margin) of the stage's loop and of the booster's, and the moved gates."""
+    copy, moved = stage_netlist.stage_copy(netlist.read_text(), level, True, schematic.read_text(), str(netlist),
+                                           booster=True)
+    boost = next(line.split()[1] for line in copy.splitlines() if line.startswith("vtianb "))
     flat = folder / f"stage_{level:g}.spice"
     flat.write_text(copy)
     data = folder / f"probe_{level:g}.txt"
-    data.unlink(missing_ok=True)
+    booster = folder / f"booster_{level:g}.txt"
+    for path in (data, booster):
+        path.unlink(missing_ok=True)
     deck = folder / f"loop_{level:g}.sp"
-    deck.write_text(DECK.format(level=level, header=header, netlist=flat.name, data=data.name))
+    deck.write_text(DECK.format(level=level, header=header, netlist=flat.name, data=data.name,
+                                booster=booster.name, boost=boost))
     output = kit.run(deck, folder)
     values = kit.printed(output)
     if "vout_op" not in values:
         raise LoopError(f"{deck.name}: ngspice printed no operating point")
-    frequency, vectors = read_probe(data)
-    crossover, least = margin(frequency, tian(*vectors))
-    return values["vout_op"], crossover, least, moved
+    loops = []
+    for path in (data, booster):
+        frequency, vectors = read_probe(path)
+        loops.append(margin(frequency, tian(*vectors)))
+    return values["vout_op"], *loops, moved
 
 
 def main(argv=None):
@@ -120,19 +141,26 @@ def main(argv=None):
     if not Path(arguments.schematic).is_file():
         raise LoopError(f"{arguments.schematic} does not exist; make netlists writes it")
 
-    results = {}
+    results, ratios = {}, {}
     for name, level in stage_netlist.LEVELS.items():
-        vout, crossover, least, moved = measure(level, header, netlist, Path(arguments.schematic), folder)
+        vout, (crossover, least), (boost, boost_least), moved = measure(level, header, netlist,
+                                                                        Path(arguments.schematic), folder)
         results[name] = (least, crossover)
+        ratios[name] = (boost / crossover, boost, boost_least)
         print(f"vout_op = {vout:.6f}")
         print(f"pm_{name}_deg = {least:.3f}")
         print(f"crossover_{name}_mhz = {crossover / 1e6:.4f}")
+        print(f"booster_crossover_{name}_mhz = {boost / 1e6:.4f}")
+        print(f"booster_pm_{name}_deg = {boost_least:.3f}")
+        print(f"booster_ratio_{name} = {boost / crossover:.4f}")
         stage_netlist.check_level(vout, level)
     print(f"moved_gates = {moved[0]}")
     print(f"moved_width_um = {moved[1]:.4f}")
     least, crossover = min(results.values())
     print(f"pm_deg = {least:.3f}")
     print(f"crossover_mhz = {crossover / 1e6:.4f}")
+    print(f"booster_ratio = {min(ratios.values())[0]:.4f}")
+    print(f"booster_pm_deg = {min(ratio[2] for ratio in ratios.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@ import argparse
 import math
 import re
 import sys
+import tomllib
+from pathlib import Path
 
 from namset import netlist as reader
 from namset import ota
@@ -10,6 +12,7 @@ import stage_netlist
 
 GAIN = 4
 BAND = ("1k", "10g")
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "mdac.limits.toml"
 CHARGE_CAPACITOR = 1e-6
 # the fold nodes are the drains of the pair, gated by vcm (M1, whose sink is M4) and by sum (M2 and M5)
 PAIR_GATES = {"m4": "vcm", "m5": stage_netlist.SUM}
@@ -65,7 +68,7 @@ SOURCE = re.compile(rf"^onoise_total_\w\.xdut\.(\w+)\.\w+?_(?:flicker|i\w+|r\w+|
 # ota devices by group, the rest of the stage by kind
 GROUPS = {name: role for role, names in ota.ROLES.items() for name in names}
 GROUPS.update({name: "booster" for name in ("M12", *ota.BOOSTER)})
-GROUPS.update({f"M{number}": "bias" for number in range(17, 27)})
+GROUPS.update({f"M{number}": "bias" for number in range(17, 24)})
 GROUP_ORDER = ("pair", "tail", "sink", "cascode_n", "mirror_p", "cascode_p", "booster", "bias", "switches",
                "capacitors", "other")
 PARTS_TOLERANCE = 0.01
@@ -187,10 +190,25 @@ def worst_level(parts):
     return max(parts, key=parts.get)
 
 
+def noise_limit(path=LIMITS):
+    """The noise row's maximum in uV, for the margin that the bench prints beside its figure."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise NoiseError(f"{path}: {error}") from None
+    found = [row for row in rows if row.get("name") == "noise"]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)) or found[0].get("unit") != "uV":
+        raise NoiseError(f"{path} has no single noise row with a maximum in uV")
+    return float(found[0]["max"])
+
+
 def main(argv=None):
     argparse.ArgumentParser(description="sampled and amplification-phase noise of the mdac stage, "
                                         "run by signoff").parse_args(argv)
     header, netlist, folder = kit.signoff_paths()
+    limit = noise_limit()
     text = netlist.read_text()
     sides = sinks(stage_netlist.flat_stage(text))
 
@@ -212,6 +230,7 @@ def main(argv=None):
         stage_netlist.check_level(vout, level)
         parts[name] = total / GAIN
         print(f"amplifier_{name}_uv = {parts[name] * 1e6:.4f}")
+        print(f"input_noise_{name}_uv = {math.hypot(sampled, parts[name]) * 1e6:.4f}")
         for group_name in GROUP_ORDER:
             if group_name in groups:
                 print(f"{group_name}_{name}_uv = {groups[group_name] / GAIN * 1e6:.4f}")
@@ -221,7 +240,9 @@ def main(argv=None):
 
     amplifier = parts[worst_level(parts)]
     print(f"amplifier_noise_uv = {amplifier * 1e6:.4f}")
-    print(f"input_noise_uv = {math.hypot(sampled, amplifier) * 1e6:.4f}")
+    total = math.hypot(sampled, amplifier) * 1e6
+    print(f"input_noise_uv = {total:.4f}")
+    print(f"noise_margin_uv = {limit - total:.4f}")
 
 
 if __name__ == "__main__":

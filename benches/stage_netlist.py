@@ -9,6 +9,8 @@ SUM = "sum"
 GATES = "sum_gates"
 SWITCHED = "sum_switch"
 CHARGE = "charge"
+OUTPUT = "vout"
+BOOST_GATES = "boost_gates"
 VCM = 0.9
 LEVELS = {"low": 0.3, "mid": 0.9, "high": 1.5}
 LEVEL_TOLERANCE = 0.01
@@ -27,7 +29,7 @@ def flat_stage(text, cell=CELL):
         raise StageError(str(error)) from None
     if not any(SUM in element.nodes for element in stage.elements):
         raise StageError(f"subcircuit {cell} has no net {SUM}")
-    for name in (GATES, SWITCHED, CHARGE):
+    for name in (GATES, SWITCHED, CHARGE, BOOST_GATES):
         if any(name in element.nodes for element in stage.elements) or name in stage.ports:
             raise StageError(f"subcircuit {cell} already has a net {name}")
     return stage
@@ -79,6 +81,25 @@ def move_channels(stage):
     return moved
 
 
+def boosted_cascodes(stage):
+    """The ota's output cascode: the nmos fingers from vout whose gate is driven by a device that
+    senses the cascode's source, which is what a gain booster does. Returns them and the gate net."""
+    mos = [element for element in stage.elements if reader.is_mos(element)]
+    found = []
+    for element in mos:
+        drain, gate, source = element.nodes[:3]
+        if not element.model.endswith("nmos") or OUTPUT not in (drain, source) or gate in stage.ports:
+            continue
+        below = source if drain == OUTPUT else drain
+        if any(other.nodes[1] == below and gate in (other.nodes[0], other.nodes[2]) for other in mos):
+            found.append(element)
+    gates = {element.nodes[1] for element in found}
+    if len(gates) != 1:
+        raise StageError(f"{len(gates)} gate nets of boosted cascodes on {OUTPUT} "
+                         f"({' '.join(sorted(gates)) or 'none'}), where the booster has one output")
+    return found, gates.pop()
+
+
 def check_width(moved, drawn):
     width, reference = total_width(moved), total_width(drawn)
     if abs(width - reference) > WIDTH_TOLERANCE * reference:
@@ -87,13 +108,14 @@ def check_width(moved, drawn):
     return width, reference
 
 
-def stage_copy(text, level=None, probe=False, schematic=None, source="netlist", charge=False):
+def stage_copy(text, level=None, probe=False, schematic=None, source="netlist", charge=False, booster=False):
     """The flattened stage with a dc servo that holds vout at level, and Tian's probe at the gates on sum.
 
     With probe, schematic is the text of the schematic netlist, whose gates on sum give the width
     that must be moved. Returns the netlist text and (devices moved, width moved, schematic width).
     With charge, the current of the switches into sum charges 1 uF at node charge, whose voltage is
-    then the charge on sum over 1 uF.
+    then the charge on sum over 1 uF. With booster, a second probe breaks the booster's loop at the
+    gate of the output cascode.
     """
     stage = flat_stage(text)
     moved = None
@@ -105,6 +127,10 @@ def stage_copy(text, level=None, probe=False, schematic=None, source="netlist", 
         drawn = gates_on_sum(flat_stage(schematic))
         elements = move_gates(stage)
         moved = (len(elements), *check_width(elements, drawn))
+    if booster:
+        cascodes, boost = boosted_cascodes(stage)
+        for element in cascodes:
+            element.nodes[1] = BOOST_GATES
 
     lines = [f"* flat copy of {stage.name} from {source}",
              f".subckt {stage.name} {' '.join(stage.ports)}"]
@@ -117,6 +143,10 @@ def stage_copy(text, level=None, probe=False, schematic=None, source="netlist", 
         lines += [f"* tian's probe between {SUM} and the gates moved off it",
                   f"vtian {SUM} {GATES} dc 0 ac 0",
                   f"itian 0 {SUM} dc 0 ac 0"]
+    if booster:
+        lines += [f"* tian's probe between the booster output {boost} and the output cascode",
+                  f"vtianb {boost} {BOOST_GATES} dc 0 ac 0",
+                  f"itianb 0 {boost} dc 0 ac 0"]
     if charge:
         # the leak is noiseless, or its own noise would swamp the charge above 1 kHz
         lines += [f"* charge meter: the switch current into {SUM} integrated on 1 uF, leaking below 0.2 Hz",

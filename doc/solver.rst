@@ -47,7 +47,7 @@ from the locked one in signoff/mdac.limits.toml, naming the field.
      - tail current
    * - assumptions
      - 25 fF on sum, 0.2 fF coupling, 40 fF on vout besides the OTA's drains,
-       cascode branch at 0.55 times the tail, 25 uA of bias, 15 uA of booster
+       cascode branch at 0.55 times the tail, 15 uA of bias, 25 uA of booster
      - beta, load and current
    * - capacitors
      - 6 Cf units, square sides of 4 to 12 um in 50 nm steps
@@ -101,31 +101,29 @@ current that reaches the output:
    * - M6, M7, M10, M11
      - through the degeneration of the node below each cascode
    * - M13 to M16 (booster)
-     - (g_fb / gm13)^2, because the booster moves fb by its own noise
-   * - M24, M26 (replica)
-     - (g_fb / g_vref)^2, because vref sits at the drain of M26 and the
-       booster copies it to fb
-   * - M18, M19, M17
-     - the replica weight through the vbp and ibias lines
-   * - M3, M12, M20 to M23, M25
-     - 0, common to both branches or in series with a current source
+     - (g_fb / gm13)^2
+   * - M3, M12, M17 to M23
+     - 0, because they move fa and fb together and cancel in the mirror
 
-Here g_fb is the conductance at fb (the sink and the pair's drain) and g_vref
-that at vref.
+Here g_fb is the conductance at fb (the sink and the pair's drain). The
+booster's input-referred noise appears between fa and fb, so it moves fb
+against fa and drives a current g_fb times that voltage through M7 to vout.
 
 Operating point
 ---------------
 
 Every device is placed at its real bias for vout at 0.3, 0.9 and 1.5 V at each
-corner: the reference diodes M17 and M19 at 10 uA, the tail from M19 and its
-VSD, vref where M26 carries the current of M24, fb at vref, the sinks at fb,
-the cascode currents as sink minus half the tail, vbpc and vbnc from their
-diodes, and the PMOS cascode source where M11 carries the mirrored current. The
-DC gain is gm1 times the parallel output resistance of the boosted NMOS cascode
-over the sink and the pair, and of the PMOS cascode over the mirror. The
-booster's gain is gm13 over gds13 plus gds16. The phase margin estimate takes
-the folding node, the PMOS cascode source and the mirror node (with its zero at
-twice its pole) against the loop crossover.
+corner: the reference diode M17 at 10 uA and M19 at the current of M18, vbpc
+and vbnc from their diodes (M23 at its drawn length), the tail from M19 and its
+VSD, fa at vbnc less the VGS of M6, fb at fa, where the booster holds it, the
+sinks at fa, the cascode currents as sink minus half the tail, and the PMOS
+cascode source where M11 carries the mirrored current. The tail, fa and the
+mirror side are solved together, and a solution that has not settled within
+1 uV after 30 steps is refused. The DC gain is gm1 times the parallel output
+resistance of the boosted NMOS cascode over the sink and the pair, and of the
+PMOS cascode over the mirror. The booster's gain is gm13 over gds13 plus gds16.
+The phase margin estimate takes the folding node, the PMOS cascode source and
+the mirror node (with its zero at twice its pole) against the loop crossover.
 
 The booster's input devices sit in wells tied to vdd, so their VSB can exceed
 the tables' 1.8 V. They are then taken at 1.8 V, and the operating point notes
@@ -148,9 +146,11 @@ and current, and the search is repeated until the corrections agree within
 more tail current at the same gm/ID.
 
 The tail, sinks, cascodes and mirror are sized by gm/ID at tt and 27 C. Their
-gates are driven by the bias network, which is kept as drawn, so the tail and
-sink widths follow from the current of their bias diodes at their drain
-voltage. Finger counts are the width over 10 um, even for the pair.
+gates are driven by the bias network, which is kept as drawn with the booster
+(M12 to M23), so the tail and sink widths follow from the current of their bias
+diodes at their drain voltage. The sinks' drain is vbnc less the VGS of M6 at
+its sized current density. Finger counts are the width over 10 um, even for
+the pair.
 
 Refusals
 --------
@@ -159,7 +159,8 @@ The solver loads every table that the Spec's corners need before it sizes, and
 refuses when any is missing, truncated, garbled or has a header that does not
 match the kit, the installed ngspice or the standard grid. It names every such
 table at once. A Spec naming a kit that is not under PDK_ROOT is refused, and
-so is a schematic that lacks one of M1 to M26.
+so is a schematic that lacks one of M1 to M23 or holds another MOS (the
+replica M24 to M26 of the first cut, for example).
 
 Result
 ------
@@ -200,19 +201,47 @@ Result
      - 8
      - 73.6, 74.1
 
-The predicted figures at the worst corners are 36.75 ns of settling at ss_hot
-(0.72 ns of it slewing), a phase margin of 73.6 deg at ff_cold with the loop
-crossing at 43.6 MHz, 328.7 uA at ff_hot_low and ff_capwcs, and 499.2 uV of
-noise at ff_hot_low, of which 72.7 uV is sampled. The noise misses the
-specification's 150 uV. Nearly all of it is the replica and bias-line noise
-that the booster copies from vref to fb (M26 alone 34 nV/rtHz input-referred),
-which the pair and sinks (4 and 6 nV/rtHz) cannot outweigh. A noise analysis
-of the schematic OTA at ss and 85 C finds 44.9 nV/rtHz at 1 MHz against
-Namset's 62.3 (tests/test_ota_model.py), which confirms the order of this
-noise. Namset's sum leaves out the pole of the vref node, so it overstates the
-integrated part. The noise bench on the schematic finds 200.3 uV at
-ff_hot_low, with 75.1 uV sampled (doc/mdac.rst), so the stage misses the row
-by less than Namset predicts.
+These sizes were chosen for the OTA with a replica branch, which set the sink
+drain. The replica has since been removed, the booster holds fb at fa, and the
+bias network and booster were redrawn with M1 to M11 kept. On that drawing
+``namset size mdac`` (working tree on commit bcc633e, tables of that commit)
+keeps the 6.00 um unit and asks for a tail of 128 uA at gm/ID 16 /V, so its
+M1 to M11 lie 1 to 2 % from the drawn ones:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drawn W / L (um), fingers
+     - Solver W / L (um), fingers
+   * - M1, M2
+     - 222.64 / 0.45, 22
+     - 225.5 / 0.45, 22
+   * - M3
+     - 126.25 / 1, 25
+     - 128.18 / 1, 26
+   * - M4, M5
+     - 373.33 / 0.9, 37
+     - 367.41 / 0.9, 37
+   * - M6, M7
+     - 123.12 / 0.45, 12
+     - 124.8 / 0.45, 12
+   * - M8, M9
+     - 105.6 / 0.9, 11
+     - 107.03 / 0.9, 11
+   * - M10, M11
+     - 84 / 0.9, 8
+     - 85.14 / 0.9, 9
+
+For the solver's sizes the predicted figures at the worst corners are 36.72 ns
+of settling at ss_hot (0.64 ns of it slewing), a phase margin of 72.8 deg at
+ff_cold with the loop crossing at 44.3 MHz, 328.2 uA at ff_hot_low, and
+134.2 uV of noise at ff_hot_low, of which 72.8 uV is sampled. Every row is
+predicted to be met, and the noise lies 4 uV above the 130 uV aim. The sinks
+lead the input-referred density with 6.2 nV/rtHz each, ahead of the pair
+(4.1), the mirror (3.7) and each input device of the booster (1.1). A noise
+analysis of the drawn schematic OTA at ss and 85 C finds 13.95 nV/rtHz at
+1 MHz against Namset's 14.66 (tests/test_ota_model.py).
 
 Gain against the extracted OTA
 ------------------------------
@@ -245,10 +274,11 @@ bc97fa1, on the extracted OTA with the sizes above.
 At 0.3 V and 85 C, the case that the design review asked about, the prediction
 lies within 3 dB at ss_hot, ff_hot_low and sf_hot. Six of the 27 values miss
 the 3 dB aim. At 0.3 V at ff_cold and fs_cold Namset is 11 dB high, and at
-0.3 V at the 27 C corners 3 dB high. In a direct simulation of the schematic
-at tt the sink drain fb sits 18 mV above Namset's vref, which lowers gds of the
-sinks, and the table's single finger geometry differs from the 6 and 7 um
-fingers of M17 and M26, whose current ratio sets vref.
+0.3 V at the 27 C corners 3 dB high. That printout is of the OTA with the
+replica. On the drawing without it, the direct simulation of the schematic at
+tt with vout at 0.9 V in tests/test_ota_model.py puts fa at 157 mV and fb at
+159 mV against Namset's 174 mV for both, and the two gains agree within
+0.1 dB.
 
 Predicted against simulated
 ---------------------------
@@ -329,6 +359,9 @@ effective load, the time constant, the slewing and linear split, the charge
 sharing at the start of p2, the integrated amplifier noise and the unit
 capacitor). The operating point, gain and noise density are checked against a
 direct ngspice run of the schematic OTA in tests/test_ota_model.py: tail node
-and PMOS cascode source within 10 mV, tail current and pair gm within 3 %, fb
-within 25 mV and the DC gain within 3 dB at tt, and the input noise density
-within a factor of 1.6 at ss and 85 C.
+and PMOS cascode source within 10 mV, tail current and pair gm within 3 %, fa and
+fb within 25 mV and the DC gain within 3 dB at tt, and the input noise density
+within a factor of 1.6 at ss and 85 C. The same file checks that the model's fb
+equals its fa, that the bias lines carry no noise weight, and that a fold loop
+that does not settle, or a design point that leaves the sinks below 50 mV, is
+refused.

@@ -7,7 +7,7 @@ sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from namset import netlist as reader  # noqa: E402
 from rules import RING_GAP, TAP, UNIT_GAP, mos_width  # noqa: E402
 
-DEVICES = [f"xm{number}" for number in range(1, 27)]
+DEVICES = [f"xm{number}" for number in range(1, 24)]
 
 # members are (device, ng, unit name) and, in the pair, the side of the gate contacts;
 # band lists the source and drain tracks from the bottom up
@@ -17,6 +17,9 @@ RowPlan = namedtuple("RowPlan", "name kind members gates tap centre band")
 def load(path):
     subcircuit = reader.read_subcircuit(path, "ota")
     subcircuit.require(DEVICES)
+    extra = sorted(set(subcircuit.devices) - set(DEVICES), key=lambda name: (len(name), name))
+    if extra:
+        raise reader.NetlistError(f"subcircuit ota has devices the layout does not place: {' '.join(extra)}")
     missing = {"vdd", "vss"} - set(subcircuit.ports)
     if missing:
         raise reader.NetlistError(f"subcircuit ota has no port {' '.join(sorted(missing))}")
@@ -81,17 +84,20 @@ def plan(subcircuit):
     cascodes_n = interleave("xm6", "xm7", "ABBA")
     cascodes_p = interleave("xm10", "xm11", "ABBA")
     mirror = interleave("xm8", "xm9", "ABBA")
-    fold = (whole("xm15") + whole("xm16") + whole("xm23") + whole("xm25") + cascodes_n
-            + whole("xm17") + whole("xm18") + whole("xm20") + whole("xm26"))
-    source = (xm3[:1] + whole("xm19") + whole("xm22") + whole("xm12") + whole("xm13") + whole("xm14")
-              + whole("xm24") + whole("xm21") + xm3[1:])
+    booster = interleave("xm13", "xm14", "ABBA")
+    fold = whole("xm15") + whole("xm16") + whole("xm23") + cascodes_n + whole("xm17") + whole("xm18") + whole("xm20")
+    source = xm3[:1] + whole("xm19") + whole("xm22") + whole("xm21") + whole("xm12") + xm3[1:]
     widest = max(width(source), width(fold), width(sinks[:4]), width(pair) + 2 * (RING_GAP + TAP))
-    # the PMOS cascodes flank the mirror unless that makes the widest row
-    if width(mirror + cascodes_p) <= widest:
-        top_rows = [RowPlan("mirror", "p", cascodes_p[:2] + mirror + cascodes_p[2:], "top", "bottom", None,
+    # The booster pair has the longest fingers of the PMOS devices. It sits at the middle of the
+    # mirror row, whose fingers come nearest, so that the source row stays low and the booster's
+    # gate wires to fa and fb stay short. The PMOS cascodes flank the mirror unless that makes the
+    # widest row.
+    middle = mirror[:2] + booster + mirror[2:]
+    if width(middle + cascodes_p) <= widest:
+        top_rows = [RowPlan("mirror", "p", cascodes_p[:2] + middle + cascodes_p[2:], "top", "bottom", None,
                             ["pa", "na", "vdd", "vout", "pb"])]
     else:
-        top_rows = [RowPlan("mirror", "p", mirror, "top", "bottom", None, ["pa", "vdd", "pb"]),
+        top_rows = [RowPlan("mirror", "p", middle, "top", "bottom", None, ["pa", "vdd", "pb"]),
                     RowPlan("cascode", "p", cascodes_p, "bottom", None, None, ["pa", "na", "vout", "pb"])]
 
     # each half of a matched pair sees the same band tracks

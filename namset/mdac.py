@@ -197,7 +197,7 @@ class CornerModel:
         self.corner = corner
         n, p = tables.of(O.NMOS), tables.of(O.PMOS)
         vdd = corner.vdd
-        local = O.design_point(spec, tables, kept, vdd)
+        local = O.design_point(spec, tables, kept, vdd, design["cascode_n"])
         self.tail = local["tail"] / design["tail"]
         self.sink = local["sink"] / design["sink"]
         sink = n.point(spec.ota["sink"].l, O.gate_voltage(n, kept["M17"], spec.ibias), local["fb"], 0.0)
@@ -342,9 +342,9 @@ def size_mdac(spec, tables=None, schematic=None, progress=None):
     check_tables(spec, tables)
     schematic = Path(schematic) if schematic else default_schematic(spec)
     drawn = read_sizes(schematic)
-    missing = [name for name in O.KEPT + O.SIZED if name not in drawn]
-    if missing:
-        raise O.SizingError(f"{schematic} lacks {', '.join(missing)}")
+    fault = O.drawing_fault(drawn)
+    if fault:
+        raise O.SizingError(f"{schematic} {fault}")
     kept = {name: O.Mos(name, drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) for name in O.KEPT}
     mim = kit.mim
     nominal = sizing_corner(spec)

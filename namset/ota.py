@@ -19,18 +19,23 @@ ROLES = {
 SIZED = tuple(name for names in ROLES.values() for name in names)
 
 # bias network and booster, kept as drawn
-KEPT = tuple(f"M{number}" for number in range(12, 27))
+KEPT = tuple(f"M{number}" for number in range(12, 24))
+DEVICES = SIZED + KEPT
 
 MODELS = {name: PMOS for name in ("M1", "M2", "M3", "M8", "M9", "M10", "M11", "M12", "M13", "M14",
-                                  "M19", "M21", "M22", "M24")}
-MODELS.update({f"M{number}": NMOS for number in range(1, 27) if f"M{number}" not in MODELS})
+                                  "M19", "M21", "M22")}
+MODELS.update({name: NMOS for name in DEVICES if name not in MODELS})
 
 # where each device's drain noise current lands, relative to the output current:
-# the pair, sinks and mirror fully, the cascodes through their source degeneration,
-# the booster and the replica through the sink drain; the tail and the cascode and
-# sink gate lines are common to both branches and cancel in the mirror
+# the pair, sinks and mirror fully, the cascodes through their source degeneration
+# and the booster through the conductance at fb; the tail and every bias line move
+# fa and fb together and cancel in the mirror
 SIGNAL_PATH = ("M1", "M2", "M4", "M5", "M8", "M9")
 BOOSTER = ("M13", "M14", "M15", "M16")
+
+# fixed-point loop of the fold nodes
+FOLD_ITERATIONS = 30
+FOLD_TOLERANCE = 1e-6
 
 # bias at which the gm/ID of a role is looked up before the real one is known
 NOMINAL = {
@@ -69,6 +74,18 @@ def quantise(name, width, length, finger_width, even=False):
     return Mos(name, round(width / count, 2) * count, length, count)
 
 
+def drawing_fault(drawn):
+    """What keeps the model from standing for a drawn OTA, or an empty string."""
+    faults = []
+    missing = [name for name in DEVICES if name not in drawn]
+    if missing:
+        faults.append(f"lacks {', '.join(missing)}")
+    extra = [name for name in drawn if name not in DEVICES]
+    if extra:
+        faults.append(f"holds {', '.join(extra)}, which the OTA model does not have")
+    return "; ".join(faults)
+
+
 # table access
 
 class CornerTables:
@@ -102,17 +119,6 @@ def gate_voltage(table, mos, target, vds=None, vsb=0.0):
         return mos.w * table.lookup("id", mos.l, vgs, vgs if vds is None else vds, vsb) - target
 
     return brentq(excess, grid[index - 1], grid[index], xtol=1e-7)
-
-
-def drain_voltage(table, mos, vgs, target, vsb=0.0, low=0.05, high=1.5):
-    """VDS at which the device carries target, or None when it cannot even in saturation."""
-    def excess(vds):
-        return current(table, mos, vgs, vds, vsb) - target
-    if excess(high) < 0:
-        return None
-    if excess(low) > 0:
-        return low
-    return brentq(excess, low, high, xtol=1e-7)
 
 
 @dataclass
@@ -176,34 +182,31 @@ def operating_point(sizes, tables, vdd, vcm, vout, ibias):
         i20 = current(n, mos["M20"], vgs17, vbpc, 0.0)
         vbpc = vdd - gate_voltage(p, mos["M21"], i20)
 
-    # replica: M26 sets vref at the current that M24 sources, and M25 takes up the rest of
-    # the voltage; only when M25 cannot pass that current at its gate does it set vref
-    i24 = current(p, mos["M24"], vsg19, vsg19, 0.0)
-    vref = replica_voltage(n, mos, vgs17, vbnc, i24, vdd)
-    fb = vref
-
-    # tail and pair
-    tail = vcm + 1.1
-    for _ in range(4):
+    # fold nodes: M6 holds fa at vbnc less its VGS, and the booster holds fb at fa
+    tail, fa, na, pa = vcm + 1.1, 0.15, vdd - 0.9, vbpc + 1.0
+    for _ in range(FOLD_ITERATIONS):
+        previous = (tail, fa)
+        fold = max(fa, 0.05)
         itail = current(p, mos["M3"], vsg19, vdd - tail, 0.0)
-        vsg1 = gate_voltage(p, mos["M2"], itail / 2, vds=tail - fb, vsb=vdd - tail)
+        vsg1 = gate_voltage(p, mos["M2"], itail / 2, vds=tail - fold, vsb=vdd - tail)
         tail = vcm + vsg1
-
-    # mirror side: sink, plain cascode, mirror diode and its cascode
-    fa, na, pa = fb, vdd - 0.9, vbpc + 1.0
-    for _ in range(4):
-        i4 = current(n, mos["M4"], vgs17, fa, 0.0)
+        i4 = current(n, mos["M4"], vgs17, fold, 0.0)
         icascode_a = i4 - itail / 2
         if icascode_a <= 0:
             raise SizingError(f"the sink M4 carries {i4 * 1e6:.1f} uA, less than half the tail's {itail * 1e6:.1f} uA")
-        vgs6 = gate_voltage(n, mos["M6"], icascode_a, vds=max(na - fa, 0.05), vsb=fa)
+        vgs6 = gate_voltage(n, mos["M6"], icascode_a, vds=max(na - fold, 0.05), vsb=fold)
         fa = vbnc - vgs6
         vsg10 = gate_voltage(p, mos["M10"], icascode_a, vds=max(pa - na, 0.05), vsb=vdd - pa)
         pa = vbpc + vsg10
         vsg8 = gate_voltage(p, mos["M8"], icascode_a, vds=max(vdd - pa, 0.05))
         na = vdd - vsg8
+        if max(abs(tail - previous[0]), abs(fa - previous[1])) < FOLD_TOLERANCE:
+            break
+    else:
+        raise SizingError(f"the fold node fa does not settle in {FOLD_ITERATIONS} steps")
     if fa < 0.05:
         raise SizingError(f"the cascode M6 leaves the sink M4 {fa * 1e3:.0f} mV")
+    fb = fa
 
     # output side
     i5 = current(n, mos["M5"], vgs17, fb, 0.0)
@@ -238,7 +241,7 @@ def operating_point(sizes, tables, vdd, vcm, vout, ibias):
     if vdd - btail > body_limit:
         notes.append(f"M13 and M14 taken at VSB = {body_limit:g} V, not {vdd - btail:.2f} V")
 
-    nodes = {"vdd": vdd, "vbp": vbp, "vbnc": vbnc, "vbpc": vbpc, "ibias": vgs17, "vref": vref, "fb": fb,
+    nodes = {"vdd": vdd, "vbp": vbp, "vbnc": vbnc, "vbpc": vbpc, "ibias": vgs17, "fb": fb,
              "fa": fa, "tail": tail, "na": na, "pa": pa, "pb": pb, "vout": vout, "vboost": vboost,
              "btail": btail, "bd": vgs15}
     devices = {
@@ -265,9 +268,6 @@ def operating_point(sizes, tables, vdd, vcm, vout, ibias):
         "M21": bias(p, mos["M21"], vdd - vbpc, vdd - vbpc, 0.0),
         "M22": bias(p, mos["M22"], vsg19, vdd - vbnc, 0.0),
         "M23": bias(n, mos["M23"], vbnc, vbnc, 0.0),
-        "M24": bias(p, mos["M24"], vsg19, vsg19, 0.0),
-        "M25": bias(n, mos["M25"], vbnc - vref, vdd - 0.3 - vref, vref),
-        "M26": bias(n, mos["M26"], vgs17, vref, 0.0),
     }
     m13, m16 = devices["M13"], devices["M16"]
     booster_gain = m13.gm / (m13.gds + m16.gds)
@@ -308,17 +308,9 @@ def noise_weights(op):
     weights["M6"] = (1 / (1 + (m6.gm + m6.gmb) / g_fa)) ** 2
     weights["M11"] = (1 / (1 + (m11.gm + m11.gmb) / m9.gds)) ** 2
     weights["M10"] = (1 / (1 + (op["M10"].gm + op["M10"].gmb) / m8.gds)) ** 2
+    # the booster's input noise sits between fa and fb, and fb drives it through g_fb into M7
     for name in BOOSTER:
         weights[name] = (g_fb / m13.gm) ** 2
-
-    # the booster copies vref to fb, and vref is the drain of M26, which carries M24's current
-    # at a low conductance, so replica and bias-line noise reach the output amplified
-    replica = (g_fb / (op["M26"].gds + op["M24"].gds)) ** 2
-    weights["M24"] = weights["M26"] = replica
-    weights["M18"] = weights["M19"] = replica * (op["M24"].gm / op["M19"].gm) ** 2
-    # M17's noise moves the gates of M18 and M26 together, and the two paths oppose at vref
-    through_m24 = op["M24"].gm * op["M18"].gm / op["M19"].gm
-    weights["M17"] = replica * ((through_m24 - op["M26"].gm) / op["M17"].gm) ** 2
     return weights
 
 
@@ -333,7 +325,7 @@ def input_noise_density(op):
 
 
 def supply_current(op):
-    names = ("M3", "M8", "M9", "M12", "M19", "M21", "M22", "M24")
+    names = ("M3", "M8", "M9", "M12", "M19", "M21", "M22")
     return sum(op[name].id for name in names)
 
 
@@ -368,22 +360,21 @@ def density_at(table, gm_id, length, nominal):
     return point["id"]
 
 
-def design_point(spec, tables, kept, vdd):
-    """Current densities (A/um) at the sizing corner: the tail and sinks from their bias
-    diodes, the cascodes and the mirror from their gm/ID."""
+def design_point(spec, tables, kept, vdd, cascode_density=None):
+    """Current densities (A/um): the tail and sinks from their bias diodes, the cascodes and
+    the mirror from their gm/ID. Away from the sizing corner, cascode_density is the density
+    at which M6 was sized, which with vbnc sets the sink drain."""
     n, p = tables.of(NMOS), tables.of(PMOS)
     ota = spec.ota
     vgs17 = gate_voltage(n, kept["M17"], spec.ibias)
     vsg19 = gate_voltage(p, kept["M19"], current(n, kept["M18"], vgs17, vdd - 0.9, 0.0))
-    fb = sink_drain(spec.ibias, tables, kept, vdd)
-    design = {
-        "vdd": vdd,
-        "fb": fb,
-        "tail": current(p, Mos("M3", 1.0, ota["tail"].l, 1), vsg19, vdd - spec.vcm - 1.1, 0.0),
-        "sink": current(n, Mos("M5", 1.0, ota["sink"].l, 1), vgs17, fb, 0.0),
-    }
+    design = {"vdd": vdd,
+              "tail": current(p, Mos("M3", 1.0, ota["tail"].l, 1), vsg19, vdd - spec.vcm - 1.1, 0.0)}
     for role, table in (("cascode_n", n), ("mirror_p", p), ("cascode_p", p)):
         design[role] = density_at(table, ota[role].gm_id, ota[role].l, NOMINAL[role])
+    density = design["cascode_n"] if cascode_density is None else cascode_density
+    design["fb"] = sink_drain(spec.ibias, tables, kept, vdd, ota["cascode_n"].l, density)
+    design["sink"] = current(n, Mos("M5", 1.0, ota["sink"].l, 1), vgs17, design["fb"], 0.0)
     return design
 
 
@@ -409,22 +400,19 @@ def size_ota(spec, design, tail_current, pair_width, kept):
     return sizes
 
 
-def replica_voltage(table, mos, vgs17, vbnc, target, vdd):
-    vref = drain_voltage(table, mos["M26"], vgs17, target)
-    top_vds = vdd - 0.3
-    if vref is not None and current(table, mos["M25"], vbnc - vref, top_vds - vref, vref) >= target:
-        return vref
-    guess = vref if vref is not None else 0.2
-    for _ in range(3):
-        guess = vbnc - gate_voltage(table, mos["M25"], target, vds=top_vds - guess, vsb=guess)
-    return guess
-
-
-def sink_drain(ibias, tables, kept, vdd):
-    """Drain voltage of the sinks: the replica's vref, which the booster copies to fb."""
+def sink_drain(ibias, tables, kept, vdd, cascode_length, cascode_density):
+    """Drain voltage of the sinks: fa, vbnc less the VGS of M6 at its current density,
+    at which the booster holds fb too."""
     n, p = tables.of(NMOS), tables.of(PMOS)
     vgs17 = gate_voltage(n, kept["M17"], ibias)
     vsg19 = gate_voltage(p, kept["M19"], current(n, kept["M18"], vgs17, vdd - 0.9, 0.0))
-    vbnc = gate_voltage(n, kept["M23"], current(p, kept["M22"], vsg19, vdd - 0.7, 0.0))
-    i24 = current(p, kept["M24"], vsg19, vsg19, 0.0)
-    return replica_voltage(n, kept, vgs17, vbnc, i24, vdd)
+    vbnc = 0.7
+    for _ in range(3):
+        vbnc = gate_voltage(n, kept["M23"], current(p, kept["M22"], vsg19, vdd - vbnc, 0.0))
+    unit = Mos("M6", 1.0, cascode_length, 1)
+    fa = 0.15
+    for _ in range(3):
+        fa = vbnc - gate_voltage(n, unit, cascode_density, vds=vdd - 0.9 - fa, vsb=max(fa, 0.0))
+    if fa < 0.05:
+        raise SizingError(f"the cascode M6 leaves the sinks {fa * 1e3:.0f} mV at the design point")
+    return fa

@@ -70,9 +70,9 @@ def simulated_gains(path):
 
 def drawn_ota(schematic):
     drawn = read_sizes(schematic)
-    missing = [name for name in O.SIZED + O.KEPT if name not in drawn]
-    if missing:
-        raise ReportError(f"{schematic}: no {', '.join(missing)}")
+    fault = O.drawing_fault(drawn)
+    if fault:
+        raise ReportError(f"{schematic}: {fault}")
     return {name: O.Mos(name, drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) for name in O.SIZED + O.KEPT}
 
 

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from conftest import ROOT, header, run_command
+from conftest import ROOT, header, operating_point, probe, run_command
 import kit
 import loop
 import stage_netlist
@@ -113,6 +113,36 @@ def test_loop_bench_on_the_schematic(tt_loop):
     assert tt_loop["pm_deg"] == [min(levels)]
     assert 10 < tt_loop["crossover_mhz"][0] < 100
     assert tt_loop["moved_gates"] == [1]
+    ratios = [tt_loop[f"booster_ratio_{name}"][0] for name in ("low", "mid", "high")]
+    for name, ratio in zip(("low", "mid", "high"), ratios):
+        booster = tt_loop[f"booster_crossover_{name}_mhz"][0] / tt_loop[f"crossover_{name}_mhz"][0]
+        assert ratio == pytest.approx(booster, rel=1e-3)
+    assert tt_loop["booster_ratio"] == [pytest.approx(min(ratios), abs=1e-4)]
+    assert tt_loop["booster_pm_deg"] == [min(tt_loop[f"booster_pm_{name}_deg"][0] for name in ("low", "mid", "high"))]
+
+
+def test_booster_crossover_against_gm_over_c(tt_loop, mdac_netlist, tmp_path):
+    stage = stage_netlist.flat_stage(mdac_netlist.read_text())
+    cascodes, boost = stage_netlist.boosted_cascodes(stage)
+    fold = {next(node for node in (element.nodes[0], element.nodes[2]) if node != "vout") for element in cascodes}
+    mos = [element for element in stage.elements if element.model.startswith("sg13_hv_")]
+    inputs = [element for element in mos if element.nodes[1] in fold and boost in element.nodes[0::2]]
+    drains = [element for element in mos if boost in element.nodes[0::2]]
+    prints = ([probe(element, "gm") for element in inputs] + [probe(element, "cgg") for element in cascodes]
+              + [probe(element, quantity) for element in drains
+                 for quantity in (("cdd", "cjd") if element.nodes[0] == boost else ("css", "cjs"))])
+    values = operating_point(mdac_netlist, tmp_path, TT, prints, level=0.9)
+    gm = sum(values[name] for name in prints if name.endswith("[gm]"))
+    capacitance = sum(values[name] for name in prints if not name.endswith("[gm]"))
+    hand = gm / (2 * math.pi * capacitance)
+    measured = tt_loop["booster_crossover_mid_mhz"][0] * 1e6
+    print(f"tt, vout at 0.9 V: booster input gm {gm * 1e6:.1f} uS over {capacitance * 1e15:.1f} fF on {boost}: "
+          f"{hand / 1e6:.1f} MHz; booster loop crossover {measured / 1e6:.1f} MHz ({measured / hand:.3f} of it)")
+    assert len(inputs) >= 1 and len(cascodes) >= 1
+    # the crossover sits below gm / C, because the cascode's source follows its gate with a gain under
+    # one and the sink-drain pole and the booster's mirror take phase and gain near it; a factor of 2
+    # either way leaves the band
+    assert 0.45 < measured / hand < 0.9
 
 
 def test_output_runs_to_a_rail_without_the_servo(mdac_netlist, tmp_path):
@@ -145,7 +175,9 @@ vp2 p2 0 3.3
 cload vout 0 0.5p
 xdut vdd vss vin vdac vcm ibias p1 p1e p2 vout mdac
 .control
-tran 5p 200n 0 10p
+* with a print step of 5 ps the first step after the operating point does not converge (timestep too
+* small at t = 0 on vout), so the print step is 20 ps and the largest step stays 10 ps
+tran 20p 200n 0 10p
 meas tran before find v(vout) at=9n
 meas tran after find v(vout) at=199n
 let error = abs(v(vout) - after) / abs(after - before)

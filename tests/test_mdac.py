@@ -8,6 +8,7 @@ import yaml
 
 from namset import cli
 from namset import mdac as M
+from namset import ota as O
 from namset.kit import KitError
 from namset.schematic import read_sizes
 from namset.spec import Spec
@@ -200,6 +201,25 @@ def test_refuses_a_spec_naming_another_kit(tmp_path):
         M.size_mdac(Spec.load(path), schematic=SCHEMATIC)
 
 
+def test_refuses_a_schematic_that_still_holds_the_replica():
+    first_cut = ROOT / "tests" / "cases" / "schematic" / "ota_first_cut.sch"
+    with pytest.raises(O.SizingError) as error:
+        M.size_mdac(Spec.load(SPEC), Tables(table_folder()), first_cut)
+    assert str(error.value) == f"{first_cut} holds M24, M25, M26, which the OTA model does not have"
+
+
+def test_refuses_a_schematic_without_m23(tmp_path):
+    text = SCHEMATIC.read_text()
+    start = text.index("{name=M23\n")
+    start = text.rindex("\nC {", 0, start) + 1
+    end = text.index("}\n", start) + 2
+    path = tmp_path / "ota.sch"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(O.SizingError) as error:
+        M.size_mdac(Spec.load(SPEC), Tables(table_folder()), path)
+    assert str(error.value) == f"{path} lacks M23"
+
+
 def test_command_rejects_a_malformed_spec(tmp_path, capsys):
     data = yaml.safe_load(SPEC.read_text())
     del data["settling"]["time"]
@@ -225,8 +245,9 @@ def test_table_holds_every_corner_and_device(sizing):
     text = sizing.table()
     for corner in Spec.load(SPEC).corners:
         assert f"\n{corner.name} " in text
-    for number in range(1, 27):
+    for number in range(1, 24):
         assert f"\nM{number} " in text
+    assert "\nM24 " not in text
 
 
 def test_write_changes_only_the_sized_instances(sizing, tmp_path):

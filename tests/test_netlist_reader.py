@@ -13,7 +13,7 @@ CASES = Path(__file__).parent / "cases" / "netlist"
 def test_good_netlist():
     subcircuit = ota.load(CASES / "good.spice")
     assert subcircuit.ports == ["vdd", "vss", "ibias", "vinp", "vinn", "vout"]
-    assert len(subcircuit.devices) == 26
+    assert len(subcircuit.devices) == 23
     assert subcircuit.device("XM1") == netlist.Mosfet("xm1", "fa", "vinp", "tail", "vdd", "sg13_hv_pmos",
                                                       210000, 450, 20)
     assert subcircuit.device("xm2").w_nm == 210000
@@ -23,13 +23,19 @@ def test_good_netlist():
     assert (subcircuit.device("xm6").w_nm, subcircuit.device("xm6").l_nm) == (120000, 450)
     assert subcircuit.device("xm7").finger_nm == 10000
     assert subcircuit.device("xm18").finger_nm == 4800
+    assert subcircuit.device("xm14").gate == "fa"
     assert subcircuit.device("xm21").kind == "p"
-    assert subcircuit.device("xm25").kind == "n"
+    assert (subcircuit.device("xm23").kind, subcircuit.device("xm23").w_nm) == ("n", 800)
 
 
 def test_missing_device_is_named():
     with pytest.raises(netlist.NetlistError, match=r"\bxm13\b"):
         ota.load(CASES / "missing_device.spice")
+
+
+def test_extra_device_is_named():
+    with pytest.raises(netlist.NetlistError, match="devices the layout does not place: xm24 xm25 xm26$"):
+        ota.load(CASES / "extra_device.spice")
 
 
 def test_missing_file():
@@ -73,7 +79,7 @@ def test_odd_pair_cannot_be_interdigitated():
 
 
 def test_wrong_body():
-    with pytest.raises(netlist.NetlistError, match="xm25 has its body on vdd"):
+    with pytest.raises(netlist.NetlistError, match="xm23 has its body on vdd"):
         ota.plan(ota.load(CASES / "body_wrong.spice"))
 
 
@@ -125,3 +131,14 @@ def test_pair_dummies_are_shorted_to_the_well():
     dummies = [device for device, *_ in pair.members if device.name == "dummy"]
     assert [pair.members[0][0], pair.members[-1][0]] == dummies
     assert {net for device in dummies for net in (device.drain, device.gate, device.source, device.body)} == {"vdd"}
+
+
+def test_booster_pair_is_interleaved():
+    rows = ota.plan(ota.load(CASES / "good.spice"))
+    row = next(row for row in rows if any(device.name == "xm13" for device, *_ in row.members))
+    names = [name for _, _, name, *_ in row.members]
+    first = names.index("xm13_0")
+    assert names[first:first + 4] == ["xm13_0", "xm14_0", "xm14_1", "xm13_1"]
+    assert [name for name in names if name.startswith(("xm13", "xm14"))] == names[first:first + 4]
+    # as many units on either side
+    assert first == len(names) - (first + 4)

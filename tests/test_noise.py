@@ -81,6 +81,10 @@ def test_sampled_part_against_the_summing_node(corner, mdac_netlist, tmp_path):
                                                                     figures["amplifier_noise_uv"][0]), rel=1e-4)
     levels = [figures[f"amplifier_{level}_uv"][0] for level in stage_netlist.LEVELS]
     assert figures["amplifier_noise_uv"][0] == max(levels)
+    for level in stage_netlist.LEVELS:
+        assert figures[f"input_noise_{level}_uv"][0] == pytest.approx(
+            math.hypot(figures["sampled_noise_uv"][0], figures[f"amplifier_{level}_uv"][0]), rel=1e-4)
+    assert figures["noise_margin_uv"][0] == pytest.approx(150 - figures["input_noise_uv"][0], abs=1e-3)
     assert [round(value, 1) for value in figures["vout_op"]] == [0.3, 0.9, 1.5]
 
 
@@ -160,3 +164,24 @@ def test_bench_without_signoff_fails(tmp_path):
     run, figures = run_command(SCRIPT, tmp_path / "missing.spice", tmp_path / "bench", header(**TT))
     assert run.returncode == 1
     assert "does not exist" in run.stderr and not figures
+
+
+def test_limit_of_the_noise_row():
+    assert noise.noise_limit() == 150
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("[[spec]]\nname = 'noise'\nmax = \n", "noise.toml"),
+    ("[[spec]]\nname = 'gain'\nmax = 150\nunit = 'uV'\n", "no single noise row"),
+    ("[[spec]]\nname = 'noise'\nmax = 150\nunit = 'uV'\n[[spec]]\nname = 'noise'\nmax = 160\nunit = 'uV'\n",
+     "no single noise row"),
+    ("[[spec]]\nname = 'noise'\nmin = 150\nunit = 'uV'\n", "no single noise row"),
+    ("[[spec]]\nname = 'noise'\nmax = 0.15\nunit = 'mV'\n", "no single noise row"),
+])
+def test_missing_or_garbled_noise_row_fails(text, message, tmp_path):
+    path = tmp_path / "noise.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.noise_limit(path)

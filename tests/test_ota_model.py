@@ -43,11 +43,12 @@ xdut vdd vss ibias vinp vinn vout ota
 .control
 op
 let fb = v(xdut.fb)
+let fa = v(xdut.fa)
 let tail = v(xdut.tail)
 let pb = v(xdut.pb)
 let tail_current = @n.xdut.xm3.nsg13_hv_pmos[ids]
 let pair_gm = @n.xdut.xm2.nsg13_hv_pmos[gm]
-print fb tail pb tail_current pair_gm
+print fb fa tail pb tail_current pair_gm
 ac dec 10 1 1e9
 meas ac gain_db find vdb(vout) at=10
 noise v(vout) vin lin 1 1e6 1e6 1
@@ -78,9 +79,44 @@ def test_bias_matches_a_direct_simulation(typical):
     assert point["M2"].gm == pytest.approx(simulated["pair_gm"], rel=0.03)
 
 
-def test_sink_drain_within_25_mv(typical):
+def test_fold_nodes_within_25_mv(typical):
     simulated, point = typical
+    assert point.nodes["fa"] == pytest.approx(simulated["fa"], abs=0.025)
     assert point.nodes["fb"] == pytest.approx(simulated["fb"], abs=0.025)
+
+
+@pytest.mark.parametrize("process, temperature, vdd, vout", [("tt", 27, 3.3, 0.9), ("ss", 85, 3.0, 0.3)])
+def test_booster_holds_fb_at_fa(process, temperature, vdd, vout):
+    point = namset_point(process, temperature, vdd, vout)
+    assert "vref" not in point.nodes
+    assert point.nodes["fb"] == point.nodes["fa"]
+    assert point.nodes["fa"] == pytest.approx(point.nodes["vbnc"] - point["M6"].vgs)
+
+
+def test_noise_of_the_bias_lines_cancels_and_the_booster_acts_through_fb():
+    point = namset_point("ss", 85, 3.0, 0.9)
+    weights = O.noise_weights(point)
+    common = ["M3", "M12"] + [f"M{number}" for number in range(17, 24)]
+    assert {name: weights[name] for name in common} == dict.fromkeys(common, 0.0)
+    g_fb = point["M5"].gds + point["M2"].gds
+    for name in O.BOOSTER:
+        assert weights[name] == pytest.approx((g_fb / point["M13"].gm) ** 2)
+
+
+def test_fold_loop_that_does_not_settle_fails(monkeypatch):
+    monkeypatch.setattr(O, "FOLD_ITERATIONS", 2)
+    with pytest.raises(O.SizingError, match="the fold node fa does not settle in 2 steps"):
+        namset_point("tt", 27, 3.3, 0.9)
+
+
+def test_design_point_with_no_room_below_the_cascode_fails():
+    tables = Tables(table_folder())
+    corner = O.CornerTables(tables.get(O.NMOS, "tt", 27), tables.get(O.PMOS, "tt", 27))
+    drawn = read_sizes(ROOT / "xschem" / "ota.sch")
+    kept = {name: O.Mos(name, drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) for name in O.KEPT}
+    assert O.sink_drain(10e-6, corner, kept, 3.3, 0.45, 4e-6) == pytest.approx(0.066, abs=0.005)
+    with pytest.raises(O.SizingError, match="the cascode M6 leaves the sinks 7 mV at the design point"):
+        O.sink_drain(10e-6, corner, kept, 3.3, 0.45, 8e-6)
 
 
 def test_dc_gain_within_3_db(typical):
@@ -89,8 +125,6 @@ def test_dc_gain_within_3_db(typical):
 
 
 def test_input_noise_density_within_a_factor_of_1_6(hot):
-    # the replica and bias-line terms are summed as if uncorrelated, and the sink drain is
-    # taken lower than simulated, so Namset lies above the noise analysis here
     simulated, point = hot
     thermal, flicker, _ = O.input_noise_density(point)
     ratio = math.sqrt(thermal + flicker / 1e6) / simulated["density"]

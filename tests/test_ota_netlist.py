@@ -111,7 +111,7 @@ def test_reference_topology():
     name, ports, devices = load(REFERENCE)
     assert name == "ota"
     assert ports == ["vdd", "vss", "ibias", "vinp", "vinn", "vout"]
-    assert sorted(devices, key=device_order) == [f"xm{number}" for number in range(1, 27)]
+    assert sorted(devices, key=device_order) == [f"xm{number}" for number in range(1, 24)]
 
 
 @pytest.mark.parametrize("case, message", [

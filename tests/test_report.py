@@ -117,6 +117,12 @@ def test_worst_of_unequal_misses_in_both_orders(kind, small, large):
         assert R.worst_rows(rows)[kind][0] == expected
 
 
+def test_schematic_that_still_holds_the_replica_fails():
+    first_cut = ROOT / "tests" / "cases" / "schematic" / "ota_first_cut.sch"
+    with pytest.raises(R.ReportError, match="ota_first_cut.sch: holds M24, M25, M26, which the OTA model"):
+        R.drawn_ota(first_cut)
+
+
 def test_zero_simulated_noise_fails():
     with pytest.raises(R.ReportError, match="no ratio"):
         R.compare_stage(single(), single(noise=0.0))
@@ -243,7 +249,7 @@ def test_report_on_the_stand_in(capsys):
     status, out = report(STAND_IN, capsys)
     assert status == 2
     assert f"tau: tau_ns of {STAND_IN / 'spec' / 'step' / '<corner>' / 'run.log'}, on the schematic netlist" in out
-    assert "  miss: ff_hot_low noise, predicted 499.2 uV, simulated 140.0 uV, +256.6 %" in out
+    assert "  miss: tt tau, predicted 4.262 ns, simulated 2.218 ns, +92.2 %" in out
 
 
 def test_report_without_misses(signoff, figures, capsys):

@@ -17,7 +17,7 @@ def copy_of(case, level=0.9, probe=True, schematic=HIERARCHICAL):
 
 
 # the servo, the probe and the charge meter are ideal bench elements, which the cell reader refuses
-ADDED = ("lservo ", "vservo ", "vtian ", "itian ", "vcharge ", "fcharge ", "rcharge ")
+ADDED = ("lservo ", "vservo ", "vtian ", "itian ", "vtianb ", "itianb ", "vcharge ", "fcharge ", "rcharge ")
 
 
 def flat(text):
@@ -78,6 +78,33 @@ def test_servo_alone_moves_no_gate():
 def test_plain_copy_without_servo_or_probe():
     copy, _ = copy_of("extracted.spice", level=None, probe=False)
     assert "servo" not in copy and "tian" not in copy
+
+
+@pytest.mark.parametrize("case, names, boost", [("hierarchical.spice", ["xm7_xota"], "xota_vboost"),
+                                                ("extracted.spice", ["x44", "x45"], "xota_vboost")])
+def test_booster_probe_at_the_output_cascode(case, names, boost):
+    copy, _ = stage_netlist.stage_copy((CASES / case).read_text(), 0.9, True, HIERARCHICAL, booster=True)
+    stage = flat(copy)
+    assert [element.name for element in stage.elements if element.nodes[1] == "boost_gates"] == names
+    # the reset switch on vout has an inner gate too, but nothing senses its source
+    assert not any(element.nodes[1] == boost for element in stage.elements if element.name in names)
+    assert copy.count(f"vtianb {boost} boost_gates dc 0 ac 0\n") == 1
+    assert copy.count(f"itianb 0 {boost} dc 0 ac 0\n") == 1
+    assert copy.count("vtian sum sum_gates dc 0 ac 0\n") == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    (("XM13 vboost fb btail", "XM13 vboost fa btail"), r"0 gate nets of boosted cascodes on vout \(none\)"),
+    (("XM13 vboost fb btail vdd sg13_hv_pmos w=30u l=0.8u ng=2 m=1",
+      "XM13 vboost fb btail vdd sg13_hv_pmos w=30u l=0.8u ng=2 m=1\nXM99 vout other fb vss sg13_hv_nmos w=1u l=1u\n"
+      "XM98 other fb btail vdd sg13_hv_pmos w=1u l=1u"), "2 gate nets of boosted cascodes on vout"),
+    (("XMfb nf p2 vout", "XMfb boost_gates p2 vout"), "already has a net boost_gates"),
+])
+def test_booster_probe_refuses(change, message):
+    text = HIERARCHICAL.replace(*change)
+    assert text != HIERARCHICAL
+    with pytest.raises(stage_netlist.StageError, match=message):
+        stage_netlist.stage_copy(text, 0.9, True, HIERARCHICAL, booster=True)
 
 
 @pytest.mark.parametrize("case, names", [("hierarchical.spice", ["xmsum"]), ("extracted.spice", ["x46"])])

@@ -59,19 +59,8 @@ N 840 -170 840 -120 {lab=vbnc}
 N 780 -170 840 -170 {lab=vbnc}
 N 780 -170 780 -90 {lab=vbnc}
 N 780 -90 800 -90 {lab=vbnc}
-N 840 -260 1040 -260 {lab=vbnc}
+N 840 -260 960 -260 {lab=vbnc}
 N 840 -90 840 0 {lab=vss}
-N 1080 -640 1080 -560 {lab=vdd}
-N 1020 -560 1040 -560 {lab=vbp}
-N 1080 -530 1080 -400 {lab=rd}
-N 1080 -400 1080 -290 {lab=rd}
-N 1080 -400 1110 -400 {lab=rd}
-N 1080 -260 1180 -260 {lab=vss}
-N 1080 -230 1080 -170 {lab=vref}
-N 1080 -170 1080 -120 {lab=vref}
-N 1080 -170 1120 -170 {lab=vref}
-N 1020 -90 1040 -90 {lab=ibias}
-N 1080 -90 1080 0 {lab=vss}
 N 1220 -380 1300 -380 {lab=vinp}
 N 1490 -640 1490 -520 {lab=vdd}
 N 1430 -520 1450 -520 {lab=vbp}
@@ -124,9 +113,9 @@ N 2500 -480 2500 -430 {lab=btail}
 N 2800 -480 2800 -430 {lab=btail}
 N 2500 -400 2800 -400 {lab=vdd}
 N 2440 -400 2460 -400 {lab=fb}
-N 2840 -400 2860 -400 {lab=vref}
 N 2500 -370 2500 -260 {lab=vboost}
 N 2500 -260 2500 -180 {lab=vboost}
+N 2840 -400 2860 -400 {lab=fa}
 N 2800 -370 2800 -220 {lab=bd}
 N 2800 -220 2800 -180 {lab=bd}
 N 2700 -220 2800 -220 {lab=bd}
@@ -142,7 +131,7 @@ C {ipin.sym} 1220 -380 0 0 {name=p4 lab=vinp}
 C {ipin.sym} 1220 -330 0 0 {name=p5 lab=vinn}
 C {opin.sym} 2300 -350 0 0 {name=p6 lab=vout}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -380 0 0 {name=M1
-w=222.64u
+w=225.5u
 l=0.45u
 ng=22
 m=1
@@ -150,7 +139,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 -380 0 1 {name=M2
-w=222.64u
+w=225.5u
 l=0.45u
 ng=22
 m=1
@@ -158,15 +147,15 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1470 -520 0 0 {name=M3
-w=126.25u
+w=128.18u
 l=1u
-ng=25
+ng=26
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -90 0 1 {name=M4
-w=373.33u
+w=367.41u
 l=0.9u
 ng=37
 m=1
@@ -174,7 +163,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -90 0 0 {name=M5
-w=373.33u
+w=367.41u
 l=0.9u
 ng=37
 m=1
@@ -182,7 +171,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -260 0 1 {name=M6
-w=123.12u
+w=124.8u
 l=0.45u
 ng=12
 m=1
@@ -190,7 +179,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -260 0 1 {name=M7
-w=123.12u
+w=124.8u
 l=0.45u
 ng=12
 m=1
@@ -198,7 +187,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -560 0 1 {name=M8
-w=105.6u
+w=107.03u
 l=0.9u
 ng=11
 m=1
@@ -206,7 +195,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -560 0 0 {name=M9
-w=105.6u
+w=107.03u
 l=0.9u
 ng=11
 m=1
@@ -214,56 +203,56 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -440 0 1 {name=M10
-w=84u
+w=85.14u
 l=0.9u
-ng=8
+ng=9
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -440 0 0 {name=M11
-w=84u
+w=85.14u
 l=0.9u
-ng=8
+ng=9
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2630 -560 0 0 {name=M12
-w=15u
+w=25u
 l=1u
-ng=3
+ng=5
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -400 0 0 {name=M13
-w=10u
-l=2u
-ng=1
+w=30u
+l=0.8u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2820 -400 0 1 {name=M14
-w=10u
-l=2u
-ng=1
+w=30u
+l=0.8u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2780 -150 0 0 {name=M15
-w=4u
-l=4u
+w=2u
+l=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -150 0 1 {name=M16
-w=4u
-l=4u
+w=2u
+l=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -278,17 +267,17 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 -90 0 0 {name=M18
-w=19.2u
+w=9.6u
 l=0.9u
-ng=4
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -560 0 0 {name=M19
-w=10u
+w=5u
 l=1u
-ng=2
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -318,33 +307,9 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 -90 0 0 {name=M23
-w=3u
-l=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -560 0 0 {name=M24
-w=5u
-l=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -260 0 0 {name=M25
-w=9u
+w=0.8u
 l=0.45u
 ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -90 0 0 {name=M26
-w=14u
-l=0.9u
-ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -355,11 +320,6 @@ C {lab_pin.sym} 640 -300 0 1 {name=l3 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 540 -90 0 0 {name=l4 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 780 -560 0 0 {name=l5 sig_type=std_logic lab=vbp}
 C {lab_wire.sym} 960 -260 0 0 {name=l6 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1020 -560 0 0 {name=l7 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1110 -400 0 1 {name=l8 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 1180 -260 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 -170 0 1 {name=l10 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1020 -90 0 0 {name=l11 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1430 -520 0 0 {name=l12 sig_type=std_logic lab=vbp}
 C {lab_wire.sym} 1420 -440 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 1490 -380 0 0 {name=l14 sig_type=std_logic lab=vdd}
@@ -383,5 +343,5 @@ C {lab_pin.sym} 2590 -560 0 0 {name=l31 sig_type=std_logic lab=vbp}
 C {lab_wire.sym} 2580 -480 0 0 {name=l32 sig_type=std_logic lab=btail}
 C {lab_wire.sym} 2650 -400 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2440 -400 0 0 {name=l34 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 2860 -400 0 1 {name=l35 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2860 -400 0 1 {name=l35 sig_type=std_logic lab=fa}
 C {lab_wire.sym} 2750 -220 0 0 {name=l36 sig_type=std_logic lab=bd}

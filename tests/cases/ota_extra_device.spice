@@ -13,7 +13,7 @@ XM10 na vbpc pa vdd sg13_hv_pmos w=200u l=0.45u ng=20 m=1
 XM11 vout vbpc pb vdd sg13_hv_pmos w=200u l=0.45u ng=20 m=1
 XM12 btail vbp vdd vdd sg13_hv_pmos w=30u l=1u ng=3 m=1
 XM13 vboost fb btail vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
-XM14 bd vref btail vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+XM14 bd fa btail vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
 XM15 bd bd vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1
 XM16 vboost bd vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1
 XM17 ibias ibias vss vss sg13_hv_nmos w=30u l=1u ng=3 m=1
@@ -23,8 +23,5 @@ XM20 vbpc ibias vss vss sg13_hv_nmos w=30u l=1u ng=3 m=1
 XM21 vbpc vbpc vdd vdd sg13_hv_pmos w=4u l=1u ng=1 m=1
 XM22 vbnc vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=2 m=1
 XM23 vbnc vbnc vss vss sg13_hv_nmos w=6u l=1u ng=1 m=1
-XM24 rd vbp vdd vdd sg13_hv_pmos w=20u l=1u ng=2 m=1
-XM25 rd vbnc vref vss sg13_hv_nmos w=8u l=0.45u ng=1 m=1
-XM26 vref ibias vss vss sg13_hv_nmos w=30u l=1u ng=3 m=1
 XM27 vout vbnc vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 .ends

@@ -12,19 +12,16 @@ XM8 pa na vdd vdd sg13_hv_pmos w=100u l=0.9u ng=10 m=1
 XM9 pb na vdd vdd sg13_hv_pmos w=100u l=0.9u ng=10 m=1
 XM10 na vbpc pa vdd sg13_hv_pmos w=60u l=0.45u ng=6 m=1
 XM11 vout vbpc pb vdd sg13_hv_pmos w=60u l=0.45u ng=6 m=1
-XM12 btail vbp vdd vdd sg13_hv_pmos w=15u l=1u ng=3 m=1
-XM13 vboost fb btail vdd sg13_hv_pmos w=10u l=2u ng=1 m=1
-XM14 bd vref btail vdd sg13_hv_pmos w=10u l=2u ng=1 m=1
-XM15 bd bd vss vss sg13_hv_nmos w=4u l=4u ng=1 m=1
-XM16 vboost bd vss vss sg13_hv_nmos w=4u l=4u ng=1 m=1
+XM12 btail vbp vdd vdd sg13_hv_pmos w=25u l=1u ng=5 m=1
+XM13 vboost fb btail vdd sg13_hv_pmos w=30u l=0.8u ng=2 m=1
+XM14 bd fa btail vdd sg13_hv_pmos w=30u l=0.8u ng=2 m=1
+XM15 bd bd vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1
+XM16 vboost bd vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1
 XM17 ibias ibias vss vss sg13_hv_nmos w=24u l=0.9u ng=4 m=2
-XM18 vbp ibias vss vss sg13_hv_nmos w=19.2u l=0.9u ng=4 m=1
-XM19 vbp vbp vdd vdd sg13_hv_pmos w=10u l=1u ng=2 m=1
+XM18 vbp ibias vss vss sg13_hv_nmos w=9.6u l=0.9u ng=2 m=1
+XM19 vbp vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
 XM20 vbpc ibias vss vss sg13_hv_nmos w=10u l=0.9u ng=2 m=1
 XM21 vbpc vbpc vdd vdd sg13_hv_pmos w=1.2u l=1u ng=1 m=1
 XM22 vbnc vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
-XM23 vbnc vbnc vss vss sg13_hv_nmos w=3u l=1u ng=1 m=1
-XM24 rd vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
-XM25 rd vbnc vref vss sg13_hv_nmos w=9u l=0.45u ng=1 m=1
-XM26 vref ibias vss vss sg13_hv_nmos w=14u l=0.9u ng=2 m=1
+XM23 vbnc vbnc vss vss sg13_hv_nmos w=0.8u l=0.45u ng=1 m=1
 .ends

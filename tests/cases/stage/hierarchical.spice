@@ -13,4 +13,5 @@ XM1 fa vinp tail vdd sg13_hv_pmos w=222.64u l=0.45u ng=22 m=1
 XM2 fb vinn tail vdd sg13_hv_pmos w=222.64u l=0.45u ng=22 m=1
 XM3 tail vbp vdd vdd sg13_hv_pmos w=126.25u l=1u ng=25 m=1
 XM7 vout vboost fb vss sg13_hv_nmos w=123.12u l=0.45u ng=12 m=1
+XM13 vboost fb btail vdd sg13_hv_pmos w=30u l=0.8u ng=2 m=1
 .ends

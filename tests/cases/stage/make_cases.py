@@ -25,11 +25,14 @@ def extracted(fingers=22, sum_net="sum", garble=False):
         number += 1
     devices = [
         "vout xota_vboost xota_fb vss sg13_hv_nmos w=10.26u l=0.45u",
-        "xota_fb vout xota_vboost vss sg13_hv_nmos w=10.26u l=0.45u",
+        "xota_fb xota_vboost vout vss sg13_hv_nmos w=10.26u l=0.45u",
         f"{sum_net} p1e vcm vss sg13_hv_nmos w=2u l=0.45u",
         "ns p1 vin vss sg13_hv_nmos w=10u l=0.45u",
         "nf p2 vout vss sg13_hv_nmos w=10u l=0.45u",
         "vout p2b vcm vss sg13_hv_nmos w=10u l=0.45u",
+        # the booster's input device senses the cascode's source and drives its gate
+        "xota_vboost xota_fb xota_btail vdd sg13_hv_pmos w=15u l=0.8u",
+        "xota_btail xota_fb xota_vboost vdd sg13_hv_pmos w=15u l=0.8u",
     ]
     for device in devices:
         lines.append(f"X{number} {device} pre_layout=0")
@@ -61,6 +64,7 @@ XM1 fa vinp tail vdd sg13_hv_pmos w=222.64u l=0.45u ng=22 m=1
 XM2 fb vinn tail vdd sg13_hv_pmos w=222.64u l=0.45u ng=22 m=1
 XM3 tail vbp vdd vdd sg13_hv_pmos w=126.25u l=1u ng=25 m=1
 XM7 vout vboost fb vss sg13_hv_nmos w=123.12u l=0.45u ng=12 m=1
+XM13 vboost fb btail vdd sg13_hv_pmos w=30u l=0.8u ng=2 m=1
 .ends
 """
 

@@ -44,13 +44,13 @@ X40 xota_tail vcm xota_fa vdd sg13_hv_pmos ad=3.4408p pd=20.92u as=3.4408p ps=20
 X41 xota_fa vcm xota_tail vdd sg13_hv_pmos ad=3.4408p pd=20.92u as=3.4408p ps=20.92u w=10.12u l=0.45u pre_layout=0
 X42 xota_tail vcm xota_fa vdd sg13_hv_pmos ad=3.4408p pd=20.92u as=3.4408p ps=20.92u w=10.12u l=0.45u pre_layout=0
 X43 vout xota_vboost xota_fb vss sg13_hv_nmos w=10.26u l=0.45u pre_layout=0
-X44 xota_fb vout xota_vboost vss sg13_hv_nmos w=10.26u l=0.45u pre_layout=0
+X44 xota_fb xota_vboost vout vss sg13_hv_nmos w=10.26u l=0.45u pre_layout=0
 X45 sum p1e vcm vss sg13_hv_nmos w=2u l=0.45u pre_layout=0
 X46 ns p1 vin vss sg13_hv_nmos w=10u l=0.45u pre_layout=0
 X47 nf p2 vout vss sg13_hv_nmos w=10u l=0.45u pre_layout=0
 X48 vout p2b vcm vss sg13_hv_nmos w=10u l=0.45u pre_layout=0
-X49 sum ns cap_cmim w=6u l=6u
-X50 sum ns cap_cmim w=6u l=6u
+X49 xota_vboost xota_fb xota_btail vdd sg13_hv_pmos w=15u l=0.8u pre_layout=0
+X50 xota_btail xota_fb xota_vboost vdd sg13_hv_pmos w=15u l=0.8u pre_layout=0
 X51 sum ns cap_cmim w=6u l=6u
 X52 sum ns cap_cmim w=6u l=6u
 X53 sum ns cap_cmim w=6u l=6u
@@ -67,12 +67,14 @@ X63 sum ns cap_cmim w=6u l=6u
 X64 sum ns cap_cmim w=6u l=6u
 X65 sum ns cap_cmim w=6u l=6u
 X66 sum ns cap_cmim w=6u l=6u
-X67 sum nf cap_cmim w=6u l=6u
-X68 sum nf cap_cmim w=6u l=6u
+X67 sum ns cap_cmim w=6u l=6u
+X68 sum ns cap_cmim w=6u l=6u
 X69 sum nf cap_cmim w=6u l=6u
 X70 sum nf cap_cmim w=6u l=6u
 X71 sum nf cap_cmim w=6u l=6u
 X72 sum nf cap_cmim w=6u l=6u
+X73 sum nf cap_cmim w=6u l=6u
+X74 sum nf cap_cmim w=6u l=6u
 Cw0 sum vout 1.2e-16
 Cw1 sum vss 2.4e-14
 Cw2 nf vss 6.1e-15

@@ -1,0 +1,13 @@
+* the same ota with a gate node hold tied to vss through 1 % less than the impedance limit
+.subckt ota vdd vss ibias vinp vinn vout
+XM1 ibias ibias vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+XM2 vbp ibias vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+XM3 vbp vbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=1
+XM4 tail vbp vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=1
+XM5 mirror vinp tail vdd sg13_hv_pmos w=20u l=2u ng=1 m=1
+XM6 vout vinn tail vdd sg13_hv_pmos w=20u l=2u ng=1 m=1
+XM7 mirror mirror vss vss sg13_hv_nmos w=8u l=4u ng=1 m=1
+XM8 vout mirror vss vss sg13_hv_nmos w=8u l=4u ng=1 m=1
+XM9 vdd hold vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1
+R1 hold vss 128.7k
+.ends
