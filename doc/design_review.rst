@@ -166,9 +166,18 @@ signoff/pending until the test runs in CI.
        loop's crossover, not the three times that avoids a slow doublet.
      - medium
      - More booster gm or less capacitance on vboost, within the current row.
+       Done in the fold-node change (doc/ota.rst): M13 and M14 at 30 / 0.8 um
+       on a 26 uA tail, and a mirror of 2 / 2 um whose pole stays above the
+       crossover.
      - Booster and main crossovers side by side at each corner, and the step
-       error at 40, 48 and 70 ns. The step bench prints the errors at every
-       corner (doc/mdac.rst). The booster crossover is not measured.
+       error at 40, 48 and 70 ns. The loop bench breaks the booster's loop at
+       the gate of M7 with a second Tian probe and prints both crossovers at
+       every level. In ``.ci/run`` on commit 862b7c5 the booster crosses over
+       at 3.33 to 3.97 times the main loop (least at ff_hot_low with the
+       output at 0.3 V) with 43.7 to 59.5 deg of its own margin, and the step
+       error at ss_hot is +0.0044, +0.0004 and -0.0015 % on the up step at 40,
+       48 and 70 ns. tests/test_loop.py compares the booster crossover at tt
+       with gm13 over the capacitance on vboost (0.60 of it).
    * - DR10
      - Up step at ss_hot. The output swing kicks vbpc through M11 by 40 mV, and
        the undecoupled 5 uA diode recovers in 50 to 70 ns, so the error grows
@@ -177,9 +186,10 @@ signoff/pending until the test runs in CI.
      - MIM decoupling on vbpc and vbp, a stiffer vbpc branch, and more
        headroom for M8 and M9.
      - Step bench error at 40, 48 and 70 ns at ss_hot, and the bias-line
-       voltages at 40 ns. The step bench gives +0.0278, +0.0186 and
-       +0.0182 % on the up step at ss_hot (commit 6fcddcd). The bias-line
-       voltages and the decoupling are not done.
+       voltages at 40 ns. The step bench gave +0.0278, +0.0186 and
+       +0.0182 % on the up step at ss_hot (commit 6fcddcd), and gives
+       +0.0044, +0.0004 and -0.0015 % after the fold-node change (commit
+       862b7c5). The bias-line voltages and the decoupling are not done.
    * - DR11
      - Switch on-resistance is in none of Namset's tau, phase margin or noise,
        so every switch width gives the same sizing. The feedback switch at
@@ -218,25 +228,36 @@ signoff/pending until the test runs in CI.
        predicts 441 to 499 uV of amplifier noise.
      - high
      - Lower the noise on the fold node fb or its path to vout, and make
-       Namset's sum follow each source's spectrum.
+       Namset's sum follow each source's spectrum. The booster now compares
+       fb with fa instead of the replica's vref, so the bias lines move both
+       fold nodes and cancel through the mirror, and the replica is removed
+       (doc/ota.rst).
      - Noise bench at every corner and level, and Namset within 30 %. The
        noise bench prints the amplifier part of each device group at 0.3, 0.9
-       and 1.5 V at every corner (doc/mdac.rst, commit 940ea7a). On the
-       schematic the stage gives 203.8, 200.3 and 198.1 uV at ss_hot,
-       ff_hot_low and sf_hot, with the bias network and replica at 121 to
-       127 uV and the booster at 81 to 104 uV of the amplifier part at 0.9 V.
-       ``namset report mdac`` puts Namset 2.4 to 3.7 times above the bench at
-       every corner. Neither the fold node nor Namset's sum is mended.
+       and 1.5 V at every corner. Before the change (commit 940ea7a) the
+       stage gave 203.8, 200.3 and 198.1 uV at ss_hot, ff_hot_low and
+       sf_hot. After it (``.ci/run`` on commit 862b7c5) the worst is 145.6 uV
+       at ff_hot_low, with the bias group at 16.6 to 22.3 uV and the booster
+       at 31.4 to 40.4 uV at 0.9 V, and ``namset report mdac`` puts Namset
+       7.8 to 9.7 % below the bench at every corner. Namset's sum still
+       integrates the densities flat over the band.
    * - DR17
      - The replica node rd has no defined DC level, and its kick after the up
        step at ff_hot_low decays over about 100 ns.
      - medium
      - A defined bias for the replica branch, or a reference from a node that
-       has one.
+       has one. The replica is removed and the booster takes fa, which M6
+       defines (doc/ota.rst).
      - Operating point of every OTA node at the nine corners, and the step
-       error at 40, 48 and 70 ns at ff_hot_low. The step bench gives +0.0058,
-       +0.0108 and +0.0191 % on the up step there (commit 6fcddcd). The
-       operating points are not printed.
+       error at 40, 48 and 70 ns at ff_hot_low. The step bench gave +0.0058,
+       +0.0108 and +0.0191 % on the up step there (commit 6fcddcd), and gives
+       +0.0037, +0.0000 and -0.0015 % after the change (commit 862b7c5).
+       benches/operating_point.py prints every node's voltage and impedance
+       and every device's VDS - vdss at 0.3, 0.9 and 1.5 V, and fails on a
+       node above 130 kOhm or a device below its vdss (M7 at 0.3 V excepted).
+       ``make op`` runs it at the nine corners in CI
+       (doc/ota_operating_point.rst). On the earlier OTA it fails at every
+       corner on rd.
    * - DR18
      - Namset's tau is single-pole, while the measured tau is 0.55 to 0.89 of
        it, and its crossover is 3 to 25 % above the measured one.

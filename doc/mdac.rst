@@ -144,7 +144,8 @@ Switch sizes
 The switches were sized at ss_hot, where the channel resistance is highest and
 the OTA slowest. ``make switch-study`` runs the step bench there with the sum
 switch at 2, 5 and 10 um and the other five switches at 5, 10 and 20 um. The
-figures below are from that study in a clean clone of commit a9feba1.
+figures below are from that study in a clean clone of commit a9feba1, with the
+OTA before its fold-node change, and the study was not run again after it.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +211,9 @@ Benches
    * - loop (benches/loop.py)
      - command
      - vout_op, pm_low_deg, pm_mid_deg, pm_high_deg and the crossover at each
-       level, then pm_deg (the least) and crossover_mhz
+       level with the booster's crossover, margin and ratio to the stage's,
+       then pm_deg (the least), crossover_mhz, booster_ratio and
+       booster_pm_deg (the least)
    * - step (benches/step.sp)
      - deck
      - for each step the settled value, the output and sum at the start of
@@ -228,8 +231,10 @@ Benches
      - command
      - the switches and capacitance of the charge meter, sampled_noise_uv,
        vout_op and amplifier_low_uv, amplifier_mid_uv and amplifier_high_uv
-       with the part of each device group, the sinks of both sides at 0.9 V,
-       then amplifier_noise_uv (the largest) and input_noise_uv
+       with the part of each device group and the input noise at that level,
+       the sinks of both sides at 0.9 V, then amplifier_noise_uv (the
+       largest), input_noise_uv and noise_margin_uv (against the noise row of
+       signoff/mdac.limits.toml)
 
 The loop bench copies the netlist that it is given with benches/stage_netlist.py,
 which flattens it, adds the DC servo from vout to sum (1 TH in series with a
@@ -240,7 +245,11 @@ is less than a finger. The switches of p2 are held on by DC levels, vdac is
 0.5 V and the servo holds the output at 0.3, 0.9 and 1.5 V in turn. The loop
 gain comes from the voltage and current runs of the probe, and the margin is
 the least over every crossing of unity. A level that the servo misses by more
-than 10 mV stops the bench before pm_deg is printed.
+than 10 mV stops the bench before pm_deg is printed. A second Tian probe
+breaks the booster's loop at the gate of the output cascode M7, found as the
+NMOS devices from vout whose gate is driven by a device that senses their
+source, and two more AC runs give the booster's own crossover and margin with
+the stage's loop closed.
 
 The step bench runs the conversion with Vin* = 0.6 V and vdac = 0.3 V (up to
 1.5 V) and the one with Vin* = 0.675 V and vdac = 0.8 V (down to 0.3 V). p2 is
@@ -302,17 +311,16 @@ Results on the schematic
 The sign-off runs the five benches on the schematic at all nine corners, as
 the items phase_margin/schematic, settling/schematic, gain_error/schematic,
 noise/schematic and current/schematic, and the residue bench over the ten
-mismatch samples at tt as gain_error_mismatch/schematic. The loop, step and
-supply figures are from ``.ci/run`` on a clean clone of commit 6fcddcd, and
-the residue and noise figures from ``.ci/run`` on a clean clone of commit
-940ea7a, which gave the same loop, step and supply figures. Every row but
-noise is met. The worst figures are a margin of 72.3 deg at ff_cold with the
-output at 1.5 V, an error of 0.0278 % at ss_hot on the up step, a gain error
-of -0.0193 % at ss_capbcs, -0.0836 % in the worst mismatch sample and
-340.5 uA at ff_capwcs. The noise is 203.8 uV at ss_hot against 150 uV, and
-ff_hot_low and sf_hot miss as well.
+mismatch samples at tt as gain_error_mismatch/schematic. The figures are from
+``.ci/run`` on a clean clone of commit 862b7c5, with the OTA after its
+fold-node change (doc/ota.rst). Every row is met. The worst figures are a
+margin of 75.6 deg at ff_cold with the output at 0.3 V, an error of
+0.0068 % at ff_capwcs at 70 ns and 0.0050 % at ff_cold at 40 ns, a gain error
+of -0.0280 % at ff_hot_low, -0.0944 % in the worst mismatch sample, a noise
+of 145.6 uV at ff_hot_low and 337.6 uA at ff_hot_low.
 
-Loop gain:
+Loop gain, with the booster's own loop broken at the gate of M7 (the ratio is
+the booster's crossover over the stage's at the same level):
 
 .. list-table::
    :header-rows: 1
@@ -320,43 +328,73 @@ Loop gain:
    * - Corner
      - Margin at 0.3, 0.9, 1.5 V (deg)
      - Crossover (MHz)
+     - Booster crossover (MHz)
+     - Ratio
+     - Booster margin (deg)
      - vout_op off its level (mV)
    * - tt
-     - 76.2, 75.4, 74.9
-     - 31.7, 33.1, 33.6
-     - 0.9
+     - 77.9, 78.0, 77.7
+     - 37.4, 38.3, 38.5
+     - 134.8, 146.1, 149.3
+     - 3.60, 3.82, 3.87
+     - 53.1, 48.9, 47.7
+     - 0.1
    * - ss_hot
-     - 80.5, 79.4, 78.3
-     - 22.2, 23.3, 23.7
-     - 2.2
+     - 79.3, 79.4, 78.6
+     - 30.4, 31.6, 31.8
+     - 107.3, 123.4, 125.3
+     - 3.53, 3.90, 3.94
+     - 59.0, 51.8, 50.7
+     - 0.2
    * - ff_cold
-     - 73.3, 72.6, 72.3
-     - 41.0, 42.8, 43.4
-     - 0.3
+     - 75.6, 75.7, 75.6
+     - 46.7, 47.4, 47.7
+     - 165.7, 173.7, 178.2
+     - 3.55, 3.67, 3.73
+     - 47.4, 45.1, 43.7
+     - 0.0
    * - ss_cold
-     - 75.9, 75.5, 74.6
-     - 34.3, 35.2, 35.6
-     - 1.5
+     - 78.2, 78.2, 77.4
+     - 40.2, 40.7, 41.0
+     - 154.0, 160.2, 162.8
+     - 3.83, 3.93, 3.97
+     - 49.6, 47.7, 46.5
+     - 0.2
    * - ff_hot_low
-     - 78.9, 77.6, 76.8
-     - 25.8, 27.2, 27.7
-     - 4.5
+     - 77.9, 78.0, 77.6
+     - 32.7, 34.1, 34.4
+     - 108.7, 124.8, 127.6
+     - 3.33, 3.66, 3.71
+     - 59.5, 52.5, 51.2
+     - 0.2
    * - sf_hot
-     - 79.5, 78.2, 77.3
-     - 24.1, 25.3, 25.7
-     - 2.6
+     - 78.5, 78.6, 78.0
+     - 31.8, 33.1, 33.3
+     - 108.9, 125.7, 127.9
+     - 3.43, 3.79, 3.83
+     - 58.8, 51.3, 50.2
+     - 0.2
    * - fs_cold
-     - 74.1, 73.6, 73.4
-     - 39.5, 40.9, 41.4
-     - 0.5
+     - 76.5, 76.6, 76.6
+     - 44.6, 45.3, 45.5
+     - 162.3, 170.1, 174.1
+     - 3.64, 3.75, 3.82
+     - 48.3, 46.0, 44.7
+     - 0.1
    * - ss_capbcs
-     - 76.7, 76.0, 75.5
-     - 29.9, 31.1, 31.6
-     - 1.4
+     - 78.0, 78.1, 77.8
+     - 36.8, 37.6, 37.9
+     - 132.7, 143.9, 146.7
+     - 3.61, 3.82, 3.87
+     - 53.4, 49.2, 48.1
+     - 0.1
    * - ff_capwcs
-     - 75.8, 74.9, 74.5
-     - 32.7, 34.5, 35.0
-     - 0.6
+     - 77.7, 77.9, 77.7
+     - 38.0, 38.8, 39.1
+     - 136.6, 148.0, 151.6
+     - 3.60, 3.81, 3.87
+     - 52.9, 48.6, 47.4
+     - 0.1
 
 Steps (the residue offset is the settled value against 1.5 V and 0.3 V):
 
@@ -371,68 +409,68 @@ Steps (the residue offset is the settled value against 1.5 V and 0.3 V):
      - vout and sum at the start of p2 (V)
      - Residue offset up and down (mV)
    * - tt
-     - +0.0093, +0.0211
-     - +0.0099, +0.0050
-     - +0.0043, -0.0033
-     - 1.47, 2.22
-     - 0.910, 0.811
-     - +10.6, +10.8
+     - +0.0015, +0.0020
+     - -0.0014, +0.0020
+     - -0.0018, +0.0009
+     - 1.74, 2.22
+     - 0.913, 0.806
+     - +14.2, +14.4
    * - ss_hot
-     - +0.0278, +0.0202
-     - +0.0186, -0.0076
-     - +0.0182, -0.0161
-     - 2.80, 3.59
-     - 0.912, 0.806
-     - +20.9, +21.3
+     - +0.0044, +0.0022
+     - +0.0004, +0.0016
+     - -0.0015, +0.0008
+     - 2.37, 3.33
+     - 0.916, 0.804
+     - +10.1, +10.4
    * - ff_cold
-     - +0.0039, -0.0040
-     - +0.0029, -0.0043
-     - +0.0004, -0.0008
-     - 2.36, 2.72
-     - 0.909, 0.816
-     - +17.6, +17.8
-   * - ss_cold
-     - -0.0038, +0.0099
-     - -0.0012, +0.0029
-     - +0.0002, -0.0002
-     - 1.96, 2.24
-     - 0.910, 0.816
-     - +4.1, +4.2
-   * - ff_hot_low
-     - +0.0058, +0.0043
-     - +0.0107, -0.0042
-     - +0.0191, -0.0205
-     - 2.26, 3.30
-     - 0.912, 0.812
-     - +36.0, +36.4
-   * - sf_hot
-     - +0.0193, -0.0021
-     - +0.0131, -0.0054
-     - +0.0177, -0.0163
-     - 2.46, 3.21
-     - 0.913, 0.809
-     - +24.4, +24.8
-   * - fs_cold
-     - +0.0018, -0.0010
-     - +0.0020, -0.0031
-     - +0.0003, -0.0007
-     - 2.07, 1.41
+     - +0.0007, +0.0050
+     - -0.0037, +0.0046
+     - -0.0026, +0.0016
+     - 5.25, 3.56
      - 0.909, 0.813
-     - +14.4, +14.6
+     - +19.1, +19.3
+   * - ss_cold
+     - +0.0011, +0.0023
+     - -0.0020, +0.0019
+     - -0.0017, +0.0007
+     - 1.59, 2.25
+     - 0.912, 0.813
+     - +10.1, +10.2
+   * - ff_hot_low
+     - +0.0037, +0.0012
+     - +0.0000, +0.0017
+     - -0.0015, +0.0008
+     - 1.71, 2.57
+     - 0.914, 0.808
+     - +13.8, +14.2
+   * - sf_hot
+     - +0.0043, +0.0009
+     - +0.0003, +0.0015
+     - -0.0016, +0.0008
+     - 1.92, 2.87
+     - 0.916, 0.806
+     - +11.4, +11.7
+   * - fs_cold
+     - +0.0015, +0.0038
+     - -0.0030, +0.0036
+     - -0.0024, +0.0013
+     - 4.90, 1.08
+     - 0.909, 0.809
+     - +16.7, +16.9
    * - ss_capbcs
-     - +0.0068, +0.0218
-     - +0.0056, +0.0093
-     - +0.0029, -0.0026
-     - 4.67, 2.19
-     - 0.911, 0.809
-     - +8.9, +9.1
+     - +0.0013, +0.0021
+     - -0.0014, +0.0019
+     - -0.0016, +0.0008
+     - 1.84, 2.37
+     - 0.914, 0.805
+     - +15.0, +15.2
    * - ff_capwcs
-     - +0.0084, +0.0180
-     - +0.0092, +0.0021
-     - +0.0035, -0.0031
-     - 1.41, 2.31
-     - 0.910, 0.812
-     - +11.4, +11.5
+     - -0.0031, -0.0032
+     - -0.0063, -0.0030
+     - -0.0068, -0.0040
+     - 1.68, 2.00
+     - 0.912, 0.808
+     - +13.7, +13.8
 
 Current, ibias included:
 
@@ -443,32 +481,32 @@ Current, ibias included:
      - Sampling phase (uA)
      - Amplification phase (uA)
    * - tt
-     - 318.9
-     - 333.7
+     - 317.6
+     - 331.2
    * - ss_hot
-     - 310.1
-     - 324.4
+     - 319.7
+     - 333.6
    * - ff_cold
-     - 321.2
-     - 335.4
+     - 313.7
+     - 326.4
    * - ss_cold
-     - 299.5
-     - 315.2
+     - 298.7
+     - 312.3
    * - ff_hot_low
-     - 326.3
-     - 337.7
+     - 324.4
+     - 337.6
    * - sf_hot
-     - 315.8
-     - 329.0
+     - 321.4
+     - 335.0
    * - fs_cold
-     - 317.3
-     - 332.1
+     - 311.0
+     - 324.1
    * - ss_capbcs
-     - 311.3
-     - 325.9
+     - 315.0
+     - 328.0
    * - ff_capwcs
-     - 325.2
-     - 340.5
+     - 320.5
+     - 334.8
 
 Residue, with the gain error of the segments at vdac = 0.3, 0.5 and 0.8 V,
 the offset at the residue centre and the largest error of any point against
@@ -482,45 +520,46 @@ the offset at the residue centre and the largest error of any point against
      - Offset (mV)
      - Largest error (mV)
    * - tt
-     - -0.0009, -0.0066, -0.0087
-     - +10.8
-     - +11.0
-   * - ss_hot
-     - -0.0035, -0.0114, -0.0112
-     - +21.2
-     - +21.4
-   * - ff_cold
-     - -0.0002, -0.0054, -0.0044
-     - +17.7
-     - +17.8
-   * - ss_cold
-     - -0.0110, -0.0161, -0.0173
-     - +4.2
-     - +4.4
-   * - ff_hot_low
-     - -0.0104, -0.0162, -0.0157
-     - +36.2
-     - +36.5
-   * - sf_hot
-     - -0.0080, -0.0154, -0.0141
-     - +24.7
-     - +24.9
-   * - fs_cold
-     - -0.0040, -0.0058, -0.0082
+     - -0.0146, -0.0192, -0.0204
+     - +14.3
      - +14.5
-     - +14.7
-   * - ss_capbcs
-     - -0.0098, -0.0179, -0.0193
-     - +9.0
-     - +9.4
-   * - ff_capwcs
-     - +0.0017, -0.0037, -0.0062
+   * - ss_hot
+     - -0.0227, -0.0258, -0.0267
+     - +10.2
+     - +10.4
+   * - ff_cold
+     - -0.0157, -0.0213, -0.0220
+     - +19.3
+     - +19.5
+   * - ss_cold
+     - -0.0129, -0.0180, -0.0186
+     - +10.2
+     - +10.3
+   * - ff_hot_low
+     - -0.0228, -0.0273, -0.0280
+     - +14.0
+     - +14.3
+   * - sf_hot
+     - -0.0222, -0.0259, -0.0266
      - +11.5
-     - +11.7
+     - +11.8
+   * - fs_cold
+     - -0.0152, -0.0191, -0.0210
+     - +16.9
+     - +17.1
+   * - ss_capbcs
+     - -0.0159, -0.0204, -0.0211
+     - +15.1
+     - +15.3
+   * - ff_capwcs
+     - -0.0154, -0.0191, -0.0206
+     - +13.7
+     - +13.9
 
 Noise, input-referred, with the amplifier part at 0.3, 0.9 and 1.5 V and at
-0.9 V the parts of the sinks (M4, M5), of the bias network with the replica
-(M17 to M26) and of the booster (M12 to M16):
+0.9 V the parts of the sinks (M4, M5), of the bias network (M17 to M23) and of
+the booster (M12 to M16). The margin is against the 150 uV of the noise row,
+with the largest amplifier part of the three levels:
 
 .. list-table::
    :header-rows: 1
@@ -530,126 +569,218 @@ Noise, input-referred, with the amplifier part at 0.3, 0.9 and 1.5 V and at
      - Amplifier (uV)
      - Sinks, bias, booster at 0.9 V (uV)
      - Total (uV)
+     - Margin (uV)
    * - tt
-     - 63.7
-     - 112.1, 116.2, 118.0
-     - 72.5, 37.3, 53.0
-     - 134.1
+     - 62.7
+     - 108.0, 110.5, 111.8
+     - 78.0, 20.1, 36.0
+     - 128.2
+     - 21.8
    * - ss_hot
-     - 65.2
-     - 186.3, 190.5, 193.1
-     - 73.5, 125.4, 103.7
-     - 203.8
+     - 64.3
+     - 116.0, 120.6, 122.9
+     - 85.2, 20.2, 39.9
+     - 138.7
+     - 11.3
    * - ff_cold
-     - 60.5
-     - 94.7, 98.4, 100.0
-     - 65.1, 22.9, 40.8
-     - 116.8
+     - 59.7
+     - 96.6, 97.9, 98.9
+     - 68.5, 20.1, 31.9
+     - 115.5
+     - 34.5
    * - ss_cold
-     - 52.8
-     - 98.1, 100.3, 102.5
-     - 62.4, 25.0, 49.3
-     - 115.3
+     - 52.2
+     - 95.5, 96.7, 98.5
+     - 67.4, 16.6, 33.8
+     - 111.5
+     - 38.5
    * - ff_hot_low
-     - 75.1
-     - 179.5, 183.6, 185.7
-     - 79.0, 126.7, 81.2
-     - 200.3
+     - 72.8
+     - 119.5, 124.3, 126.1
+     - 88.0, 22.3, 40.4
+     - 145.6
+     - 4.4
    * - sf_hot
-     - 69.7
-     - 178.8, 183.1, 185.4
-     - 75.5, 120.8, 92.9
-     - 198.1
+     - 68.2
+     - 117.1, 122.0, 124.1
+     - 86.0, 21.4, 40.1
+     - 141.6
+     - 8.4
    * - fs_cold
-     - 56.2
-     - 93.9, 97.0, 98.4
-     - 64.3, 21.6, 40.3
-     - 113.3
+     - 55.6
+     - 95.0, 96.2, 97.2
+     - 67.5, 18.4, 31.4
+     - 112.0
+     - 38.0
    * - ss_capbcs
-     - 67.5
-     - 119.3, 123.0, 124.9
-     - 72.9, 40.7, 63.4
-     - 142.0
+     - 66.5
+     - 111.2, 113.9, 115.2
+     - 80.3, 20.8, 37.7
+     - 133.0
+     - 17.0
    * - ff_capwcs
-     - 60.5
-     - 106.2, 111.1, 112.8
-     - 71.6, 32.8, 46.9
-     - 128.0
+     - 59.5
+     - 105.0, 107.5, 108.7
+     - 75.9, 19.5, 34.4
+     - 123.9
+     - 26.1
 
-The gain error stays under 0.02 % at every corner, well inside 0.5 %. The
-OTA's gain of 79.7 dB or more with beta near 0.21 bounds the static error
-1/(A beta) below 0.05 %, and the units of Cs and Cf are alike. The offset of
-+4 to +36 mV is the charge of the sum switch and the OTA's own offset, as in
-the step bench. The residue at Vin* = 0.6 V and vdac = 0.3 V at tt is
-1.51082 V at the end of p2, 0.21 mV above the settled 1.51062 V of the step
-bench, whose own output 48 ns into p2 lies 0.12 mV above it. The two runs
-differ in that this conversion follows eight others in the residue bench and
-is the first in the step bench. Over the ten mismatch samples at tt the gain
-error runs from -0.0836 to +0.0434 % and the offset from -8.5 to +47.1 mV
-(18.4 mV sigma). That spread is larger than the OTA's offset of
-doc/ota_offset.rst (2.34 mV sigma over 40 samples) times 1/beta, about
-11 mV, and its cause is not traced.
+The fold-node change took the hot corners from 198 to 204 uV to 139 to
+146 uV. The amplifier part of each device group at 0.9 V, before (``signoff
+sim signoff/mdac.toml noise --schematic --corner ss_hot,ff_hot_low`` on commit
+bcc633e) and after, in uV:
 
-The noise misses at the three hot corners at vdd = 3.0 V. There the bias
-network and replica give 121 to 127 uV and the booster 81 to 104 uV of the
-amplifier part at 0.9 V, more than the sinks (74 to 79 uV) or the pair (44 to
-47 uV). Their noise reaches the output through the fold node fb, which the
-booster ties to vref while the sink M5 works below its saturation voltage
-(DR16). The sampled part, 53 to 75 uV, is a third of the total there. The
-amplifier part grows by only 2 to 4 % from 0.3 to 1.5 V.
+.. list-table::
+   :header-rows: 1
 
-At ss_hot the loop crosses over at 23.3 MHz with 79.4 deg at 0.9 V, below the
-35 to 50 MHz of the first-cut budget, and the stage still settles with 44 % of
-the error budget to spare. At the hot corners the up step is still 0.011 to
-0.019 % off at 48 and 70 ns, and the down step drifts to -0.016 to -0.021 %
-by 70 ns. This slow part comes from the bias lines that the output swing kicks
-(DR10) and the replica node rd (DR17). The residue offset of +4 to +36 mV is the
-charge of the sum switch and the OTA's own offset, which is largest at
-ff_hot_low.
+   * - Corner
+     - Pair
+     - Tail
+     - Sinks
+     - NMOS cascodes
+     - Mirror
+     - PMOS cascodes
+     - Booster
+     - Bias
+     - Switches
+     - Amplifier
+     - Total
+   * - ss_hot, before
+     - 44.0
+     - 6.2
+     - 73.5
+     - 16.4
+     - 42.2
+     - 10.7
+     - 103.7
+     - 125.4
+     - 16.3
+     - 190.5
+     - 203.8
+   * - ss_hot, after
+     - 51.8
+     - 8.0
+     - 85.2
+     - 13.7
+     - 43.8
+     - 11.0
+     - 39.9
+     - 20.2
+     - 17.7
+     - 120.6
+     - 138.7
+   * - ff_hot_low, before
+     - 47.3
+     - 7.6
+     - 79.0
+     - 15.4
+     - 44.0
+     - 11.1
+     - 81.2
+     - 126.7
+     - 15.6
+     - 183.6
+     - 200.3
+   * - ff_hot_low, after
+     - 53.5
+     - 8.7
+     - 88.0
+     - 14.0
+     - 45.0
+     - 11.3
+     - 40.4
+     - 22.3
+     - 16.7
+     - 124.3
+     - 145.6
+
+Before the change the booster held fb at vref, which only the replica set, so
+the noise of the bias lines and of the replica reached vout through the
+conductance of M5 at fb with nothing to cancel it. With fb held at fa, that
+noise moves both fold nodes and cancels through the mirror, and the bias group
+falls from 125 to 20 uV. The booster's own noise now appears between fb and fa
+and halves with its larger input pair. The sinks gain 10 % because the fold
+nodes sit higher and the sinks carry more current, and they are now the
+largest part. The sampled part, 52 to 73 uV, is unchanged.
+
+The gain error stays under 0.03 % at every corner, well inside 0.5 %. The
+OTA's gain of 79.1 dB or more with beta near 0.21 bounds the static error
+1/(A beta) near 0.05 %, and the units of Cs and Cf are alike. The offset of
++10 to +19 mV is the charge of the sum switch and the OTA's own offset, as in
+the step bench. Over the ten mismatch samples at tt the gain error runs from
+-0.0944 to +0.0235 %. In three of the ten mismatch samples (1, 8 and 10)
+ngspice reached the residue deck's first operating point only through its
+transient fallback after gmin and source stepping failed, which the sign-off
+notes. The conversions of those samples give gain errors and offsets among
+the others'. A plain operating point of sample 1 in the state of the sampling
+phase (vin 0.6 V, vdac 0.3 V) converges directly, with fa at 0.146 V and fb
+at 0.150 V. The earlier OTA needed no fallback in the same eleven runs at tt
+(commit bcc633e).
+
+The step errors are a tenth of the 0.05 % budget or less at every corner. At
+ss_hot the up step is +0.0044, +0.0004 and -0.0015 % off at 40, 48 and 70 ns,
+against +0.0278, +0.0186 and +0.0182 % before the change, and at ff_hot_low
++0.0037, 0.0000 and -0.0015 % against +0.0058, +0.0108 and +0.0191 %. The
+slow tail that the replica node rd and the bias lines left is gone at the hot
+corners. At ff_capwcs the output sits 0.003 to 0.007 % below its final value
+from 40 to 70 ns and creeps up over the rest of the 1 us phase, and at ff_cold
+and fs_cold the up step undershoots
+by 0.003 to 0.004 % near 48 ns, which stretches its tau (5.25 and 4.90 ns)
+because tau is read between the last crossings of 1 % and 0.1 %.
 
 The tail_quarter fault (tests/faults/tail_quarter.patch, M3 at a quarter of
-its width) is caught by settling/schematic in the same run, with 9.60 % at
-ss_hot and more than 0.75 % at every corner.
+its width) is caught by settling/schematic in the same run, with 4.61 % at
+ss_hot and more than 0.58 % at every corner.
 
 Checks of the benches
 ---------------------
 
 The figures of this section are printed by the tests named when pytest runs
-with -s. They were read from such a run in the clean clone of commit 6fcddcd
-that CI ran above.
+with -s. They were read from such a run of those tests on the working tree of
+commit 862b7c5, which CI ran above.
 
 Margin against a small step (tests/test_loop.py, tt, output at 0.9 V). A
 step of 10 mV on vdac in the loop bench's configuration overshoots by
-0.036 % and decays with 2.43 ns from 10 % to 1 % of the step. A two-pole loop
-with the bench's 75.4 deg at 33.1 MHz has a damping of 0.963, an overshoot of
-0.001 % and a slower closed-loop time constant of 2.51 ns. A margin of half
-the measured one would give an overshoot of 20 % or more, and no margin
-(90 deg) a time constant of 4.8 ns. Without the servo the operating point puts
-the output at 1.13 V, 230 mV off its level, which the bench refuses (DR1).
+0.060 % and decays with 2.59 ns from 10 % to 1 % of the step. A two-pole loop
+with the bench's 78.0 deg at 38.3 MHz has a damping of 1.072, no overshoot
+and a slower closed-loop time constant of 2.77 ns. A margin of half the
+measured one would give an overshoot of 20 % or more. Without the servo the
+operating point puts the output at 1.12 V, 216 mV off its level, which the
+bench refuses (DR1). The transient of this test runs with a print step of
+20 ps and a largest step of 10 ps, because with a 5 ps print step its first
+step after the operating point did not converge once the booster took fa.
+
+Booster crossover against gm over C (tests/test_loop.py, tt, output at
+0.9 V). The operating point gives gm = 141.4 uS for M13 and 92.3 fF on
+vboost (the gate of M7 and the drains of M13 and M16), which is 243.8 MHz.
+The loop bench's booster crossover is 146.1 MHz, 0.60 of it, because the
+source of M7 follows its gate with a gain under one and the pole at fb and the
+booster's mirror take gain and phase near the crossover. The test accepts
+0.45 to 0.9, which a factor of 2 either way leaves.
 
 Time constant against the operating point (tests/test_stage_benches.py,
-ss_hot). The operating point at 0.9 V gives gm = 0.855 mS for the inverting
+ss_hot). The operating point at 0.9 V gives gm = 0.878 mS for the inverting
 input device, beta = 0.209 with its gate capacitance and the kit's unit
-capacitor at wcs, and 877 fF of load (0.5 pF, 91 fF of drains on vout and Cf
-in series with the rest of sum), so load / (beta gm) is 4.91 ns. The step
-bench gives 2.80 ns up and 3.59 ns down, 0.73 of the hand figure for the
+capacitor at wcs, and 880 fF of load (0.5 pF, 93 fF of drains on vout and Cf
+in series with the rest of sum), so load / (beta gm) is 4.81 ns. The step
+bench gives 2.37 ns up and 3.33 ns down, 0.69 of the hand figure for the
 larger. The second pole speeds up the dominant closed-loop pole (DR18), and
 the test accepts 0.45 to 1.0, which a factor of 2 either way leaves.
 
 Current against the devices (tests/test_stage_benches.py, tt). In the
-sampling phase the nine devices fed from vdd carry 305.9 uA, 315.9 uA with
-ibias, against 318.9 uA from the supply bench. The rest is the charge of the
-clock edges. The amplification phase draws 14.8 uA more, while the output
+sampling phase the eight devices fed from vdd carry 304.6 uA, 314.6 uA with
+ibias, against 317.6 uA from the supply bench. The rest is the charge of the
+clock edges. The amplification phase draws 13.6 uA more, while the output
 slews and settles on the step up.
 
 Sampled noise against the summing node (tests/test_noise.py, ff_hot_low and
 ss_hot). C_node is summed from the netlist: the 24 cap_cmim units with the
 kit's capacitance at the corner, and from the operating point of the sampling
 phase the gate of the inverting input device and the side of the sum switch
-on sum. At ff_hot_low the units give 1189.4 fF and the devices 303.1 fF, so
-sqrt(kT C_node) / (Cs + Cf) is 72.23 uV against the bench's 75.14 uV
-(ratio 1.040). At ss_hot the figures are 1448.6 fF, 286.1 fF, 63.93 uV and
-65.23 uV (1.020). The test accepts 10 %, and the capacitance that vin charges
+on sum. At ff_hot_low the units give 1189.4 fF and the devices 307.1 fF, so
+sqrt(kT C_node) / (Cs + Cf) is 72.32 uV against the bench's 72.84 uV
+(ratio 1.007). At ss_hot the figures are 1448.6 fF, 289.9 fF, 64.00 uV and
+64.25 uV (1.004). The test accepts 10 %, and the capacitance that vin charges
 in the bench (1189.7 and 1449.0 fF) must match the units within 1 %. The
 sum leaves out the gate-bulk overlap of the input device, which the
 operating point does not give.
@@ -672,7 +803,12 @@ to 1e-4, and stage_netlist.py on a hierarchical and an extracted-style
 netlist with 22 fingers in either orientation, a netlist with no sum, a
 garbled line and a width one finger short (tests/test_stage_netlist.py). Its
 charge meter is tested on both netlists and refuses a resistor or a bulk on
-sum, a stage with no switch on sum and a net already named charge.
+sum, a stage with no switch on sum and a net already named charge. The
+booster probe is placed at the NMOS devices from vout whose gate is driven by
+a device that senses their source. It is tested on both netlists, with the
+fingers of M7 in either orientation and the reset switch on vout left alone,
+and refuses a stage with no such device, with two such gate nets, and with a
+net already named boost_gates.
 
 Run time
 --------
@@ -680,12 +816,11 @@ Run time
 One residue transient of 27 conversions on the schematic at tt takes 13.3 s
 on one core with its post script. The nine corners and the ten mismatch
 samples take 2 min 20 s on two cores, and the noise bench at nine corners
-17 s (``signoff sim`` under taskset, commit 940ea7a). The extracted stage is
-not timed yet.
+17 s (``signoff sim`` under taskset, commit 940ea7a). These were not timed
+again after the fold-node change. The extracted stage is not timed yet.
 
 Not yet done
 ------------
 
 The stage has no layout, so none of its rows is judged on an extracted
-netlist. The noise row is missed on the schematic at the hot corners. These
-stand in signoff/pending.
+netlist. This stands in signoff/pending.

@@ -40,37 +40,57 @@ Ports
 Gain at the bottom of the output range
 --------------------------------------
 
-With vout at 0.3 V the sink M5 and the cascode M7 share 0.3 V, so neither can
-sit well inside saturation at 85 C. M7 is therefore gain-boosted. The booster
-is a five-transistor amplifier with a PMOS input (M12 to M16), because its
-inputs sit near 0.15 V. It compares the sink drain fb with the reference vref
-and drives the gate of M7. Its input devices are long and narrow and their
-wells are tied to vdd, so their sources sit more than 1 V above the inputs and
-leave M13 in saturation with vboost near 0.8 V. The mirror-side cascode M6 is
-not boosted, because the mirror input is a low-impedance node.
+With vout at 0.3 V the sink M5 and the cascode M7 share 0.3 V, and each needs
+about 0.15 V at 85 C, so M7 is gain-boosted. The booster is a
+five-transistor amplifier with a PMOS input (M12 to M16), because its inputs
+sit near 0.15 V. M13 senses the sink drain fb, M14 the mirror-side sink drain
+fa, and the output vboost drives the gate of M7. The booster therefore holds
+fb at fa. Any noise or drift that moves the fold nodes (the bias lines vbnc,
+vbp and ibias, the tail) moves fa and fb together, and the sink currents that
+it changes cancel through the mirror M8 and M9. Only the booster's own
+input-referred noise appears between fb and fa, and it reaches vout through
+the conductance at fb. The wells of the booster's input devices are tied to
+vdd, so their sources sit more than 1 V above the inputs, which leaves M13 in
+saturation with vboost near 0.8 V. The mirror-side cascode M6 is not boosted,
+because the mirror input is a low-impedance node.
+
+The booster's own loop (vboost, the gate of M7, fb as its source, back
+through M13) must cross over well above the stage's loop, or a slow doublet
+shows in the settling. Its unity-gain frequency is about gm13 over the
+capacitance on vboost, mostly the gate of M7 (88 fF at tt). M13 and M14 are
+short (0.8 um) and wide enough for about 12 uA each at moderate inversion,
+and the mirror M15 and M16 is short and narrow (2 um by 2 um), so that its
+pole at bd stays well above the crossover. The booster's gain, gm13 over
+gds13 + gds16 from the operating point at 0.9 V, is 40.9 dB at ff_hot_low and
+42 to 43 dB at tt, ss_hot and ff_cold, set by the length of M13 and of the
+mirror. A longer input pair raises
+it, and the gain at 0.3 V with it, but adds capacitance on fb and bd and
+takes phase from the booster's loop.
 
 Bias
 ----
 
 Every bias is mirrored from ibias. M17 is the reference diode. M18 feeds the
-PMOS diode M19 that sets vbp for the tail, the booster tail and two 5 uA
-branches. The cascode gates come from wide-swing diodes, M21 for vbpc and M23
-for vbnc, which are narrow so that their gate-source voltage exceeds that of
-the cascodes they bias by the drain-source voltage wanted below them. M24 to
-M26 are a replica of the sink and the mirror-side cascode at 5 uA, biased from
-vbnc. Its middle node is vref, so the booster holds fb at the voltage that fa
-takes, which tracks the sink's saturation voltage over process and temperature
-and keeps the two sinks at equal drain voltage.
+PMOS diode M19 with 5 uA, which sets vbp for the tail, the booster tail and
+two 5 uA branches. The cascode gates come from wide-swing diodes, M21 for vbpc
+and M23 for vbnc. M23 has the length of the cascode M6 (0.45 um), so that the
+two threshold voltages track over process, and it works at a higher current
+density, so that fa = vbnc - VGS6 is its overdrive less that of M6. That sets
+fa at 0.12 to 0.17 V over the nine corners, 15 to 40 mV above the saturation
+voltage of the sinks at every corner (doc/ota_operating_point.rst). A diode at
+1 um length, as in the first cut, put fa 14 mV below that voltage at ss_hot and
+59 mV above it at ff_cold, because the thresholds of the two lengths move apart
+over process.
 
 Sizes
 -----
 
 M1 to M11 are sized by ``namset size mdac`` (doc/solver.rst) and written into
-xschem/ota.sch by its ``--write``. The bias network and the booster are the
-first cut, taken from the plan's budget and adjusted in ngspice runs at the
-nine corners of the specification. The layout reads every size from the
-netlist of the schematic. The currents are Namset's at tt with the output at
-0.9 V for M1 to M11, and design values for the rest.
+xschem/ota.sch by its ``--write``. The bias network and the booster are drawn
+by hand and were chosen in ngspice runs of the stage's benches at the nine
+corners of the specification (doc/mdac.rst). The layout reads every size from
+the netlist of the schematic. The currents are from the operating point of the
+schematic stage at tt with the output held at 0.9 V.
 
 .. list-table::
    :header-rows: 1
@@ -82,87 +102,87 @@ netlist of the schematic. The currents are Namset's at tt with the output at
      - Current (uA)
    * - M1, M2
      - input pair
-     - 222.64 / 0.45
+     - 225.5 / 0.45
      - 22
-     - 64
+     - 66.6
    * - M3
      - tail
-     - 126.25 / 1
-     - 25
-     - 128
+     - 128.18 / 1
+     - 26
+     - 133.2
    * - M4, M5
      - sinks
-     - 373.33 / 0.9
+     - 367.41 / 0.9
      - 37
-     - 135
+     - 131.4
    * - M6, M7
      - NMOS cascodes (M7 boosted)
-     - 123.12 / 0.45
+     - 124.8 / 0.45
      - 12
-     - 71
+     - 64.8
    * - M8, M9
      - PMOS mirror
-     - 105.6 / 0.9
+     - 107.03 / 0.9
      - 11
-     - 72
+     - 64.9
    * - M10, M11
      - PMOS cascodes
-     - 84 / 0.9
-     - 8
-     - 74
+     - 85.14 / 0.9
+     - 9
+     - 64.9
    * - M12
      - booster tail
-     - 15 / 1
-     - 3
-     - 15
+     - 25 / 1
+     - 5
+     - 26.1
    * - M13, M14
      - booster input pair
-     - 10 / 2
-     - 1
-     - 7.5
+     - 30 / 0.8
+     - 2
+     - 13.0
    * - M15, M16
-     - booster load mirror
-     - 4 / 4
+     - booster mirror
+     - 2 / 2
      - 1
-     - 7.5
+     - 13.0
    * - M17
      - reference diode
      - 24 / 0.9
      - 4
-     - 10
+     - 10.0
    * - M18, M19
      - vbp branch
-     - 19.2 / 0.9, 10 / 1
-     - 4, 2
-     - 10
+     - 9.6 / 0.9, 5 / 1
+     - 2, 1
+     - 5.2
    * - M20, M21
      - vbpc branch
      - 10 / 0.9, 1.2 / 1
      - 2, 1
-     - 5
+     - 5.2
    * - M22, M23
      - vbnc branch
-     - 5 / 1, 3 / 1
+     - 5 / 1, 0.8 / 0.45
      - 1, 1
-     - 5
-   * - M24 to M26
-     - replica branch
-     - 5 / 1, 9 / 0.45, 14 / 0.9
-     - 1, 1, 2
-     - 5
+     - 5.3
 
-M18 is narrower than M17 because its drain sits near 2.5 V, where the output
-conductance of the hv device adds current that the smaller width takes back.
+M18 has 0.4 of the width of M17 for half its current, because its drain sits
+near 2.4 V, where the output conductance of the hv device adds current that
+the smaller width takes back.
 
 Layout
 ------
 
 layout/ota.py places the kit's nmosHV and pmosHV PCells in rows, with every
 size read from the netlist that xschem writes. From the top: the PMOS mirror M8
-and M9 in ABBA order between the halves of the PMOS cascodes, the row of
-devices gated by vbp (the tail split in two halves around the booster and bias
-devices), the input pair, the NMOS cascodes in ABBA order beside the NMOS bias
-devices, and the sinks over two rows (ABBA above BAAB). The input pair is the
+and M9 in ABBA order between the halves of the PMOS cascodes, with the
+booster's input pair M13 and M14 in ABBA order at the middle of the row, the
+row of devices gated by vbp (the tail split in two halves around the booster
+tail and the PMOS bias devices), the input pair, the NMOS cascodes in ABBA
+order between the booster mirror and the NMOS bias devices, and the sinks over
+two rows (ABBA above BAAB). The booster pair is matched because its offset
+sets fb - fa. The generator refuses a netlist with a device that it does not
+place. The input pair is the
 cell ota_pair, with its units in a mirrored ABBA order, a shorted dummy finger
 at each end and a closed n-tap ring tied to vdd. Sources and drains run on
 Metal2 over the devices, the rows are joined by Metal3 columns, and TopMetal1
@@ -174,7 +194,7 @@ layout/check_guard_ring.py, which ``make`` runs on every built OTA. It fails
 unless the n-tap active around the pair is closed, encloses every gate of the
 pair, lies in NWell outside pSD, and carries contacts under Metal1 along each
 side with no run longer than 1 um without one. The ring built from the sizes
-of commit f3fbe7e is 78.28 um by 15.64 um with 690 contacts on each long side
+of commit 862b7c5 is 78.28 um by 15.69 um with 690 contacts on each long side
 and 120 on each short one. The
 sign-off's guard_ring fault deletes the ring from the generator and must make
 the rule fail.
@@ -183,7 +203,7 @@ Results
 -------
 
 The figures below are from the CI job (``.ci/run`` on a clean clone of commit
-bc97fa1, with the sizes that Namset wrote), in which ``signoff run
+862b7c5, with the sizes that Namset wrote), in which ``signoff run
 signoff/mdac.toml`` ran the ota_ac bench on the extracted OTA. Each corner's
 run.log holds the gain with the output held at each level, and ``namset gains``
 prints them beside Namset's prediction (doc/solver.rst).
@@ -196,60 +216,64 @@ prints them beside Namset's prediction (doc/solver.rst).
      - Gain at 0.9 V (dB)
      - Gain at 1.5 V (dB)
    * - tt
-     - 83.6
+     - 83.0
      - 90.8
-     - 90.3
+     - 90.4
    * - ss_hot
-     - 79.7
-     - 83.7
-     - 83.1
+     - 79.1
+     - 86.3
+     - 85.4
    * - ff_cold
-     - 80.8
-     - 95.5
-     - 96.9
-   * - ss_cold
-     - 89.2
-     - 92.0
-     - 91.4
-   * - ff_hot_low
-     - 80.5
-     - 84.7
-     - 83.9
-   * - sf_hot
-     - 80.3
-     - 84.5
-     - 83.8
-   * - fs_cold
-     - 80.7
+     - 81.6
+     - 93.9
      - 95.0
-     - 96.4
+   * - ss_cold
+     - 88.6
+     - 91.6
+     - 91.1
+   * - ff_hot_low
+     - 79.2
+     - 86.6
+     - 85.7
+   * - sf_hot
+     - 79.1
+     - 86.6
+     - 85.7
+   * - fs_cold
+     - 81.2
+     - 93.5
+     - 94.6
    * - ss_capbcs
-     - 83.3
-     - 89.9
-     - 89.5
+     - 82.8
+     - 90.6
+     - 90.2
    * - ff_capwcs
-     - 83.4
-     - 91.4
+     - 83.1
      - 90.9
+     - 90.6
 
 ota_gain is the least of the three, which falls at 0.3 V at every corner, and
-is 79.66 dB at ss_hot in the worst case, against 66 dB and the stretch bar of
-78 dB. The same run reports a cell of 80.88 um by 87.57 um (7083 um2) with
-759.4 fF of extracted wiring capacitance, clean in the kit's DRC deck and
-matched in LVS, and the stretch row offset on the extracted cell at tt over 40
-mismatch samples at -7.06 to +7.00 mV (mean -0.03 mV, sigma 2.34 mV) against
-the 6 mV stretch bar, which is missed. The first-cut sizes gave 79.3 dB at
-ss_hot, 5168 um2 and -7.55 to +7.32 mV (``.ci/run`` on commit 654291b). The
-OTA offset study gives the schematic figures of the first cut, a hand estimate
-and the parts of the offset. The study of the output branch at the bottom of
-the range, run on the first cut, shows that the sink M5 is 17 to 35 mV out of
-saturation at 0.3 V at the hot corners.
+is 79.09 dB at sf_hot in the worst case, against 66 dB and the stretch bar of
+78 dB. The same run reports a cell of 80.88 um by 86.94 um (7032 um2) with
+769.5 fF of extracted wiring capacitance, clean in the kit's DRC deck and
+matched in LVS (23 devices), and the stretch row offset on the extracted cell
+at tt over 40 mismatch samples at -4.57 to +4.31 mV at 3 sigma (mean
+-0.13 mV, sigma 1.48 mV) against the 6 mV stretch bar, which is met. Before
+the fold-node change the same rows gave 79.66 dB at ss_hot, 7083 um2 and
+-7.06 to +7.00 mV (``.ci/run`` on commit bc97fa1). The replica's sink M26 and
+the vbp branch that fed it were among the largest parts of that offset
+(doc/ota_offset.rst, which splits the OTA before the change).
 
-Known limits of the first cut
------------------------------
+Every node has a defined DC level and every device but M7 at 0.3 V sits above
+its saturation voltage at the nine corners (doc/ota_operating_point.rst). At
+0.3 V the boosted cascode M7 is 18 to 21 mV below its saturation voltage at
+ss_hot, sf_hot and ff_hot_low, and the booster keeps the gain there at
+79.1 dB or more.
 
-The booster's unity-gain frequency is set by the gm of M13 against the gate
-capacitance of M7, which is wide and works in weak inversion. It has not been
-measured yet. If it lies below three times the loop crossover, a slow doublet
-will show in the step response. The step bench of the stage and the Namset
-solver are to settle this.
+The booster's loop, broken at the gate of M7 by the loop bench of the stage,
+crosses over at 3.33 to 3.97 times the stage's loop at every corner and level,
+with 43.7 to 59.5 deg of its own margin (doc/mdac.rst). The least ratio is at
+ff_hot_low with the output at 0.3 V, and the least margin at ff_cold with the
+output at 1.5 V. At tt the crossover is 0.60 of gm13 over the 92 fF on vboost.
+Before the change the ratio was 1.10 to 1.30 (the same bench on commit
+bcc633e).

@@ -2,12 +2,13 @@ Output branch at the bottom of the range
 ========================================
 
 With the output at 0.3 V, the sink M5 and the boosted cascode M7 share 0.3 V.
-The booster holds the sink drain fb at vref, which the replica M24 to M26 sets
-at the drain voltage of a sink carrying 5 uA, so the VDS of M5 is whatever the
-replica gives and M7 takes the rest. This study measures, at the three hot
-corners where the saturation voltages are largest, each output-branch device's
-VDS and saturation voltage beside the OTA gain at the same operating point
-(finding DR3 of the design review).
+The booster holds the sink drain fb at the mirror-side sink drain fa, which
+the diode M23 sets just above the sinks' saturation voltage, so the VDS of M5
+is whatever fa gives and M7 takes the rest. This study measures, at the three
+hot corners where the saturation voltages are largest, each output-branch
+device's VDS and saturation voltage beside the OTA gain at the same operating
+point (finding DR3 of the design review). It was first run on the first cut,
+whose booster took its reference from a replica of the sink and cascode.
 
 Method
 ------
@@ -25,7 +26,47 @@ once on the extracted cell.
 Results
 -------
 
-The figures are from ``make headroom`` in a clean clone of commit 654291b. The
+After the fold-node change, ``make headroom`` on the working tree of commit
+862b7c5 gave the figures below. The schematic and the extracted cell agree to
+within 0.01 mV and 0.005 dB, and the table gives the extracted cell's figures.
+VDS, saturation voltage and margin are in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 0.3 V (dB)
+     - M5 sink
+     - M7 cascode
+     - M9 mirror
+     - M11 cascode
+   * - ss_hot
+     - 79.13
+     - 171.0, 149.0, +22.0
+     - 128.8, 148.3, -19.5
+     - 228.2, 199.9, +28.3
+     - 2472, 216, +2256
+   * - sf_hot
+     - 79.09
+     - 173.1, 148.7, +24.5
+     - 126.7, 147.9, -21.2
+     - 225.4, 197.0, +28.4
+     - 2475, 212, +2263
+   * - ff_hot_low
+     - 79.15
+     - 171.1, 147.6, +23.5
+     - 128.7, 146.8, -18.1
+     - 226.8, 196.0, +30.8
+     - 2473, 211, +2262
+
+The sink now sits 22 to 25 mV inside saturation and the boosted cascode 18 to
+21 mV below its saturation voltage, the reverse of the first cut, and the
+booster keeps the gain within 1.1 dB of the first cut's. With the sink in
+saturation the offset no longer depends on a separate reference for fb
+(doc/ota.rst).
+
+The first cut's figures are from ``make headroom`` in a clean clone of commit
+654291b. The
 schematic and the extracted cell gave the same operating point to within 0.01
 mV, because the extraction adds only wiring capacitance, and the same gain to
 within 0.005 dB. The table gives the extracted cell's figures. VDS, saturation
@@ -59,8 +100,8 @@ voltage and margin are in mV.
      - 222.9, 198.7, +24.2
      - 2473, 214, +2259
 
-Conclusions
------------
+Conclusions for the first cut
+-----------------------------
 
 The booster holds the gain at 0.3 V at all three hot corners: the least is
 79.34 dB at ss_hot, 13.3 dB above the 66 dB of the specification and 1.3 dB
@@ -81,5 +122,5 @@ Sources of the offset). More headroom needs lower saturation voltages in
 M5 and M7 (wider devices at lower current density), which adds capacitance on
 the folding node, so it is left to the Namset solver and the OTA mends.
 
-Namset's predicted gain at 0.3 V and 85 C, which DR3 also asks for, is not run
-yet, because the solver is not written.
+Namset's predicted gain at 0.3 V and 85 C, which DR3 also asks for, is
+compared with the extracted OTA in doc/solver.rst.

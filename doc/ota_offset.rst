@@ -1,6 +1,11 @@
 OTA offset
 ==========
 
+This study is of the OTA before the fold-node change of commit 862b7c5, which
+removed the replica M24 to M26 and gave the booster fa as its reference. The
+sign-off's offset of the OTA after that change, -4.57 to +4.31 mV at 3 sigma,
+is given in doc/ota.rst. Its split into devices is not run again here.
+
 The stretch row offset asks that the OTA's input-referred offset stay within
 6 mV as mean plus or minus 3 sigma over 40 mismatch samples. The offset bench
 (benches/offset.sp) connects the OTA in unity gain with vinp at 0.9 V and prints

@@ -65,8 +65,8 @@ extracted M7 and for no other device. Its margin at 0.3 V is printed as
 Results
 -------
 
-The figures are from ``make op`` on the working tree of issue 15, before
-commit, on the schematic. Margins are VDS less vdss in mV, least over the
+The figures are from ``make op`` in ``.ci/run`` on a clean clone of commit
+862b7c5, on the schematic. Margins are VDS less vdss in mV, least over the
 devices that are held to vdss, with the device in parentheses. The M7 column
 is the excused margin of the boosted cascode at 0.3 V. The node impedance of
 vbpc does not depend on the output level.
@@ -81,68 +81,69 @@ vbpc does not depend on the output level.
      - M7 at 0.3 V
      - Largest node impedance (kohm)
    * - tt
-     - 28.19 (M4)
-     - 28.18 (M4)
-     - 28.18 (M4)
-     - +14.55
+     - 30.50 (M4)
+     - 30.50 (M4)
+     - 30.49 (M4)
+     - +13.02
      - 49.69 (vbpc)
    * - ss_hot
-     - 17.43 (M4)
-     - 17.42 (M4)
-     - 17.41 (M4)
-     - -17.78
+     - 19.93 (M4)
+     - 19.92 (M4)
+     - 19.92 (M4)
+     - -19.45
      - 59.28 (vbpc)
    * - ff_cold
-     - 36.87 (M4)
-     - 36.86 (M4)
-     - 36.86 (M4)
-     - +52.96
+     - 39.05 (M4)
+     - 39.04 (M4)
+     - 39.04 (M4)
+     - +51.57
      - 40.05 (vbpc)
    * - ss_cold
-     - 15.13 (M4)
-     - 15.13 (M4)
-     - 15.12 (M4)
-     - +71.56
+     - 17.10 (M4)
+     - 17.10 (M4)
+     - 17.09 (M4)
+     - +70.36
      - 45.08 (vbpc)
    * - ff_hot_low
-     - 18.50 (M4)
-     - 18.49 (M4)
-     - 18.49 (M4)
-     - -16.41
+     - 21.00 (M4)
+     - 20.99 (M4)
+     - 20.98 (M4)
+     - -18.11
      - 55.40 (vbpc)
    * - sf_hot
-     - 17.85 (M8)
-     - 17.82 (M8)
-     - 17.79 (M8)
-     - -19.50
+     - 22.00 (M4)
+     - 21.99 (M4)
+     - 21.98 (M4)
+     - -21.18
      - 56.63 (vbpc)
    * - fs_cold
-     - 34.15 (M4)
-     - 34.14 (M4)
-     - 34.14 (M4)
-     - +55.03
+     - 36.29 (M4)
+     - 36.28 (M4)
+     - 36.28 (M4)
+     - +53.67
      - 42.11 (vbpc)
    * - ss_capbcs
-     - 27.52 (M4)
-     - 27.52 (M4)
-     - 27.51 (M4)
-     - +14.07
+     - 29.84 (M4)
+     - 29.83 (M4)
+     - 29.82 (M4)
+     - +12.56
      - 51.52 (vbpc)
    * - ff_capwcs
-     - 29.17 (M4)
-     - 29.16 (M4)
-     - 29.15 (M4)
-     - +14.71
+     - 31.48 (M4)
+     - 31.48 (M4)
+     - 31.47 (M4)
+     - +13.17
      - 47.97 (vbpc)
 
-Every check passes at every corner. The least margin is 15.12 mV (M4, ss_cold),
+Every check passes at every corner. The least margin is 17.09 mV (M4, ss_cold),
 set by the mirror-side sink, whose drain fa the diode M23 places just above the
 sinks' saturation voltage. fa lies between 0.12 and 0.17 V over the corners,
 and fb sits 1.6 to 2.8 mV above it at every level. The next nodes after vbpc are
 the diodes vbp (21 to 32 kohm) and vbnc (15 to 26 kohm).
 
 The table below gives rd of the earlier OTA, from the same bench on that OTA's
-schematic netlist with the corner headers of the run above. rd does not move
+schematic netlist (commit bcc633e) with the corner headers of a ``make op``
+run. rd does not move
 with the output level. The earlier OTA fails at every corner.
 
 .. list-table::

@@ -203,17 +203,17 @@ Result
 
 These sizes were chosen for the OTA with a replica branch, which set the sink
 drain. The replica has since been removed, the booster holds fb at fa, and the
-bias network and booster were redrawn with M1 to M11 kept. On that drawing
-``namset size mdac`` (working tree on commit bcc633e, tables of that commit)
-keeps the 6.00 um unit and asks for a tail of 128 uA at gm/ID 16 /V, so its
-M1 to M11 lie 1 to 2 % from the drawn ones:
+bias network and booster were redrawn. On that drawing ``namset size mdac``
+keeps the 6.00 um unit and asks for a tail of 128 uA at gm/ID 16 /V, so its M1
+to M11 lay 1 to 2 % from the sizes above. ``namset size mdac --write`` put them
+into xschem/ota.sch in commit 862b7c5:
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - Drawn W / L (um), fingers
-     - Solver W / L (um), fingers
+     - Before W / L (um), fingers
+     - Written W / L (um), fingers
    * - M1, M2
      - 222.64 / 0.45, 22
      - 225.5 / 0.45, 22
@@ -233,52 +233,50 @@ M1 to M11 lie 1 to 2 % from the drawn ones:
      - 84 / 0.9, 8
      - 85.14 / 0.9, 9
 
-For the solver's sizes the predicted figures at the worst corners are 36.72 ns
-of settling at ss_hot (0.64 ns of it slewing), a phase margin of 72.8 deg at
+For these sizes ``namset size mdac`` on commit 862b7c5 predicts at the worst
+corners 36.72 ns of settling at ss_hot (0.64 ns of it slewing), a phase margin of 72.8 deg at
 ff_cold with the loop crossing at 44.3 MHz, 328.2 uA at ff_hot_low, and
 134.2 uV of noise at ff_hot_low, of which 72.8 uV is sampled. Every row is
 predicted to be met, and the noise lies 4 uV above the 130 uV aim. The sinks
 lead the input-referred density with 6.2 nV/rtHz each, ahead of the pair
-(4.1), the mirror (3.7) and each input device of the booster (1.1). A noise
-analysis of the drawn schematic OTA at ss and 85 C finds 13.95 nV/rtHz at
-1 MHz against Namset's 14.66 (tests/test_ota_model.py).
+(4.1), the mirror (3.7) and each input device of the booster (1.1). Namset's
+input-referred density at 1 MHz, ss and 85 C is 1.05 times that of a noise
+analysis of the drawn schematic OTA (tests/test_ota_model.py, commit
+862b7c5).
 
 Gain against the extracted OTA
 ------------------------------
 
 ``namset gains`` prints Namset's DC gain beside the ota_ac bench of a sign-off
 run. The printout below is from ``.ci/run`` on a clean clone of commit
-bc97fa1, on the extracted OTA with the sizes above.
+862b7c5, on the extracted OTA with the sizes above.
 
 ::
 
     predicted (Namset) and simulated (build/signoff/mdac/spec/ota_ac) OTA DC gain, dB
     corner        0.3 V pred     sim   diff  0.9 V pred     sim   diff  1.5 V pred     sim   diff
-    tt                  86.6    83.6   +3.0        89.6    90.8   -1.2        89.1    90.3   -1.3
-    ss_hot              79.2    79.7   -0.5        82.4    83.7   -1.3        81.9    83.1   -1.2
-    ff_cold             91.7    80.8  +10.8        95.9    95.5   +0.4        95.7    96.9   -1.3
-    ss_cold             90.2    89.2   +1.0        91.8    92.0   -0.2        91.2    91.4   -0.1
-    ff_hot_low          78.4    80.5   -2.1        81.3    84.7   -3.4        80.5    83.9   -3.4
-    sf_hot              79.3    80.3   -1.0        82.4    84.5   -2.1        81.7    83.8   -2.0
-    fs_cold             91.8    80.7  +11.1        95.6    95.0   +0.6        95.3    96.4   -1.1
-    ss_capbcs           86.4    83.3   +3.1        89.4    89.9   -0.5        89.0    89.5   -0.5
-    ff_capwcs           86.6    83.4   +3.2        89.8    91.4   -1.6        89.2    90.9   -1.7
-    largest difference +11.1 dB at fs_cold, 0.3 V; 6 of 27 beyond 3 dB
-      miss: ff_cold at 0.3 V, predicted 91.7 dB, simulated 80.8 dB
-      miss: ff_hot_low at 0.9 V, predicted 81.3 dB, simulated 84.7 dB
-      miss: ff_hot_low at 1.5 V, predicted 80.5 dB, simulated 83.9 dB
-      miss: fs_cold at 0.3 V, predicted 91.8 dB, simulated 80.7 dB
-      miss: ss_capbcs at 0.3 V, predicted 86.4 dB, simulated 83.3 dB
-      miss: ff_capwcs at 0.3 V, predicted 86.6 dB, simulated 83.4 dB
+    tt                  85.1    83.0   +2.1        90.8    90.8   +0.0        90.3    90.4   -0.1
+    ss_hot              79.1    79.1   -0.1        86.2    86.3   -0.2        85.1    85.4   -0.3
+    ff_cold             90.8    81.6   +9.3        95.5    93.9   +1.6        95.4    95.0   +0.4
+    ss_cold             89.6    88.6   +1.0        92.0    91.6   +0.4        91.4    91.1   +0.3
+    ff_hot_low          78.7    79.2   -0.4        85.7    86.6   -0.9        84.6    85.7   -1.1
+    sf_hot              78.7    79.1   -0.4        85.8    86.6   -0.8        84.8    85.7   -1.0
+    fs_cold             90.8    81.2   +9.5        95.2    93.5   +1.7        95.1    94.6   +0.5
+    ss_capbcs           85.0    82.8   +2.2        90.7    90.6   +0.2        90.2    90.2   +0.0
+    ff_capwcs           85.0    83.1   +1.9        90.8    90.9   -0.1        90.3    90.6   -0.3
+    largest difference +9.5 dB at fs_cold, 0.3 V; 2 of 27 beyond 3 dB
+      miss: ff_cold at 0.3 V, predicted 90.8 dB, simulated 81.6 dB
+      miss: fs_cold at 0.3 V, predicted 90.8 dB, simulated 81.2 dB
 
 At 0.3 V and 85 C, the case that the design review asked about, the prediction
-lies within 3 dB at ss_hot, ff_hot_low and sf_hot. Six of the 27 values miss
-the 3 dB aim. At 0.3 V at ff_cold and fs_cold Namset is 11 dB high, and at
-0.3 V at the 27 C corners 3 dB high. That printout is of the OTA with the
-replica. On the drawing without it, the direct simulation of the schematic at
-tt with vout at 0.9 V in tests/test_ota_model.py puts fa at 157 mV and fb at
-159 mV against Namset's 174 mV for both, and the two gains agree within
-0.1 dB.
+lies within 0.4 dB at ss_hot, ff_hot_low and sf_hot, and every figure at 0.9
+and 1.5 V within 1.7 dB. Two of the 27 values miss the 3 dB aim, at 0.3 V at
+ff_cold and fs_cold, where Namset is 9.3 and 9.5 dB high. Before the
+fold-node change (``.ci/run`` on commit bc97fa1, with the replica) six missed,
+the same two by 10.8 and 11.1 dB. A direct simulation of the schematic OTA at
+tt with vout at 0.9 V (commit 862b7c5) puts fa at 159 mV and fb at 161 mV
+against Namset's 176 mV for both, and tests/test_ota_model.py holds the two
+gains within 3 dB (90.77 dB simulated, 90.80 dB Namset).
 
 Predicted against simulated
 ---------------------------
@@ -293,7 +291,7 @@ at each corner. The report names the netlist that gave each kind. The aims
 are 30 % for tau and noise and 3 dB for the gain, and the command exits with 2
 when any figure lies beyond its aim, 1 when a file is missing or garbled. CI
 runs it after the sign-off. The printout below is from ``.ci/run`` on a clean
-clone of commit 940ea7a.
+clone of commit 862b7c5.
 
 ::
 
@@ -303,52 +301,45 @@ clone of commit 940ea7a.
     noise: noise rows of build/signoff/mdac/spec/values.csv, on the schematic netlist
 
     corner         tau ns     sim  diff %   gain dB    sim   diff   noise uV     sim  diff %
-    tt              4.313   2.218   +94.5      86.6   83.6   +3.0      446.0   134.1  +232.6
-    ss_hot          5.130   3.588   +43.0      79.2   79.7   -0.5      486.9   203.8  +138.9
-    ff_cold         3.653   2.716   +34.5      91.7   80.8  +10.8      435.5   116.8  +272.7
-    ss_cold         4.090   2.242   +82.5      90.2   89.2   +1.0      387.5   115.3  +236.2
-    ff_hot_low      4.718   3.299   +43.0      78.4   80.5   -2.1      499.2   200.3  +149.3
-    sf_hot          4.862   3.212   +51.4      79.3   80.3   -1.0      487.8   198.1  +146.3
-    fs_cold         3.836   2.066   +85.6      91.8   80.7  +11.1      422.2   113.3  +272.6
-    ss_capbcs       4.431   4.666    -5.0      86.4   83.3   +3.1      456.8   142.0  +221.8
-    ff_capwcs       4.231   2.309   +83.3      86.6   83.4   +3.2      439.5   128.0  +243.3
+    tt              4.262   2.217   +92.3      85.1   83.0   +2.1      116.9   128.2    -8.8
+    ss_hot          5.128   3.330   +54.0      79.1   79.1   -0.1      126.9   138.7    -8.5
+    ff_cold         3.593   5.253   -31.6      90.8   81.6   +9.3      105.3   115.5    -8.8
+    ss_cold         4.022   2.248   +78.9      89.6   88.6   +1.0      100.7   111.5    -9.7
+    ff_hot_low      4.780   2.569   +86.1      78.7   79.2   -0.4      134.2   145.6    -7.8
+    sf_hot          4.915   2.870   +71.3      78.7   79.1   -0.4      129.8   141.6    -8.4
+    fs_cold         3.717   4.902   -24.2      90.8   81.2   +9.5      102.1   112.0    -8.8
+    ss_capbcs       4.340   2.367   +83.4      85.0   82.8   +2.2      121.6   133.0    -8.6
+    ff_capwcs       4.209   2.000  +110.4      85.0   83.1   +1.9      112.9   123.9    -8.9
 
-    largest tau difference +94.5 % at tt, aim 30 %
-    largest gain difference +11.1 dB at fs_cold, aim 3 dB
-    largest noise difference +272.7 % at ff_cold, aim 30 %
-      miss: tt tau, predicted 4.313 ns, simulated 2.218 ns, +94.5 %
-      miss: tt noise, predicted 446.0 uV, simulated 134.1 uV, +232.6 %
-      miss: ss_hot tau, predicted 5.130 ns, simulated 3.588 ns, +43.0 %
-      miss: ss_hot noise, predicted 486.9 uV, simulated 203.8 uV, +138.9 %
-      miss: ff_cold tau, predicted 3.653 ns, simulated 2.716 ns, +34.5 %
-      miss: ff_cold gain, predicted 91.7 dB, simulated 80.8 dB, +10.8 dB
-      miss: ff_cold noise, predicted 435.5 uV, simulated 116.8 uV, +272.7 %
-      miss: ss_cold tau, predicted 4.090 ns, simulated 2.242 ns, +82.5 %
-      miss: ss_cold noise, predicted 387.5 uV, simulated 115.3 uV, +236.2 %
-      miss: ff_hot_low tau, predicted 4.718 ns, simulated 3.299 ns, +43.0 %
-      miss: ff_hot_low noise, predicted 499.2 uV, simulated 200.3 uV, +149.3 %
-      miss: sf_hot tau, predicted 4.862 ns, simulated 3.212 ns, +51.4 %
-      miss: sf_hot noise, predicted 487.8 uV, simulated 198.1 uV, +146.3 %
-      miss: fs_cold tau, predicted 3.836 ns, simulated 2.066 ns, +85.6 %
-      miss: fs_cold gain, predicted 91.8 dB, simulated 80.7 dB, +11.1 dB
-      miss: fs_cold noise, predicted 422.2 uV, simulated 113.3 uV, +272.6 %
-      miss: ss_capbcs gain, predicted 86.4 dB, simulated 83.3 dB, +3.1 dB
-      miss: ss_capbcs noise, predicted 456.8 uV, simulated 142.0 uV, +221.8 %
-      miss: ff_capwcs tau, predicted 4.231 ns, simulated 2.309 ns, +83.3 %
-      miss: ff_capwcs gain, predicted 86.6 dB, simulated 83.4 dB, +3.2 dB
-      miss: ff_capwcs noise, predicted 439.5 uV, simulated 128.0 uV, +243.3 %
-    21 of 27 beyond their aim
+    largest tau difference +110.4 % at ff_capwcs, aim 30 %
+    largest gain difference +9.5 dB at fs_cold, aim 3 dB
+    largest noise difference -9.7 % at ss_cold, aim 30 %
+      miss: tt tau, predicted 4.262 ns, simulated 2.217 ns, +92.3 %
+      miss: ss_hot tau, predicted 5.128 ns, simulated 3.330 ns, +54.0 %
+      miss: ff_cold tau, predicted 3.593 ns, simulated 5.253 ns, -31.6 %
+      miss: ff_cold gain, predicted 90.8 dB, simulated 81.6 dB, +9.3 dB
+      miss: ss_cold tau, predicted 4.022 ns, simulated 2.248 ns, +78.9 %
+      miss: ff_hot_low tau, predicted 4.780 ns, simulated 2.569 ns, +86.1 %
+      miss: sf_hot tau, predicted 4.915 ns, simulated 2.870 ns, +71.3 %
+      miss: fs_cold gain, predicted 90.8 dB, simulated 81.2 dB, +9.5 dB
+      miss: ss_capbcs tau, predicted 4.340 ns, simulated 2.367 ns, +83.4 %
+      miss: ff_capwcs tau, predicted 4.209 ns, simulated 2.000 ns, +110.4 %
+    10 of 27 beyond their aim
 
     amplifier noise at ff_hot_low, input-referred, vout 0.9 V (simulated: build/signoff/mdac/spec/noise/ff_hot_low/command.log)
                                     Namset  simulated
-    amplifier part uV                493.9      183.6
-    share of M4 and M5 %               3.0       18.5
+    amplifier part uV                112.8      124.3
+    share of M4 and M5 %              54.9       50.2
     Namset's share is of the thermal densities, the simulated one of the integrated noise.
 
-Namset's tau is the single-pole figure, 0.95 to 1.95 times the step bench's
-(DR18), and its noise 2.4 to 3.7 times the bench's, because its amplifier part
-integrates the 1 MHz densities flat over the closed-loop band (DR16). Both stand
-in signoff/pending, with the gain misses of the table above.
+Namset's tau is the single-pole figure, 0.68 to 2.10 times the step bench's
+(DR18), and stands in signoff/pending with the two gain misses. Its noise lies
+7.8 to 9.7 % below the bench at every corner, within the 30 % aim. Before the
+fold-node change (``.ci/run`` on commit 940ea7a) it was 2.4 to 3.7 times the
+bench's, because the replica and bias terms that led it were integrated flat
+from their 1 MHz densities over the closed-loop band, while their noise falls
+about fivefold by 10 MHz (DR16). Those terms now cancel through the mirror,
+and Namset still integrates the remaining densities flat over the band.
 
 Checks of the model
 -------------------

@@ -11,16 +11,16 @@ The stage is built around a p-input folded-cascode OTA. Its output-side NMOS
 cascode is gain-boosted by a small PMOS-input amplifier, so that the OTA keeps
 its gain with the output at 0.3 V, where the NMOS sink and cascode share 0.3 V
 between them. A wide-swing cascode bias, fed by a 10 uA current that the block
-sinks on its ibias pin, sets every bias voltage. A replica of the sink and
-cascode gives the booster its reference, so the boosted sink drain sits at the
-same voltage as the one on the mirror side.
+sinks on its ibias pin, sets every bias voltage. The booster compares the
+boosted sink drain with the one on the mirror side and holds the two equal, so
+noise and drift on the fold nodes cancel through the mirror.
 
 ## State
 
 | Cell | Schematic | Layout | Sign-off |
 |---|---|---|---|
 | ota | xschem/ota.sch, xschem/ota.sym | layout/ota.py | drc, lvs, pex, the guard-ring rule and its fault, ota_gain at nine corners and offset over 40 mismatch samples on the extracted cell |
-| mdac | xschem/mdac.sch, xschem/mdac.sym | not drawn | phase_margin, settling, gain_error and current on the schematic at nine corners and gain_error_mismatch over ten samples (loop, step, residue and supply benches), the tail_quarter fault; noise (noise bench) is missed on the schematic at the hot corners, and it, the extracted rows and the rest stand in signoff/pending |
+| mdac | xschem/mdac.sch, xschem/mdac.sym | not drawn | phase_margin, settling, gain_error, noise and current on the schematic at nine corners and gain_error_mismatch over ten samples (loop, step, residue, noise and supply benches), the tail_quarter fault; the extracted rows and the rest stand in signoff/pending |
 
 The Namset package (namset/) builds gm/ID lookup tables of sg13_hv_nmos and
 sg13_hv_pmos at every MOS corner and temperature of the specification; doc/tables.rst
@@ -34,10 +34,8 @@ output reset is held until the amplification phase starts, so the OTA never
 runs open-loop between the phases.
 
 The sizes of M1 to M11 in xschem/ota.sch were written by
-`namset size mdac --write`. The bias network and the booster (M12 to M26) are
-kept as first drawn. The solver predicts that the stage misses the noise row,
-and the noise bench confirms it at the three hot corners (198 to 204 uV
-against 150 uV on the schematic); signoff/pending says why.
+`namset size mdac --write`. The bias network and the booster (M12 to M23) are
+drawn by hand (doc/ota.rst) and read by the solver as drawn.
 
 Everything that is not yet built or not yet met is listed in signoff/pending,
 one row each with its reason. Rows under `mdac:` are items of the sign-off
@@ -94,8 +92,10 @@ prints Namset's OTA gain beside the extracted one at every corner, and
 the stage beside the simulated ones, with the misses listed.
 
 `make all` builds without signing off and runs the guard-ring rule on the
-built OTA, and `make pending` prints the open items. `make headroom` runs the
-study of the output branch at 0.3 V at the hot corners, `make offset`
+built OTA, and `make pending` prints the open items. `make op` runs the
+operating-point bench of the OTA at the nine corners, which CI runs as well,
+`make headroom` the study of the output branch at 0.3 V at the hot corners,
+`make offset`
 prints the hand estimate and the device split of the OTA offset, and
 `make switch-study` runs the step bench of the stage at ss_hot with other
 switch widths. The Makefile
