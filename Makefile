@@ -12,7 +12,7 @@ CELLS := ota mdac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/gds/ota.gds
 
-.PHONY: all netlists layouts check-ring setup test signoff pending tables size gains report studies headroom op offset switch-study clean
+.PHONY: all netlists layouts check-ring standin setup test signoff pending tables size gains report studies headroom op offset switch-study step-long residue-long clean
 
 all: netlists layouts check-ring
 
@@ -38,6 +38,18 @@ build/gds/ota.gds: build/xschem/ota.spice $(wildcard layout/*.py)
 
 check-ring: build/gds/ota.gds
 	$(PYTHON) layout/check_guard_ring.py build/gds/ota.gds
+
+# a study input, not a signed-off view: the schematic stage around the ota as extracted for its
+# sign-off; signoff sim ... -D stage=standin runs a stage bench on it
+standin: build/standin/mdac.spice
+
+build/standin/mdac.spice: build/xschem/mdac.spice build/gds/ota.gds
+	signoff extract signoff/mdac.toml ota
+	mkdir -p build/standin
+	sed '/^\.subckt ota /,/^\.ends/d' build/xschem/mdac.spice > $@.tmp
+	cat build/extracted/ota.spice >> $@.tmp
+	test "$$(grep -c '^\.subckt \(mdac\|ota\) ' $@.tmp)" = 2
+	mv $@.tmp $@
 
 setup: | $(HOME)/.xschem
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e ".[test]"
@@ -99,6 +111,19 @@ op: netlists
 	        echo "op: the bench failed at $$corner, see $$log"; exit 1; \
 	    fi; \
 	done
+
+# long forms of the short benches that the sign-off runs: p2 held for 1 us with steps of at most
+# 50 ps, and the residue with steps of at most 100 ps; STAGE=standin runs them on the stand-in
+STAGE ?= xschem
+LONG_CORNERS ?= tt,ss_hot
+
+step-long: netlists standin
+	signoff sim signoff/mdac.toml step --schematic -D stage=$(STAGE) --corner $(LONG_CORNERS) --at hold=1u --at largest_step=50p \
+	    --out build/long/step_$(STAGE)
+
+residue-long: netlists standin
+	signoff sim signoff/mdac.toml residue --schematic -D stage=$(STAGE) --corner $(LONG_CORNERS) --samples 0 \
+	    --at largest_step=100p --out build/long/residue_$(STAGE)
 
 # step errors of the stage at ss_hot against the widths of its switches
 switch-study: build/xschem/mdac.spice

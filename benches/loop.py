@@ -10,11 +10,9 @@ import stage_netlist
 
 SCHEMATIC = "build/xschem/mdac.spice"
 
-DECK = """\
-* loop: loop gain of the mdac stage in the amplification phase, vout held at {level:g} v
-.include {header}
-.include {netlist}
-vsup vdd 0 {{vdd}}
+CIRCUIT = """\
+* the start ramps the supply up from rest; dc and ac analyses take the dc value
+vsup vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 vgnd vss 0 0
 iref vdd ibias 10u
 vcm vcm 0 0.9
@@ -22,10 +20,16 @@ vin vin 0 0.6
 vdac vdac 0 0.5
 vp1 p1 0 0
 vp1e p1e 0 0
-vp2 p2 0 {{vdd}}
+vp2 p2 0 {vdd}
 cload vout 0 0.5p
 xdut vdd vss vin vdac vcm ibias p1 p1e p2 vout mdac
-.control
+"""
+
+DECK = """\
+* loop: loop gain of the mdac stage in the amplification phase, vout held at {level:g} v
+.include {header}
+.include {netlist}
+{circuit}{start}.control
 op
 let vout_op = v(vout)
 print vout_op
@@ -109,10 +113,14 @@ def margin(frequency, gain):
 
 
 def measure(level, header, netlist, schematic, folder):
-    """vout, (crossover, least margin) of the stage's loop and of the booster's, and the moved gates."""
-    copy, moved = stage_netlist.stage_copy(netlist.read_text(), level, True, schematic.read_text(), str(netlist),
-                                           booster=True)
+    """vout, (crossover, least margin) of the stage's loop and of the booster's, the moved gates and the
+    start's last drift (V)."""
+    text = netlist.read_text()
+    copy, moved = stage_netlist.stage_copy(text, level, True, schematic.read_text(), str(netlist), booster=True)
     boost = next(line.split()[1] for line in copy.splitlines() if line.startswith("vtianb "))
+    nodes = stage_netlist.start_nodes(stage_netlist.flat_stage(text))
+    start, drift = stage_netlist.start(header, CIRCUIT, copy, nodes, folder, f"loop_{level:g}",
+                                      f"loop at {level:g} v")
     flat = folder / f"stage_{level:g}.spice"
     flat.write_text(copy)
     data = folder / f"probe_{level:g}.txt"
@@ -120,9 +128,10 @@ def measure(level, header, netlist, schematic, folder):
     for path in (data, booster):
         path.unlink(missing_ok=True)
     deck = folder / f"loop_{level:g}.sp"
-    deck.write_text(DECK.format(level=level, header=header, netlist=flat.name, data=data.name,
-                                booster=booster.name, boost=boost))
+    deck.write_text(DECK.format(level=level, header=header, netlist=flat.name, circuit=CIRCUIT, start=start,
+                                data=data.name, booster=booster.name, boost=boost))
     output = kit.run(deck, folder)
+    stage_netlist.check_direct(output, deck.name)
     values = kit.printed(output)
     if "vout_op" not in values:
         raise LoopError(f"{deck.name}: ngspice printed no operating point")
@@ -130,7 +139,7 @@ def measure(level, header, netlist, schematic, folder):
     for path in (data, booster):
         frequency, vectors = read_probe(path)
         loops.append(margin(frequency, tian(*vectors)))
-    return values["vout_op"], *loops, moved
+    return values["vout_op"], *loops, moved, drift
 
 
 def main(argv=None):
@@ -143,10 +152,11 @@ def main(argv=None):
 
     results, ratios = {}, {}
     for name, level in stage_netlist.LEVELS.items():
-        vout, (crossover, least), (boost, boost_least), moved = measure(level, header, netlist,
-                                                                        Path(arguments.schematic), folder)
+        vout, (crossover, least), (boost, boost_least), moved, drift = measure(level, header, netlist,
+                                                                               Path(arguments.schematic), folder)
         results[name] = (least, crossover)
         ratios[name] = (boost / crossover, boost, boost_least)
+        print(f"start_drift_{name}_mv = {drift * 1e3:.4f}")
         print(f"vout_op = {vout:.6f}")
         print(f"pm_{name}_deg = {least:.3f}")
         print(f"crossover_{name}_mhz = {crossover / 1e6:.4f}")

@@ -17,10 +17,9 @@ CHARGE_CAPACITOR = 1e-6
 # the fold nodes are the drains of the pair, gated by vcm (M1, whose sink is M4) and by sum (M2 and M5)
 PAIR_GATES = {"m4": "vcm", "m5": stage_netlist.SUM}
 
-COMMON = """\
-.include {header}
-.include {netlist}
-vsup vdd 0 {{vdd}}
+CIRCUIT = """\
+* the start ramps the supply up from rest; dc and ac analyses take the dc value
+vsup vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 vgnd vss 0 0
 iref vdd ibias 10u
 vcm vcm 0 0.9
@@ -29,13 +28,14 @@ vdac vdac 0 0.5 ac 1
 cload vout 0 0.5p
 xdut vdd vss vin vdac vcm ibias p1 p1e p2 vout mdac
 """
+SAMPLING_CIRCUIT = CIRCUIT + "vp1 p1 0 {vdd}\nvp1e p1e 0 {vdd}\nvp2 p2 0 0\n"
+AMPLIFYING_CIRCUIT = CIRCUIT + "vp1 p1 0 0\nvp1e p1e 0 0\nvp2 p2 0 {vdd}\n"
 
 SAMPLING = """\
 * noise: charge on sum at the end of the sampling phase
-{common}vp1 p1 0 {{vdd}}
-vp1e p1e 0 {{vdd}}
-vp2 p2 0 0
-.control
+.include {header}
+.include {netlist}
+{circuit}{start}.control
 op
 noise v(xdut.charge) vin dec 50 {low} {high}
 let charge_gain = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]
@@ -47,10 +47,9 @@ print charge_gain charge_rms
 
 AMPLIFYING = """\
 * noise: output of the amplification phase with vout held at {level:g} v
-{common}vp1 p1 0 0
-vp1e p1e 0 0
-vp2 p2 0 {{vdd}}
-.control
+.include {header}
+.include {netlist}
+{circuit}{start}.control
 op
 let vout_op = v(vout)
 print vout_op
@@ -152,25 +151,27 @@ def sinks(stage):
     return found
 
 
-def run_sampling(header, flat, folder):
+def run_sampling(header, flat, folder, start=""):
     """Input-referred sampled noise (V rms) and the capacitance that vin charges, from a flat stage
-    that holds the charge meter."""
+    that holds the charge meter; start holds the node sets of the operating point."""
     deck = folder / "noise_sampling.sp"
-    deck.write_text(SAMPLING.format(common=COMMON.format(header=header, netlist=flat), low=BAND[0],
-                                    high=BAND[1]))
+    deck.write_text(SAMPLING.format(header=header, netlist=flat, circuit=SAMPLING_CIRCUIT, start=start,
+                                    low=BAND[0], high=BAND[1]))
     output = kit.run(deck, folder)
+    stage_netlist.check_direct(output, deck.name)
     charge_gain = value(output, "charge_gain", deck.name)
     charge_rms = value(output, "charge_rms", deck.name)
     return sampled_noise(charge_rms, charge_gain), charge_gain * CHARGE_CAPACITOR
 
 
-def run_amplifying(header, flat, folder, level, sinks):
+def run_amplifying(header, flat, folder, level, sinks, start=""):
     """vout at the operating point, the output noise (V rms) and the part of each group of devices
     and of each side's sinks."""
     deck = folder / f"noise_{level:g}.sp"
-    deck.write_text(AMPLIFYING.format(common=COMMON.format(header=header, netlist=flat), level=level,
-                                      low=BAND[0], high=BAND[1]))
+    deck.write_text(AMPLIFYING.format(header=header, netlist=flat, circuit=AMPLIFYING_CIRCUIT, start=start,
+                                      level=level, low=BAND[0], high=BAND[1]))
     output = kit.run(deck, folder)
+    stage_netlist.check_direct(output, deck.name)
     vout = value(output, "vout_op", deck.name)
     total = value(output, "onoise_total", deck.name)
     devices = device_parts(output, deck.name)
@@ -210,12 +211,16 @@ def main(argv=None):
     header, netlist, folder = kit.signoff_paths()
     limit = noise_limit()
     text = netlist.read_text()
-    sides = sinks(stage_netlist.flat_stage(text))
+    stage = stage_netlist.flat_stage(text)
+    sides = sinks(stage)
+    nodes = stage_netlist.start_nodes(stage)
 
     copy, moved = stage_netlist.stage_copy(text, charge=True, source=str(netlist))
     flat = folder / "stage_sampling.spice"
     flat.write_text(copy)
-    sampled, capacitance = run_sampling(header, flat, folder)
+    start, _ = stage_netlist.start(header, SAMPLING_CIRCUIT, copy, nodes, folder, "noise_sampling",
+                                  "noise in the sampling phase")
+    sampled, capacitance = run_sampling(header, flat, folder, start)
     print(f"charge_switches = {moved[0]}")
     print(f"sampling_capacitance_ff = {capacitance * 1e15:.4f}")
     print(f"sampled_noise_uv = {sampled * 1e6:.4f}")
@@ -225,7 +230,9 @@ def main(argv=None):
         copy, _ = stage_netlist.stage_copy(text, level, source=str(netlist))
         flat = folder / f"stage_{level:g}.spice"
         flat.write_text(copy)
-        vout, total, groups = run_amplifying(header, flat, folder, level, sides)
+        start, _ = stage_netlist.start(header, AMPLIFYING_CIRCUIT, copy, nodes, folder, f"noise_{level:g}",
+                                      f"noise at {level:g} v")
+        vout, total, groups = run_amplifying(header, flat, folder, level, sides, start)
         print(f"vout_op = {vout:.6f}")
         stage_netlist.check_level(vout, level)
         parts[name] = total / GAIN

@@ -1,9 +1,13 @@
 * residue: 27 conversions of the mdac stage, nine values of vin* in each dac segment
 
 .param vcm=0.9
+* 100p for the long form (make residue-long)
+.param largest_step=1n
+.csparam largest_step={largest_step}
 .options reltol=1e-4
 
-vsup vdd 0 {vdd}
+* from rest: the supply ramps up over 100 ns, and the transient starts with every node at 0 V
+vsup vdd 0 pwl(0 0 100n {vdd})
 vgnd vss 0 0
 iref vdd ibias 10u
 vcm vcm 0 {vcm}
@@ -33,6 +37,8 @@ let levels[2] = (7 * vrl + 5 * vrh) / 12
 let points = 9
 let conversions = 3 * points
 let period = 100n
+* the stage starts at rest and settles through three conversions that are not read
+let lead = 3
 let inputs = vector(conversions)
 let dacs = vector(conversions)
 let index = 0
@@ -52,9 +58,9 @@ let dacwave[1] = dacs[0]
 let index = 1
 while index < conversions
   let slot = 4 * index - 2
-  let vinwave[slot] = index * period - 1n
+  let vinwave[slot] = (lead + index) * period - 1n
   let vinwave[slot + 1] = inputs[index - 1]
-  let vinwave[slot + 2] = index * period - 0.5n
+  let vinwave[slot + 2] = (lead + index) * period - 0.5n
   let vinwave[slot + 3] = inputs[index]
   let dacwave[slot] = vinwave[slot]
   let dacwave[slot + 1] = dacs[index - 1]
@@ -65,7 +71,8 @@ end
 alter @vin[pwl] = vinwave
 alter @vdac[pwl] = dacwave
 
-tran 50p 2.7u 0 100p
+let stop = (lead + conversions) * period
+tran 50p $&stop 0 $&largest_step uic
 linearize v(vin) v(vdac) v(vout)
 
 * vin* as sampled, at p1e falling; vdac and the residue at the end of p2
@@ -75,8 +82,8 @@ let levelled = vector(conversions)
 let residues = vector(conversions)
 let index = 0
 while index < conversions
-  let at_sample = floor((index * period + 47n) / grid + 0.5)
-  let at_end = floor((index * period + 98n) / grid + 0.5)
+  let at_sample = floor(((lead + index) * period + 47n) / grid + 0.5)
+  let at_end = floor(((lead + index) * period + 98n) / grid + 0.5)
   let sampled[index] = v(vin)[at_sample]
   let levelled[index] = v(vdac)[at_end]
   let residues[index] = v(vout)[at_end]

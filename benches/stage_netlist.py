@@ -2,7 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from namset import netlist as reader
+import kit
 
 CELL = "mdac"
 SUM = "sum"
@@ -16,6 +19,29 @@ LEVELS = {"low": 0.3, "mid": 0.9, "high": 1.5}
 LEVEL_TOLERANCE = 0.01
 # moved and drawn widths of the input device agree to this share, well inside one of its fingers
 WIDTH_TOLERANCE = 1e-3
+SERVO = "lservo vout servo 1e12"
+# nets of the bench that the start sets besides the stage's own; every other port has a source
+OPEN_PORTS = ("ibias", OUTPUT)
+# A node tied to a set node through a source or the servo is left free, because two node sets
+# that disagree by a rounding error fight through the source and stall Newton's method.
+TIED = (SUM, GATES, SWITCHED, CHARGE, BOOST_GATES, "servo")
+# with the servo as 100 kOhm the output reaches its level in a few R Cf, about 30 ns
+START_SERVO = "rservo vout servo 100k"
+START_STOP = 1e-6
+START_KEEP = 0.9e-6
+
+START = """\
+* start: {title}, from rest with the servo as a resistor
+.include {header}
+.include {netlist}
+{circuit}.control
+tran 1n {stop:g} {keep:g} uic
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {vectors}
+.endc
+.end
+"""
 
 
 class StageError(Exception):
@@ -156,6 +182,53 @@ def stage_copy(text, level=None, probe=False, schematic=None, source="netlist", 
                   f"rcharge {CHARGE} 0 1e6 noisy=0"]
     lines += [f".ends {stage.name}", ""]
     return "\n".join(lines), moved
+
+
+def start_nodes(stage):
+    """Every node of the flat stage that the start sets, as ngspice names it from the bench."""
+    nodes = {node for element in stage.elements for node in element.nodes}
+    inner = sorted(nodes - set(stage.ports) - set(TIED) - {"0"})
+    return [f"xdut.{node}" for node in inner] + [port for port in OPEN_PORTS if port in stage.ports]
+
+
+def start(header, circuit, copy, nodes, folder, name, title):
+    """.nodeset lines for a bench on a copy, from a transient of the same circuit that starts at rest
+    and runs to 1 us, and the largest change of any set node over the last 100 ns of it (V).
+
+    The transient holds the servo as a resistor, since the inductor would keep the output open
+    for any time that a transient can run. The bench's supply source must ramp up in a transient."""
+    if copy.count(SERVO) > 1:
+        raise StageError(f"the copy holds {copy.count(SERVO)} servos")
+    flat = folder / f"{name}_start.spice"
+    flat.write_text(copy.replace(SERVO, START_SERVO))
+    data = folder / f"{name}_start.txt"
+    data.unlink(missing_ok=True)
+    deck = folder / f"{name}_start.sp"
+    deck.write_text(START.format(title=title, header=header, netlist=flat.name, circuit=circuit, stop=START_STOP,
+                                 keep=START_KEEP, data=data.name, vectors=" ".join(f"v({node})" for node in nodes)))
+    kit.run(deck, folder)
+    return node_sets(data, nodes)
+
+
+def node_sets(data, nodes):
+    """.nodeset lines from the last row of the start's wrdata file, and the largest change of any node
+    over the rows (V)."""
+    try:
+        rows = np.loadtxt(data, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise StageError(f"cannot read the start's node voltages {data}: {error}") from None
+    if rows.shape[0] < 2 or rows.shape[1] != len(nodes) + 1 or not np.all(np.isfinite(rows)):
+        raise StageError(f"{data} holds {rows.shape[0]} rows of {rows.shape[1]} columns, not the time and "
+                         f"{len(nodes)} finite node voltages")
+    values = rows[:, 1:]
+    lines = [f".nodeset v({node})={value:.9g}" for node, value in zip(nodes, values[-1])]
+    return "\n".join(lines) + "\n", float(np.max(np.abs(values[-1] - values[0])))
+
+
+def check_direct(output, deck):
+    """ngspice found the operating point by Newton's method, with gmin stepping at most."""
+    if "Transient op" in output:
+        raise StageError(f"{deck}: the operating point converged only through ngspice's transient fallback")
 
 
 def main(argv=None):

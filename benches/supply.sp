@@ -2,10 +2,11 @@
 
 .param vcm=0.9
 
-vsup vdd 0 {vdd}
+* from rest: the supply ramps up over 100 ns, and the transient starts with every node at 0 V
+vsup vdd 0 pwl(0 0 100n {vdd})
 vgnd vss 0 0
 * ibias comes from a supply of its own, so that it is counted once
-vref bias_supply 0 {vdd}
+vref bias_supply 0 pwl(0 0 100n {vdd})
 iref bias_supply ibias 10u
 vcm vcm 0 {vcm}
 vin vin 0 0.6
@@ -21,11 +22,11 @@ cload vout 0 0.5p
 xdut vdd vss vin vdac vcm ibias p1 p1e p2 vout mdac
 
 .control
-* the third period, after the first conversions have set every node
-tran 50p 300n 0 100p
-meas tran supply_p1 avg i(vsup) from=200n to=250n
-meas tran supply_p2 avg i(vsup) from=250n to=300n
-meas tran bias avg i(vref) from=200n to=300n
+* the sixth period, after the stage has settled from rest
+tran 50p 600n 0 100p uic
+meas tran supply_p1 avg i(vsup) from=500n to=550n
+meas tran supply_p2 avg i(vsup) from=550n to=600n
+meas tran bias avg i(vref) from=500n to=600n
 let ibias_ua = -bias * 1e6
 let p1_current_ua = -supply_p1 * 1e6 + ibias_ua
 let p2_current_ua = -supply_p2 * 1e6 + ibias_ua

@@ -175,19 +175,27 @@ Layout
 
 layout/ota.py places the kit's nmosHV and pmosHV PCells in rows, with every
 size read from the netlist that xschem writes. From the top: the PMOS mirror M8
-and M9 in ABBA order between the halves of the PMOS cascodes, with the
-booster's input pair M13 and M14 in ABBA order at the middle of the row, the
-row of devices gated by vbp (the tail split in two halves around the booster
-tail and the PMOS bias devices), the input pair, the NMOS cascodes in ABBA
-order between the booster mirror and the NMOS bias devices, and the sinks over
-two rows (ABBA above BAAB). The booster pair is matched because its offset
-sets fb - fa. The generator refuses a netlist with a device that it does not
-place. The input pair is the
+and M9 in ABBA order between the halves of the PMOS cascodes, the source row
+(the tail split in two halves around the PMOS bias devices, the booster tail
+and the booster's input pair M13 and M14 in ABBA order), the input pair, the
+NMOS cascodes in ABBA order between the booster mirror and the NMOS bias
+devices, and the sinks over two rows (ABBA above BAAB). The booster pair is
+matched because its offset sets fb - fa. The generator refuses a netlist with
+a device that it does not place. The input pair is the
 cell ota_pair, with its units in a mirrored ABBA order, a shorted dummy finger
 at each end and a closed n-tap ring tied to vdd. Sources and drains run on
 Metal2 over the devices, the rows are joined by Metal3 columns, and TopMetal1
 is left free for the summing node of the stage. Every port is labelled on
 Metal2 in the top cell.
+
+The wiring capacitance on vboost slows the booster, and that on vinn adds to
+the summing node, so both are kept short and narrow. The booster pair sits in
+the source row, the PMOS row nearest M7, and the gates of M7 face the pair, so
+that the booster's output crosses only the pair on its way down. Its column
+keeps 2 um from every other column. The tracks of vboost, bd, vinp and vinn
+are 0.3 um wide, and every source or drain strip stops at its own track. The
+ring around the pair is joined to vdd by one short strap on its top side, with
+no rails along the gate tracks of the inputs.
 
 The ring around ota_pair is checked by the project's own rule,
 layout/check_guard_ring.py, which ``make`` runs on every built OTA. It fails

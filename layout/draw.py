@@ -2,8 +2,8 @@ import pya
 from dataclasses import dataclass, field
 
 from rules import (BAR, BAR_METAL, BURIED_GAP, COLUMN, COLUMN_SPACE, CONT, KIND_GAP, LEVEL, LEVEL_PITCH, POLY_END,
-                   PSD_END, PSD_SIDE, RING_GAP, ROW_GAP, STUB, TAP, TAP_GAP, TAP_WELL, TGO_MARGIN, TRACK_MAX,
-                   TRACK_SPACE, UNIT_GAP, VIA, WELL, fit, mos_width, snap, snap_down)
+                   PSD_END, PSD_SIDE, RING_GAP, ROW_GAP, STRAP, STUB, TAP, TAP_GAP, TAP_WELL, TGO_MARGIN, TRACK_MAX,
+                   TRACK_SPACE, TRACK_THIN, UNIT_GAP, VIA, WELL, fit, mos_width, snap, snap_down)
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
@@ -139,15 +139,17 @@ class Track:
         return self.y + self.width // 2
 
 
-# units side by side on one band, source and drain tracks over the band, gate tracks beside it
+# units side by side on one band, source and drain tracks over the band, gate tracks beside it;
+# the nets in thin carry little current and are drawn at the narrowest track
 class Row:
-    def __init__(self, name, kind, units, gates="top", tap=None, centre=None, band=()):
+    def __init__(self, name, kind, units, gates="top", tap=None, centre=None, band=(), thin=()):
         self.name = name
         self.kind = kind
         self.units = units
         self.tap = tap
         self.centre = centre or (units[0].name, units[-1].name)
         self.band = list(band)
+        self.thin = set(thin)
         for unit in units:
             unit.gates = unit.gates or gates
         self.tracks = {}
@@ -175,14 +177,22 @@ class Row:
         self.left = self.units[0].x
         self.right = self.units[-1].x + self.units[-1].width
 
+    @staticmethod
+    def free_side(unit):
+        return "bottom" if unit.gates == "top" else "top"
+
     def plan_tracks(self):
         zones = {"band": {}, "top": {}, "bottom": {}}
+        for unit in self.units:
+            if not unit.dummy:
+                zones[unit.gates][unit.device.gate] = zones[unit.gates].get(unit.device.gate, 0) + unit.ng
+        # a strip whose net has a gate track on its unit's free side runs on to that track
         for unit in self.units:
             if unit.dummy:
                 continue
             for _, _, net in unit.strips_in_place(0):
-                zones["band"].setdefault(net, 0)
-            zones[unit.gates][unit.device.gate] = zones[unit.gates].get(unit.device.gate, 0) + unit.ng
+                if net not in zones[self.free_side(unit)]:
+                    zones["band"].setdefault(net, 0)
         for zone, nets in zones.items():
             # the busiest gate net runs on the bars themselves
             order = sorted(nets, key=lambda net: (-nets[net], net))
@@ -203,9 +213,9 @@ class Row:
         return max(max(unit.height for unit in self.units), tracks * LEVEL + (tracks - 1) * TRACK_SPACE)
 
     def side(self, where):
-        if self.levels[where]:
-            return "gates"
-        return "tap" if self.tap == where else "band"
+        if self.tap == where:
+            return "tap"
+        return "gates" if self.levels[where] else "band"
 
     def extent(self, where):
         return self.zone_height(where) + (TAP_GAP + TAP if self.tap == where else 0)
@@ -228,8 +238,14 @@ class Row:
                 track.y = self.band_top + POLY_END + BAR // 2 + track.level * LEVEL_PITCH
             else:
                 track.y = self.band_bottom - POLY_END - BAR // 2 - track.level * LEVEL_PITCH
+            if net in self.thin:
+                track.width = TRACK_THIN
         if self.tap:
-            y = self.band_top + TAP_GAP if self.tap == "top" else self.band_bottom - TAP_GAP - TAP
+            # beyond any gate tracks on the tap's side
+            if self.tap == "top":
+                y = self.band_top + self.zone_height("top") + TAP_GAP
+            else:
+                y = self.band_bottom - self.zone_height("bottom") - TAP_GAP - TAP
             self.tap_box = pya.Box(self.left, y, self.right, y + TAP)
             self.add_rail(self.tap_box)
 
@@ -258,10 +274,12 @@ class Row:
     def draw_strips(self, unit):
         canvas = self.canvas
         for x1, x2, net in unit.strips_in_place(unit.x):
-            canvas.box("Metal1", x1, self.band_bottom, x2, self.band_top)
             if unit.dummy:
+                canvas.box("Metal1", x1, self.band_bottom, x2, self.band_top)
                 continue
-            track = self.tracks[("band", net)]
+            # from the device to its track and no further
+            track = self.tracks.get((self.free_side(unit), net)) or self.tracks[("band", net)]
+            canvas.box("Metal1", x1, min(unit.y, track.bottom), x2, max(unit.y + unit.height, track.top))
             track.reach(x1, x2)
             middle = (x1 + x2) // 2
             track.cuts.append(pya.Box(middle - 105, track.bottom, middle + 105, track.top))
@@ -291,7 +309,8 @@ class Row:
             track.cuts.append(pya.Box(x1, y1 + inset, x2, y2 - inset))
         else:
             middle = snap((x1 + x2) // 2)
-            canvas.box("Metal1", middle - STUB // 2, (y1 + y2) // 2, middle + STUB // 2, track.y + sign * LEVEL // 2)
+            canvas.box("Metal1", middle - STUB // 2, (y1 + y2) // 2, middle + STUB // 2,
+                       track.y + sign * track.width // 2)
             track.reach(middle - STUB // 2, middle + STUB // 2)
             track.cuts.append(pya.Box(middle - 250, track.bottom, middle + 250, track.top))
 
@@ -331,8 +350,11 @@ class RingedRow(Row):
         self.ring_inner = inner
         self.ring_outer = inner.enlarged(TAP, TAP)
         outer = self.ring_outer
-        self.add_rail(pya.Box(outer.left, inner.top, outer.right, outer.top))
-        self.add_rail(pya.Box(outer.left, outer.bottom, outer.right, inner.bottom))
+        # One short strap on the top side joins the ring to the supply column, which then stops
+        # above the pair. Rails along the ring would lie beside the gate tracks and add to the
+        # capacitance from the inputs to the supply.
+        middle = snap(outer.center().x)
+        self.add_rail(pya.Box(middle - STRAP // 2, inner.top, middle + STRAP // 2, outer.top))
 
     def draw(self):
         canvas = self.canvas
@@ -425,21 +447,26 @@ class Column:
     y2: int = 0
 
 
-def place_columns(tracks, left, right, widths, keep_out):
-    # one Metal3 column for each net with more than one track
+def place_columns(tracks, left, right, widths, keep_out, spaces=None):
+    # one Metal3 column for each net with more than one track; the nets in spaces come first and
+    # keep that distance from every other column
+    spaces = spaces or {}
     by_net = {}
     for track in tracks:
         track.core = (track.x1, track.x2)
         by_net.setdefault(track.net, []).append(track)
     columns = []
-    for net in sorted(by_net, key=lambda net: (-widths.get(net, COLUMN), net)):
+    for net in sorted(by_net, key=lambda net: (net not in spaces, -widths.get(net, COLUMN), net)):
         if len(by_net[net]) < 2:
             continue
         width = widths.get(net, COLUMN)
         spots = sorted((cut.center().x for track in by_net[net] for cut in track.cuts))
         ideal = spots[len(spots) // 2]
-        blocked = [(column.x - (column.width + width) // 2 - COLUMN_SPACE,
-                    column.x + (column.width + width) // 2 + COLUMN_SPACE) for column in columns]
+        blocked = []
+        for column in columns:
+            space = max(COLUMN_SPACE, spaces.get(net, 0), spaces.get(column.net, 0))
+            blocked.append((column.x - (column.width + width) // 2 - space,
+                            column.x + (column.width + width) // 2 + space))
         blocked += [(x1 - width // 2 - COLUMN_SPACE, x2 + width // 2 + COLUMN_SPACE) for x1, x2 in keep_out.get(net, [])]
         candidates = [ideal, left + width // 2, right - width // 2] + [edge for span in blocked for edge in span]
         free = [x for x in candidates if not any(low < x < high for low, high in blocked)]

@@ -13,6 +13,10 @@ DEVICES = [f"xm{number}" for number in range(1, 24)]
 # band lists the source and drain tracks from the bottom up
 RowPlan = namedtuple("RowPlan", "name kind members gates tap centre band")
 
+# The inputs, the booster's output and its mirror node carry little current. Their tracks are drawn
+# thin to keep their capacitance low.
+THIN = ("vinp", "vinn", "vboost", "bd")
+
 
 def load(path):
     subcircuit = reader.read_subcircuit(path, "ota")
@@ -81,31 +85,35 @@ def plan(subcircuit):
 
     sinks = interleave("xm4", "xm5", "ABBABAAB")
     xm3 = [(device("xm3"), ng, f"xm3_{index}") for index, ng in enumerate(split(device("xm3").ng, 2))]
-    cascodes_n = interleave("xm6", "xm7", "ABBA")
+    # the boosted cascode's gates face the pair, over which the booster's output comes down
+    cascodes_n = [member + ("top" if member[0].name == "xm7" else "bottom",)
+                  for member in interleave("xm6", "xm7", "ABBA")]
     cascodes_p = interleave("xm10", "xm11", "ABBA")
     mirror = interleave("xm8", "xm9", "ABBA")
     booster = interleave("xm13", "xm14", "ABBA")
-    fold = whole("xm15") + whole("xm16") + whole("xm23") + cascodes_n + whole("xm17") + whole("xm18") + whole("xm20")
-    source = xm3[:1] + whole("xm19") + whole("xm22") + whole("xm21") + whole("xm12") + xm3[1:]
+    fold = whole("xm23") + whole("xm15") + whole("xm16") + cascodes_n + whole("xm17") + whole("xm18") + whole("xm20")
+    # The booster pair sits in the source row, the PMOS row nearest the cascode M7 that it drives,
+    # so that the wire from its output to the gates of M7 crosses only the pair. It has as many
+    # units on either side, and its tail is one unit away.
+    source = xm3[:1] + whole("xm19") + whole("xm22") + booster + whole("xm21") + whole("xm12") + xm3[1:]
     widest = max(width(source), width(fold), width(sinks[:4]), width(pair) + 2 * (RING_GAP + TAP))
-    # The booster pair has the longest fingers of the PMOS devices. It sits at the middle of the
-    # mirror row, whose fingers come nearest, so that the source row stays low and the booster's
-    # gate wires to fa and fb stay short. The PMOS cascodes flank the mirror unless that makes the
-    # widest row.
-    middle = mirror[:2] + booster + mirror[2:]
-    if width(middle + cascodes_p) <= widest:
-        top_rows = [RowPlan("mirror", "p", cascodes_p[:2] + middle + cascodes_p[2:], "top", "bottom", None,
+    # the PMOS cascodes flank the mirror unless that makes the widest row
+    if width(mirror + cascodes_p) <= widest:
+        top_rows = [RowPlan("mirror", "p", cascodes_p[:2] + mirror + cascodes_p[2:], "top", "bottom", None,
                             ["pa", "na", "vdd", "vout", "pb"])]
     else:
-        top_rows = [RowPlan("mirror", "p", middle, "top", "bottom", None, ["pa", "vdd", "pb"]),
+        top_rows = [RowPlan("mirror", "p", mirror, "top", "bottom", None, ["pa", "vdd", "pb"]),
                     RowPlan("cascode", "p", cascodes_p, "bottom", None, None, ["pa", "na", "vout", "pb"])]
 
-    # each half of a matched pair sees the same band tracks
+    # Each half of a matched pair sees the same band tracks. The booster's output runs along the
+    # edges of the source and fold rows that face the pair. In the fold row the drain strip of M16
+    # crosses the band to it, and the short ibias track takes the top of the band, so that no long
+    # track runs beneath it.
     rows = top_rows + [
-        RowPlan("source", "p", source, "bottom", None, None, ["vdd", "tail"]),
+        RowPlan("source", "p", source, "bottom", None, None, ["vboost", "bd", "tail"]),
         RowPlan("pair", "p", pair, None, None, None, ["fb", "tail", "fa"]),
-        RowPlan("fold", "n", fold, "bottom", "top", (cascodes_n[0][2], cascodes_n[-1][2]),
-                ["na", "fa", "vss", "fb", "vout"]),
+        RowPlan("fold", "n", fold, "bottom", "bottom", (cascodes_n[0][2], cascodes_n[-1][2]),
+                ["na", "fa", "vss", "fb", "vout", "bd", "vbnc", "vbp", "vbpc", "ibias"]),
         RowPlan("sink_upper", "n", sinks[:4], "top", "bottom", None, ["fa", "vss", "fb"]),
         RowPlan("sink_lower", "n", sinks[4:], "bottom", None, None, ["fa", "vss", "fb"]),
     ]
@@ -137,11 +145,11 @@ def build(subcircuit, gds):
     for step in plan(subcircuit):
         units = [draw.Unit(name, mos, ng, *side) for mos, ng, name, *side in step.members]
         if step.name == "pair":
-            row = draw.RingedRow(step.name, step.kind, units, centre=step.centre, band=step.band)
+            row = draw.RingedRow(step.name, step.kind, units, centre=step.centre, band=step.band, thin=THIN)
             row.build(pair_cell)
         else:
             row = draw.Row(step.name, step.kind, units, gates=step.gates, tap=step.tap, centre=step.centre,
-                           band=step.band)
+                           band=step.band, thin=THIN)
             row.build(top)
         row.place_x(0)
         rows.append(row)
@@ -159,7 +167,9 @@ def build(subcircuit, gds):
     keep_out = {"vout": [(pair.ring_outer.left, pair.ring_outer.right)]}
     # the supplies carry the whole 0.3 mA, the folding nodes and the tail about 0.13 mA
     widths = {"vdd": 1500, "vss": 1500, "tail": 1000, "fa": 1000, "fb": 1000}
-    columns = draw.place_columns(tracks, left, right, widths, keep_out)
+    # the booster's output keeps clear of other columns, because its capacitance slows the booster
+    spaces = {"vboost": 2000}
+    columns = draw.place_columns(tracks, left, right, widths, keep_out, spaces)
     draw.draw_tracks(tracks, columns, top)
     for port in subcircuit.ports:
         draw.label(top, tracks, port)

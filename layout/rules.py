@@ -24,13 +24,14 @@ VIA = dict(size=190, space=220, margin=50)
 
 # gate bars and tracks
 POLY_END = 180
-BAR = 640
-BAR_METAL = 500
+BAR = 400
+BAR_METAL = 300
 STUB = 300
 LEVEL = 500
 LEVEL_PITCH = 800
 TRACK_SPACE = 300
-TRACK_MAX = 2000
+TRACK_MAX = 1000
+TRACK_THIN = 300
 
 # implants, wells and taps
 TGO_MARGIN = 300
@@ -41,6 +42,7 @@ TAP = 1000
 TAP_GAP = 900
 TAP_WELL = 1300
 RING_GAP = 900
+STRAP = 2000
 
 # spacing of units, rows and columns
 UNIT_GAP = 500

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 
@@ -6,13 +7,16 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, header, operating_point, probe, run_command
+from namset import netlist as reader
 import kit
 import loop
+import noise
 import stage_netlist
 
 CASES = ROOT / "tests" / "cases" / "loop"
 SCRIPT = ROOT / "benches" / "loop.py"
 TT = dict(process="tt", temperature=27, vdd=3.3, cap="typ")
+FS_COLD = dict(process="fs", temperature=-40, vdd=3.6, cap="typ")
 
 
 def two_pole(frequency, gain, first, second):
@@ -150,7 +154,7 @@ def test_output_runs_to_a_rail_without_the_servo(mdac_netlist, tmp_path):
     copy, _ = stage_netlist.stage_copy(mdac_netlist.read_text(), None, True, mdac_netlist.read_text())
     (tmp_path / "stage.spice").write_text(copy)
     deck = loop.DECK.split(".control")[0].format(level=0.9, header="header.spice", netlist="stage.spice",
-                                                 data="")
+                                                 circuit=loop.CIRCUIT, start="")
     (tmp_path / "header.spice").write_text(header(**TT))
     (tmp_path / "open.sp").write_text(deck + ".control\nop\nlet vout_op = v(vout)\nprint vout_op\n.endc\n.end\n")
     vout = kit.printed(kit.run(tmp_path / "open.sp", tmp_path))["vout_op"]
@@ -217,3 +221,82 @@ def test_margin_against_small_step_overshoot(tt_loop, mdac_netlist, tmp_path):
     # a margin of half the measured one would give a two-pole overshoot of 20 % or more
     assert abs(figures["overshoot_pct"] - overshoot) < 2.0
     assert figures["small_tau_ns"] == pytest.approx(tau * 1e9, rel=0.25)
+
+
+# Newton's method gets 30 iterations, where ngspice gives it 100 before it tries gmin stepping, so that a
+# start far from the solution shows without depending on how near the limit it came
+OPERATING_POINT = """\
+* operating point of a stage bench
+.include header.spice
+.include stage.spice
+.option itl1=30
+{circuit}{start}.control
+op
+let vout_op = v(vout)
+print vout_op
+.endc
+.end
+"""
+FALLBACKS = ("gmin stepping", "source stepping", "Transient op")
+# the loop bench at 0.3 V, and the noise bench's sampling phase, in which the reset holds vout at vcm
+# and the ota sits far from balance
+STATES = {"loop": (loop.CIRCUIT, 0.3), "sampling": (noise.SAMPLING_CIRCUIT, 0.9)}
+
+
+def bench_point(text, folder, corner, state, started):
+    """vout and ngspice's log of a bench's operating point, with or without the start."""
+    folder.mkdir()
+    circuit, _ = STATES[state]
+    if state == "loop":
+        copy, _ = stage_netlist.stage_copy(text, 0.3, True, text, booster=True)
+    else:
+        copy, _ = stage_netlist.stage_copy(text, charge=True)
+    (folder / "stage.spice").write_text(copy)
+    (folder / "header.spice").write_text(header(**corner))
+    start = ""
+    if started:
+        nodes = stage_netlist.start_nodes(stage_netlist.flat_stage(text))
+        start, _ = stage_netlist.start("header.spice", circuit, copy, nodes, folder, "op", "test")
+    (folder / "op.sp").write_text(OPERATING_POINT.format(circuit=circuit, start=start))
+    output = kit.run(folder / "op.sp", folder)
+    return kit.printed(output)["vout_op"], output
+
+
+@pytest.mark.parametrize("state", STATES)
+@pytest.mark.parametrize("corner", [TT, FS_COLD], ids=["tt", "fs_cold"])
+def test_newton_converges_only_from_the_start(corner, state, mdac_netlist, tmp_path):
+    text = mdac_netlist.read_text()
+    plain, output = bench_point(text, tmp_path / "plain", corner, state, False)
+    assert any(fallback in output for fallback in FALLBACKS)
+
+    started, output = bench_point(text, tmp_path / "started", corner, state, True)
+    print(f"{state}, {corner['process']} {corner['temperature']} C: vout {plain:.7f} V through ngspice's "
+          f"fallbacks, {started:.7f} V by Newton's method from the start")
+    assert not any(fallback in output for fallback in FALLBACKS)
+    stage_netlist.check_direct(output, "op.sp")
+    assert started == pytest.approx(plain, abs=1e-5)
+    assert started == pytest.approx(STATES[state][1], abs=1e-3)
+
+
+def test_fallback_of_the_operating_point_fails_the_bench():
+    output = "Note: Transient op started\nNote: Transient op finished successfully\nvout_op = 0.3\n"
+    with pytest.raises(stage_netlist.StageError, match="transient fallback"):
+        stage_netlist.check_direct(output, "loop_0.3.sp")
+    stage_netlist.check_direct("Note: Starting dynamic gmin stepping\nvout_op = 0.3\n", "loop_0.3.sp")
+
+
+def test_output_20_mv_off_its_level_fails_the_bench(mdac_netlist, tmp_path):
+    # M1, on vcm, narrowed by 30 % gives the pair about 20 mV of offset, which the servo passes to vout
+    text = mdac_netlist.read_text()
+    drawn = reader.width_um(next(element for element in stage_netlist.flat_stage(text).elements
+                                 if element.name == "xm1_xota"))
+    offset = re.sub(r"^(XM1 fa vinp tail vdd sg13_hv_pmos) w=\S+", rf"\1 w={0.7 * drawn:.2f}u", text, flags=re.M)
+    assert offset != text
+    netlist = tmp_path / "offset.spice"
+    netlist.write_text(offset)
+    run, figures = run_command(SCRIPT, netlist, tmp_path / "bench", header(**TT), "--schematic", str(mdac_netlist))
+    print(f"tt, M1 at 70 % of its width: vout_op {figures.get('vout_op')}\n{run.stderr}")
+    assert run.returncode == 1
+    assert "more than 10 mV from 0.3 V" in run.stderr
+    assert 0.015 < abs(figures["vout_op"][0] - 0.3) < 0.03
+    assert "pm_deg" not in figures

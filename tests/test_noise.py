@@ -45,6 +45,18 @@ def test_amplifier_noise_of_a_resistor_at_the_input(tmp_path):
     assert parts == {"other": pytest.approx(total, rel=1e-6)}
 
 
+def test_amplifier_part_of_a_standin_against_kt_over_c(tmp_path):
+    run, figures = run_command(SCRIPT, CASES / "output_switch.spice", tmp_path / "bench", header(**TT))
+    assert run.returncode == 0, run.stderr
+    assert [round(value, 2) for value in figures["vout_op"]] == [0.3, 0.9, 1.5]
+    # sqrt(kT / 0.5 pF) = 91.0 uV at vout, divided by 4; the switch's pole near 450 kHz leaves 0.1 % below 1 kHz
+    hand = math.sqrt(kelvin(TT) / 0.5e-12) / 4
+    assert figures["switches_mid_uv"][0] * 1e-6 == pytest.approx(hand, rel=0.01)
+    for level in stage_netlist.LEVELS:
+        assert figures[f"amplifier_{level}_uv"][0] * 1e-6 == pytest.approx(hand, rel=0.02)
+    assert figures["amplifier_noise_uv"][0] * 1e-6 == pytest.approx(hand, rel=0.02)
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sampled_part_against_the_summing_node(corner, mdac_netlist, tmp_path):
     conditions = CORNERS[corner]

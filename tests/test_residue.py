@@ -88,6 +88,43 @@ def test_offset_is_read_at_the_residue_centre(tmp_path):
     assert values["residue_error_mv"] == pytest.approx(5.0 + 0.6, abs=1e-4)
 
 
+def test_offset_is_the_mean_of_unequal_segments():
+    values = printed(residue.report(CASES / "offsets.txt", SPEC))
+    offsets = [values[f"offset_dac{index}_mv"] for index in (1, 2, 3)]
+    assert offsets == pytest.approx([3.0, -1.0, 4.0], abs=1e-4)
+    assert values["offset_mv"] == pytest.approx(2.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_largest_residue_error_keeps_its_sign(reverse, tmp_path):
+    # 3.2 mV below the model in one end segment and 2.5 mV above it in the other
+    path = CASES / "negative.txt"
+    if reverse:
+        path = write_data(tmp_path / "residue.txt", offset=np.repeat((-0.0032, 0.0, 0.0025), residue.POINTS))
+    values = printed(residue.report(path, SPEC))
+    assert values["residue_error_mv"] == pytest.approx(-3.2, abs=1e-4)
+    assert values["offset_mv"] == pytest.approx(-0.7 / 3, abs=1e-4)
+
+
+def test_good_run_exits_0_and_prints_its_figures():
+    run = post(CASES / "good.txt")
+    assert run.returncode == 0, run.stderr
+    values = printed(run.stdout)
+    assert "gain_error_pct" in values, run.stdout
+    # slopes 0.12, -0.21 and 0.07 % off; the second segment's top end lies 1.26 + 0.1 mV below the model
+    assert values["gain_error_pct"] == pytest.approx(-0.21, abs=1e-5)
+    assert values["residue_error_mv"] == pytest.approx(-1.36, abs=1e-4)
+    assert values["offset_mv"] == pytest.approx(0.4 / 3, abs=1e-4)
+
+
+def test_cases_match_their_generator(tmp_path):
+    run = subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stderr
+    for name in ("good.txt", "offsets.txt", "negative.txt"):
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
 def test_missing_file_fails(tmp_path):
     run = post(tmp_path / "residue.txt")
     assert run.returncode == 1

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -68,6 +69,145 @@ def test_supply_figures_of_a_standin(case, p1, p2, tmp_path):
     assert figures["p1_current_ua"] == pytest.approx(p1, rel=2e-3)
     assert figures["p2_current_ua"] == pytest.approx(p2, rel=2e-3)
     assert figures["current_ua"] == pytest.approx(max(p1, p2), rel=2e-3)
+
+
+# node of each clock source and its level before and after the first edge
+CLOCKS = {"vp1": ("p1", "{vdd}", "0"), "vp1e": ("p1e", "{vdd}", "0"), "vp2": ("p2", "0", "{vdd}")}
+# phase timing of the architecture from the start of the clock period: where each first edge begins
+PHASES = {"vp1e": 47e-9, "vp1": 48e-9, "vp2": 50e-9}
+EDGE = 0.5e-9
+# times that differ by less than this are taken as equal, so that an edge at the same time is never before
+RESOLUTION = 1e-12
+
+
+class ClockError(Exception):
+    pass
+
+
+def pulses(text):
+    """Delay, rise, fall, width and period (s) of each clock source of a deck."""
+    found = {}
+    for name, (node, first, second) in CLOCKS.items():
+        lines = re.findall(rf"^{name}\s.*$", text, re.M | re.I)
+        if len(lines) != 1:
+            raise ClockError(f"{len(lines)} lines of {name}, not one")
+        match = re.fullmatch(rf"{name}\s+{node}\s+0\s+pulse\(([^()]*)\)", lines[0].strip(), re.I)
+        if not match:
+            raise ClockError(f"{name} is not a pulse on {node}: {lines[0]}")
+        fields = match.group(1).split()
+        if len(fields) != 7:
+            raise ClockError(f"{name} has {len(fields)} pulse values, not 7: {lines[0]}")
+        if [field.lower() for field in fields[:2]] != [first, second]:
+            raise ClockError(f"{name} runs from {fields[0]} to {fields[1]}, not from {first} to {second}")
+        try:
+            times = [reader.parse_value(field) for field in fields[2:]]
+        except reader.NetlistError as error:
+            raise ClockError(f"{name}: {error}") from None
+        delay, rise, fall, width, period = times
+        if delay < 0 or min(rise, fall, width) <= 0 or rise + width + fall > period:
+            raise ClockError(f"{name} has no pulse that fits its period: {lines[0]}")
+        found[name] = times
+    return found
+
+
+def middles(delay, rise, fall, width, period):
+    """50 % points of the first edge of a pulse and of the edge back."""
+    return delay + rise / 2, delay + rise + width + fall / 2
+
+
+def check_clocks(text):
+    clocks = pulses(text)
+    p1_fall, p1_rise = middles(*clocks["vp1"])
+    p1e_fall, p1e_rise = middles(*clocks["vp1e"])
+    p2_rise, p2_fall = middles(*clocks["vp2"])
+    if p1_fall - p1e_fall < RESOLUTION:
+        raise ClockError(f"p1e falls at {p1e_fall * 1e9:g} ns, not before p1 at {p1_fall * 1e9:g} ns")
+    if p2_rise - p1_fall < RESOLUTION:
+        raise ClockError(f"p2 rises at {p2_rise * 1e9:g} ns, not after p1 falls at {p1_fall * 1e9:g} ns")
+    periods = [clock[4] for clock in clocks.values()]
+    if max(periods) - min(periods) > RESOLUTION:
+        raise ClockError("the clocks repeat with different periods")
+    if min(p1_rise, p1e_rise) - p2_fall < RESOLUTION:
+        raise ClockError(f"p2 falls at {p2_fall * 1e9:g} ns, not before p1 and p1e rise at "
+                         f"{p1_rise * 1e9:g} and {p1e_rise * 1e9:g} ns")
+
+    # A deck may hold the stage in the sampling phase while it settles from rest, so the period of
+    # the first conversion is taken to begin 48 ns before p1 first falls.
+    start = clocks["vp1"][0] - PHASES["vp1"]
+    for name, phase in PHASES.items():
+        delay, rise, fall = clocks[name][:3]
+        if max(abs(delay - start - phase), abs(rise - EDGE), abs(fall - EDGE)) > RESOLUTION:
+            raise ClockError(f"{name} switches {(delay - start) * 1e9:g} ns into the period with edges of "
+                             f"{rise * 1e9:g} and {fall * 1e9:g} ns, not at {phase * 1e9:g} ns with 0.5 ns")
+
+
+def with_pulse(text, name, **changes):
+    """The deck with the clock source name rewritten, its times changed by the given seconds."""
+    node, first, second = CLOCKS[name]
+    times = dict(zip(("delay", "rise", "fall", "width", "period"), pulses(text)[name]))
+    for key, change in changes.items():
+        times[key] += change
+    values = " ".join(f"{value:.6g}" for value in times.values())
+    line = f"{name} {node} 0 pulse({first} {second} {values})"
+    return re.sub(rf"^{name}\s.*$", line, text, count=1, flags=re.M | re.I)
+
+
+@pytest.mark.parametrize("bench", ["step.sp", "residue.sp"])
+def test_clock_order_and_phases_of_the_decks(bench):
+    check_clocks((BENCHES / bench).read_text())
+
+
+LONGER = {"width": 100e-9, "period": 100e-9}
+
+
+@pytest.mark.parametrize("bench, changes", [
+    ("residue.sp", {name: {"delay": 200e-9} for name in CLOCKS}),
+    ("residue.sp", {"vp1": LONGER, "vp1e": LONGER, "vp2": {"period": 100e-9}}),
+    ("step.sp", {"vp2": {"width": -1.0e-6}}),
+])
+def test_leading_periods_a_longer_period_or_a_shorter_hold_pass(bench, changes):
+    text = (BENCHES / bench).read_text()
+    for name, change in changes.items():
+        text = with_pulse(text, name, **change)
+    check_clocks(text)
+
+
+@pytest.mark.parametrize("bench", ["step.sp", "residue.sp"])
+@pytest.mark.parametrize("name, changes, message", [
+    ("vp1e", {"delay": 2e-9}, "p1e falls at .* not before p1"),
+    ("vp1e", {"delay": 1e-9}, "p1e falls at .* not before p1"),
+    ("vp2", {"delay": -2e-9}, "p2 rises at .* not after p1"),
+    ("vp1", {"delay": 2e-9}, "p2 rises at .* not after p1"),
+    ("vp1", {"delay": 0.5e-9}, "switches .* ns into the period"),
+    ("vp2", {"fall": 0.5e-9}, "vp2 switches 50 ns into the period with edges of 0.5 and 1 ns"),
+])
+def test_clocks_out_of_order_or_off_their_phase_fail(bench, name, changes, message):
+    with pytest.raises(ClockError, match=message):
+        check_clocks(with_pulse((BENCHES / bench).read_text(), name, **changes))
+
+
+def test_residue_clock_that_overlaps_the_next_sampling_phase_fails():
+    text = with_pulse((BENCHES / "residue.sp").read_text(), "vp2", width=2e-9)
+    with pytest.raises(ClockError, match="p2 falls at 100.25 ns, not before p1 and p1e rise"):
+        check_clocks(text)
+
+
+@pytest.mark.parametrize("bench", ["step.sp", "residue.sp"])
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"^vp1e\s.*\n", "", "0 lines of vp1e"),
+    (r"^(vp2\s.*\n)", r"\1\1", "2 lines of vp2"),
+    (r"^(vp1\s.*?) \S+\)$", r"\1)", "vp1 has 6 pulse values"),
+    (r"^(vp1e\s+p1e\s+0\s+pulse\(\S+ \S+ )\S+", r"\1late", "vp1e: cannot read the value 'late'"),
+    (r"^(vp2\s+p2\s+0\s+)pulse\(0 \{vdd\}", r"\1pulse({vdd} 0", "vp2 runs from {vdd} to 0"),
+    (r"^(vp1\s+p1\s+0\s+)pulse", r"\1dc 0 pulse", "vp1 is not a pulse on p1"),
+    (r"^(vp1\s+p1\s+0\s+pulse\(.*)\)$", r"\1", "vp1 is not a pulse on p1"),
+])
+def test_missing_or_garbled_clock_fails(bench, pattern, replacement, message):
+    text = (BENCHES / bench).read_text()
+    garbled = re.sub(pattern, replacement, text, flags=re.M | re.I)
+    assert garbled != text
+    with pytest.raises(ClockError, match=re.escape(message)):
+        check_clocks(garbled)
 
 
 def test_tau_against_the_operating_point_at_ss_hot(mdac_netlist, tmp_path):

@@ -194,3 +194,42 @@ def test_command_line(tmp_path):
                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
         assert bad.returncode == 1 and bad.stderr.startswith("stage_netlist: "), (case, bad.stderr)
         assert not out.exists()
+
+
+def test_start_sets_the_inner_nodes_and_leaves_the_tied_ones_free():
+    nodes = stage_netlist.start_nodes(stage_netlist.flat_stage(HIERARCHICAL))
+    assert "xdut.xota_fb" in nodes and "xdut.ns" in nodes and nodes[-2:] == ["ibias", "vout"]
+    # sum is tied to vout through the servo, so setting both would fight
+    assert not {"xdut.sum", "xdut.sum_gates", "xdut.servo", "xdut.vdd", "vdd"} & set(nodes)
+
+
+START_ROWS = " time v(a) v(b)\n 9.0e-07 0.5 1.25\n 1.0e-06 0.5002 1.2497\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    (" time v(a) v(b)\n 1.0e-06 0.5 1.25\n", "1 rows of 3 columns"),
+    (" time v(a)\n 9.0e-07 0.5\n 1.0e-06 0.5\n", "2 rows of 2 columns"),
+    (" time v(a) v(b)\n 9.0e-07 0.5 1.25\n 1.0e-06 0.5 x\n", "cannot read"),
+    (" time v(a) v(b)\n 9.0e-07 0.5 1.25\n 1.0e-06 0.5 nan\n", "not the time and 2 finite"),
+])
+def test_missing_or_garbled_start_fails(text, message, tmp_path):
+    data = tmp_path / "start.txt"
+    if text is not None:
+        data.write_text(text)
+    with pytest.raises(stage_netlist.StageError, match=message):
+        stage_netlist.node_sets(data, ["xdut.a", "xdut.b"])
+
+
+def test_start_takes_the_last_row_and_its_drift(tmp_path):
+    data = tmp_path / "start.txt"
+    data.write_text(START_ROWS)
+    lines, drift = stage_netlist.node_sets(data, ["xdut.a", "vout"])
+    assert lines == ".nodeset v(xdut.a)=0.5002\n.nodeset v(vout)=1.2497\n"
+    assert drift == pytest.approx(3e-4)
+
+
+def test_start_refuses_a_copy_with_two_servos(tmp_path):
+    copy = f"{stage_netlist.SERVO}\n{stage_netlist.SERVO}\n"
+    with pytest.raises(stage_netlist.StageError, match="2 servos"):
+        stage_netlist.start("header.spice", "", copy, [], tmp_path, "start", "test")
