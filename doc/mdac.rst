@@ -251,18 +251,47 @@ NMOS devices from vout whose gate is driven by a device that senses their
 source, and two more AC runs give the booster's own crossover and margin with
 the stage's loop closed.
 
+The operating points of the loop and noise benches start from node sets. For
+each level the bench first runs a transient of the same circuit from rest,
+every node at 0 V and the supply ramped up over 100 ns, for 1 us, with the
+servo's inductor replaced by 100 kOhm so that the output reaches its level in
+a few R Cf. The node voltages at its end become .nodeset lines for every node
+of the stage except sum and the nodes that the servo and the probes tie to
+it, because two node sets across a source fight by their rounding error and
+stall Newton's method. From that start ngspice converges by Newton's method
+alone in about ten iterations. The loop bench prints the largest change of
+any set node over the last 100 ns of the transient (start_drift_low_mv and
+so on), which is 1.1 uV or less on the stand-in. Both benches refuse an
+operating point that ngspice reached only through its transient fallback, and
+the level check stays as it was. Without the start, the loop bench on the
+stage around the extracted OTA of commit 818a419 failed at ss_cold with
+"Transient op failed, timestep too small" and left vout at 0.94 or 1.21 V at
+other slow or cold points (DR23).
+
+The step, supply and residue decks also start from rest. Each transient
+starts with every node at 0 V (uic) and the supply ramping up over 100 ns, so
+that ngspice never solves the sampling phase as a DC problem, in which the
+reset holds the output of an open-loop OTA and which needed the transient
+fallback in three mismatch samples of the residue deck at commit 818a419.
+
 The step bench runs the conversion with Vin* = 0.6 V and vdac = 0.3 V (up to
-1.5 V) and the one with Vin* = 0.675 V and vdac = 0.8 V (down to 0.3 V). p2 is
-held for 1 us, and the settled value is read at its end. Up to 98 ns the
+1.5 V) and the one with Vin* = 0.675 V and vdac = 0.8 V (down to 0.3 V). The
+stage settles in the sampling phase for 300 ns, then p1e, p1 and p2 switch as
+in the timing table, 300 ns later than there. p2 is held for 200 ns with steps
+of at most 100 ps, and the settled value is read at its end. ``make
+step-long`` runs the long form, with p2 held for 1 us and steps of at most
+50 ps (the deck's parameters hold and largest_step). Up to 98 ns the
 transient is the clocked one, so the errors at 40 and 48 ns are those of a
 real amplification phase. The error is signed and taken against the 1.2 V
 range. tau is the time between the last crossings of 1 % and 0.1 % of the
-step divided by ln 10. The supply bench runs three clock periods with the up
-step and averages the vdd current over each phase of the third. ibias comes
+step divided by ln 10. The supply bench runs six clock periods with the up
+step and averages the vdd current over each phase of the sixth. ibias comes
 from a supply of its own and is added once.
 
-The residue bench runs 27 conversions in one transient of 2.7 us with the
-clocks of the supply bench. Its control script computes the three DAC levels
+The residue bench runs three conversions that are not read while the stage
+settles from rest, then 27 conversions in one transient of 3.0 us with the
+clocks of the supply bench and steps of at most 1 ns. ``make residue-long``
+runs it with steps of at most 100 ps (the deck's parameter largest_step). Its control script computes the three DAC levels
 from VRL = 0.3 V and VRH = 1.5 V with the equations of "A 12-bit,
 2.5-bit/Phase Column-Parallel Cyclic ADC" (Section II), which give 0.3, 0.5
 and 0.8 V. In each segment Vin* takes nine equal steps from the value whose
@@ -279,7 +308,8 @@ fitted residue against 4 Vin* - 3 Vdac at the centre of the residue range,
 0.9 V, where a gain error adds nothing. A missing, truncated or non-numeric
 file stops the post script with an error.
 
-The noise bench copies the netlist with stage_netlist.py twice. For the
+The noise bench copies the netlist with stage_netlist.py twice, and starts
+each of its operating points from node sets as the loop bench does. For the
 sampled part every drain and source on sum (the sum switch) is moved to a node
 of its own, and a 0 V source between that node and sum feeds a copy of the
 switch current into 1 uF with a noiseless leak. The voltage on it is the

@@ -58,9 +58,16 @@ The booster's own loop (vboost, the gate of M7, fb as its source, back
 through M13) must cross over well above the stage's loop, or a slow doublet
 shows in the settling. Its unity-gain frequency is about gm13 over the
 capacitance on vboost, mostly the gate of M7 (88 fF at tt). M13 and M14 are
-short (0.8 um) and wide enough for about 12 uA each at moderate inversion,
+short (0.8 um) and wide enough for about 13 uA each at moderate inversion,
 and the mirror M15 and M16 is short and narrow (2 um by 2 um), so that its
-pole at bd stays well above the crossover. The booster's gain, gm13 over
+pole at bd stays well above the crossover. M13 and M14 have four fingers, so
+that each unit of two fingers in the layout shares its drain strip, which
+halves the junction on vboost against single fingers. After extraction the
+wiring adds about 24 fF to vboost, and at 30 um in two fingers the booster
+crossed over at only 2.83 times the stage's loop at ff_hot_low with the output
+at 0.3 V. At 40 um in four fingers it is 3.06 times there and 3.06 to 3.61
+times over the nine corners and three levels, with 38.4 to 54.8 deg of its
+own margin, least at ff_cold (doc/design_review.rst, DR21). The booster's gain, gm13 over
 gds13 + gds16 from the operating point at 0.9 V, is 40.9 dB at ff_hot_low and
 42 to 43 dB at tt, ss_hot and ff_cold, set by the length of M13 and of the
 mirror. A longer input pair raises
@@ -102,34 +109,34 @@ schematic stage at tt with the output held at 0.9 V.
      - Current (uA)
    * - M1, M2
      - input pair
-     - 225.5 / 0.45
+     - 228.14 / 0.45
      - 22
-     - 66.6
+     - 67.2
    * - M3
      - tail
-     - 128.18 / 1
+     - 129.48 / 1
      - 26
-     - 133.2
+     - 134.6
    * - M4, M5
      - sinks
-     - 367.41 / 0.9
+     - 371.85 / 0.9
      - 37
-     - 131.4
+     - 132.9
    * - M6, M7
      - NMOS cascodes (M7 boosted)
-     - 124.8 / 0.45
-     - 12
-     - 64.8
+     - 126.23 / 0.45
+     - 13
+     - 65.7
    * - M8, M9
      - PMOS mirror
-     - 107.03 / 0.9
+     - 108.24 / 0.9
      - 11
-     - 64.9
+     - 65.8
    * - M10, M11
      - PMOS cascodes
-     - 85.14 / 0.9
+     - 86.13 / 0.9
      - 9
-     - 64.9
+     - 65.8
    * - M12
      - booster tail
      - 25 / 1
@@ -137,8 +144,8 @@ schematic stage at tt with the output held at 0.9 V.
      - 26.1
    * - M13, M14
      - booster input pair
-     - 30 / 0.8
-     - 2
+     - 40 / 0.8
+     - 4
      - 13.0
    * - M15, M16
      - booster mirror

@@ -46,7 +46,9 @@ from the locked one in signoff/mdac.limits.toml, naming the field.
      - 350 uA limit, 330 uA aim, ibias 10 uA
      - tail current
    * - assumptions
-     - 25 fF on sum, 0.2 fF coupling, 40 fF on vout besides the OTA's drains,
+     - 39.5 fF on sum (29.5 fF of the extracted OTA on its inverting input and
+       10 fF estimated for the route of sum), 0.2 fF coupling, 40 fF on vout
+       besides the OTA's drains,
        cascode branch at 0.55 times the tail, 15 uA of bias, 25 uA of booster
      - beta, load and current
    * - capacitors
@@ -233,6 +235,38 @@ into xschem/ota.sch in commit 862b7c5:
      - 84 / 0.9, 8
      - 85.14 / 0.9, 9
 
+The Spec then took 39.5 fF on sum in place of 25 fF: the extracted OTA alone
+carries 29.5 fF of wiring on its inverting input, and the stage's route of
+sum adds about 10 fF (the comment in specs/mdac.yaml gives the estimate).
+beta falls by about 1 %, and ``namset size mdac --write`` put the sizes below
+into xschem/ota.sch in commit fa36c70, 1.0 to 1.2 % wider than those of
+862b7c5. The booster pair was redrawn at the same time (doc/ota.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - 862b7c5 W / L (um), fingers
+     - fa36c70 W / L (um), fingers
+   * - M1, M2
+     - 225.5 / 0.45, 22
+     - 228.14 / 0.45, 22
+   * - M3
+     - 128.18 / 1, 26
+     - 129.48 / 1, 26
+   * - M4, M5
+     - 367.41 / 0.9, 37
+     - 371.85 / 0.9, 37
+   * - M6, M7
+     - 124.8 / 0.45, 12
+     - 126.23 / 0.45, 13
+   * - M8, M9
+     - 107.03 / 0.9, 11
+     - 108.24 / 0.9, 11
+   * - M10, M11
+     - 85.14 / 0.9, 9
+     - 86.13 / 0.9, 9
+
 For these sizes ``namset size mdac`` on commit 862b7c5 predicts at the worst
 corners 36.72 ns of settling at ss_hot (0.64 ns of it slewing), a phase margin of 72.8 deg at
 ff_cold with the loop crossing at 44.3 MHz, 328.2 uA at ff_hot_low, and
@@ -243,6 +277,10 @@ lead the input-referred density with 6.2 nV/rtHz each, ahead of the pair
 input-referred density at 1 MHz, ss and 85 C is 1.05 times that of a noise
 analysis of the drawn schematic OTA (tests/test_ota_model.py, commit
 862b7c5).
+
+For the sizes of commit fa36c70 it predicts 36.76 ns of settling at ss_hot,
+72.6 deg at ff_cold with the loop crossing at 44.2 MHz, 331.5 uA at
+ff_hot_low and 134.9 uV of noise at ff_hot_low, with every row met.
 
 Gain against the extracted OTA
 ------------------------------

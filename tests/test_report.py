@@ -249,7 +249,7 @@ def test_report_on_the_stand_in(capsys):
     status, out = report(STAND_IN, capsys)
     assert status == 2
     assert f"tau: tau_ns of {STAND_IN / 'spec' / 'step' / '<corner>' / 'run.log'}, on the schematic netlist" in out
-    assert "  miss: tt tau, predicted 4.262 ns, simulated 2.218 ns, +92.2 %" in out
+    assert "  miss: tt tau, predicted 4.271 ns, simulated 2.218 ns, +92.6 %" in out
 
 
 def test_report_without_misses(signoff, figures, capsys):

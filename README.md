@@ -98,7 +98,13 @@ operating-point bench of the OTA at the nine corners, which CI runs as well,
 `make offset`
 prints the hand estimate and the device split of the OTA offset, and
 `make switch-study` runs the step bench of the stage at ss_hot with other
-switch widths. The Makefile
+switch widths. `make standin` writes build/standin/mdac.spice, the stage
+schematic with the OTA as extracted for its sign-off in place of the
+schematic OTA. It is a study input until the stage is laid out, not a
+signed-off view, and `signoff sim signoff/mdac.toml BENCH --schematic
+-D stage=standin` runs any stage bench on it. The sign-off runs short forms of
+the step and residue benches, and `make step-long` and `make residue-long`
+run their long forms at tt and ss_hot (`STAGE=standin` for the stand-in). The Makefile
 exports `PDK=ihp-sg13g2` and `KLAYOUT_PATH`, and creates `$HOME/.xschem`,
 which xschem needs. CI runs `.ci/run`, which does the same on
 a clean clone and prints signoff/pending at the end.
