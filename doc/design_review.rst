@@ -3,8 +3,10 @@ Design review findings
 
 Findings DR1 to DR7 come from the design review of the MDAC plan, held against
 the requirements before any design work, DR8 to DR10 from the review of the
-landed OTA simulated in a stage of ideal capacitors and hv switches, and DR11
-to DR18 from the review of the landed solver and of the stage's noise. Each names the failing case, the
+landed OTA simulated in a stage of ideal capacitors and hv switches, DR11
+to DR18 from the review of the landed solver and of the stage's noise, and
+DR19 to DR24 from the review of the fold-node change, in which the extracted
+OTA was run inside the schematic stage. Each names the failing case, the
 change made to the plan and the test or run that covers it. A test that belongs
 to a part not yet built is named with its status, and the part stays listed in
 signoff/pending until the test runs in CI.
@@ -250,7 +252,7 @@ signoff/pending until the test runs in CI.
        defines (doc/ota.rst).
      - Operating point of every OTA node at the nine corners, and the step
        error at 40, 48 and 70 ns at ff_hot_low. The step bench gave +0.0058,
-       +0.0108 and +0.0191 % on the up step there (commit 6fcddcd), and gives
+       +0.0107 and +0.0191 % on the up step there (commit 6fcddcd), and gives
        +0.0037, +0.0000 and -0.0015 % after the change (commit 862b7c5).
        benches/operating_point.py prints every node's voltage and impedance
        and every device's VDS - vdss at 0.3, 0.9 and 1.5 V, and fails on a
@@ -269,6 +271,113 @@ signoff/pending until the test runs in CI.
        940ea7a). The loop bench measures 23.3 MHz at ss_hot on the schematic
        against Namset's 31.0 MHz. The two-pole prediction is not built.
 
+   * - DR19
+     - Current at ff_hot_low, 337.6 uA against the 350 uA of the
+       specification. Both sinks mirror the one diode M17, so its threshold
+       spread moves the 262.8 uA of sink current by about 6 uA, and 1 to 4 %
+       of parts would exceed the limit.
+     - margin at risk
+     - Confirm by simulation first, then lower the nominal current by about
+       15 uA or mirror the sinks from a larger reference.
+     - Supply bench over 40 mismatch samples at ff_hot_low, outside CI. Run
+       on the schematic with ``signoff sim ... supply --corner ff_hot_low
+       --schematic --samples 40`` (commit 7e4adda): 324.7 to 355.7 uA, mean
+       339.3 uA, sigma 7.6 uA against a nominal 340.84 uA, and 4 of 40 samples
+       above 350 uA. The finding is confirmed and worse than estimated. The
+       fix is not made (signoff/pending).
+   * - DR20
+     - vbnc is the VGS of M23 (0.8 / 0.45 um), whose threshold spread moves
+       fa and, through the booster, fb. The sinks sit 17 to 22 mV above
+       their vdss at ss_cold, ss_hot, ff_hot_low and sf_hot, so a few
+       percent of parts would have both sinks out of saturation. The
+       sign-off's mismatch samples run at tt only.
+     - margin at risk
+     - Draw M23 as a series-parallel group of four times its area, or set
+       fa from larger devices.
+     - Operating-point bench and ota_ac over 40 mismatch samples at ss_cold,
+       ss_hot and ff_hot_low, outside CI (commit 7e4adda). On the schematic
+       the least sink margin has a mean of 17.8 mV and a sigma of 9.7 mV at
+       ss_cold, and a sink falls below its vdss in 2 of 40 samples there
+       (least -4.1 mV), in 1 of 40 at ss_hot (-0.7 mV) and in none at
+       ff_hot_low (least +0.2 mV). On the extracted OTA the gain at 0.3 V
+       stays at 77.3 dB or more in every sample (86.6 dB at ss_cold, where
+       the sinks come closest), so the 66 dB row holds. The finding is
+       confirmed for the saturation margin. M23 is not redrawn
+       (signoff/pending).
+   * - DR21
+     - The extracted OTA of 818a419 puts 38.1 fF of wiring on vboost. In the
+       stage around it the booster crosses over at 2.58 to 2.83 times the
+       stage's loop, against at least 3 in the plan.
+     - medium
+     - Less wiring on vboost and, where needed, more booster gm.
+     - Loop bench on the stand-in at the nine corners, booster ratio
+       printed at every level. The booster pair moved to the source row of
+       the OTA layout next to M7, the tracks of vboost, bd and the inputs
+       were thinned, and M13 and M14 went from 30 / 0.8 um in two fingers to
+       40 / 0.8 um in four (doc/ota.rst). The wiring on vboost fell to
+       23.7 fF. On the stand-in of commit 7e4adda the ratio is 3.06 to 3.61
+       (least at ff_hot_low with the output at 0.3 V) and the booster's own
+       margin 38.4 to 54.8 deg, and on the schematic 3.46 to 4.11 in
+       ``.ci/run`` on 7e4adda. ota_gain and its stretch row, drc, lvs, pex,
+       the guard ring and every stage row on the schematic stay met there.
+       The loop bench prints booster_ratio, the least over the levels, at
+       every corner. The extracted stage waits for its layout.
+   * - DR22
+     - The extracted OTA alone puts 32.7 fF on its inverting input, 17.7 fF
+       of it to vdd, against the Spec's 25 fF for the whole summing node.
+     - minor
+     - The Spec's figure is the extracted OTA's plus an estimate for the
+       stage route, and the capacitance to vdd is cut where the layout
+       allows.
+     - The Spec's figure with its source, and beta against the loop bench
+       on the extracted stage. The thinner input tracks brought vinn to
+       29.5 fF, 14.7 fF of it to vdd (commit 7e4adda). Of that, the area
+       rule of the kit's Magic extraction for poly over active gives 9.0 fF
+       over the channel of M2 alone (102.7 um2 at 87.433 aF/um2), which the
+       device model holds already (a row of its own in signoff/pending). The Spec
+       takes 39.5 fF, the extracted 29.5 fF and 10 fF for the stage route
+       (specs/mdac.yaml), and the solver's sizes were written with it. Beta
+       on the extracted stage waits for its layout.
+   * - DR23
+     - Loop bench at ss_cold on the stage around the extracted OTA of
+       818a419. The direct operating point, gmin and source stepping fail,
+       the transient operating point fails with "timestep too small" at the
+       0.3 V level, and at other slow or cold points it leaves vout at 0.94
+       or 1.21 V.
+     - high
+     - Node sets from a settled transient of the same circuit, with the
+       level check kept.
+     - Loop bench on the stand-in at the nine corners, and tests. The loop
+       and noise benches start from a 1 us transient from rest and give its
+       end as node sets (doc/mdac.rst), and refuse an operating point found
+       only by the transient fallback. The step, supply and residue decks
+       start from rest with the supply ramped (uic). On the stand-in of
+       commit 7e4adda the loop bench converges at all nine corners with the
+       margin at 76.6 to 80.3 deg over the three levels, vout within 0.23 mV
+       of each level and a start drift of 0.1 uV or less (the sign-off's loop
+       runs of a clean clone with stage = standin). tests/test_loop.py holds a case with
+       the Newton iteration limited to 30, which converges only from the
+       start (loop and sampling state at tt and fs_cold), a case whose
+       operating point comes from the fallback, which fails, and one with
+       M1 at 70 % of its width, whose vout is 23.4 mV off 0.3 V and fails
+       the bench. The sign-off of 7e4adda has no transient-operating-point
+       note.
+   * - DR24
+     - CI time with extracted netlists. The extracted OTA has 233 finger
+       devices against 23, one step run took 267 s at tt on one core
+       against 32 s on the schematic, and one residue run several minutes.
+     - high
+     - Short forms of the stage benches for the sign-off, long forms as
+       make targets, each timed and summed before the layout lands. No row,
+       corner or sample is dropped.
+     - Per-bench one-core times on the stand-in and the two-core estimate,
+       below. The sign-off runs the step deck with p2 held for 200 ns at
+       steps of at most 100 ps and the residue deck at steps of at most
+       1 ns. ``make step-long`` (1 us at 50 ps) and ``make residue-long``
+       (100 ps) run the long forms. At tt the short and long forms agree to
+       0.0002 % in settling and 0.003 % in gain error on the stand-in, and
+       to 0.0001 % and 0.0002 % on the schematic.
+
 The same review of the landed OTA saw the sinks 16 to 36 mV short of
 saturation at the hot corners. The headroom study confirms it for M5 with the
 output at 0.3 V (17 to 35 mV) and shows that the gain holds. The OTA offset
@@ -283,4 +392,78 @@ takes about 2 minutes or less. On the schematic one such run takes 13.3 s at
 tt on one core with its post script, and the nine corners with the ten
 mismatch samples take 2 min 20 s on two cores (``signoff sim`` under taskset,
 commit 940ea7a, doc/mdac.rst). The extracted stage is not timed, because it
-has no layout yet.
+has no layout yet. The stand-in below takes its place until then.
+
+CI budget on the extracted stage
+--------------------------------
+
+The stand-in (``make standin``) is the stage schematic with the OTA as
+extracted for its sign-off in place of the schematic OTA, so that it carries
+the 233 finger devices and the wiring capacitance of the OTA layout. It is a
+study input for the benches and DR21 to DR24, not a signed-off view. Its
+cap array and switches have no wiring.
+
+Each stage bench was run alone at tt on one core (``signoff sim
+signoff/mdac.toml BENCH --schematic -D stage=standin`` under taskset, with
+other runs on the other cores), once with the benches of commit 818a419 on its
+extracted OTA and once with those of commit fa36c70 on its own. The residue
+time includes its post script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in the sign-off
+     - 818a419 (s)
+     - fa36c70 (s)
+     - What changed
+   * - loop
+     - 9
+     - 38.2
+     - 13.6
+     - start from a 1 us transient, Newton from its node sets
+   * - step
+     - 9
+     - 121.9
+     - 30.9
+     - p2 held for 200 ns at steps of at most 100 ps, not 1 us at 50 ps
+   * - residue
+     - 9 and 10 samples
+     - about 180
+     - 30.9
+     - steps of at most 1 ns, not 100 ps, and three unread conversions first
+   * - noise
+     - 9
+     - 25.4
+     - 17.0
+     - start as in the loop bench
+   * - supply
+     - 9
+     - 10.6
+     - 17.9
+     - six periods from rest, not an operating point and one period
+
+Nine corners of the five benches and the ten residue samples sum to about
+5190 s of one core before and 1300 s after, 43 and 11 minutes on two cores.
+The sign-off of the stand-in itself was then run in a clean clone of commit
+7e4adda with stage = standin and ``make standin`` after ``make all`` in
+.ci/run, on two cores (taskset -c 0,1). Its spec group, which also holds the
+OTA's ota_ac at nine corners and offset over 40 samples, took 775 s, its
+faults 294 s and the whole .ci/run 1510 s (25.2 minutes), with the lookup
+tables, 540 tests in 200 s and ``make op``. Every stage row was met on the
+stand-in there (phase margin 76.6 deg at ff_cold, settling 0.0069 % at ss_hot,
+gain error -0.0255 % at ff_hot_low, -0.0907 % in the worst mismatch sample,
+noise 138.2 uV and current 341.2 uA at ff_hot_low). The tail_quarter fault
+was not caught there, because its build rebuilds the schematic netlists only
+and the stand-in's OTA is the extracted one. On the extracted stage the
+fault's build must rebuild the layout too.
+
+The extracted stage adds to that run its own drc, lvs and pex, which take
+10.8 s together for the OTA on two cores, the faults cf_large and cs_open,
+each of which rebuilds the layout and runs the residue bench at nine corners
+(about 155 s each), the lvs entry of cs_open, and the wiring of the cap array
+and the switches. Taking 30 s for the stage's drc, lvs and pex, 15 s for the
+lvs fault, 30 s for the layout rebuild of tail_quarter and a quarter more
+for every stage bench run (230 s), the whole .ci/run on the extracted stage
+is estimated at about 2120 s, 35 minutes on two cores, against the 45 minutes
+that the budget allows. The estimate is checked when the stage is drawn.

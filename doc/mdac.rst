@@ -342,12 +342,13 @@ The sign-off runs the five benches on the schematic at all nine corners, as
 the items phase_margin/schematic, settling/schematic, gain_error/schematic,
 noise/schematic and current/schematic, and the residue bench over the ten
 mismatch samples at tt as gain_error_mismatch/schematic. The figures are from
-``.ci/run`` on a clean clone of commit 862b7c5, with the OTA after its
-fold-node change (doc/ota.rst). Every row is met. The worst figures are a
-margin of 75.6 deg at ff_cold with the output at 0.3 V, an error of
-0.0068 % at ff_capwcs at 70 ns and 0.0050 % at ff_cold at 40 ns, a gain error
-of -0.0280 % at ff_hot_low, -0.0944 % in the worst mismatch sample, a noise
-of 145.6 uV at ff_hot_low and 337.6 uA at ff_hot_low.
+``.ci/run`` on a clean clone of commit 7e4adda, with the OTA sizes that
+Namset wrote in commit fa36c70 (doc/ota.rst, doc/solver.rst). Every row is
+met. The worst figures are a margin of 75.6 deg at ff_cold with the output at
+0.3 V, an error of 0.0053 % at ss_hot at 40 ns (the largest at 48 and 70 ns
+are 0.0045 % and 0.0028 %, both at ff_cold), a gain error of -0.0271 % at
+ff_hot_low, -0.0938 % in the worst mismatch sample, a noise of 146.4 uV at
+ff_hot_low and 340.8 uA at ff_hot_low.
 
 Loop gain, with the booster's own loop broken at the gate of M7 (the ratio is
 the booster's crossover over the stage's at the same level):
@@ -363,67 +364,67 @@ the booster's crossover over the stage's at the same level):
      - Booster margin (deg)
      - vout_op off its level (mV)
    * - tt
-     - 77.9, 78.0, 77.7
-     - 37.4, 38.3, 38.5
-     - 134.8, 146.1, 149.3
-     - 3.60, 3.82, 3.87
-     - 53.1, 48.9, 47.7
+     - 77.8, 78.0, 77.7
+     - 37.8, 38.6, 38.9
+     - 141.4, 152.6, 155.7
+     - 3.75, 3.95, 4.01
+     - 48.6, 44.4, 43.3
      - 0.1
    * - ss_hot
      - 79.3, 79.4, 78.6
-     - 30.4, 31.6, 31.8
-     - 107.3, 123.4, 125.3
-     - 3.53, 3.90, 3.94
-     - 59.0, 51.8, 50.7
+     - 30.7, 31.9, 32.1
+     - 112.5, 128.4, 130.2
+     - 3.66, 4.02, 4.05
+     - 55.0, 47.8, 46.7
      - 0.2
    * - ff_cold
-     - 75.6, 75.7, 75.6
-     - 46.7, 47.4, 47.7
-     - 165.7, 173.7, 178.2
-     - 3.55, 3.67, 3.73
-     - 47.4, 45.1, 43.7
+     - 75.6, 75.7, 75.7
+     - 47.2, 47.8, 48.1
+     - 174.1, 182.1, 186.4
+     - 3.69, 3.81, 3.87
+     - 42.4, 40.1, 38.8
      - 0.0
    * - ss_cold
      - 78.2, 78.2, 77.4
-     - 40.2, 40.7, 41.0
-     - 154.0, 160.2, 162.8
-     - 3.83, 3.93, 3.97
-     - 49.6, 47.7, 46.5
+     - 40.6, 41.1, 41.4
+     - 161.6, 167.7, 170.2
+     - 3.98, 4.08, 4.11
+     - 44.9, 43.1, 41.9
      - 0.2
    * - ff_hot_low
      - 77.9, 78.0, 77.6
-     - 32.7, 34.1, 34.4
-     - 108.7, 124.8, 127.6
-     - 3.33, 3.66, 3.71
-     - 59.5, 52.5, 51.2
+     - 33.0, 34.4, 34.7
+     - 114.2, 130.2, 132.9
+     - 3.46, 3.78, 3.83
+     - 55.4, 48.2, 47.0
      - 0.2
    * - sf_hot
-     - 78.5, 78.6, 78.0
-     - 31.8, 33.1, 33.3
-     - 108.9, 125.7, 127.9
-     - 3.43, 3.79, 3.83
-     - 58.8, 51.3, 50.2
+     - 78.5, 78.6, 77.9
+     - 32.1, 33.4, 33.6
+     - 114.1, 130.8, 132.9
+     - 3.56, 3.91, 3.95
+     - 54.7, 47.2, 46.1
      - 0.2
    * - fs_cold
-     - 76.5, 76.6, 76.6
-     - 44.6, 45.3, 45.5
-     - 162.3, 170.1, 174.1
-     - 3.64, 3.75, 3.82
-     - 48.3, 46.0, 44.7
-     - 0.1
+     - 76.5, 76.7, 76.6
+     - 45.1, 45.6, 45.9
+     - 170.6, 178.2, 182.3
+     - 3.79, 3.91, 3.97
+     - 43.4, 41.2, 39.9
+     - 0.0
    * - ss_capbcs
      - 78.0, 78.1, 77.8
-     - 36.8, 37.6, 37.9
-     - 132.7, 143.9, 146.7
-     - 3.61, 3.82, 3.87
-     - 53.4, 49.2, 48.1
+     - 37.1, 38.0, 38.2
+     - 139.1, 150.2, 152.9
+     - 3.75, 3.96, 4.00
+     - 49.0, 44.8, 43.7
      - 0.1
    * - ff_capwcs
      - 77.7, 77.9, 77.7
-     - 38.0, 38.8, 39.1
-     - 136.6, 148.0, 151.6
-     - 3.60, 3.81, 3.87
-     - 52.9, 48.6, 47.4
+     - 38.4, 39.2, 39.5
+     - 143.4, 154.8, 158.2
+     - 3.74, 3.95, 4.01
+     - 48.3, 44.1, 42.8
      - 0.1
 
 Steps (the residue offset is the settled value against 1.5 V and 0.3 V):
@@ -439,68 +440,68 @@ Steps (the residue offset is the settled value against 1.5 V and 0.3 V):
      - vout and sum at the start of p2 (V)
      - Residue offset up and down (mV)
    * - tt
-     - +0.0015, +0.0020
-     - -0.0014, +0.0020
-     - -0.0018, +0.0009
-     - 1.74, 2.22
-     - 0.913, 0.806
-     - +14.2, +14.4
+     - +0.0019, +0.0017
+     - -0.0013, +0.0019
+     - -0.0018, +0.0010
+     - 1.65, 2.14
+     - 0.913, 0.807
+     - +14.3, +14.4
    * - ss_hot
-     - +0.0044, +0.0022
-     - +0.0004, +0.0016
-     - -0.0015, +0.0008
-     - 2.37, 3.33
+     - +0.0053, +0.0010
+     - +0.0007, +0.0012
+     - -0.0016, +0.0009
+     - 2.26, 3.22
      - 0.916, 0.804
      - +10.1, +10.4
    * - ff_cold
-     - +0.0007, +0.0050
-     - -0.0037, +0.0046
-     - -0.0026, +0.0016
-     - 5.25, 3.56
+     - +0.0007, +0.0048
+     - -0.0038, +0.0045
+     - -0.0028, +0.0017
+     - 5.31, 3.64
      - 0.909, 0.813
-     - +19.1, +19.3
+     - +19.2, +19.4
    * - ss_cold
-     - +0.0011, +0.0023
-     - -0.0020, +0.0019
-     - -0.0017, +0.0007
-     - 1.59, 2.25
-     - 0.912, 0.813
-     - +10.1, +10.2
+     - +0.0012, +0.0021
+     - -0.0021, +0.0019
+     - -0.0018, +0.0007
+     - 1.42, 2.18
+     - 0.913, 0.813
+     - +10.1, +10.3
    * - ff_hot_low
-     - +0.0037, +0.0012
-     - +0.0000, +0.0017
-     - -0.0015, +0.0008
-     - 1.71, 2.57
+     - +0.0044, +0.0004
+     - +0.0003, +0.0014
+     - -0.0017, +0.0009
+     - 1.62, 2.46
      - 0.914, 0.808
-     - +13.8, +14.2
+     - +13.9, +14.3
    * - sf_hot
-     - +0.0043, +0.0009
-     - +0.0003, +0.0015
-     - -0.0016, +0.0008
-     - 1.92, 2.87
-     - 0.916, 0.806
-     - +11.4, +11.7
+     - +0.0050, +0.0001
+     - +0.0005, +0.0012
+     - -0.0017, +0.0009
+     - 1.82, 2.76
+     - 0.916, 0.807
+     - +11.5, +11.8
    * - fs_cold
-     - +0.0015, +0.0038
-     - -0.0030, +0.0036
-     - -0.0024, +0.0013
-     - 4.90, 1.08
-     - 0.909, 0.809
-     - +16.7, +16.9
+     - +0.0015, +0.0037
+     - -0.0032, +0.0036
+     - -0.0025, +0.0014
+     - 5.13, 0.98
+     - 0.909, 0.810
+     - +16.8, +17.0
    * - ss_capbcs
-     - +0.0013, +0.0021
-     - -0.0014, +0.0019
-     - -0.0016, +0.0008
-     - 1.84, 2.37
+     - +0.0015, +0.0017
+     - -0.0014, +0.0018
+     - -0.0018, +0.0009
+     - 1.76, 2.29
      - 0.914, 0.805
      - +15.0, +15.2
    * - ff_capwcs
-     - -0.0031, -0.0032
-     - -0.0063, -0.0030
-     - -0.0068, -0.0040
-     - 1.68, 2.00
-     - 0.912, 0.808
-     - +13.7, +13.8
+     - +0.0023, +0.0017
+     - -0.0012, +0.0021
+     - -0.0019, +0.0011
+     - 1.53, 2.00
+     - 0.912, 0.809
+     - +13.7, +13.9
 
 Current, ibias included:
 
@@ -511,32 +512,32 @@ Current, ibias included:
      - Sampling phase (uA)
      - Amplification phase (uA)
    * - tt
-     - 317.6
-     - 331.2
+     - 320.7
+     - 334.3
    * - ss_hot
-     - 319.7
-     - 333.6
+     - 322.9
+     - 336.9
    * - ff_cold
-     - 313.7
-     - 326.4
+     - 316.6
+     - 329.3
    * - ss_cold
-     - 298.7
-     - 312.3
+     - 301.6
+     - 315.2
    * - ff_hot_low
-     - 324.4
-     - 337.6
+     - 327.6
+     - 340.8
    * - sf_hot
-     - 321.4
-     - 335.0
+     - 324.6
+     - 338.2
    * - fs_cold
-     - 311.0
-     - 324.1
+     - 314.0
+     - 327.0
    * - ss_capbcs
-     - 315.0
-     - 328.0
+     - 318.1
+     - 331.1
    * - ff_capwcs
-     - 320.5
-     - 334.8
+     - 323.6
+     - 337.9
 
 Residue, with the gain error of the segments at vdac = 0.3, 0.5 and 0.8 V,
 the offset at the residue centre and the largest error of any point against
@@ -550,41 +551,41 @@ the offset at the residue centre and the largest error of any point against
      - Offset (mV)
      - Largest error (mV)
    * - tt
-     - -0.0146, -0.0192, -0.0204
+     - -0.0138, -0.0176, -0.0198
      - +14.3
      - +14.5
    * - ss_hot
-     - -0.0227, -0.0258, -0.0267
+     - -0.0209, -0.0248, -0.0254
+     - +10.3
+     - +10.5
+   * - ff_cold
+     - -0.0114, -0.0232, -0.0222
+     - +19.3
+     - +19.6
+   * - ss_cold
+     - -0.0128, -0.0160, -0.0185
      - +10.2
      - +10.4
-   * - ff_cold
-     - -0.0157, -0.0213, -0.0220
-     - +19.3
-     - +19.5
-   * - ss_cold
-     - -0.0129, -0.0180, -0.0186
-     - +10.2
-     - +10.3
    * - ff_hot_low
-     - -0.0228, -0.0273, -0.0280
-     - +14.0
-     - +14.3
+     - -0.0210, -0.0257, -0.0271
+     - +14.1
+     - +14.4
    * - sf_hot
-     - -0.0222, -0.0259, -0.0266
-     - +11.5
-     - +11.8
+     - -0.0203, -0.0248, -0.0253
+     - +11.6
+     - +11.9
    * - fs_cold
-     - -0.0152, -0.0191, -0.0210
+     - -0.0137, -0.0217, -0.0205
      - +16.9
      - +17.1
    * - ss_capbcs
-     - -0.0159, -0.0204, -0.0211
+     - -0.0152, -0.0192, -0.0207
      - +15.1
      - +15.3
    * - ff_capwcs
-     - -0.0154, -0.0191, -0.0206
-     - +13.7
-     - +13.9
+     - -0.0137, -0.0189, -0.0194
+     - +13.8
+     - +14.0
 
 Noise, input-referred, with the amplifier part at 0.3, 0.9 and 1.5 V and at
 0.9 V the parts of the sinks (M4, M5), of the bias network (M17 to M23) and of
@@ -602,63 +603,64 @@ with the largest amplifier part of the three levels:
      - Margin (uV)
    * - tt
      - 62.7
-     - 108.0, 110.5, 111.8
-     - 78.0, 20.1, 36.0
-     - 128.2
-     - 21.8
+     - 108.8, 111.4, 112.7
+     - 78.5, 20.7, 36.5
+     - 129.0
+     - 21.0
    * - ss_hot
      - 64.3
-     - 116.0, 120.6, 122.9
-     - 85.2, 20.2, 39.9
-     - 138.7
-     - 11.3
+     - 116.5, 121.3, 123.6
+     - 85.7, 20.8, 40.1
+     - 139.4
+     - 10.6
    * - ff_cold
      - 59.7
-     - 96.6, 97.9, 98.9
-     - 68.5, 20.1, 31.9
-     - 115.5
-     - 34.5
+     - 97.5, 98.9, 99.9
+     - 69.0, 20.8, 32.6
+     - 116.4
+     - 33.6
    * - ss_cold
-     - 52.2
-     - 95.5, 96.7, 98.5
-     - 67.4, 16.6, 33.8
-     - 111.5
-     - 38.5
+     - 52.3
+     - 96.2, 97.5, 99.4
+     - 67.9, 17.3, 34.1
+     - 112.3
+     - 37.7
    * - ff_hot_low
-     - 72.8
-     - 119.5, 124.3, 126.1
-     - 88.0, 22.3, 40.4
-     - 145.6
-     - 4.4
+     - 72.9
+     - 120.3, 125.2, 127.0
+     - 88.6, 23.0, 40.8
+     - 146.4
+     - 3.6
    * - sf_hot
-     - 68.2
-     - 117.1, 122.0, 124.1
-     - 86.0, 21.4, 40.1
-     - 141.6
-     - 8.4
+     - 68.3
+     - 117.7, 122.8, 124.9
+     - 86.5, 22.1, 40.4
+     - 142.4
+     - 7.6
    * - fs_cold
      - 55.6
-     - 95.0, 96.2, 97.2
-     - 67.5, 18.4, 31.4
-     - 112.0
-     - 38.0
+     - 95.9, 97.2, 98.2
+     - 68.1, 19.1, 32.0
+     - 112.8
+     - 37.2
    * - ss_capbcs
-     - 66.5
-     - 111.2, 113.9, 115.2
-     - 80.3, 20.8, 37.7
-     - 133.0
-     - 17.0
+     - 66.6
+     - 112.0, 114.8, 116.1
+     - 80.8, 21.5, 38.2
+     - 133.9
+     - 16.1
    * - ff_capwcs
      - 59.5
-     - 105.0, 107.5, 108.7
-     - 75.9, 19.5, 34.4
-     - 123.9
-     - 26.1
+     - 105.8, 108.4, 109.6
+     - 76.4, 20.1, 35.0
+     - 124.7
+     - 25.3
 
-The fold-node change took the hot corners from 198 to 204 uV to 139 to
-146 uV. The amplifier part of each device group at 0.9 V, before (``signoff
-sim signoff/mdac.toml noise --schematic --corner ss_hot,ff_hot_low`` on commit
-bcc633e) and after, in uV:
+The hot corners gave 198 to 204 uV before the fold-node change and give 139
+to 146 uV in this run. The amplifier part of each device group at 0.9 V,
+before (``signoff sim signoff/mdac.toml noise --schematic --corner
+ss_hot,ff_hot_low`` on commit bcc633e) and after (``.ci/run`` on commit
+7e4adda), in uV:
 
 .. list-table::
    :header-rows: 1
@@ -688,17 +690,17 @@ bcc633e) and after, in uV:
      - 190.5
      - 203.8
    * - ss_hot, after
-     - 51.8
+     - 52.0
      - 8.0
-     - 85.2
-     - 13.7
+     - 85.7
+     - 14.2
      - 43.8
      - 11.0
-     - 39.9
-     - 20.2
+     - 40.1
+     - 20.8
      - 17.7
-     - 120.6
-     - 138.7
+     - 121.3
+     - 139.4
    * - ff_hot_low, before
      - 47.3
      - 7.6
@@ -712,62 +714,57 @@ bcc633e) and after, in uV:
      - 183.6
      - 200.3
    * - ff_hot_low, after
-     - 53.5
+     - 53.8
      - 8.7
-     - 88.0
-     - 14.0
-     - 45.0
+     - 88.6
+     - 14.6
+     - 45.1
      - 11.3
-     - 40.4
-     - 22.3
-     - 16.7
-     - 124.3
-     - 145.6
+     - 40.8
+     - 23.0
+     - 16.8
+     - 125.2
+     - 146.4
 
 Before the change the booster held fb at vref, which only the replica set, so
 the noise of the bias lines and of the replica reached vout through the
 conductance of M5 at fb with nothing to cancel it. With fb held at fa, that
 noise moves both fold nodes and cancels through the mirror, and the bias group
-falls from 125 to 20 uV. The booster's own noise now appears between fb and fa
-and halves with its larger input pair. The sinks gain 10 % because the fold
-nodes sit higher and the sinks carry more current, and they are now the
-largest part. The sampled part, 52 to 73 uV, is unchanged.
+falls from 125 and 127 uV to 21 and 23 uV. The booster's own noise now appears
+between fb and fa and halves with its larger input pair. The sinks gain 12 to
+17 % because the fold nodes sit higher and the sinks carry more current, and
+they are now the largest part. The sampled part, 52 to 73 uV, is unchanged.
 
 The gain error stays under 0.03 % at every corner, well inside 0.5 %. The
-OTA's gain of 79.1 dB or more with beta near 0.21 bounds the static error
+OTA's gain of 79.5 dB or more with beta near 0.21 bounds the static error
 1/(A beta) near 0.05 %, and the units of Cs and Cf are alike. The offset of
 +10 to +19 mV is the charge of the sum switch and the OTA's own offset, as in
 the step bench. Over the ten mismatch samples at tt the gain error runs from
--0.0944 to +0.0235 %. In three of the ten mismatch samples (1, 8 and 10)
-ngspice reached the residue deck's first operating point only through its
-transient fallback after gmin and source stepping failed, which the sign-off
-notes. The conversions of those samples give gain errors and offsets among
-the others'. A plain operating point of sample 1 in the state of the sampling
-phase (vin 0.6 V, vdac 0.3 V) converges directly, with fa at 0.146 V and fb
-at 0.150 V. The earlier OTA needed no fallback in the same eleven runs at tt
-(commit bcc633e).
+-0.0938 % (sample 1) to +0.0240 % (sample 3). Every one of the 19 residue
+transients starts from rest, and each log shows the operating point skipped
+by uic, so none of them needed the transient fallback.
 
-The step errors are a tenth of the 0.05 % budget or less at every corner. At
-ss_hot the up step is +0.0044, +0.0004 and -0.0015 % off at 40, 48 and 70 ns,
-against +0.0278, +0.0186 and +0.0182 % before the change, and at ff_hot_low
-+0.0037, 0.0000 and -0.0015 % against +0.0058, +0.0108 and +0.0191 %. The
-slow tail that the replica node rd and the bias lines left is gone at the hot
-corners. At ff_capwcs the output sits 0.003 to 0.007 % below its final value
-from 40 to 70 ns and creeps up over the rest of the 1 us phase, and at ff_cold
-and fs_cold the up step undershoots
-by 0.003 to 0.004 % near 48 ns, which stretches its tau (5.25 and 4.90 ns)
+The step errors are 0.0053 % or less at every corner, about a ninth of the
+0.05 % budget. At ss_hot the up step is +0.0053, +0.0007 and -0.0016 % off at
+40, 48 and 70 ns, against +0.0278, +0.0186 and +0.0182 % before the fold-node
+change (``.ci/run`` on commit 6fcddcd, with p2 held for 1 us), and at
+ff_hot_low +0.0044, +0.0003 and -0.0017 % against +0.0058, +0.0107 and
++0.0191 %. The slow tail that the replica node rd and the bias lines left is
+gone at the hot corners. At ff_cold and fs_cold the up step undershoots by
+0.003 to 0.004 % near 48 ns, which stretches its tau (5.31 and 5.13 ns)
 because tau is read between the last crossings of 1 % and 0.1 %.
 
 The tail_quarter fault (tests/faults/tail_quarter.patch, M3 at a quarter of
-its width) is caught by settling/schematic in the same run, with 4.61 % at
-ss_hot and more than 0.58 % at every corner.
+its width) is caught by settling/schematic in the same run, with 4.45 % at
+ss_hot and more than 0.54 % at every corner.
 
 Checks of the benches
 ---------------------
 
 The figures of this section are printed by the tests named when pytest runs
 with -s. They were read from such a run of those tests on the working tree of
-commit 862b7c5, which CI ran above.
+commit 862b7c5, before the OTA was resized in commit fa36c70, and were not
+read again for the present sizes.
 
 Margin against a small step (tests/test_loop.py, tt, output at 0.9 V). A
 step of 10 mV on vdac in the loop bench's configuration overshoots by

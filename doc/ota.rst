@@ -208,20 +208,20 @@ The ring around ota_pair is checked by the project's own rule,
 layout/check_guard_ring.py, which ``make`` runs on every built OTA. It fails
 unless the n-tap active around the pair is closed, encloses every gate of the
 pair, lies in NWell outside pSD, and carries contacts under Metal1 along each
-side with no run longer than 1 um without one. The ring built from the sizes
-of commit 862b7c5 is 78.28 um by 15.69 um with 690 contacts on each long side
-and 120 on each short one. The
-sign-off's guard_ring fault deletes the ring from the generator and must make
-the rule fail.
+side with no run longer than 1 um without one. The ring that ``.ci/run``
+built on a clean clone of commit 7e4adda is 78.28 um by 15.43 um with 690
+contacts on each long side and 117 on each short one. The sign-off's
+guard_ring fault deletes the ring from the generator and must make the rule
+fail.
 
 Results
 -------
 
 The figures below are from the CI job (``.ci/run`` on a clean clone of commit
-862b7c5, with the sizes that Namset wrote), in which ``signoff run
-signoff/mdac.toml`` ran the ota_ac bench on the extracted OTA. Each corner's
-run.log holds the gain with the output held at each level, and ``namset gains``
-prints them beside Namset's prediction (doc/solver.rst).
+7e4adda, with the sizes that Namset wrote in commit fa36c70), in which
+``signoff run signoff/mdac.toml`` ran the ota_ac bench on the extracted OTA.
+Each corner's run.log holds the gain with the output held at each level, and
+``namset gains`` prints them beside Namset's prediction (doc/solver.rst).
 
 .. list-table::
    :header-rows: 1
@@ -231,64 +231,68 @@ prints them beside Namset's prediction (doc/solver.rst).
      - Gain at 0.9 V (dB)
      - Gain at 1.5 V (dB)
    * - tt
-     - 83.0
+     - 83.3
+     - 91.0
+     - 90.7
+   * - ss_hot
+     - 79.5
+     - 86.5
+     - 85.5
+   * - ff_cold
+     - 81.7
+     - 94.2
+     - 95.4
+   * - ss_cold
+     - 89.0
+     - 91.9
+     - 91.4
+   * - ff_hot_low
+     - 79.6
+     - 86.8
+     - 85.9
+   * - sf_hot
+     - 79.5
+     - 86.8
+     - 85.9
+   * - fs_cold
+     - 81.3
+     - 93.8
+     - 95.0
+   * - ss_capbcs
+     - 83.1
      - 90.8
      - 90.4
-   * - ss_hot
-     - 79.1
-     - 86.3
-     - 85.4
-   * - ff_cold
-     - 81.6
-     - 93.9
-     - 95.0
-   * - ss_cold
-     - 88.6
-     - 91.6
-     - 91.1
-   * - ff_hot_low
-     - 79.2
-     - 86.6
-     - 85.7
-   * - sf_hot
-     - 79.1
-     - 86.6
-     - 85.7
-   * - fs_cold
-     - 81.2
-     - 93.5
-     - 94.6
-   * - ss_capbcs
-     - 82.8
-     - 90.6
-     - 90.2
    * - ff_capwcs
-     - 83.1
-     - 90.9
-     - 90.6
+     - 83.4
+     - 91.2
+     - 90.8
 
 ota_gain is the least of the three, which falls at 0.3 V at every corner, and
-is 79.09 dB at sf_hot in the worst case, against 66 dB and the stretch bar of
-78 dB. The same run reports a cell of 80.88 um by 86.94 um (7032 um2) with
-769.5 fF of extracted wiring capacitance, clean in the kit's DRC deck and
+is 79.51 dB at sf_hot in the worst case, against 66 dB and the stretch bar of
+78 dB. The same run reports a cell of 80.88 um by 85.16 um (6888 um2) with
+658.4 fF of extracted wiring capacitance, clean in the kit's DRC deck and
 matched in LVS (23 devices), and the stretch row offset on the extracted cell
-at tt over 40 mismatch samples at -4.57 to +4.31 mV at 3 sigma (mean
--0.13 mV, sigma 1.48 mV) against the 6 mV stretch bar, which is met. Before
-the fold-node change the same rows gave 79.66 dB at ss_hot, 7083 um2 and
--7.06 to +7.00 mV (``.ci/run`` on commit bc97fa1). The replica's sink M26 and
-the vbp branch that fed it were among the largest parts of that offset
+at tt over 40 mismatch samples at -4.74 to +4.27 mV at 3 sigma (mean
+-0.24 mV, sigma 1.50 mV) against the 6 mV stretch bar, which is met. With
+the sizes and layout of commit 862b7c5 the same rows gave 79.09 dB at sf_hot,
+7032 um2 with 769.5 fF of wiring and -4.57 to +4.31 mV (``.ci/run`` on that
+commit). Before the fold-node change they gave 79.66 dB at ss_hot, 7083 um2
+and -7.06 to +7.00 mV (``.ci/run`` on commit bc97fa1). The replica's sink M26
+and the vbp branch that fed it were among the largest parts of that offset
 (doc/ota_offset.rst, which splits the OTA before the change).
 
 Every node has a defined DC level and every device but M7 at 0.3 V sits above
 its saturation voltage at the nine corners (doc/ota_operating_point.rst). At
 0.3 V the boosted cascode M7 is 18 to 21 mV below its saturation voltage at
 ss_hot, sf_hot and ff_hot_low, and the booster keeps the gain there at
-79.1 dB or more.
+79.5 dB or more.
 
 The booster's loop, broken at the gate of M7 by the loop bench of the stage,
-crosses over at 3.33 to 3.97 times the stage's loop at every corner and level,
-with 43.7 to 59.5 deg of its own margin (doc/mdac.rst). The least ratio is at
+crosses over at 3.46 to 4.11 times the stage's loop at every corner and level,
+with 38.8 to 55.4 deg of its own margin (doc/mdac.rst). The least ratio is at
 ff_hot_low with the output at 0.3 V, and the least margin at ff_cold with the
-output at 1.5 V. At tt the crossover is 0.60 of gm13 over the 92 fF on vboost.
-Before the change the ratio was 1.10 to 1.30 (the same bench on commit
-bcc633e).
+output at 1.5 V. With the booster pair of commit 862b7c5 (30 / 0.8 um in two
+fingers) the crossover at tt was 0.60 of gm13 over the 92 fF on vboost
+(tests/test_loop.py on that commit), which was not read again for the present
+pair. Before the fold-node change the ratio was 1.10 to 1.30 (the same bench
+on commit bcc633e).

@@ -29,7 +29,8 @@ Results
 After the fold-node change, ``make headroom`` on the working tree of commit
 862b7c5 gave the figures below. The schematic and the extracted cell agree to
 within 0.01 mV and 0.005 dB, and the table gives the extracted cell's figures.
-VDS, saturation voltage and margin are in mV.
+VDS, saturation voltage and margin are in mV. CI does not run the study, and
+it was not run again on the sizes that Namset wrote in commit fa36c70.
 
 .. list-table::
    :header-rows: 1

@@ -66,7 +66,7 @@ Results
 -------
 
 The figures are from ``make op`` in ``.ci/run`` on a clean clone of commit
-862b7c5, on the schematic. Margins are VDS less vdss in mV, least over the
+7e4adda, on the schematic. Margins are VDS less vdss in mV, least over the
 devices that are held to vdss, with the device in parentheses. The M7 column
 is the excused margin of the boosted cascode at 0.3 V. The node impedance of
 vbpc does not depend on the output level.
@@ -81,64 +81,64 @@ vbpc does not depend on the output level.
      - M7 at 0.3 V
      - Largest node impedance (kohm)
    * - tt
-     - 30.50 (M4)
-     - 30.50 (M4)
-     - 30.49 (M4)
-     - +13.02
+     - 30.80 (M4)
+     - 30.79 (M4)
+     - 30.78 (M4)
+     - +12.97
      - 49.69 (vbpc)
    * - ss_hot
-     - 19.93 (M4)
-     - 19.92 (M4)
-     - 19.92 (M4)
-     - -19.45
+     - 20.16 (M4)
+     - 20.15 (M4)
+     - 20.14 (M4)
+     - -19.43
      - 59.28 (vbpc)
    * - ff_cold
-     - 39.05 (M4)
-     - 39.04 (M4)
-     - 39.04 (M4)
-     - +51.57
+     - 39.40 (M4)
+     - 39.39 (M4)
+     - 39.39 (M4)
+     - +51.48
      - 40.05 (vbpc)
    * - ss_cold
-     - 17.10 (M4)
-     - 17.10 (M4)
-     - 17.09 (M4)
-     - +70.36
+     - 17.45 (M4)
+     - 17.45 (M4)
+     - 17.44 (M4)
+     - +70.28
      - 45.08 (vbpc)
    * - ff_hot_low
-     - 21.00 (M4)
-     - 20.99 (M4)
-     - 20.98 (M4)
-     - -18.11
+     - 21.24 (M4)
+     - 21.23 (M4)
+     - 21.22 (M4)
+     - -18.09
      - 55.40 (vbpc)
    * - sf_hot
-     - 22.00 (M4)
-     - 21.99 (M4)
-     - 21.98 (M4)
-     - -21.18
+     - 22.22 (M4)
+     - 22.22 (M4)
+     - 22.21 (M4)
+     - -21.14
      - 56.63 (vbpc)
    * - fs_cold
-     - 36.29 (M4)
-     - 36.28 (M4)
-     - 36.28 (M4)
-     - +53.67
+     - 36.65 (M4)
+     - 36.64 (M4)
+     - 36.63 (M4)
+     - +53.57
      - 42.11 (vbpc)
    * - ss_capbcs
-     - 29.84 (M4)
-     - 29.83 (M4)
-     - 29.82 (M4)
-     - +12.56
+     - 30.12 (M4)
+     - 30.11 (M4)
+     - 30.11 (M4)
+     - +12.50
      - 51.52 (vbpc)
    * - ff_capwcs
-     - 31.48 (M4)
-     - 31.48 (M4)
-     - 31.47 (M4)
-     - +13.17
+     - 31.78 (M4)
+     - 31.78 (M4)
+     - 31.77 (M4)
+     - +13.12
      - 47.97 (vbpc)
 
-Every check passes at every corner. The least margin is 17.09 mV (M4, ss_cold),
+Every check passes at every corner. The least margin is 17.44 mV (M4, ss_cold),
 set by the mirror-side sink, whose drain fa the diode M23 places just above the
-sinks' saturation voltage. fa lies between 0.12 and 0.17 V over the corners,
-and fb sits 1.6 to 2.8 mV above it at every level. The next nodes after vbpc are
+sinks' saturation voltage. fa lies between 0.125 and 0.171 V over the corners,
+and fb sits 1.5 to 2.6 mV above it at every level. The next nodes after vbpc are
 the diodes vbp (21 to 32 kohm) and vbnc (15 to 26 kohm).
 
 The table below gives rd of the earlier OTA, from the same bench on that OTA's

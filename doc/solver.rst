@@ -287,29 +287,29 @@ Gain against the extracted OTA
 
 ``namset gains`` prints Namset's DC gain beside the ota_ac bench of a sign-off
 run. The printout below is from ``.ci/run`` on a clean clone of commit
-862b7c5, on the extracted OTA with the sizes above.
+7e4adda, on the extracted OTA with the sizes above.
 
 ::
 
     predicted (Namset) and simulated (build/signoff/mdac/spec/ota_ac) OTA DC gain, dB
     corner        0.3 V pred     sim   diff  0.9 V pred     sim   diff  1.5 V pred     sim   diff
-    tt                  85.1    83.0   +2.1        90.8    90.8   +0.0        90.3    90.4   -0.1
-    ss_hot              79.1    79.1   -0.1        86.2    86.3   -0.2        85.1    85.4   -0.3
-    ff_cold             90.8    81.6   +9.3        95.5    93.9   +1.6        95.4    95.0   +0.4
-    ss_cold             89.6    88.6   +1.0        92.0    91.6   +0.4        91.4    91.1   +0.3
-    ff_hot_low          78.7    79.2   -0.4        85.7    86.6   -0.9        84.6    85.7   -1.1
-    sf_hot              78.7    79.1   -0.4        85.8    86.6   -0.8        84.8    85.7   -1.0
-    fs_cold             90.8    81.2   +9.5        95.2    93.5   +1.7        95.1    94.6   +0.5
-    ss_capbcs           85.0    82.8   +2.2        90.7    90.6   +0.2        90.2    90.2   +0.0
-    ff_capwcs           85.0    83.1   +1.9        90.8    90.9   -0.1        90.3    90.6   -0.3
-    largest difference +9.5 dB at fs_cold, 0.3 V; 2 of 27 beyond 3 dB
-      miss: ff_cold at 0.3 V, predicted 90.8 dB, simulated 81.6 dB
-      miss: fs_cold at 0.3 V, predicted 90.8 dB, simulated 81.2 dB
+    tt                  85.4    83.3   +2.1        91.0    91.0   -0.1        90.4    90.7   -0.2
+    ss_hot              79.4    79.5   -0.1        86.3    86.5   -0.2        85.2    85.5   -0.3
+    ff_cold             91.2    81.7   +9.6        95.7    94.2   +1.5        95.6    95.4   +0.3
+    ss_cold             89.9    89.0   +0.9        92.2    91.9   +0.3        91.6    91.4   +0.1
+    ff_hot_low          79.1    79.6   -0.5        85.8    86.8   -1.0        84.7    85.9   -1.2
+    sf_hot              79.1    79.5   -0.4        85.9    86.8   -0.9        84.8    85.9   -1.0
+    fs_cold             91.1    81.3   +9.8        95.5    93.8   +1.6        95.3    95.0   +0.4
+    ss_capbcs           85.4    83.1   +2.3        90.9    90.8   +0.1        90.4    90.4   -0.1
+    ff_capwcs           85.3    83.4   +1.9        91.0    91.2   -0.2        90.4    90.8   -0.4
+    largest difference +9.8 dB at fs_cold, 0.3 V; 2 of 27 beyond 3 dB
+      miss: ff_cold at 0.3 V, predicted 91.2 dB, simulated 81.7 dB
+      miss: fs_cold at 0.3 V, predicted 91.1 dB, simulated 81.3 dB
 
 At 0.3 V and 85 C, the case that the design review asked about, the prediction
-lies within 0.4 dB at ss_hot, ff_hot_low and sf_hot, and every figure at 0.9
-and 1.5 V within 1.7 dB. Two of the 27 values miss the 3 dB aim, at 0.3 V at
-ff_cold and fs_cold, where Namset is 9.3 and 9.5 dB high. Before the
+lies within 0.5 dB at ss_hot, ff_hot_low and sf_hot, and every figure at 0.9
+and 1.5 V within 1.6 dB. Two of the 27 values miss the 3 dB aim, at 0.3 V at
+ff_cold and fs_cold, where Namset is 9.6 and 9.8 dB high. Before the
 fold-node change (``.ci/run`` on commit bc97fa1, with the replica) six missed,
 the same two by 10.8 and 11.1 dB. A direct simulation of the schematic OTA at
 tt with vout at 0.9 V (commit 862b7c5) puts fa at 159 mV and fb at 161 mV
@@ -329,7 +329,7 @@ at each corner. The report names the netlist that gave each kind. The aims
 are 30 % for tau and noise and 3 dB for the gain, and the command exits with 2
 when any figure lies beyond its aim, 1 when a file is missing or garbled. CI
 runs it after the sign-off. The printout below is from ``.ci/run`` on a clean
-clone of commit 862b7c5.
+clone of commit 7e4adda.
 
 ::
 
@@ -339,40 +339,40 @@ clone of commit 862b7c5.
     noise: noise rows of build/signoff/mdac/spec/values.csv, on the schematic netlist
 
     corner         tau ns     sim  diff %   gain dB    sim   diff   noise uV     sim  diff %
-    tt              4.262   2.217   +92.3      85.1   83.0   +2.1      116.9   128.2    -8.8
-    ss_hot          5.128   3.330   +54.0      79.1   79.1   -0.1      126.9   138.7    -8.5
-    ff_cold         3.593   5.253   -31.6      90.8   81.6   +9.3      105.3   115.5    -8.8
-    ss_cold         4.022   2.248   +78.9      89.6   88.6   +1.0      100.7   111.5    -9.7
-    ff_hot_low      4.780   2.569   +86.1      78.7   79.2   -0.4      134.2   145.6    -7.8
-    sf_hot          4.915   2.870   +71.3      78.7   79.1   -0.4      129.8   141.6    -8.4
-    fs_cold         3.717   4.902   -24.2      90.8   81.2   +9.5      102.1   112.0    -8.8
-    ss_capbcs       4.340   2.367   +83.4      85.0   82.8   +2.2      121.6   133.0    -8.6
-    ff_capwcs       4.209   2.000  +110.4      85.0   83.1   +1.9      112.9   123.9    -8.9
+    tt              4.271   2.145   +99.2      85.4   83.3   +2.1      117.4   129.0    -9.0
+    ss_hot          5.135   3.217   +59.6      79.4   79.5   -0.1      127.4   139.4    -8.6
+    ff_cold         3.604   5.311   -32.1      91.2   81.7   +9.6      105.8   116.4    -9.1
+    ss_cold         4.027   2.178   +84.9      89.9   89.0   +0.9      101.1   112.3    -9.9
+    ff_hot_low      4.795   2.463   +94.7      79.1   79.6   -0.5      134.9   146.4    -7.9
+    sf_hot          4.926   2.763   +78.3      79.1   79.5   -0.4      130.3   142.4    -8.5
+    fs_cold         3.724   5.135   -27.5      91.1   81.3   +9.8      102.6   112.8    -9.1
+    ss_capbcs       4.354   2.288   +90.3      85.4   83.1   +2.3      122.1   133.9    -8.7
+    ff_capwcs       4.215   1.998  +111.0      85.3   83.4   +1.9      113.3   124.7    -9.1
 
-    largest tau difference +110.4 % at ff_capwcs, aim 30 %
-    largest gain difference +9.5 dB at fs_cold, aim 3 dB
-    largest noise difference -9.7 % at ss_cold, aim 30 %
-      miss: tt tau, predicted 4.262 ns, simulated 2.217 ns, +92.3 %
-      miss: ss_hot tau, predicted 5.128 ns, simulated 3.330 ns, +54.0 %
-      miss: ff_cold tau, predicted 3.593 ns, simulated 5.253 ns, -31.6 %
-      miss: ff_cold gain, predicted 90.8 dB, simulated 81.6 dB, +9.3 dB
-      miss: ss_cold tau, predicted 4.022 ns, simulated 2.248 ns, +78.9 %
-      miss: ff_hot_low tau, predicted 4.780 ns, simulated 2.569 ns, +86.1 %
-      miss: sf_hot tau, predicted 4.915 ns, simulated 2.870 ns, +71.3 %
-      miss: fs_cold gain, predicted 90.8 dB, simulated 81.2 dB, +9.5 dB
-      miss: ss_capbcs tau, predicted 4.340 ns, simulated 2.367 ns, +83.4 %
-      miss: ff_capwcs tau, predicted 4.209 ns, simulated 2.000 ns, +110.4 %
+    largest tau difference +111.0 % at ff_capwcs, aim 30 %
+    largest gain difference +9.8 dB at fs_cold, aim 3 dB
+    largest noise difference -9.9 % at ss_cold, aim 30 %
+      miss: tt tau, predicted 4.271 ns, simulated 2.145 ns, +99.2 %
+      miss: ss_hot tau, predicted 5.135 ns, simulated 3.217 ns, +59.6 %
+      miss: ff_cold tau, predicted 3.604 ns, simulated 5.311 ns, -32.1 %
+      miss: ff_cold gain, predicted 91.2 dB, simulated 81.7 dB, +9.6 dB
+      miss: ss_cold tau, predicted 4.027 ns, simulated 2.178 ns, +84.9 %
+      miss: ff_hot_low tau, predicted 4.795 ns, simulated 2.463 ns, +94.7 %
+      miss: sf_hot tau, predicted 4.926 ns, simulated 2.763 ns, +78.3 %
+      miss: fs_cold gain, predicted 91.1 dB, simulated 81.3 dB, +9.8 dB
+      miss: ss_capbcs tau, predicted 4.354 ns, simulated 2.288 ns, +90.3 %
+      miss: ff_capwcs tau, predicted 4.215 ns, simulated 1.998 ns, +111.0 %
     10 of 27 beyond their aim
 
     amplifier noise at ff_hot_low, input-referred, vout 0.9 V (simulated: build/signoff/mdac/spec/noise/ff_hot_low/command.log)
                                     Namset  simulated
-    amplifier part uV                112.8      124.3
-    share of M4 and M5 %              54.9       50.2
+    amplifier part uV                113.3      125.2
+    share of M4 and M5 %              55.0       50.1
     Namset's share is of the thermal densities, the simulated one of the integrated noise.
 
-Namset's tau is the single-pole figure, 0.68 to 2.10 times the step bench's
+Namset's tau is the single-pole figure, 0.68 to 2.11 times the step bench's
 (DR18), and stands in signoff/pending with the two gain misses. Its noise lies
-7.8 to 9.7 % below the bench at every corner, within the 30 % aim. Before the
+7.9 to 9.9 % below the bench at every corner, within the 30 % aim. Before the
 fold-node change (``.ci/run`` on commit 940ea7a) it was 2.4 to 3.7 times the
 bench's, because the replica and bias terms that led it were integrated flat
 from their 1 MHz densities over the closed-loop band, while their noise falls
