@@ -1,7 +1,7 @@
 import os
 import sys
 from collections import namedtuple
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -19,16 +19,17 @@ LAYERS = {
     "MIM": (36, 0), "Vmim": (129, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2),
 }
 SIDES = ("left", "right", "top", "bottom")
-OPPOSITE = {"left": "right", "right": "left", "top": "bottom", "bottom": "top"}
 
 # sizes in nm, from the SG13G2 layout rules
 RIM = 600             # Metal5 beyond MIM, as the PCell draws it (MIM.c)
-NARROW = 600          # Metal5 plate to plate
+NARROW = 600          # Metal5 plate to plate, the wide-metal space of Mn.f
 TM1_WIDTH = 1640      # TM1.a
 TM1_SPACE = 1640      # TM1.b
 TIE_WIDTH = 2520      # two TopVia1 with their TopMetal1 enclosure
 TOPVIA = dict(size=420, space=420)
 VIA4 = dict(size=190, space=220, columns=2, rows=4)
+VIA4_EXTENT = (VIA4["columns"] * VIA4["size"] + (VIA4["columns"] - 1) * VIA4["space"],
+               VIA4["rows"] * VIA4["size"] + (VIA4["rows"] - 1) * VIA4["space"])
 TRACK = 1000          # Metal4 from a unit to its bar
 TRACK_OFFSET = 1000   # nf and ns tracks either side of a column's middle
 BAR = 2000            # Metal4 bars, trunks and exits
@@ -143,7 +144,6 @@ class Array:
     outline: object
     pitch_x: tuple
     pitch_y: int
-    units: dict = field(default_factory=dict)
 
 
 def build(layout, width_nm, length_nm, order, nf_side="bottom", sum_side="left"):
@@ -158,7 +158,6 @@ def build(layout, width_nm, length_nm, order, nf_side="bottom", sum_side="left")
     # drawn with nf at the bottom and mirrored afterwards
     flip = nf_side == "top"
     rows = list(reversed(order)) if flip else list(order)
-    far = sum_side == OPPOSITE[nf_side]
     ns_right = sum_side != "right"
 
     class Sheet(draw.Canvas):
@@ -197,8 +196,8 @@ def build(layout, width_nm, length_nm, order, nf_side="bottom", sum_side="left")
     def middle(row, column):
         return moved(mim, row, column).center()
 
-    for row, line in enumerate(rows):
-        for column, letter in enumerate(line):
+    for row in range(total_rows):
+        for column in range(total_columns):
             sheet.place(unit, *origin(row, column))
 
     # sum: one tap from each plate to the bus beside it, the buses joined above the ring
@@ -313,18 +312,8 @@ def build(layout, width_nm, length_nm, order, nf_side="bottom", sum_side="left")
     flip_trans = pya.Trans(pya.Trans.M0) if flip else pya.Trans()
     for net in ports:
         ports[net] = [(layer, box.transformed(flip_trans).transformed(shift)) for layer, box in ports[net]]
-    outline = cell.bbox()
-    units = {}
-    for row, line in enumerate(rows):
-        for column, letter in enumerate(line):
-            centre = shift * flip_trans * middle(row, column)
-            units[(centre.x, centre.y)] = letter
     pitches = sorted({plate.width() + gap for gap in gaps})
-    return Array(cell, ports, outline, tuple(pitches), pitch_y, units)
-
-
-VIA4_EXTENT = (VIA4["columns"] * VIA4["size"] + (VIA4["columns"] - 1) * VIA4["space"],
-               VIA4["rows"] * VIA4["size"] + (VIA4["rows"] - 1) * VIA4["space"])
+    return Array(cell, ports, cell.bbox(), tuple(pitches), pitch_y)
 
 
 def draw_via4(sheet, x, y):

@@ -1,3 +1,4 @@
+import json
 import os
 import random
 import re
@@ -317,3 +318,34 @@ def test_fault_patch(environment, mdac_netlist, tmp_path, fault, message):
     assert run.returncode == 0 and not re.search(r"fuzz|offset", run.stdout), run.stdout + run.stderr
     gds, _ = generate(tree, environment, mdac_netlist)
     fails(gds, mdac_netlist, message)
+
+
+# a port at a corner touches two sides
+def sides_of(box, outline):
+    left, bottom, right, top = outline
+    return {side for side, touches in (("left", box[0] == left), ("right", box[2] == right),
+                                       ("bottom", box[1] == bottom), ("top", box[3] == top)) if touches}
+
+
+def test_ports_lie_on_the_outline_over_their_nets(environment, tmp_path):
+    command = ["klayout", "-zz", "-rd", f"root={ROOT}", "-rd", f"out={tmp_path}", "-r", str(CASES / "ports.py")]
+    run = subprocess.run(command, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stdout + run.stderr
+    cases = json.loads((tmp_path / "ports.json").read_text())
+    assert len(cases) == 5
+    for case in cases:
+        assert case["outline"][:2] == [0, 0]
+        ports = case["ports"]
+        assert {net: [layer for layer, _ in places] for net, places in ports.items()} == {
+            "sum": ["TopMetal1"], "ns": ["Metal4"], "nf": ["Metal4"], "vss": ["Metal5"] * 3}
+        assert case["sum_side"] in sides_of(ports["sum"][0][1], case["outline"])
+        assert sides_of(ports["nf"][0][1], case["outline"]) == {case["nf_side"]}
+        assert sides_of(ports["ns"][0][1], case["outline"]) == {case["nf_side"]}
+        assert [sides_of(box, case["outline"]) for _, box in ports["vss"]] == [{"left"}, {"right"}, {case["nf_side"]}]
+        l2n, _ = check_array.extract(check_array.read(case["gds"]))
+        layers = {name: l2n.layer_by_name(name) for name in ("TopMetal1", "Metal5", "Metal4")}
+        for net, places in ports.items():
+            for layer, box in places:
+                found = l2n.probe_net(layers[layer], check_array.db.Point((box[0] + box[2]) // 2,
+                                                                          (box[1] + box[3]) // 2))
+                assert found is not None and found.name == net, (case["sum_side"], net, layer, box)
