@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 
 CELLS := ota mdac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS := build/gds/ota.gds
+LAYOUTS := build/gds/ota.gds build/gds/mdac.gds
 
 .PHONY: all netlists layouts check-ring standin setup test signoff pending tables size gains report studies headroom op offset switch-study step-long residue-long clean
 
@@ -34,6 +34,11 @@ $(HOME)/.xschem:
 build/gds/ota.gds: build/xschem/ota.spice $(wildcard layout/*.py)
 	mkdir -p build/gds
 	klayout -zz -r layout/ota.py
+	test -s $@
+
+build/gds/mdac.gds: build/xschem/mdac.spice build/gds/ota.gds $(wildcard layout/*.py)
+	mkdir -p build/gds
+	klayout -zz -r layout/mdac.py
 	test -s $@
 
 check-ring: build/gds/ota.gds

@@ -1,0 +1,74 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+from namset import netlist  # noqa: E402
+import mdac  # noqa: E402
+
+STAGE = Path(__file__).parent / "cases" / "mdac_layout" / "stage.spice"
+
+
+def variant(tmp_path, old, new):
+    text = STAGE.read_text()
+    assert old in text
+    path = tmp_path / "stage.spice"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_stage_loads():
+    stage = mdac.load(STAGE)
+    assert stage.ports == ["vdd", "vss", "vin", "vdac", "vcm", "ibias", "p1", "p1e", "p2", "vout"]
+    assert stage.ota == {"vdd": "vdd", "vss": "vss", "ibias": "ibias", "vinp": "vcm", "vinn": "sum", "vout": "vout"}
+    assert sorted(stage.switches) == sorted(mdac.SWITCHES)
+    assert stage.switches["xmsum"] == netlist.Mosfet("xmsum", "sum", "p1e", "vcm", "vss", "sg13_hv_nmos", 2000, 450, 1)
+    assert stage.switches["xminvp"].kind == "p" and stage.switches["xminvp"].w_nm == 4000
+
+
+def test_missing_switch_is_named(tmp_path):
+    path = variant(tmp_path, "XMrst vout p2b vcm vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1\n", "")
+    with pytest.raises(netlist.NetlistError, match="lacks devices the layout needs: xmrst$"):
+        mdac.load(path)
+
+
+def test_extra_device_is_named(tmp_path):
+    path = variant(tmp_path, "XMinvn ", "XMextra vout p2 vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1\nXMinvn ")
+    with pytest.raises(netlist.NetlistError, match="devices the layout does not place: xmextra$"):
+        mdac.load(path)
+
+
+def test_second_ota_is_refused(tmp_path):
+    path = variant(tmp_path, "xota ", "xota2 vdd vss ibias vcm sum vout ota\nxota ")
+    with pytest.raises(netlist.NetlistError, match="2 ota instances"):
+        mdac.load(path)
+
+
+def test_sum_switch_off_the_inputs(tmp_path):
+    path = variant(tmp_path, "XMsum sum p1e vcm", "XMsum sum p1e vin")
+    with pytest.raises(netlist.NetlistError, match="xmsum must join the ota's inputs"):
+        mdac.load(path)
+
+
+def test_inverter_with_swapped_supplies(tmp_path):
+    path = variant(tmp_path, "XMinvp p2b p2 vdd vdd", "XMinvp p2b p2 vss vdd")
+    with pytest.raises(netlist.NetlistError, match="xminvp and xminvn must form an inverter"):
+        mdac.load(path)
+
+
+def test_body_off_its_supply(tmp_path):
+    path = variant(tmp_path, "XMfb nf p2 vout vss", "XMfb nf p2 vout vout")
+    with pytest.raises(netlist.NetlistError, match="xmfb has its body on vout"):
+        mdac.load(path)
+
+
+def test_missing_ota_port(tmp_path):
+    path = variant(tmp_path, ".subckt ota vdd vss ibias vinp vinn vout", ".subckt ota vdd vss ibias vinp vinn")
+    with pytest.raises(netlist.NetlistError, match="subcircuit ota has no port vout"):
+        mdac.load(path)
+
+
+def test_missing_file():
+    with pytest.raises(netlist.NetlistError, match="cannot read netlist"):
+        mdac.load(STAGE.with_name("no_such_stage.spice"))
