@@ -16,6 +16,8 @@ view.load_layout(source, False)
 properties = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
 if os.path.exists(properties):
     view.load_layer_props(properties)
+# at this size the texts of the PCells and ports would only blur the drawing
+view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
