@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from namset import netlist as reader  # noqa: E402
-from rules import COLUMN, TGO_MARGIN, snap  # noqa: E402
+from rules import COLUMN, TAP_WELL, TGO_MARGIN, snap  # noqa: E402
 import cap_array  # noqa: E402
 
 SWITCHES = ("xmsum", "xmins", "xminf", "xmdac", "xmfb", "xmrst", "xminvp", "xminvn")
@@ -147,13 +147,6 @@ def build(stage, netlist, ota_gds, gds):
     units = cap_array.load(netlist)
     array = cap_array.build(layout, units.width_nm, units.length_nm, cap_array.plan(units.cs, units.cf),
                             nf_side="top", sum_side="right")
-    outline = array.cell.bbox()
-    array_trans = pya.Trans(-outline.left, -outline.bottom)
-    array_box = array_trans * outline
-    ports = {name: [(layer, array_trans * box) for layer, box in boxes] for name, boxes in array.ports.items()}
-    for name in (summing, vss, *cap_array.BOTTOM_NETS):
-        if not ports.get(name):
-            raise RuntimeError(f"the cap array has no port {name}")
 
     # switch rows
     row = draw.Row("switch", "n", [draw.Unit(name, switch[name], switch[name].ng) for name in ROW], gates="top",
@@ -166,11 +159,25 @@ def build(stage, netlist, ota_gds, gds):
     for each in (row, pmos, sampler):
         each.build(board)
 
+    # The array and the rows over it fill the ota's height. The array sits as high as it can,
+    # because its sum port is at its bottom and sum climbs from there to the ota's input.
+    height = sum(each.extent("top") + each.band_height + each.extent("bottom") for each in (row, pmos))
+    # the PMOS row's well reaches past its tap
+    height += draw.row_gap(pmos, row) + ARRAY_SPACE + TGO_MARGIN + TAP_WELL
+    outline = array.cell.bbox()
+    lift = snap(max(0, ota.bbox().height() - outline.height() - height), 10)
+    array_trans = pya.Trans(-outline.left, lift - outline.bottom)
+    array_box = array_trans * outline
+    ports = {name: [(layer, array_trans * box) for layer, box in boxes] for name, boxes in array.ports.items()}
+    for name in (summing, vss, *cap_array.BOTTOM_NETS):
+        if not ports.get(name):
+            raise RuntimeError(f"the cap array has no port {name}")
+
     # Metal3 columns in the gap between the array and the ota, from the array outwards. ibias
     # shares the sampling clock's place, since it runs below the sum switch and the clock above.
     spots, x = {}, array_box.right + ARRAY_SPACE
-    for name, width in ((vss, SUPPLY_COLUMN), (early, COLUMN), (common, COLUMN), (vout, COLUMN),
-                        (vdd, SUPPLY_COLUMN)):
+    for name, width in ((vss, SUPPLY_COLUMN), (early, COLUMN), (common, COLUMN), (vdd, SUPPLY_COLUMN),
+                        (vout, COLUMN)):
         spots[name] = draw.Column(name, x + width // 2, width)
         x += width + WIRE_SPACE
     spots[net("ibias")] = draw.Column(net("ibias"), spots[early].x, COLUMN)
@@ -187,8 +194,7 @@ def build(stage, netlist, ota_gds, gds):
     row.place_x(0)
     row.place_x(array_box.right - TGO_MARGIN - (row.right - row.left) // 2)
     pmos.place_x(row.units[-1].x + row.units[-1].width // 2)
-    height = sum(each.extent("top") + each.band_height + each.extent("bottom") for each in (row, pmos))
-    pmos.place_y(snap(array_box.top + ARRAY_SPACE + TGO_MARGIN + height + draw.row_gap(pmos, row)))
+    pmos.place_y(snap(array_box.top + height - TAP_WELL))
     row.place_y(snap(pmos.bottom - draw.row_gap(pmos, row)))
 
     # the sum switch with its drain track on the level of the ota's inverting input
@@ -254,6 +260,7 @@ def build(stage, netlist, ota_gds, gds):
     # the sum switch's drain track runs on to the inverting input
     board.box("Metal2", sampler.tracks[("band", summing)].x2, vinn.bottom, vinn.left + 700, vinn.top)
 
+    apart(tracks)
     draw.draw_tracks(tracks, [], board)
     for column in edge + inner + gap:
         board.column(column)
@@ -378,6 +385,19 @@ def route_dummies(board, ports, rail, column, array_box, turn, sum_y):
             board.box(layer, box.right - 10, middle - half, end, middle + half)
             if layer != "Metal3":
                 board.via("Metal3", layer, column.x, middle, 2, 2)
+
+
+def apart(tracks):
+    # Tracks stretched across the gap from both sides could meet another net's. Such a short is
+    # refused here rather than left to LVS; spacing is left to DRC.
+    for index, first in enumerate(tracks):
+        for second in tracks[index + 1:]:
+            if first.net == second.net:
+                continue
+            if first.x1 <= second.x2 and second.x1 <= first.x2 and first.bottom <= second.top and \
+                    second.bottom <= first.top:
+                raise RuntimeError(f"the Metal2 tracks of {first.net} and {second.net} meet near "
+                                   f"x = {max(first.x1, second.x1) / 1000:.2f} um, y = {first.y / 1000:.2f} um")
 
 
 def ota_pins(layout, cell):

@@ -72,3 +72,26 @@ def test_missing_ota_port(tmp_path):
 def test_missing_file():
     with pytest.raises(netlist.NetlistError, match="cannot read netlist"):
         mdac.load(STAGE.with_name("no_such_stage.spice"))
+
+
+class Track:
+    def __init__(self, net, x1, x2, y, width=500):
+        self.net, self.x1, self.x2, self.y = net, x1, x2, y
+        self.bottom, self.top = y - width // 2, y + width // 2
+
+
+def test_tracks_of_two_nets_that_overlap_are_refused():
+    with pytest.raises(RuntimeError, match="tracks of vout and vdd meet near x = 5.00 um, y = 80.00 um"):
+        mdac.apart([Track("vout", 0, 10000, 80000), Track("vdd", 5000, 20000, 80400)])
+
+
+def test_tracks_that_touch_are_refused_in_either_order():
+    first, second = Track("vout", 0, 10000, 80000), Track("vdd", 10000, 20000, 80000)
+    for tracks in ([first, second], [second, first]):
+        with pytest.raises(RuntimeError, match="meet"):
+            mdac.apart(tracks)
+
+
+def test_tracks_apart_or_of_one_net_pass():
+    mdac.apart([Track("vout", 0, 10000, 80000), Track("vdd", 10001, 20000, 80000),
+                Track("vout", 2000, 8000, 80000), Track("vdd", 0, 20000, 80501)])
