@@ -12,9 +12,9 @@ CELLS := ota mdac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/gds/ota.gds build/gds/mdac.gds
 
-.PHONY: all netlists layouts check-ring standin setup test signoff pending tables size gains report studies headroom op offset switch-study step-long residue-long clean
+.PHONY: all netlists layouts check-ring check-array coupling layout-term standin setup test signoff pending tables size gains report studies headroom op offset switch-study step-long residue-long clean
 
-all: netlists layouts check-ring
+all: netlists layouts check-ring check-array
 
 netlists: $(NETLISTS)
 
@@ -43,6 +43,23 @@ build/gds/mdac.gds: build/xschem/mdac.spice build/gds/ota.gds $(wildcard layout/
 
 check-ring: build/gds/ota.gds
 	$(PYTHON) layout/check_guard_ring.py build/gds/ota.gds
+
+check-array: build/gds/mdac.gds build/xschem/mdac.spice
+	$(PYTHON) layout/check_array.py build/gds/mdac.gds build/xschem/mdac.spice
+
+build/extracted/mdac.spice: build/gds/mdac.gds build/xschem/mdac.spice
+	signoff extract signoff/mdac.toml mdac
+	test -s $@
+
+# wiring from sum to vout and to the Cf bottom plates on the extracted stage
+coupling: build/extracted/mdac.spice
+	$(PYTHON) layout/check_coupling.py build/extracted/mdac.spice --spec specs/mdac.yaml
+
+# the layout's part of the gain error at tt, after a sign-off: the residue bench on the schematic
+# against the sign-off's run on the extracted stage
+layout-term:
+	signoff sim signoff/mdac.toml residue --corner tt --schematic
+	$(PYTHON) benches/layout_term.py build/signoff/mdac/spec/values.csv build/signoff/mdac.sim.residue/spec/values.csv
 
 # a study input, not a signed-off view: the schematic stage around the ota as extracted for its
 # sign-off; signoff sim ... -D stage=standin runs a stage bench on it
@@ -118,16 +135,18 @@ op: netlists
 	done
 
 # long forms of the short benches that the sign-off runs: p2 held for 1 us with steps of at most
-# 50 ps, and the residue with steps of at most 100 ps; STAGE=standin runs them on the stand-in
-STAGE ?= xschem
+# 50 ps, and the residue with steps of at most 100 ps; on the extracted stage, or with STAGE=xschem
+# on the schematic and STAGE=standin on the stand-in
+STAGE ?= extracted
+NETLIST_FLAGS = $(if $(filter extracted,$(STAGE)),,--schematic -D stage=$(STAGE))
 LONG_CORNERS ?= tt,ss_hot
 
-step-long: netlists standin
-	signoff sim signoff/mdac.toml step --schematic -D stage=$(STAGE) --corner $(LONG_CORNERS) --at hold=1u --at largest_step=50p \
+step-long: netlists layouts standin
+	signoff sim signoff/mdac.toml step $(NETLIST_FLAGS) --corner $(LONG_CORNERS) --at hold=1u --at largest_step=50p \
 	    --out build/long/step_$(STAGE)
 
-residue-long: netlists standin
-	signoff sim signoff/mdac.toml residue --schematic -D stage=$(STAGE) --corner $(LONG_CORNERS) --samples 0 \
+residue-long: netlists layouts standin
+	signoff sim signoff/mdac.toml residue $(NETLIST_FLAGS) --corner $(LONG_CORNERS) --samples 0 \
 	    --at largest_step=100p --out build/long/residue_$(STAGE)
 
 # step errors of the stage at ss_hot against the widths of its switches

@@ -20,7 +20,7 @@ noise and drift on the fold nodes cancel through the mirror.
 | Cell | Schematic | Layout | Sign-off |
 |---|---|---|---|
 | ota | xschem/ota.sch, xschem/ota.sym | layout/ota.py | drc, lvs, pex, the guard-ring rule and its fault, ota_gain at nine corners and offset over 40 mismatch samples on the extracted cell |
-| mdac | xschem/mdac.sch, xschem/mdac.sym | not drawn | phase_margin, settling, gain_error, noise and current on the schematic at nine corners and gain_error_mismatch over ten samples (loop, step, residue, noise and supply benches), the tail_quarter fault; the extracted rows and the rest stand in signoff/pending |
+| mdac | xschem/mdac.sch, xschem/mdac.sym | layout/mdac.py, with the cap array of layout/cap_array.py | drc, lvs, pex, the array check, phase_margin, settling, gain_error, noise and current on the extracted stage at nine corners and gain_error_mismatch over ten samples (loop, step, residue, noise and supply benches), the faults tail_quarter, cf_large and cs_open (lvs and gain_error); the coupling check and the rest stand in signoff/pending |
 
 The Namset package (namset/) builds gm/ID lookup tables of sg13_hv_nmos and
 sg13_hv_pmos at every MOS corner and temperature of the specification; doc/tables.rst
@@ -92,7 +92,7 @@ prints Namset's OTA gain beside the extracted one at every corner, and
 the stage beside the simulated ones, with the misses listed.
 
 `make all` builds without signing off and runs the guard-ring rule on the
-built OTA, and `make pending` prints the open items. `make op` runs the
+built OTA and the array check on the built stage, and `make pending` prints the open items. `make op` runs the
 operating-point bench of the OTA at the nine corners, which CI runs as well,
 `make headroom` the study of the output branch at 0.3 V at the hot corners,
 `make offset`
@@ -100,11 +100,16 @@ prints the hand estimate and the device split of the OTA offset, and
 `make switch-study` runs the step bench of the stage at ss_hot with other
 switch widths. `make standin` writes build/standin/mdac.spice, the stage
 schematic with the OTA as extracted for its sign-off in place of the
-schematic OTA. It is a study input until the stage is laid out, not a
-signed-off view, and `signoff sim signoff/mdac.toml BENCH --schematic
+schematic OTA. It served as a study input before the stage was laid out and
+is not a signed-off view. `signoff sim signoff/mdac.toml BENCH --schematic
 -D stage=standin` runs any stage bench on it. The sign-off runs short forms of
 the step and residue benches, and `make step-long` and `make residue-long`
-run their long forms at tt and ss_hot (`STAGE=standin` for the stand-in). The Makefile
+run their long forms at tt and ss_hot on the extracted stage (`STAGE=xschem`
+for the schematic, `STAGE=standin` for the stand-in). `make check-array` runs
+the check of the cap array on the built layout, and `make coupling` the
+summing-node coupling check on the extracted stage. After a sign-off, `make
+layout-term` runs the residue bench at tt on the schematic and prints the
+layout's part of the gain error. The Makefile
 exports `PDK=ihp-sg13g2` and `KLAYOUT_PATH`, and creates `$HOME/.xschem`,
 which xschem needs. CI runs `.ci/run`, which does the same on
 a clean clone and prints signoff/pending at the end.
