@@ -12,7 +12,7 @@ CELLS := ota mdac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/gds/ota.gds build/gds/mdac.gds
 
-.PHONY: all netlists layouts check-ring check-array coupling layout-term standin setup test signoff pending tables size gains report studies headroom op offset switch-study step-long residue-long clean
+.PHONY: all netlists layouts check-ring check-array coupling layout-term picture standin setup test signoff pending tables size gains report studies headroom op offset switch-study step-long residue-long clean
 
 all: netlists layouts check-ring check-array
 
@@ -50,6 +50,10 @@ check-array: build/gds/mdac.gds build/xschem/mdac.spice
 build/extracted/mdac.spice: build/gds/mdac.gds build/xschem/mdac.spice
 	signoff extract signoff/mdac.toml mdac
 	test -s $@
+
+# the picture of the stage in doc/mdac.rst, committed with this target as its generator
+picture: build/gds/mdac.gds
+	klayout -zz -r layout/render.py -rd png=doc/mdac_layout.png
 
 # wiring from sum to vout and to the Cf bottom plates on the extracted stage
 coupling: build/extracted/mdac.spice

@@ -52,8 +52,10 @@ signoff/pending until the test runs in CI.
        are in tests/test_stage_netlist.py (the xschem netlist and a
        hierarchical one, one gate moved; an extracted-style netlist with 22
        fingers in either orientation; no net sum, a garbled line, a width one
-       finger short and widths 0.11 % off, which fail). The margin on the
-       extracted stage waits for its layout.
+       finger short and widths 0.11 % off, which fail). The loop bench runs
+       on the extracted stage in the sign-off, where the margin at tt is
+       79.83 deg (``.ci/run`` on commit 4453f67) against 77.74 deg on the
+       schematic (commit b9dd0da), 2.1 deg apart.
    * - DR3
      - ota_ac with the output held at 0.3 V at ss_hot, sf_hot and ff_hot_low. A
        plain NMOS sink and cascode need more than the 0.3 V left to them, and
@@ -128,8 +130,17 @@ signoff/pending until the test runs in CI.
        -0.0087 % at tt and -0.0193 % at worst (ss_capbcs, commit 940ea7a).
        Its post script is tested in tests/test_residue.py, and deck and post
        script together on an ideal stage with a known ratio error and
-       injected charge. The extracted stage, and with it the layout term, and
-       the coupling check wait for the stage layout.
+       injected charge. The stage is laid out with sum on TopMetal1 down one
+       via stack in a vss ring (doc/mdac.rst). On the extracted stage the
+       residue bench gives -0.0841 % at tt against -0.0198 % on the
+       schematic, so ``make layout-term`` puts the layout's part at -0.0643 %
+       (``.ci/run`` on commit 4453f67). The coupling check
+       (layout/check_coupling.py, tests/test_coupling.py with cases just past
+       and inside 0.2 fF, both node orders, a missing net and garbled lines)
+       gives 0.0089 fF from sum to vout and 4.690 fF from sum to nf, and
+       fails. Most of it is each unit's own top plate over its Metal5 rim,
+       which the Cs units carry too. The unmatched part is 0.299 fF, which
+       accounts for the layout term. The miss stands in signoff/pending.
    * - DR7
      - Only tt tables in the table folder. Namset would size at tt as if it were
        the worst corner and write the schematic, and the miss would show only
@@ -321,7 +332,9 @@ signoff/pending until the test runs in CI.
        ``.ci/run`` on 7e4adda. ota_gain and its stretch row, drc, lvs, pex,
        the guard ring and every stage row on the schematic stay met there.
        The loop bench prints booster_ratio, the least over the levels, at
-       every corner. The extracted stage waits for its layout.
+       every corner. On the extracted stage the ratio is 3.36 to 3.94
+       (``.ci/run`` on commit 4453f67), higher than on the stand-in because
+       the stage's wiring on sum lowers the loop's crossover.
    * - DR22
      - The extracted OTA alone puts 32.7 fF on its inverting input, 17.7 fF
        of it to vdd, against the Spec's 25 fF for the whole summing node.
@@ -336,8 +349,12 @@ signoff/pending until the test runs in CI.
        over the channel of M2 alone (102.7 um2 at 87.433 aF/um2), which the
        device model holds already (a row of its own in signoff/pending). The Spec
        takes 39.5 fF, the extracted 29.5 fF and 10 fF for the stage route
-       (specs/mdac.yaml), and the solver's sizes were written with it. Beta
-       on the extracted stage waits for its layout.
+       (specs/mdac.yaml), and the solver's sizes were written with it. The
+       extracted stage puts 85.4 fF on sum, 37.6 fF of it to vss, much of
+       that from the array's TopMetal1 bar and buses, so the route estimate
+       was low. Its loop crosses over at 36.7 MHz at tt against 38.9 MHz on
+       the schematic. The Spec is not updated and Namset's beta is not
+       compared with the loop bench (signoff/pending).
    * - DR23
      - Loop bench at ss_cold on the stage around the extracted OTA of
        818a419. The direct operating point, gmin and source stepping fail,
@@ -466,4 +483,11 @@ and the switches. Taking 30 s for the stage's drc, lvs and pex, 15 s for the
 lvs fault, 30 s for the layout rebuild of tail_quarter and a quarter more
 for every stage bench run (230 s), the whole .ci/run on the extracted stage
 is estimated at about 2120 s, 35 minutes on two cores, against the 45 minutes
-that the budget allows. The estimate is checked when the stage is drawn.
+that the budget allows.
+
+The stage was then drawn. On it each stage bench takes, at tt on one core,
+19.6 s (loop), 38.9 s (step), 36.9 s (residue), 19.3 s (noise) and 19.2 s
+(supply), and the whole ``.ci/run`` of commit 4453f67 took 1774 s on two cores,
+with the spec group at 858 s (doc/mdac.rst). The tail_quarter fault stopped in
+its build in that run, and its step bench at nine corners adds about 180 s, so
+the run on the extracted stage comes to about 1950 s, 33 minutes.

@@ -199,6 +199,90 @@ steps. The reset switch holds the output within 12.5 mV of vcm at the start
 of p2 while the OTA, whose inverting input sits about 94 mV below vcm in the
 gap, pushes against it.
 
+Layout
+------
+
+layout/mdac.py draws the stage as cell mdac from the netlist that xschem
+writes, with every size read from it. The OTA is read from build/gds/ota.gds
+and placed at the right, the cap array of layout/cap_array.py at the left, and
+the switches between them. The cell is 156.96 um by 85.16 um, 13367 um2 (the
+stretch row of 20000 um2 is met), with the OTA's 80.88 um by 85.16 um.
+
+.. figure:: mdac_layout.png
+
+   The stage as ``make`` builds it, drawn by layout/render.py (``make
+   picture`` writes this file). Cap array at the left, switch rows above its
+   right end, OTA at the right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Place (um, from the lower left corner)
+   * - ota
+     - x 76.08 to 156.96, the whole height
+   * - cap array (cell mdac_caps)
+     - x 0 to 68.28, y 11.6 to 60.0
+   * - switch row (XMdac, XMins, XMinf, XMfb, XMrst, XMinvn)
+     - x 58.4 to 68.3, y 62.4 to 73.4, over the right end of the array, with
+       a p-tap rail under it
+   * - XMinvp
+     - x 66.2 to 68.6, y 77.3 to 82.6, in an n-well row of its own
+   * - XMsum
+     - x 73.1 to 74.8, y 42.9 to 45.9, beside the OTA's inverting input
+
+The cap array has the 24 units of the netlist, 6 um by 6 um, in four rows of
+six inside a ring of 24 dummy units. From the top row down the order is
+(S in Cs, F in Cf, D a dummy)::
+
+    D D D D D D D D
+    D S S S S S S D
+    D F S F S F S D
+    D S F S F S F D
+    D S S S S S S D
+    D D D D D D D D
+
+The six Cf units are point-symmetric about the centre, so the centroids of Cs
+and Cf coincide. Every core unit has one TopMetal1 tap to a sum bus in the gap
+beside it, so that each unit carries the same top-plate wiring, and the three
+buses join in a TopMetal1 bar beyond the ring on the side away from the
+bottom-plate exits. Each unit takes its bottom plate down to Metal4 through
+Via4. The Cf tracks run under the Cs units of their column, where the Cs
+plates on Metal5 shield them from sum, to a bar beyond the ring, and the Cs
+tracks run the same way to a bar of their own. Both leave the array on its
+top side toward the switch row. The dummies' Metal5 plates form one vss ring,
+and each dummy's top plate is tied to it through TopVia1. The unit pitch is
+7.80 um down and 7.80 um or 9.96 um across, where a gap holds a sum bus. The
+array is 68.28 um by 48.40 um.
+
+sum leaves the array's bar on TopMetal1, rises in the gap between the array
+and the OTA to the height of the OTA's inverting input and drops there through
+one via stack to the input's Metal2 track. The drain of XMsum joins the same
+track 8.6 um away. A vss ring on Metal3, Metal4 and Metal5 surrounds the stack
+without touching it, and a vss strip on Metal5 runs under the TopMetal1. vout
+leaves the OTA at its top right and reaches XMfb and XMrst along the top of the
+cell, 36 um from sum. nf and vout meet only at XMfb. Every port is labelled on
+metal in the top cell: vin, vdac, p1, p2, p1e, vcm and vdd on the top edge, vss
+and ibias on the bottom edge, vout at the top of its column, and sum on
+TopMetal1. The 24 dummy units are shorted, so LVS drops them and the schematic
+holds none.
+
+layout/check_array.py reads the GDS, sorts every MIM unit of mdac_caps by
+the nets of its plates and fails unless the Cs and Cf counts and the unit size
+equal the netlist's, every ring position holds a dummy tied to vss on both
+plates, and the centroids of Cs and Cf lie within 0.1 um of each other. Moving
+one Cf unit by one pitch moves the Cf centroid by more than 1.3 um, while a
+common-centroid array on the 1 nm grid is off by 1 nm at most. ``make all``
+runs it, and it prints 18 Cs units, 6 Cf units, 6.000 um by 6.000 um, a
+centroid difference of 0.000 um and 24 dummies.
+
+``make coupling`` sums the wiring capacitance from sum to vout and from sum to
+the Cf bottom plates (nf) in the extracted stage (build/extracted/mdac.spice,
+from ``signoff extract``) against the Spec's coupling budget of 0.2 fF
+(DR6). It also prints the capacitance from sum to ns and the part of sum-nf
+that the Cs units do not match, C(sum, nf) - C(sum, ns) Nf / Ns, which is the
+part that moves the gain. The check fails on this layout (below).
+
 Benches
 -------
 
@@ -334,6 +418,124 @@ give input_noise_uv as their root sum of squares.
 The benches' own figures are compared with hand calculations on stand-ins
 (tests/test_stage_benches.py, tests/test_residue.py, tests/test_noise.py) and
 with second simulations of the stage (below).
+
+Results after extraction
+------------------------
+
+The sign-off runs every row of the stage on the netlist that Magic extracts
+from build/gds/mdac.gds, with 880.2 fF of wiring capacitance. The figures are
+from ``.ci/run`` on a clean clone of commit 4453f67, where drc, lvs (55
+devices and 10 ports) and pex passed on mdac and every row is met. The worst
+figures are a margin of 77.98 deg at ff_cold, 0.0068 % of settling error at
+sf_hot, a gain error of -0.0977 % at ff_hot_low and -0.1734 % in the worst
+mismatch sample, a noise of 135.1 uV and a current of 342.0 uA, both at
+ff_hot_low. The stage's bounding box is 13367 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Margin (deg)
+     - Booster ratio at 0.3, 0.9, 1.5 V
+     - Settling (%)
+     - Gain error (%)
+     - Noise (uV)
+     - Current (uA)
+   * - tt
+     - 79.83
+     - 3.62, 3.81, 3.85
+     - 0.0051
+     - -0.0841
+     - 119.1
+     - 335.5
+   * - ss_hot
+     - 80.48
+     - 3.52, 3.85, 3.88
+     - 0.0058
+     - -0.0829
+     - 129.5
+     - 338.0
+   * - ff_cold
+     - 77.98
+     - 3.60, 3.70, 3.75
+     - 0.0048
+     - -0.0970
+     - 106.8
+     - 330.6
+   * - ss_cold
+     - 79.41
+     - 3.83, 3.92, 3.94
+     - 0.0047
+     - -0.0778
+     - 104.0
+     - 316.3
+   * - ff_hot_low
+     - 79.63
+     - 3.36, 3.67, 3.70
+     - 0.0068
+     - -0.0977
+     - 135.1
+     - 342.0
+   * - sf_hot
+     - 79.94
+     - 3.43, 3.77, 3.79
+     - 0.0068
+     - -0.0894
+     - 131.8
+     - 339.4
+   * - fs_cold
+     - 78.76
+     - 3.67, 3.78, 3.83
+     - 0.0058
+     - -0.0877
+     - 104.0
+     - 328.3
+   * - ss_capbcs
+     - 79.80
+     - 3.62, 3.80, 3.84
+     - 0.0049
+     - -0.0924
+     - 123.6
+     - 332.3
+   * - ff_capwcs
+     - 79.82
+     - 3.62, 3.81, 3.86
+     - 0.0053
+     - -0.0777
+     - 115.1
+     - 339.2
+
+The margin is the least of the three output levels. The gain error over the
+ten mismatch samples at tt runs from -0.1734 % (sample 3) to +0.0138 %
+(sample 4).
+
+Against the schematic, the extracted stage has 85.4 fF of wiring on sum (37.6
+fF of it to vss, 15.4 fF to vdd, 13.2 fF to ns and 4.7 fF to nf), so its
+feedback factor is lower. Its loop crosses over at 36.7 MHz at tt with the
+output at 1.5 V against 38.9 MHz on the schematic, the margin rises by 2.1 deg
+at tt (79.83 against 77.74 deg in ``.ci/run`` on commit b9dd0da) and the
+booster ratio rises with it, to 3.36 at least. ``make layout-term`` puts the
+layout's part of the gain error at -0.0643 % at tt (-0.0841 % extracted
+against -0.0198 % on the schematic). The coupling check gives 0.0089 fF from
+sum to vout and 4.690 fF from sum to nf, 4.699 fF against the budget of
+0.2 fF, so it fails. Each unit's TopMetal1 crosses the Metal5 rim of its own
+bottom plate, which couples the plates outside the MIM (about 0.30 fF for one
+cmim PCell extracted alone), and the Cs units carry the same, so most of the
+4.69 fF scales Cs and Cf alike. The part that the Cs units do not match is
+0.299 fF, about 0.05 fF per Cf unit. Extra capacitance on Cf alone changes
+the gain by -(Cs / (Cs + Cf)) / Cf, -0.23 % per fF with the six units of
+54.96 fF, so 0.299 fF gives about -0.068 %, close to the layout term. The miss stands in signoff/pending. The noise falls
+against the schematic (135.1 against 146.4 uV at ff_hot_low) with the
+extracted OTA, as it did on the stand-in.
+
+The faults of the stage are caught on the extracted stage: cf_large by
+gain_error with -15.01 % at ss_hot, cs_open by lvs (one cap_cmim top plate
+on a net of its own, ns and nf unmatched) and by gain_error with -4.18 % at
+ff_hot_low. The tail_quarter fault's build failed in that run, because its
+patch gave M3 fingers of 5.395 um, off the 10 nm grid, which the OTA
+generator refuses. The patch now keeps the 26 fingers at 1.25 um. Its step
+bench on the extracted stage gives 5.45 % at ss_hot (``signoff sim
+signoff/mdac.toml step --corner ss_hot`` on a patched clone).
 
 Results on the schematic
 ------------------------
@@ -840,14 +1042,23 @@ net already named boost_gates.
 Run time
 --------
 
-One residue transient of 27 conversions on the schematic at tt takes 13.3 s
-on one core with its post script. The nine corners and the ten mismatch
-samples take 2 min 20 s on two cores, and the noise bench at nine corners
-17 s (``signoff sim`` under taskset, commit 940ea7a). These were not timed
-again after the fold-node change. The extracted stage is not timed yet.
+Each stage bench was run alone at tt on one core on the extracted stage
+(``signoff sim signoff/mdac.toml BENCH --corner tt`` under taskset, on a clean
+clone of commit 4453f67): loop 19.6 s, step 38.9 s, residue 36.9 s with its
+post script, noise 19.3 s and supply 19.2 s. Nine corners of the five and the
+ten residue samples sum to about 1570 s of one core, 13 minutes on two cores.
+The whole ``.ci/run`` of that commit took 1774 s (29.6 minutes) on two cores
+(taskset -c 0,1), with its spec group at 858 s and its faults at 329 s, and
+1091 s on six. Its tail_quarter fault stopped in its build there, and the
+fault's step bench at nine corners on the extracted stage adds about 180 s on
+two cores, so the sign-off fits the 45 minutes of the budget with about 12
+minutes to spare. One residue transient of 27 conversions on the schematic
+takes 13.3 s at tt on one core (commit 940ea7a).
 
 Not yet done
 ------------
 
-The stage has no layout, so none of its rows is judged on an extracted
-netlist. This stands in signoff/pending.
+The coupling check fails, the Cf bottom plates leave the array on the side
+that vout also reaches, and the stage route depends on where the OTA puts its
+vout and vdd tracks. These and the Spec's summing-node parasitic, which is
+lower than the extracted one, stand in signoff/pending.
