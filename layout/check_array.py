@@ -7,10 +7,10 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parents[1]))
 import cap_array  # noqa: E402
+import gds  # noqa: E402
 from namset import netlist as reader  # noqa: E402
 
 CELL = cap_array.CELL
-GDS_HEADER = b"\x00\x06\x00\x02"
 LAYERS = {"MIM": (36, 0), "Vmim": (129, 0), "TopMetal1": (126, 0), "TopVia1": (125, 0), "Metal5": (67, 0),
           "Via4": (66, 0), "Metal4": (50, 0)}
 CONNECTIONS = [("MIM", "Vmim"), ("Vmim", "TopMetal1"), ("TopMetal1", "TopVia1"), ("TopVia1", "Metal5"),
@@ -55,20 +55,7 @@ class Unit:
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ArrayCheckError(f"{path}: no such file")
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise ArrayCheckError(f"{path}: not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ArrayCheckError(f"{path}: unreadable GDS: {str(error).splitlines()[0]}")
-    if not layout.has_cell(CELL):
-        raise ArrayCheckError(f"{path}: no cell {CELL}")
-    return layout
+    return gds.read(path, CELL, ArrayCheckError)
 
 
 def extract(layout):

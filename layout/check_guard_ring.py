@@ -3,9 +3,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gds  # noqa: E402
+
 CELL = "ota_pair"
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "NWell": (31, 0)}
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # Longest run along a side without a cut: the ring's own 1 um width. The drawn ring leaves 0.18 um
 # between cuts, so a longer run means that cuts were left out, not spaced out.
@@ -17,19 +19,7 @@ class RingError(Exception):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RingError(f"{path}: no such file")
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise RingError(f"{path}: not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path}: unreadable GDS: {str(error).splitlines()[0]}")
-    if not layout.has_cell(CELL):
-        raise RingError(f"{path}: no cell {CELL}")
+    layout = gds.read(path, CELL, RingError)
     cell = layout.cell(CELL)
     regions = {}
     for name, (layer, datatype) in LAYERS.items():

@@ -1,3 +1,5 @@
+import os
+
 import pya
 from dataclasses import dataclass, field
 
@@ -512,3 +514,15 @@ def label(canvas, tracks, net):
     half = min(500, (track.x2 - track.x1) // 2)
     canvas.box("Metal2.pin", middle - half, track.bottom, middle + half, track.top)
     canvas.label("Metal2.pin", net, middle, track.y)
+
+
+def write(layout, gds, prefix):
+    """Writes the layout with every PCell variant turned into a plain cell named after prefix, so that
+    a parent layout that reads the file cannot merge them with its own variants of the same name."""
+    for cell in list(layout.each_cell()):
+        if cell.is_proxy():
+            cell.name = f"{prefix}_{cell.basic_name()}_{cell.cell_index()}"
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
+    layout.write(gds, options)

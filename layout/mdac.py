@@ -299,13 +299,7 @@ def build(stage, netlist, ota_gds, gds):
     if missing:
         raise RuntimeError(f"ports without a label: {' '.join(missing)}")
 
-    for cell in list(layout.each_cell()):
-        if cell.is_proxy():
-            cell.name = f"mdac_{cell.basic_name()}_{cell.cell_index()}"
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
-    layout.write(gds, options)
+    draw.write(layout, gds, "mdac")
     box = board.cell.dbbox()
     print(f"mdac: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2, written to {gds}")
 

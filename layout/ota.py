@@ -176,15 +176,7 @@ def build(subcircuit, gds):
 
     top.cell.insert(pya.CellInstArray(pair_cell.cell.cell_index(), pya.Trans()))
 
-    # PCell variants become plain cells with names of their own, so that a parent layout that
-    # reads this file cannot merge them with its own variants of the same name
-    for cell in list(layout.each_cell()):
-        if cell.is_proxy():
-            cell.name = f"ota_{cell.basic_name()}_{cell.cell_index()}"
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
-    layout.write(gds, options)
+    draw.write(layout, gds, "ota")
     box = top.cell.dbbox()
     print(f"ota: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2, written to {gds}")
 
