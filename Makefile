@@ -4,6 +4,10 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 PYTHON ?= python3
+# The kit's PCell library writes preprocessed modules under fixed names in TMPDIR, so two KLayout
+# runs at once (the sign-off builds its faults side by side) overwrite each other's. Each copy of
+# the project therefore keeps its own folder.
+KLAYOUT := mkdir -p $(CURDIR)/build/tmp && TMPDIR=$(CURDIR)/build/tmp klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # parallel xschem runs can exit 1 with no netlist unless undo stays in memory
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize xschem]'
@@ -33,12 +37,12 @@ $(HOME)/.xschem:
 
 build/gds/ota.gds: build/xschem/ota.spice $(wildcard layout/*.py)
 	mkdir -p build/gds
-	klayout -zz -r layout/ota.py
+	$(KLAYOUT) -zz -r layout/ota.py
 	test -s $@
 
 build/gds/mdac.gds: build/xschem/mdac.spice build/gds/ota.gds $(wildcard layout/*.py)
 	mkdir -p build/gds
-	klayout -zz -r layout/mdac.py
+	$(KLAYOUT) -zz -r layout/mdac.py
 	test -s $@
 
 check-ring: build/gds/ota.gds
@@ -53,7 +57,7 @@ build/extracted/mdac.spice: build/gds/mdac.gds build/xschem/mdac.spice
 
 # the picture of the stage in doc/mdac.rst, committed with this target as its generator
 picture: build/gds/mdac.gds
-	klayout -zz -r layout/render.py -rd png=doc/mdac_layout.png
+	$(KLAYOUT) -zz -r layout/render.py -rd png=doc/mdac_layout.png
 
 # wiring from sum to vout and to the Cf bottom plates on the extracted stage
 coupling: build/extracted/mdac.spice
