@@ -26,6 +26,7 @@ LAYOUT = {
     "vcm": "vcm",
     "references": {"vrl": "vrl", "vrh": "vrh"},
     "fclk": "fclk",
+    "clock": {"gap": "clock_gap", "edge": "clock_edge"},
     "load": "load",
     "settling": {"accuracy": "settling_accuracy", "window": "settling_window", "time": "settling_time"},
     "noise": {"limit": "noise_limit", "aim": "noise_aim", "band": "noise_band"},
@@ -212,6 +213,8 @@ class Spec:
     vrl: float
     vrh: float
     fclk: float
+    clock_gap: float
+    clock_edge: float
     load: float
     settling_accuracy: float
     settling_window: float
@@ -272,7 +275,7 @@ class Spec:
             "unit_side": fields.pair(NAMES["unit_side"], self.unit_side, "positive"),
             "ota": fields.ota("ota", self.ota),
         }
-        for name in ("vcm", "fclk", "load", "settling_accuracy", "settling_window", "settling_time",
+        for name in ("vcm", "fclk", "clock_gap", "clock_edge", "load", "settling_accuracy", "settling_window", "settling_time",
                      "noise_limit", "noise_aim", "current_limit", "current_aim", "ibias", *ASSUMPTIONS, "side_step",
                      "finger_width"):
             values[name] = number(name, "positive")
@@ -298,8 +301,18 @@ class Spec:
             fields.fail("current.aim", f"{self.current_aim:g} A is above current.limit {self.current_limit:g} A")
         if self.settling_time > self.settling_window:
             fields.fail("settling.time", f"{self.settling_time:g} s is longer than settling.window {self.settling_window:g} s")
-        if not self.settling_window < 1 / self.fclk:
-            fields.fail("settling.window", f"{self.settling_window:g} s is not shorter than the clock period {1 / self.fclk:g} s")
+        if self.clock_edge > self.clock_gap:
+            fields.fail("clock.edge", f"{self.clock_edge * 1e9:g} ns is longer than clock.gap {self.clock_gap * 1e9:g} ns, "
+                                      "so p1 and p2 overlap")
+        phase = self.amplification_phase
+        if phase <= self.clock_edge:
+            fields.fail("clock.gap", f"{self.clock_gap * 1e9:g} ns leaves {phase * 1e9:g} ns of p2 at fclk "
+                                     f"{self.fclk / 1e6:g} MHz, not more than one {self.clock_edge * 1e9:g} ns edge")
+        # the rounding of half a period less the gap must not refuse a read point placed exactly at the end of p2
+        if self.settling_window > phase * (1 + 1e-9):
+            fields.fail("settling.window", f"the read point {self.settling_window * 1e9:g} ns into p2 is after the end "
+                                           f"of p2, {phase * 1e9:g} ns into it at fclk {self.fclk / 1e6:g} MHz "
+                                           f"(half the {1e9 / self.fclk:g} ns period less the {self.clock_gap * 1e9:g} ns gap)")
         if not 0 < self.cascode_ratio < 1:
             fields.fail("assumptions.cascode_ratio", f"expected a value between 0 and 1, got {self.cascode_ratio:g}")
         for index, corner in enumerate(self.corners):
@@ -372,6 +385,12 @@ class Spec:
         if not float(units).is_integer():
             raise SpecError(f"cs_units = (gain - 1) * cf_units = {units:g} is not a whole number")
         return int(units)
+
+    @property
+    def amplification_phase(self):
+        # p2 rises at half the period and falls one gap before the period ends, so between the 50 % points
+        # of its edges it lasts half the period less the gap
+        return 1 / (2 * self.fclk) - self.clock_gap
 
     @property
     def output_span(self):

@@ -230,6 +230,13 @@ def test_command_rejects_a_malformed_spec(tmp_path, capsys):
     assert "settling.time" in capsys.readouterr().err
 
 
+def test_command_refuses_a_read_point_after_p2(capsys):
+    assert cli.main(["size", "mdac", "--spec", str(SPEC), "--fclk", "20e6"]) == 1
+    error = capsys.readouterr().err
+    assert "settling.window: the read point 40 ns into p2 is after the end of p2" in error
+    assert "fclk 20 MHz" in error
+
+
 # the sized stage
 
 def test_command_and_api_print_the_same_table(sizing, capsys, monkeypatch):

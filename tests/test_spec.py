@@ -161,7 +161,10 @@ def test_not_positive(write, change, field):
     ("settling", "time", 40.001e-9, "settling_time", False),
     ("settling", "time", 40.0e-9, "settling_time", True),
     ("settling", "window", 100.0e-9, "settling_window", False),
-    ("settling", "window", 99.9e-9, "settling_window", True),
+    ("settling", "window", 48.001e-9, "settling_window", False),
+    ("settling", "window", 47.999e-9, "settling_window", True),
+    ("clock", "edge", 2.001e-9, "clock_edge", False),
+    ("clock", "edge", 2.0e-9, "clock_edge", True),
 ])
 def test_value_against_its_bound(write, section, key, value, attribute, good):
     path = write(lambda data: data[section].update({key: value}))
@@ -169,6 +172,65 @@ def test_value_against_its_bound(write, section, key, value, attribute, good):
         assert getattr(Spec.load(path), attribute) == value
     else:
         fails(path, f"{section}.{key}")
+
+
+# clock
+
+def test_phase_timing_at_10_mhz():
+    spec = Spec.load(SPEC)
+    assert spec.amplification_phase == pytest.approx(48e-9, rel=1e-12)
+    assert spec.settling_window == pytest.approx(40e-9)
+    assert spec.settling_time == pytest.approx(37e-9)
+
+
+def test_read_point_after_p2_at_20_mhz():
+    spec = Spec.load(SPEC)
+    with pytest.raises(SpecError) as caught:
+        spec.replace(fclk=20e6)
+    message = str(caught.value)
+    assert ": settling.window: " in message
+    assert "40 ns into p2" in message
+    assert "23 ns into it at fclk 20 MHz" in message
+
+
+@pytest.mark.parametrize("window, good", [(23.001e-9, False), (22.999e-9, True)])
+def test_read_point_against_p2_at_20_mhz(window, good):
+    spec = Spec.load(SPEC)
+    if good:
+        fast = spec.replace(fclk=20e6, settling_window=window, settling_time=20e-9)
+        assert fast.amplification_phase == pytest.approx(23e-9, rel=1e-12)
+        assert fast.settling_time == 20e-9
+    else:
+        with pytest.raises(SpecError, match=": settling.window: "):
+            spec.replace(fclk=20e6, settling_window=window, settling_time=20e-9)
+
+
+@pytest.mark.parametrize("gap, good", [(49.501e-9, False), (49.499e-9, True)])
+def test_gap_against_the_half_period(write, gap, good):
+    def change(data):
+        data["clock"].update(gap=gap)
+        data["settling"].update(window=0.4e-9, time=0.3e-9)
+
+    path = write(change)
+    if good:
+        assert Spec.load(path).amplification_phase == pytest.approx(0.501e-9, rel=1e-6)
+    else:
+        fails(path, ": clock.gap: ", "leaves 0.499 ns of p2 at fclk 10 MHz")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data.pop("clock"), ("clock: missing",)),
+    (lambda data: data.update(clock=2e-9), ("clock: expected a mapping",)),
+    (lambda data: data["clock"].pop("edge"), ("clock.edge: missing",)),
+    (lambda data: data["clock"].update(gap="2 ns"), ("clock.gap: expected a positive number, got '2 ns'",)),
+    (lambda data: data["clock"].update(gap=-2e-9), ("clock.gap: expected a positive number",)),
+    (lambda data: data["clock"].update(edge=0.0), ("clock.edge: expected a positive number",)),
+    (lambda data: data["clock"].update(edge=[0.5e-9]), ("clock.edge: expected a positive number",)),
+    (lambda data: data["settling"].update(window=-40e-9), ("settling.window: expected a positive number",)),
+    (lambda data: data["settling"].update(window="40ns"), ("settling.window: expected a positive number",)),
+])
+def test_bad_timing_field(write, change, words):
+    fails(write(change), *words)
 
 
 # the lock is dropped here so that only the temperature range is checked
