@@ -237,6 +237,13 @@ def test_command_refuses_a_read_point_after_p2(capsys):
     assert "fclk 20 MHz" in error
 
 
+# the search aims at the Spec's own settling time, so at 20 MHz it is 19 ns and no unit meets it within the aim
+def test_sizing_at_20_mhz_aims_at_its_own_window():
+    spec = Spec.load(SPEC).replace(fclk=20e6, settling_window=22e-9, settling_time=19e-9)
+    with pytest.raises(O.SizingError, match="settles in 19 ns within the current aim of 330 uA"):
+        M.size_mdac(spec, Tables(table_folder()), SCHEMATIC)
+
+
 # the sized stage
 
 def test_command_and_api_print_the_same_table(sizing, capsys, monkeypatch):
