@@ -275,9 +275,9 @@ class Spec:
             "unit_side": fields.pair(NAMES["unit_side"], self.unit_side, "positive"),
             "ota": fields.ota("ota", self.ota),
         }
-        for name in ("vcm", "fclk", "clock_gap", "clock_edge", "load", "settling_accuracy", "settling_window", "settling_time",
-                     "noise_limit", "noise_aim", "current_limit", "current_aim", "ibias", *ASSUMPTIONS, "side_step",
-                     "finger_width"):
+        for name in ("vcm", "fclk", "clock_gap", "clock_edge", "load", "settling_accuracy", "settling_window",
+                     "settling_time", "noise_limit", "noise_aim", "current_limit", "current_aim", "ibias", *ASSUMPTIONS,
+                     "side_step", "finger_width"):
             values[name] = number(name, "positive")
         for name, value in values.items():
             object.__setattr__(self, name, value)
@@ -311,8 +311,8 @@ class Spec:
         # the rounding of half a period less the gap must not refuse a read point placed exactly at the end of p2
         if self.settling_window > phase * (1 + 1e-9):
             fields.fail("settling.window", f"the read point {self.settling_window * 1e9:g} ns into p2 is after the end "
-                                           f"of p2, {phase * 1e9:g} ns into it at fclk {self.fclk / 1e6:g} MHz "
-                                           f"(half the {1e9 / self.fclk:g} ns period less the {self.clock_gap * 1e9:g} ns gap)")
+                                           f"of p2, {phase * 1e9:g} ns into it at fclk {self.fclk / 1e6:g} MHz (half "
+                                           f"the {1e9 / self.fclk:g} ns period less the {self.clock_gap * 1e9:g} ns gap)")
         if not 0 < self.cascode_ratio < 1:
             fields.fail("assumptions.cascode_ratio", f"expected a value between 0 and 1, got {self.cascode_ratio:g}")
         for index, corner in enumerate(self.corners):
