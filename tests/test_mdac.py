@@ -230,6 +230,20 @@ def test_command_rejects_a_malformed_spec(tmp_path, capsys):
     assert "settling.time" in capsys.readouterr().err
 
 
+def test_command_refuses_a_read_point_after_p2(capsys):
+    assert cli.main(["size", "mdac", "--spec", str(SPEC), "--fclk", "20e6"]) == 1
+    error = capsys.readouterr().err
+    assert "settling.window: the read point 40 ns into p2 is after the end of p2" in error
+    assert "fclk 20 MHz" in error
+
+
+# the search aims at the Spec's own settling time, so at 20 MHz it is 19 ns and no unit meets it within the aim
+def test_sizing_at_20_mhz_aims_at_its_own_window():
+    spec = Spec.load(SPEC).replace(fclk=20e6, settling_window=22e-9, settling_time=19e-9)
+    with pytest.raises(O.SizingError, match="settles in 19 ns within the current aim of 330 uA"):
+        M.size_mdac(spec, Tables(table_folder()), SCHEMATIC)
+
+
 # the sized stage
 
 def test_command_and_api_print_the_same_table(sizing, capsys, monkeypatch):
