@@ -1,4 +1,6 @@
 import math
+import numbers
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,6 +9,7 @@ import numpy as np
 from . import ota as O
 from .kit import Kit
 from .schematic import read_sizes, write_sizes
+from .spec import SpecError
 from .tables import TableError, Tables
 
 BOLTZMANN = 1.380649e-23
@@ -17,6 +20,9 @@ GM_ID_STEP = 0.5
 TAIL_BISECTIONS = 24
 FULL_ATTEMPTS = 8
 TAIL_STEP = 1.01
+
+# binding rows of the limits file
+LIMIT_ROWS = {"gain": "ota_gain", "phase_margin": "phase_margin"}
 
 
 # stage equations
@@ -304,6 +310,7 @@ class Sizing:
     attempts: list
     tables: object
     schematic: Path
+    limits: dict
 
     def worst(self, name, sense):
         return worst({key: getattr(figures, name) for key, figures in self.corners.items()}, sense)
@@ -311,7 +318,7 @@ class Sizing:
     def misses(self):
         return misses(self.spec, {key: {"settle": f.settle, "noise": f.noise, "current": f.current,
                                         "gain": min(f.gains_db.values()), "phase_margin": f.phase_margin}
-                                  for key, f in self.corners.items()})
+                                  for key, f in self.corners.items()}, self.limits)
 
     def table(self):
         return render(self)
@@ -322,22 +329,59 @@ class Sizing:
         return write_sizes(path, wanted)
 
 
-def misses(spec, figures):
-    """Rows of the Spec that the predicted figures break, one line each, at their worst corner."""
+def misses(spec, figures, limits):
+    """Rows that the predicted figures break, one line each, at their worst corner: the Spec's
+    settling, noise and current, and the gain and margin of the limits file."""
     rows = (("settle", "max", spec.settling_time, "settling time", 1e9, "ns"),
             ("noise", "max", spec.noise_limit, "noise", 1e6, "uV"),
-            ("current", "max", spec.current_limit, "current", 1e6, "uA"))
+            ("current", "max", spec.current_limit, "current", 1e6, "uA"),
+            ("gain", "min", limits["gain"], "gain", 1, "dB"),
+            ("phase_margin", "min", limits["phase_margin"], "phase margin", 1, "deg"))
     found = []
     for key, sense, limit, label, scale, unit in rows:
         corner = worst({name: values[key] for name, values in figures.items()}, sense)
         value = figures[corner][key]
-        if value > limit:
+        if (value > limit) if sense == "max" else (value < limit):
             found.append(f"{label} {value * scale:.4g} {unit} at {corner}, limit {limit * scale:.4g} {unit}")
     return found
 
 
+def read_limits(path):
+    """The least gain (dB) and phase margin (deg) of the limits file's [[spec]] rows."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise SpecError(f"the limits file {path} does not exist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpecError(f"the limits file {path} cannot be read ({error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"the limits file {path} is not valid TOML: {error}") from None
+    entries = data.get("spec")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SpecError(f"the limits file {path} has no [[spec]] list")
+    limits = {}
+    for key, row in LIMIT_ROWS.items():
+        found = [entry for entry in entries if entry.get("name") == row]
+        if len(found) != 1:
+            raise SpecError(f"the limits file {path} has {len(found)} [[spec]] rows named {row}, expected one")
+        value = found[0].get("min")
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise SpecError(f"the {row} row of {path} has min {value!r}, not a number")
+        limits[key] = float(value)
+    return limits
+
+
+def default_limits(spec):
+    if spec.lock is not None:
+        return spec.lock
+    root = Path(spec.path).resolve().parent.parent if spec.path else Path.cwd()
+    return root / "signoff" / f"{spec.stage}.limits.toml"
+
+
 def size_mdac(spec, tables=None, schematic=None, progress=None):
     kit = Kit(spec.kit)
+    limits = read_limits(default_limits(spec))
     tables = tables if tables is not None else Tables(kit=kit)
     check_tables(spec, tables)
     schematic = Path(schematic) if schematic else default_schematic(spec)
@@ -469,7 +513,7 @@ def size_mdac(spec, tables=None, schematic=None, progress=None):
         correction = fresh
     return Sizing(spec=spec, unit_side=chosen["side"], units=units, sizes=sizes, tail_current=chosen["tail"],
                   pair_gm_id=chosen["gm_id"], corners=corners, attempts=attempts, tables=tables,
-                  schematic=schematic)
+                  schematic=schematic, limits=limits)
 
 
 def converged(fresh, previous, tolerance=0.01):

@@ -11,7 +11,7 @@ from namset import mdac as M
 from namset import ota as O
 from namset.kit import KitError
 from namset.schematic import read_sizes
-from namset.spec import Spec
+from namset.spec import Spec, SpecError
 from namset.tables import TableError, Tables
 
 from conftest import table_folder
@@ -122,29 +122,107 @@ def test_worst_of_nothing_fails():
         M.worst({"tt": 1.0}, "largest")
 
 
-def figures(settle=36e-9, noise=140e-6, current=320e-6):
-    return {"settle": settle, "noise": noise, "current": current}
+LIMITS = ROOT / "signoff" / "mdac.limits.toml"
+
+
+def figures(settle=36e-9, noise=140e-6, current=320e-6, gain=80.0, phase_margin=70.0):
+    return {"settle": settle, "noise": noise, "current": current, "gain": gain, "phase_margin": phase_margin}
+
+
+def test_limits_are_the_binding_rows():
+    assert M.read_limits(LIMITS) == {"gain": 66.0, "phase_margin": 50.0}
 
 
 @pytest.mark.parametrize("row, just_inside, just_past, label", [
     ("noise", 149.9e-6, 150.1e-6, "noise 150.1 uV at ss_hot"),
     ("current", 349.9e-6, 350.1e-6, "current 350.1 uA at ss_hot"),
     ("settle", 36.99e-9, 37.01e-9, "settling time 37.01 ns at ss_hot"),
+    ("gain", 66.01, 65.99, "gain 65.99 dB at ss_hot, limit 66 dB"),
+    ("phase_margin", 50.01, 49.99, "phase margin 49.99 deg at ss_hot, limit 50 deg"),
 ])
 def test_misses_just_past_each_limit(row, just_inside, just_past, label):
     spec = Spec.load(SPEC)
+    limits = M.read_limits(LIMITS)
     inside = {"tt": figures(), "ss_hot": figures(**{row: just_inside})}
-    assert M.misses(spec, inside) == []
+    assert M.misses(spec, inside, limits) == []
     past = {"tt": figures(), "ss_hot": figures(**{row: just_past})}
-    found = M.misses(spec, past)
+    found = M.misses(spec, past, limits)
     assert len(found) == 1 and found[0].startswith(label)
 
 
-def test_misses_name_the_worst_corner_in_both_orders():
+@pytest.mark.parametrize("row, small, large", [
+    ("noise", 151e-6, 160e-6),
+    ("gain", 60.0, 65.0),
+    ("phase_margin", 40.0, 45.0),
+])
+def test_misses_name_the_worst_corner_in_both_orders(row, small, large):
     spec = Spec.load(SPEC)
-    first = M.misses(spec, {"tt": figures(noise=151e-6), "ss_hot": figures(noise=160e-6)})
-    second = M.misses(spec, {"tt": figures(noise=160e-6), "ss_hot": figures(noise=151e-6)})
+    limits = M.read_limits(LIMITS)
+    worse, better = (large, small) if row == "noise" else (small, large)
+    first = M.misses(spec, {"tt": figures(**{row: better}), "ss_hot": figures(**{row: worse})}, limits)
+    second = M.misses(spec, {"tt": figures(**{row: worse}), "ss_hot": figures(**{row: better})}, limits)
+    assert len(first) == len(second) == 1
     assert "at ss_hot" in first[0] and "at tt" in second[0]
+
+
+def test_a_55_db_30_deg_sizing_misses_both_rows():
+    spec = Spec.load(SPEC)
+    found = M.misses(spec, {"tt": figures(gain=55.0, phase_margin=30.0)}, M.read_limits(LIMITS))
+    assert [line.split(" at ")[0] for line in found] == ["gain 55 dB", "phase margin 30 deg"]
+
+
+def garbled_limits(tmp_path, old, new, count=1):
+    text = LIMITS.read_text()
+    assert old in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('name = "ota_gain"', 'name = "ota_gain_typo"', "0 \\[\\[spec\\]\\] rows named ota_gain"),
+    ('name = "phase_margin"', 'name = "margin"', "0 \\[\\[spec\\]\\] rows named phase_margin"),
+    ('name = "settling"', 'name = "ota_gain"', "2 \\[\\[spec\\]\\] rows named ota_gain"),
+    ("min = 66", 'min = "66"', "ota_gain row .* has min '66', not a number"),
+    ("min = 50", "max = 50", "phase_margin row .* has min None, not a number"),
+    ("min = 50", "min = true", "phase_margin row .* has min True, not a number"),
+    ("min = 66", "min = nan", "ota_gain row .* has min nan, not a number"),
+    ('name = "ota_gain"', 'name = "ota_gain', "is not valid TOML"),
+])
+def test_garbled_limits_are_refused(tmp_path, old, new, message):
+    with pytest.raises(SpecError, match=message):
+        M.read_limits(garbled_limits(tmp_path, old, new))
+
+
+def test_limits_without_spec_rows_are_refused(tmp_path):
+    with pytest.raises(SpecError, match="no \\[\\[spec\\]\\] list"):
+        M.read_limits(garbled_limits(tmp_path, "[[spec]]", "[[row]]", count=-1))
+
+
+def test_missing_limits_are_refused(tmp_path):
+    with pytest.raises(SpecError, match="does not exist"):
+        M.read_limits(tmp_path / "limits.toml")
+
+
+def test_limits_of_a_spec_without_a_lock_sit_beside_it(tmp_path):
+    data = yaml.safe_load(SPEC.read_text())
+    data["lock"] = None
+    (tmp_path / "specs").mkdir()
+    path = tmp_path / "specs" / "mdac.yaml"
+    path.write_text(yaml.safe_dump(data))
+    assert M.default_limits(Spec.load(path)) == tmp_path / "signoff" / "mdac.limits.toml"
+    assert M.default_limits(Spec.load(SPEC)) == LIMITS
+
+
+def test_command_refuses_limits_without_the_gain_row(tmp_path, capsys):
+    garbled_limits(tmp_path, 'name = "ota_gain"', 'name = "ota_gain_typo"')
+    data = yaml.safe_load(SPEC.read_text())
+    data["lock"] = "limits.toml"
+    path = tmp_path / "mdac.yaml"
+    path.write_text(yaml.safe_dump(data))
+    assert cli.main(["size", "mdac", "--spec", str(path), "--tables", str(table_folder()),
+                     "--schematic", str(SCHEMATIC)]) == 1
+    assert "rows named ota_gain" in capsys.readouterr().err
 
 
 # refusals (design review DR7)
@@ -276,3 +354,4 @@ def test_sized_stage_settles_in_time_at_every_corner(sizing):
     for name, corner in sizing.corners.items():
         assert corner.settle <= spec.settling_time * 1.0001, name
         assert corner.current <= spec.current_limit, name
+
