@@ -21,8 +21,9 @@ TAIL_BISECTIONS = 24
 FULL_ATTEMPTS = 8
 TAIL_STEP = 1.01
 
-# binding rows of the limits file
+# binding rows of the limits file, and the least booster crossover over the loop crossover
 LIMIT_ROWS = {"gain": "ota_gain", "phase_margin": "phase_margin"}
+BOOSTER_RATIO = 3.0
 
 
 # stage equations
@@ -146,6 +147,8 @@ class CornerFigures:
     noise: float
     noise_parts: dict
     current: float
+    booster_crossover: float
+    booster_ratio: float
     points: dict = field(repr=False, default_factory=dict)
 
 
@@ -178,6 +181,7 @@ def corner_figures(spec, sizes, tables, corner, unit):
     longest = max(steps, key=lambda item: item["time"])
     crossover = beta * gm / (2 * math.pi * load_effective)
     margin = O.phase_margin(crossover, O.poles(middle))
+    booster = O.booster_crossover(middle)
     thermal, flicker, parts = O.input_noise_density(middle)
     sampled = sampled_noise(corner.temperature, c_node, cs, cf)
     amplifier = amplifier_noise(thermal, flicker, beta, crossover, spec.noise_band)
@@ -189,7 +193,8 @@ def corner_figures(spec, sizes, tables, corner, unit):
         load_effective=load_effective, gm=gm, tau=tau, slew_rate=slew_rate, tail=tail, steps=steps,
         slewing=longest["slewing"], linear=longest["linear"], settle=longest["time"], crossover=crossover,
         phase_margin=margin, gains_db=gains, sampled_noise=sampled, amplifier_noise=amplifier / spec.gain,
-        noise=noise, noise_parts=parts, current=current, points=points)
+        noise=noise, noise_parts=parts, current=current, booster_crossover=booster,
+        booster_ratio=booster / crossover, points=points)
 
 
 # fast model for the search
@@ -317,7 +322,8 @@ class Sizing:
 
     def misses(self):
         return misses(self.spec, {key: {"settle": f.settle, "noise": f.noise, "current": f.current,
-                                        "gain": min(f.gains_db.values()), "phase_margin": f.phase_margin}
+                                        "gain": min(f.gains_db.values()), "phase_margin": f.phase_margin,
+                                        "booster_ratio": f.booster_ratio}
                                   for key, f in self.corners.items()}, self.limits)
 
     def table(self):
@@ -331,12 +337,13 @@ class Sizing:
 
 def misses(spec, figures, limits):
     """Rows that the predicted figures break, one line each, at their worst corner: the Spec's
-    settling, noise and current, and the gain and margin of the limits file."""
+    settling, noise and current, the gain and margin of the limits file and the booster's speed."""
     rows = (("settle", "max", spec.settling_time, "settling time", 1e9, "ns"),
             ("noise", "max", spec.noise_limit, "noise", 1e6, "uV"),
             ("current", "max", spec.current_limit, "current", 1e6, "uA"),
             ("gain", "min", limits["gain"], "gain", 1, "dB"),
-            ("phase_margin", "min", limits["phase_margin"], "phase margin", 1, "deg"))
+            ("phase_margin", "min", limits["phase_margin"], "phase margin", 1, "deg"),
+            ("booster_ratio", "min", BOOSTER_RATIO, "booster crossover", 1, "times the loop crossover"))
     found = []
     for key, sense, limit, label, scale, unit in rows:
         corner = worst({name: values[key] for name, values in figures.items()}, sense)
@@ -556,18 +563,20 @@ def render(sizing):
     lines.append("")
     header = (f"{'corner':<12}{'beta':>7}{'Cg fF':>7}{'CL fF':>7}{'tau ns':>8}{'SR V/us':>9}{'slew ns':>9}"
               f"{'lin ns':>8}{'set ns':>8}{'A0.3 dB':>9}{'A0.9 dB':>9}{'A1.5 dB':>9}{'PM deg':>8}"
-              f"{'fc MHz':>8}{'kTC uV':>8}{'amp uV':>8}{'tot uV':>8}{'I uA':>8}")
+              f"{'fc MHz':>8}{'fbst MHz':>9}{'fbst/fc':>8}{'kTC uV':>8}{'amp uV':>8}{'tot uV':>8}{'I uA':>8}")
     lines.append(header)
     for name, f in sizing.corners.items():
         gains = list(f.gains_db.values())
         lines.append(f"{name:<12}{f.beta:>7.4f}{f.cgg * 1e15:>7.1f}{f.load_effective * 1e15:>7.0f}{f.tau * 1e9:>8.3f}"
                      f"{f.slew_rate / 1e6:>9.1f}{f.slewing * 1e9:>9.2f}{f.linear * 1e9:>8.2f}{f.settle * 1e9:>8.2f}"
                      f"{gains[0]:>9.1f}{gains[1]:>9.1f}{gains[2]:>9.1f}{f.phase_margin:>8.1f}"
-                     f"{f.crossover / 1e6:>8.1f}{f.sampled_noise * 1e6:>8.1f}{f.amplifier_noise * 1e6:>8.1f}"
+                     f"{f.crossover / 1e6:>8.1f}{f.booster_crossover / 1e6:>9.1f}{f.booster_ratio:>8.2f}"
+                     f"{f.sampled_noise * 1e6:>8.1f}{f.amplifier_noise * 1e6:>8.1f}"
                      f"{f.noise * 1e6:>8.1f}{f.current * 1e6:>8.1f}")
     lines.append("")
     for label, key, sense in (("settling", "settle", "max"), ("noise", "noise", "max"),
-                              ("current", "current", "max"), ("phase margin", "phase_margin", "min")):
+                              ("current", "current", "max"), ("phase margin", "phase_margin", "min"),
+                              ("booster ratio", "booster_ratio", "min")):
         lines.append(f"worst {label}: {sizing.worst(key, sense)}")
     gain_corner = worst({name: min(f.gains_db.values()) for name, f in sizing.corners.items()}, "min")
     lines.append(f"worst gain: {gain_corner}")

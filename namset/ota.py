@@ -353,6 +353,16 @@ def output_capacitance(op):
     return op["M7"].cdd + op["M11"].cdd
 
 
+def booster_capacitance(op):
+    """vboost: the gate of M7 and the drains of M13 and M16."""
+    return op["M7"].cgg + op["M13"].cdd + op["M16"].cdd
+
+
+def booster_crossover(op):
+    """Unity-gain frequency (Hz) of the booster, gm13 over the capacitance on vboost."""
+    return op["M13"].gm / (2 * math.pi * booster_capacitance(op))
+
+
 # sizing by gm/ID
 
 def density_at(table, gm_id, length, nominal):

@@ -125,8 +125,9 @@ def test_worst_of_nothing_fails():
 LIMITS = ROOT / "signoff" / "mdac.limits.toml"
 
 
-def figures(settle=36e-9, noise=140e-6, current=320e-6, gain=80.0, phase_margin=70.0):
-    return {"settle": settle, "noise": noise, "current": current, "gain": gain, "phase_margin": phase_margin}
+def figures(settle=36e-9, noise=140e-6, current=320e-6, gain=80.0, phase_margin=70.0, booster_ratio=3.5):
+    return {"settle": settle, "noise": noise, "current": current, "gain": gain, "phase_margin": phase_margin,
+            "booster_ratio": booster_ratio}
 
 
 def test_limits_are_the_binding_rows():
@@ -139,6 +140,7 @@ def test_limits_are_the_binding_rows():
     ("settle", 36.99e-9, 37.01e-9, "settling time 37.01 ns at ss_hot"),
     ("gain", 66.01, 65.99, "gain 65.99 dB at ss_hot, limit 66 dB"),
     ("phase_margin", 50.01, 49.99, "phase margin 49.99 deg at ss_hot, limit 50 deg"),
+    ("booster_ratio", 3.01, 2.99, "booster crossover 2.99 times the loop crossover at ss_hot, limit 3"),
 ])
 def test_misses_just_past_each_limit(row, just_inside, just_past, label):
     spec = Spec.load(SPEC)
@@ -154,6 +156,7 @@ def test_misses_just_past_each_limit(row, just_inside, just_past, label):
     ("noise", 151e-6, 160e-6),
     ("gain", 60.0, 65.0),
     ("phase_margin", 40.0, 45.0),
+    ("booster_ratio", 2.0, 2.5),
 ])
 def test_misses_name_the_worst_corner_in_both_orders(row, small, large):
     spec = Spec.load(SPEC)
@@ -355,3 +358,38 @@ def test_sized_stage_settles_in_time_at_every_corner(sizing):
         assert corner.settle <= spec.settling_time * 1.0001, name
         assert corner.current <= spec.current_limit, name
 
+
+# booster speed (design review DR14)
+
+def test_booster_crossover_at_tt_against_a_hand_figure():
+    spec = Spec.load(SPEC)
+    drawn = read_sizes(SCHEMATIC)
+    sizes = {name: O.Mos(name, drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) for name in O.DEVICES}
+    tt = spec.corners[0]
+    tables = M.corner_tables(Tables(table_folder()), tt)
+    found = M.corner_figures(spec, sizes, tables, tt, 55e-15)
+
+    # the model's bias at tt with vout at 0.9 V, looked up by hand in the tables:
+    # M13 40/0.8 um at VSG 1.3845, VSD 0.6988, VSB 1.7396 V: gm 157.7 uS
+    # M7 126.23/0.45 um at VGS 0.6857, VDS 0.7240, VSB 0.1760 V: cgg 178.2 fF
+    # drains of M13 11.4 fF and M16 (2/2 um, VGS 1.1056, VDS 0.8617 V) 1.0 fF, 190.6 fF on vboost
+    # 157.7 uS / (2 pi 190.6 fF) = 131.7 MHz
+    n, p = tables.of(O.NMOS), tables.of(O.PMOS)
+    gm13 = 40 * p.point(0.8, 1.3845, 0.6988, 1.7396)["gm"]
+    c_node = (126.23 * n.point(0.45, 0.6857, 0.7240, 0.1760)["cgg"] + 40 * p.point(0.8, 1.3845, 0.6988, 1.7396)["cdd"]
+              + 2 * n.point(2.0, 1.1056, 0.8617, 0.0)["cdd"])
+    assert gm13 == pytest.approx(157.7e-6, rel=2e-3)
+    assert c_node == pytest.approx(190.6e-15, rel=2e-3)
+    assert found.booster_crossover == pytest.approx(131.7e6, rel=0.01)
+    assert found.booster_crossover == pytest.approx(gm13 / (2 * math.pi * c_node), rel=2e-3)
+    assert found.booster_ratio == pytest.approx(found.booster_crossover / found.crossover, rel=1e-9)
+
+
+def test_table_prints_the_booster_crossover_and_ratio(sizing):
+    lines = sizing.table().splitlines()
+    header = next(line for line in lines if line.startswith("corner "))
+    assert "fc MHz fbst MHz fbst/fc" in header
+    for name, f in sizing.corners.items():
+        row = next(line for line in lines if line.startswith(f"{name} "))
+        assert f" {f.crossover / 1e6:.1f} {f.booster_crossover / 1e6:8.1f} {f.booster_ratio:7.2f} " in row
+    assert f"worst booster ratio: {sizing.worst('booster_ratio', 'min')}" in lines
