@@ -1,4 +1,6 @@
 import math
+import numbers
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,6 +9,7 @@ import numpy as np
 from . import ota as O
 from .kit import Kit
 from .schematic import read_sizes, write_sizes
+from .spec import SpecError
 from .tables import TableError, Tables
 
 BOLTZMANN = 1.380649e-23
@@ -17,6 +20,10 @@ GM_ID_STEP = 0.5
 TAIL_BISECTIONS = 24
 FULL_ATTEMPTS = 8
 TAIL_STEP = 1.01
+
+# binding rows of the limits file, and the least booster crossover over the loop crossover
+LIMIT_ROWS = {"gain": "ota_gain", "phase_margin": "phase_margin"}
+BOOSTER_RATIO = 3.0
 
 
 # stage equations
@@ -140,6 +147,8 @@ class CornerFigures:
     noise: float
     noise_parts: dict
     current: float
+    booster_crossover: float
+    booster_ratio: float
     points: dict = field(repr=False, default_factory=dict)
 
 
@@ -172,6 +181,7 @@ def corner_figures(spec, sizes, tables, corner, unit):
     longest = max(steps, key=lambda item: item["time"])
     crossover = beta * gm / (2 * math.pi * load_effective)
     margin = O.phase_margin(crossover, O.poles(middle))
+    booster = O.booster_crossover(middle)
     thermal, flicker, parts = O.input_noise_density(middle)
     sampled = sampled_noise(corner.temperature, c_node, cs, cf)
     amplifier = amplifier_noise(thermal, flicker, beta, crossover, spec.noise_band)
@@ -183,7 +193,8 @@ def corner_figures(spec, sizes, tables, corner, unit):
         load_effective=load_effective, gm=gm, tau=tau, slew_rate=slew_rate, tail=tail, steps=steps,
         slewing=longest["slewing"], linear=longest["linear"], settle=longest["time"], crossover=crossover,
         phase_margin=margin, gains_db=gains, sampled_noise=sampled, amplifier_noise=amplifier / spec.gain,
-        noise=noise, noise_parts=parts, current=current, points=points)
+        noise=noise, noise_parts=parts, current=current, booster_crossover=booster,
+        booster_ratio=booster / crossover, points=points)
 
 
 # fast model for the search
@@ -304,14 +315,16 @@ class Sizing:
     attempts: list
     tables: object
     schematic: Path
+    limits: dict
 
     def worst(self, name, sense):
         return worst({key: getattr(figures, name) for key, figures in self.corners.items()}, sense)
 
     def misses(self):
         return misses(self.spec, {key: {"settle": f.settle, "noise": f.noise, "current": f.current,
-                                        "gain": min(f.gains_db.values()), "phase_margin": f.phase_margin}
-                                  for key, f in self.corners.items()})
+                                        "gain": min(f.gains_db.values()), "phase_margin": f.phase_margin,
+                                        "booster_ratio": f.booster_ratio}
+                                  for key, f in self.corners.items()}, self.limits)
 
     def table(self):
         return render(self)
@@ -322,22 +335,60 @@ class Sizing:
         return write_sizes(path, wanted)
 
 
-def misses(spec, figures):
-    """Rows of the Spec that the predicted figures break, one line each, at their worst corner."""
+def misses(spec, figures, limits):
+    """Rows that the predicted figures break, one line each, at their worst corner: the Spec's
+    settling, noise and current, the gain and margin of the limits file and the booster's speed."""
     rows = (("settle", "max", spec.settling_time, "settling time", 1e9, "ns"),
             ("noise", "max", spec.noise_limit, "noise", 1e6, "uV"),
-            ("current", "max", spec.current_limit, "current", 1e6, "uA"))
+            ("current", "max", spec.current_limit, "current", 1e6, "uA"),
+            ("gain", "min", limits["gain"], "gain", 1, "dB"),
+            ("phase_margin", "min", limits["phase_margin"], "phase margin", 1, "deg"),
+            ("booster_ratio", "min", BOOSTER_RATIO, "booster crossover", 1, "times the loop crossover"))
     found = []
     for key, sense, limit, label, scale, unit in rows:
         corner = worst({name: values[key] for name, values in figures.items()}, sense)
         value = figures[corner][key]
-        if value > limit:
+        if (value > limit) if sense == "max" else (value < limit):
             found.append(f"{label} {value * scale:.4g} {unit} at {corner}, limit {limit * scale:.4g} {unit}")
     return found
 
 
+def read_limits(path):
+    """The least gain (dB) and phase margin (deg) of the limits file's [[spec]] rows."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise SpecError(f"the limits file {path} does not exist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpecError(f"the limits file {path} cannot be read ({error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"the limits file {path} is not valid TOML: {error}") from None
+    entries = data.get("spec")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SpecError(f"the limits file {path} has no [[spec]] list")
+    limits = {}
+    for key, row in LIMIT_ROWS.items():
+        found = [entry for entry in entries if entry.get("name") == row]
+        if len(found) != 1:
+            raise SpecError(f"the limits file {path} has {len(found)} [[spec]] rows named {row}, expected one")
+        value = found[0].get("min")
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise SpecError(f"the {row} row of {path} has min {value!r}, not a number")
+        limits[key] = float(value)
+    return limits
+
+
+def default_limits(spec):
+    if spec.lock is not None:
+        return spec.lock
+    root = Path(spec.path).resolve().parent.parent if spec.path else Path.cwd()
+    return root / "signoff" / f"{spec.stage}.limits.toml"
+
+
 def size_mdac(spec, tables=None, schematic=None, progress=None):
     kit = Kit(spec.kit)
+    limits = read_limits(default_limits(spec))
     tables = tables if tables is not None else Tables(kit=kit)
     check_tables(spec, tables)
     schematic = Path(schematic) if schematic else default_schematic(spec)
@@ -469,7 +520,7 @@ def size_mdac(spec, tables=None, schematic=None, progress=None):
         correction = fresh
     return Sizing(spec=spec, unit_side=chosen["side"], units=units, sizes=sizes, tail_current=chosen["tail"],
                   pair_gm_id=chosen["gm_id"], corners=corners, attempts=attempts, tables=tables,
-                  schematic=schematic)
+                  schematic=schematic, limits=limits)
 
 
 def converged(fresh, previous, tolerance=0.01):
@@ -512,18 +563,20 @@ def render(sizing):
     lines.append("")
     header = (f"{'corner':<12}{'beta':>7}{'Cg fF':>7}{'CL fF':>7}{'tau ns':>8}{'SR V/us':>9}{'slew ns':>9}"
               f"{'lin ns':>8}{'set ns':>8}{'A0.3 dB':>9}{'A0.9 dB':>9}{'A1.5 dB':>9}{'PM deg':>8}"
-              f"{'fc MHz':>8}{'kTC uV':>8}{'amp uV':>8}{'tot uV':>8}{'I uA':>8}")
+              f"{'fc MHz':>8}{'fbst MHz':>9}{'fbst/fc':>8}{'kTC uV':>8}{'amp uV':>8}{'tot uV':>8}{'I uA':>8}")
     lines.append(header)
     for name, f in sizing.corners.items():
         gains = list(f.gains_db.values())
         lines.append(f"{name:<12}{f.beta:>7.4f}{f.cgg * 1e15:>7.1f}{f.load_effective * 1e15:>7.0f}{f.tau * 1e9:>8.3f}"
                      f"{f.slew_rate / 1e6:>9.1f}{f.slewing * 1e9:>9.2f}{f.linear * 1e9:>8.2f}{f.settle * 1e9:>8.2f}"
                      f"{gains[0]:>9.1f}{gains[1]:>9.1f}{gains[2]:>9.1f}{f.phase_margin:>8.1f}"
-                     f"{f.crossover / 1e6:>8.1f}{f.sampled_noise * 1e6:>8.1f}{f.amplifier_noise * 1e6:>8.1f}"
+                     f"{f.crossover / 1e6:>8.1f}{f.booster_crossover / 1e6:>9.1f}{f.booster_ratio:>8.2f}"
+                     f"{f.sampled_noise * 1e6:>8.1f}{f.amplifier_noise * 1e6:>8.1f}"
                      f"{f.noise * 1e6:>8.1f}{f.current * 1e6:>8.1f}")
     lines.append("")
     for label, key, sense in (("settling", "settle", "max"), ("noise", "noise", "max"),
-                              ("current", "current", "max"), ("phase margin", "phase_margin", "min")):
+                              ("current", "current", "max"), ("phase margin", "phase_margin", "min"),
+                              ("booster ratio", "booster_ratio", "min")):
         lines.append(f"worst {label}: {sizing.worst(key, sense)}")
     gain_corner = worst({name: min(f.gains_db.values()) for name, f in sizing.corners.items()}, "min")
     lines.append(f"worst gain: {gain_corner}")
