@@ -15,6 +15,13 @@ from .spice import SpiceError
 from .tables import CORNERS, DEVICES, TEMPERATURES, TableError, Tables, build, read_table, slice_table
 
 
+class Parser(argparse.ArgumentParser):
+    # argparse exits with 2 on a bad argument, which the size command keeps for a listed miss
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        self.exit(1, f"{self.prog}: error: {message}\n")
+
+
 def listed(text, every):
     if text == "all":
         return list(every)
@@ -105,7 +112,7 @@ def report_command(arguments):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="namset", description="gm/ID sizing of switched-capacitor stages on IHP SG13G2")
+    top = Parser(prog="namset", description="gm/ID sizing of switched-capacitor stages on IHP SG13G2")
     commands = top.add_subparsers(dest="command_name", required=True)
 
     tables = commands.add_parser("tables", help="sweep the devices and store their gm/ID tables")

@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from conftest import table_folder
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +24,40 @@ def namset(*arguments, tables=None):
 def size(spec, *arguments, tables=None):
     return namset("size", "mdac", "--spec", spec, "--schematic", SCHEMATIC, *arguments,
                   tables=tables or table_folder())
+
+
+# exit status
+
+def test_all_met_exits_0():
+    run = size(CASES / "tt.yaml")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.endswith("misses: none\n")
+
+
+def test_listed_miss_exits_2():
+    run = size(CASES / "noise_miss.yaml")
+    assert run.returncode == 2, run.stderr
+    assert "\nmisses: noise " in run.stdout
+    assert run.stdout.endswith(" at tt, limit 60 uV\n")
+
+
+def test_refusal_exits_1(tmp_path):
+    run = size(CASES / "tt.yaml", tables=tmp_path)
+    assert run.returncode == 1
+    assert f"{tmp_path}/sg13_hv_nmos-tt-27C.npz: no such table" in run.stderr
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["size", "mdac", "--bogus"], "namset: error: unrecognized arguments: --bogus"),
+    (["size", "mdac", "--fclk"], "namset size: error: argument --fclk: expected one argument"),
+    (["size"], "namset size: error: the following arguments are required: stage"),
+    (["size", "mdac", "--fclk", "ten"], "namset size: error: argument --fclk: 'ten' is not a quantity"),
+])
+def test_argument_error_exits_1(arguments, message):
+    run = namset(*arguments)
+    assert run.returncode == 1
+    assert run.stderr.startswith("usage: namset")
+    assert run.stderr.endswith(f"\n{message}\n")
 
 
 # the API as the mission writes it
