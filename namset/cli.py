@@ -1,5 +1,6 @@
 import argparse
 from pathlib import Path
+import re
 import shlex
 import sys
 import time
@@ -10,9 +11,18 @@ from .report import (ReportError, gain_table, predicted_gains, predicted_stage, 
                      stage_table)
 from .ota import SizingError
 from .schematic import SchematicError
-from .spec import Spec, SpecError, parse_quantity
+from .spec import NAMES, Spec, SpecError, parse_quantity
 from .spice import SpiceError
 from .tables import CORNERS, DEVICES, TEMPERATURES, TableError, Tables, build, read_table, slice_table
+
+NEGATIVE = re.compile(r"-\.?\d")
+
+# option, argument and the attributes of the Spec that it sets
+CHANGES = (("--gain", "gain", ("gain",)),
+           ("--range", "range", ("output_low", "output_high")),
+           ("--fclk", "fclk", ("fclk",)),
+           ("--cload", "cload", ("load",)),
+           ("--settle", "settle", ("settling_accuracy",)))
 
 
 class Parser(argparse.ArgumentParser):
@@ -20,6 +30,18 @@ class Parser(argparse.ArgumentParser):
     def error(self, message):
         self.print_usage(sys.stderr)
         self.exit(1, f"{self.prog}: error: {message}\n")
+
+
+def joined(argv):
+    """argv with a negative value joined to the option before it, which argparse would take for an option."""
+    words = []
+    for word in argv:
+        previous = words[-1] if words else ""
+        if NEGATIVE.match(word) and previous.startswith("--") and previous != "--" and "=" not in previous:
+            words[-1] = f"{previous}={word}"
+        else:
+            words.append(word)
+    return words
 
 
 def listed(text, every):
@@ -70,16 +92,20 @@ def quantity(text):
 
 def size_command(arguments):
     spec = Spec.load(arguments.spec)
-    changes = {}
-    if arguments.gain is not None:
-        changes["gain"] = arguments.gain
-    if arguments.range is not None:
-        changes["output_low"], changes["output_high"] = arguments.range
-    for name, attribute in (("fclk", "fclk"), ("cload", "load"), ("settle", "settling_accuracy")):
-        if getattr(arguments, name) is not None:
-            changes[attribute] = getattr(arguments, name)
-    if changes:
-        spec = spec.replace(**changes)
+
+    # one option at a time, so that a refusal names the option and not the Spec file
+    for option, name, attributes in CHANGES:
+        value = getattr(arguments, name)
+        if value is None:
+            continue
+        values = value if len(attributes) > 1 else (value,)
+        try:
+            spec = spec.replace(**dict(zip(attributes, values)))
+        except SpecError as error:
+            own = {NAMES[attribute].split("[")[0] for attribute in attributes}
+            field = "" if error.field is None or error.field.split("[")[0] in own else f"{error.field}: "
+            raise SpecError(f"{option}: {field}{error.reason}") from None
+
     tables = Tables(arguments.tables, Kit(spec.kit)) if arguments.tables else None
     progress = (lambda text: print(text, file=sys.stderr, flush=True)) if arguments.verbose else None
     sizing = size_mdac(spec, tables, arguments.schematic, progress)
@@ -165,7 +191,7 @@ def parser():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    arguments = parser().parse_args(argv)
+    arguments = parser().parse_args(joined(argv))
     arguments.command = shlex.join(["namset", *argv])
     try:
         status = arguments.run(arguments)

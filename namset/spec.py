@@ -39,7 +39,10 @@ LAYOUT = {
 
 
 class SpecError(Exception):
-    pass
+    def __init__(self, message, field=None, reason=None):
+        super().__init__(message)
+        self.field = field
+        self.reason = reason or message
 
 
 def parse_quantity(text):
@@ -107,7 +110,7 @@ class _Fields:
         self.source = source
 
     def fail(self, name, message):
-        raise SpecError(f"{self.source}: {name}: {message}")
+        raise SpecError(f"{self.source}: {name}: {message}", name, message)
 
     def text(self, name, value):
         if not isinstance(value, str) or not value.strip():

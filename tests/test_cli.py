@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from namset import cli
+
 from conftest import table_folder
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,6 +60,36 @@ def test_argument_error_exits_1(arguments, message):
     assert run.returncode == 1
     assert run.stderr.startswith("usage: namset")
     assert run.stderr.endswith(f"\n{message}\n")
+
+
+# values on the command line
+
+def test_negative_fclk_in_both_spellings():
+    joined = namset("size", "mdac", "--fclk=-10e6")
+    apart = namset("size", "mdac", "--fclk", "-10e6")
+    assert joined.returncode == apart.returncode == 1
+    assert joined.stderr == apart.stderr == "namset: --fclk: expected a positive number, got -1e+07\n"
+
+
+@pytest.mark.parametrize("option, value, reason", [
+    ("--gain", "1", "expected a whole number of at least 2, got 1"),
+    ("--range", "1.5:0.3", "low end 1.5 V is not below high end 0.3 V"),
+    ("--cload", "-1p", "expected a positive number, got -1e-12"),
+    ("--settle", "1", "expected a fraction of the output span below 1, got 1"),
+    ("--fclk", "30e6", None),
+])
+def test_bad_value_names_its_option(option, value, reason):
+    run = namset("size", "mdac", option, value)
+    assert run.returncode == 1
+    assert run.stderr.startswith(f"namset: {option}: ")
+    assert "mdac.yaml" not in run.stderr
+    if reason:
+        assert run.stderr == f"namset: {option}: {reason}\n"
+
+
+def test_negative_temperature_is_a_value():
+    assert cli.joined(["tables", "--temperatures", "-40,27", "--", "-1"]) == ["tables", "--temperatures=-40,27",
+                                                                             "--", "-1"]
 
 
 # the API as the mission writes it
