@@ -93,12 +93,13 @@ signoff: setup all
 pending:
 	@cat signoff/pending
 
-# gm/ID tables of both devices at every corner and temperature, in build/tables or $(NAMSET_TABLES)
+# gm/ID tables of both devices at every corner and temperature, in build/tables or $(NAMSET_TABLES);
+# namset tables writes the stamp itself when the folder holds the full set, so a set built by hand counts
 tables: $(TABLES)
 
 $(TABLES): namset/tables.py namset/templates/sweep.sp.j2 | setup
 	$(PYTHON) -m namset tables --devices sg13_hv_nmos,sg13_hv_pmos --corners all
-	touch $@
+	test -f $@
 
 # sizing table of the stage; SIZE_FLAGS=--write puts the sizes into xschem/ota.sch
 size: $(TABLES)

@@ -13,9 +13,13 @@ from .ota import SizingError
 from .schematic import SchematicError
 from .spec import NAMES, Spec, SpecError, parse_quantity
 from .spice import SpiceError
-from .tables import CORNERS, DEVICES, TEMPERATURES, TableError, Tables, build, read_table, slice_table
+from .tables import (CORNERS, DEVICES, TEMPERATURES, TableError, Tables, build, default_folder, read_table,
+                     slice_table)
 
 NEGATIVE = re.compile(r"-\.?\d")
+
+# make's stamp of a complete set of tables
+STAMP = ".built"
 
 # option, argument and the attributes of the Spec that it sets
 CHANGES = (("--gain", "gain", ("gain",)),
@@ -69,11 +73,23 @@ def span(text):
 
 def tables_command(arguments):
     kit = Kit(arguments.kit)
+    folder = Path(arguments.out) if arguments.out else default_folder()
     started = time.monotonic()
     written = build(listed(arguments.devices, DEVICES), listed(arguments.corners, CORNERS),
-                    arguments.temperatures, arguments.out, kit, arguments.jobs, command=arguments.command)
+                    arguments.temperatures, folder, kit, arguments.jobs, command=arguments.command)
     size = sum(path.stat().st_size for path in written)
     print(f"{len(written)} tables, {size / 1e6:.1f} MB, in {time.monotonic() - started:.0f} s")
+
+    # make rebuilds the folder unless it holds the stamp, so it is written only over a complete set
+    stamp = folder / STAMP
+    try:
+        Tables(folder, kit).check(DEVICES, CORNERS, TEMPERATURES)
+    except TableError as error:
+        stamp.unlink(missing_ok=True)
+        print(f"{folder} lacks part of the full set, so make will build it again ({error})")
+    else:
+        stamp.touch()
+        print(f"{folder} holds the full set; wrote {stamp}")
 
 
 def slice_command(arguments):

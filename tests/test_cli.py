@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from namset import cli
+from namset.tables import CORNERS, DEVICES, TEMPERATURES, table_name
 
 from conftest import table_folder
 
@@ -101,3 +102,33 @@ def test_api_line():
     assert run.returncode == 0, run.stderr
     assert "\nss_hot " in run.stdout
     assert "\nmisses: " in run.stdout
+
+
+# make's stamp
+
+def test_tables_command_stamps_a_full_set_only(tmp_path, monkeypatch):
+    source = table_folder()
+    full, part = tmp_path / "full", tmp_path / "part"
+    for folder in (full, part):
+        folder.mkdir()
+    for device in DEVICES:
+        for corner in CORNERS:
+            for temperature in TEMPERATURES:
+                name = table_name(device, corner, temperature)
+                (full / name).symlink_to(source / name)
+                if corner == "tt":
+                    (part / name).symlink_to(source / name)
+    (part / cli.STAMP).touch()
+
+    # the sweep itself is not run; the links stand for the tables that it wrote
+    monkeypatch.setattr(cli, "build", lambda *arguments, **options: [])
+    for folder in (full, part):
+        assert cli.main(["tables", "--out", str(folder)]) == 0
+    assert (full / cli.STAMP).is_file()
+    assert not (part / cli.STAMP).exists()
+
+    for folder, rebuilt in ((full, False), (part, True)):
+        run = subprocess.run(["make", "-n", "tables", f"NAMSET_TABLES={folder}"], cwd=ROOT, capture_output=True,
+                             text=True, stdin=subprocess.DEVNULL)
+        assert run.returncode == 0, run.stderr
+        assert ("-m namset tables" in run.stdout) == rebuilt
