@@ -1,5 +1,6 @@
 import argparse
 from pathlib import Path
+import re
 import shlex
 import sys
 import time
@@ -10,9 +11,41 @@ from .report import (ReportError, gain_table, predicted_gains, predicted_stage, 
                      stage_table)
 from .ota import SizingError
 from .schematic import SchematicError
-from .spec import Spec, SpecError, parse_quantity
+from .spec import NAMES, Spec, SpecError, parse_quantity
 from .spice import SpiceError
-from .tables import CORNERS, DEVICES, TEMPERATURES, TableError, Tables, build, read_table, slice_table
+from .tables import (CORNERS, DEVICES, TEMPERATURES, TableError, Tables, build, default_folder, read_table,
+                     slice_table)
+
+NEGATIVE = re.compile(r"-\.?\d")
+
+# make's stamp of a complete set of tables
+STAMP = ".built"
+
+# option, argument and the attributes of the Spec that it sets
+CHANGES = (("--gain", "gain", ("gain",)),
+           ("--range", "range", ("output_low", "output_high")),
+           ("--fclk", "fclk", ("fclk",)),
+           ("--cload", "cload", ("load",)),
+           ("--settle", "settle", ("settling_accuracy",)))
+
+
+class Parser(argparse.ArgumentParser):
+    # argparse exits with 2 on a bad argument, which the size command keeps for a listed miss
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        self.exit(1, f"{self.prog}: error: {message}\n")
+
+
+def joined(argv):
+    """argv with a negative value joined to the option before it, which argparse would take for an option."""
+    words = []
+    for word in argv:
+        previous = words[-1] if words else ""
+        if NEGATIVE.match(word) and previous.startswith("--") and previous != "--" and "=" not in previous:
+            words[-1] = f"{previous}={word}"
+        else:
+            words.append(word)
+    return words
 
 
 def listed(text, every):
@@ -40,11 +73,23 @@ def span(text):
 
 def tables_command(arguments):
     kit = Kit(arguments.kit)
+    folder = Path(arguments.out) if arguments.out else default_folder()
     started = time.monotonic()
     written = build(listed(arguments.devices, DEVICES), listed(arguments.corners, CORNERS),
-                    arguments.temperatures, arguments.out, kit, arguments.jobs, command=arguments.command)
+                    arguments.temperatures, folder, kit, arguments.jobs, command=arguments.command)
     size = sum(path.stat().st_size for path in written)
     print(f"{len(written)} tables, {size / 1e6:.1f} MB, in {time.monotonic() - started:.0f} s")
+
+    # make rebuilds the folder unless it holds the stamp, so it is written only over a complete set
+    stamp = folder / STAMP
+    try:
+        Tables(folder, kit).check(DEVICES, CORNERS, TEMPERATURES)
+    except TableError as error:
+        stamp.unlink(missing_ok=True)
+        print(f"{folder} lacks part of the full set, so make will build it again ({error})")
+    else:
+        stamp.touch()
+        print(f"{folder} holds the full set; wrote {stamp}")
 
 
 def slice_command(arguments):
@@ -63,16 +108,20 @@ def quantity(text):
 
 def size_command(arguments):
     spec = Spec.load(arguments.spec)
-    changes = {}
-    if arguments.gain is not None:
-        changes["gain"] = arguments.gain
-    if arguments.range is not None:
-        changes["output_low"], changes["output_high"] = arguments.range
-    for name, attribute in (("fclk", "fclk"), ("cload", "load"), ("settle", "settling_accuracy")):
-        if getattr(arguments, name) is not None:
-            changes[attribute] = getattr(arguments, name)
-    if changes:
-        spec = spec.replace(**changes)
+
+    # one option at a time, so that a refusal names the option and not the Spec file
+    for option, name, attributes in CHANGES:
+        value = getattr(arguments, name)
+        if value is None:
+            continue
+        values = value if len(attributes) > 1 else (value,)
+        try:
+            spec = spec.replace(**dict(zip(attributes, values)))
+        except SpecError as error:
+            own = {NAMES[attribute].split("[")[0] for attribute in attributes}
+            field = "" if error.field is None or error.field.split("[")[0] in own else f"{error.field}: "
+            raise SpecError(f"{option}: {field}{error.reason}") from None
+
     tables = Tables(arguments.tables, Kit(spec.kit)) if arguments.tables else None
     progress = (lambda text: print(text, file=sys.stderr, flush=True)) if arguments.verbose else None
     sizing = size_mdac(spec, tables, arguments.schematic, progress)
@@ -105,7 +154,7 @@ def report_command(arguments):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="namset", description="gm/ID sizing of switched-capacitor stages on IHP SG13G2")
+    top = Parser(prog="namset", description="gm/ID sizing of switched-capacitor stages on IHP SG13G2")
     commands = top.add_subparsers(dest="command_name", required=True)
 
     tables = commands.add_parser("tables", help="sweep the devices and store their gm/ID tables")
@@ -158,7 +207,7 @@ def parser():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    arguments = parser().parse_args(argv)
+    arguments = parser().parse_args(joined(argv))
     arguments.command = shlex.join(["namset", *argv])
     try:
         status = arguments.run(arguments)

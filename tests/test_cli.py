@@ -1,0 +1,134 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from namset import cli
+from namset.tables import CORNERS, DEVICES, TEMPERATURES, table_name
+
+from conftest import table_folder
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "cli"
+SCHEMATIC = ROOT / "xschem" / "ota.sch"
+API = "from namset import Spec, size_mdac; print(size_mdac(Spec.load('specs/mdac.yaml')).table())"
+
+
+def namset(*arguments, tables=None):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    if tables:
+        environment["NAMSET_TABLES"] = str(tables)
+    return subprocess.run([sys.executable, "-m", "namset", *map(str, arguments)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def size(spec, *arguments, tables=None):
+    return namset("size", "mdac", "--spec", spec, "--schematic", SCHEMATIC, *arguments,
+                  tables=tables or table_folder())
+
+
+# exit status
+
+def test_all_met_exits_0():
+    run = size(CASES / "tt.yaml")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.endswith("misses: none\n")
+
+
+def test_listed_miss_exits_2():
+    run = size(CASES / "noise_miss.yaml")
+    assert run.returncode == 2, run.stderr
+    assert "\nmisses: noise " in run.stdout
+    assert run.stdout.endswith(" at tt, limit 60 uV\n")
+
+
+def test_refusal_exits_1(tmp_path):
+    run = size(CASES / "tt.yaml", tables=tmp_path)
+    assert run.returncode == 1
+    assert f"{tmp_path}/sg13_hv_nmos-tt-27C.npz: no such table" in run.stderr
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["size", "mdac", "--bogus"], "namset: error: unrecognized arguments: --bogus"),
+    (["size", "mdac", "--fclk"], "namset size: error: argument --fclk: expected one argument"),
+    (["size"], "namset size: error: the following arguments are required: stage"),
+    (["size", "mdac", "--fclk", "ten"], "namset size: error: argument --fclk: 'ten' is not a quantity"),
+])
+def test_argument_error_exits_1(arguments, message):
+    run = namset(*arguments)
+    assert run.returncode == 1
+    assert run.stderr.startswith("usage: namset")
+    assert run.stderr.endswith(f"\n{message}\n")
+
+
+# values on the command line
+
+def test_negative_fclk_in_both_spellings():
+    joined = namset("size", "mdac", "--fclk=-10e6")
+    apart = namset("size", "mdac", "--fclk", "-10e6")
+    assert joined.returncode == apart.returncode == 1
+    assert joined.stderr == apart.stderr == "namset: --fclk: expected a positive number, got -1e+07\n"
+
+
+@pytest.mark.parametrize("option, value, reason", [
+    ("--gain", "1", "expected a whole number of at least 2, got 1"),
+    ("--range", "1.5:0.3", "low end 1.5 V is not below high end 0.3 V"),
+    ("--cload", "-1p", "expected a positive number, got -1e-12"),
+    ("--settle", "1", "expected a fraction of the output span below 1, got 1"),
+    ("--fclk", "30e6", None),
+])
+def test_bad_value_names_its_option(option, value, reason):
+    run = namset("size", "mdac", option, value)
+    assert run.returncode == 1
+    assert run.stderr.startswith(f"namset: {option}: ")
+    assert "mdac.yaml" not in run.stderr
+    if reason:
+        assert run.stderr == f"namset: {option}: {reason}\n"
+
+
+def test_negative_temperature_is_a_value():
+    assert cli.joined(["tables", "--temperatures", "-40,27", "--", "-1"]) == ["tables", "--temperatures=-40,27",
+                                                                             "--", "-1"]
+
+
+# the API as the mission writes it
+
+def test_api_line():
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), NAMSET_TABLES=str(table_folder()))
+    run = subprocess.run([sys.executable, "-c", API], cwd=ROOT, env=environment, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stderr
+    assert "\nss_hot " in run.stdout
+    assert "\nmisses: " in run.stdout
+
+
+# make's stamp
+
+def test_tables_command_stamps_a_full_set_only(tmp_path, monkeypatch):
+    source = table_folder()
+    full, part = tmp_path / "full", tmp_path / "part"
+    for folder in (full, part):
+        folder.mkdir()
+    for device in DEVICES:
+        for corner in CORNERS:
+            for temperature in TEMPERATURES:
+                name = table_name(device, corner, temperature)
+                (full / name).symlink_to(source / name)
+                if corner == "tt":
+                    (part / name).symlink_to(source / name)
+    (part / cli.STAMP).touch()
+
+    # the sweep itself is not run; the links stand for the tables that it wrote
+    monkeypatch.setattr(cli, "build", lambda *arguments, **options: [])
+    for folder in (full, part):
+        assert cli.main(["tables", "--out", str(folder)]) == 0
+    assert (full / cli.STAMP).is_file()
+    assert not (part / cli.STAMP).exists()
+
+    for folder, rebuilt in ((full, False), (part, True)):
+        run = subprocess.run(["make", "-n", "tables", f"NAMSET_TABLES={folder}"], cwd=ROOT, capture_output=True,
+                             text=True, stdin=subprocess.DEVNULL)
+        assert run.returncode == 0, run.stderr
+        assert ("-m namset tables" in run.stdout) == rebuilt
