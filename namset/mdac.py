@@ -382,8 +382,8 @@ def read_limits(path):
 def default_limits(spec):
     if spec.lock is not None:
         return spec.lock
-    root = Path(spec.path).resolve().parent.parent if spec.path else Path.cwd()
-    return root / "signoff" / f"{spec.stage}.limits.toml"
+    # a Spec without a lock (a test copy at one corner) still binds to the project's own rows
+    return Path(__file__).resolve().parents[1] / "signoff" / f"{spec.stage}.limits.toml"
 
 
 def size_mdac(spec, tables=None, schematic=None, progress=None):

@@ -207,13 +207,13 @@ def test_missing_limits_are_refused(tmp_path):
         M.read_limits(tmp_path / "limits.toml")
 
 
-def test_limits_of_a_spec_without_a_lock_sit_beside_it(tmp_path):
+def test_limits_of_a_spec_without_a_lock_are_the_projects(tmp_path):
     data = yaml.safe_load(SPEC.read_text())
     data["lock"] = None
     (tmp_path / "specs").mkdir()
     path = tmp_path / "specs" / "mdac.yaml"
     path.write_text(yaml.safe_dump(data))
-    assert M.default_limits(Spec.load(path)) == tmp_path / "signoff" / "mdac.limits.toml"
+    assert M.default_limits(Spec.load(path)) == LIMITS
     assert M.default_limits(Spec.load(SPEC)) == LIMITS
 
 

@@ -10,6 +10,11 @@ references: {vrl: 0.3, vrh: 1.5}
 fclk: 10.0e+6
 load: 0.5e-12
 
+# p1 falls one gap before p2 rises at half the period, and p2 falls one gap before p1 rises
+clock:
+  gap: 2.0e-9
+  edge: 0.5e-9
+
 settling:
   accuracy: 5.0e-4
   window: 40.0e-9
