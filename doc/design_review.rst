@@ -218,17 +218,43 @@ signoff/pending until the test runs in CI.
      - medium
      - The settling window follows from fclk and the phase timing, or is
        refused.
-     - A test at 20 MHz that must fail or resize. Not built.
+     - A test at 20 MHz that must fail or resize. The Spec holds the
+       non-overlap gap (2 ns) and the edge (0.5 ns). p2 lasts half the period
+       less the gap, 48 ns at 10 MHz and 23 ns at 20 MHz, and a settling read
+       point after its end is refused, so ``namset size mdac --fclk 20e6``
+       exits with 1 (the 40 ns read point is after the end of the 23 ns p2).
+       tests/test_spec.py holds read points just past and inside the end of
+       p2 at 10 and 20 MHz, the gap and edge just past their bounds and
+       garbled timing fields, and tests/test_mdac.py a 20 MHz copy with a
+       22 ns read point, which aims at 19 ns and is refused within the
+       current aim. The benches stay at 10 MHz.
    * - DR13
      - A sizing with 55 dB of gain and 30 deg of margin lists no miss.
      - medium
      - The gain and margin limits are read from the lock and counted as misses.
-     - Tests just past each limit. Not built.
+     - Tests just past each limit. ``namset size mdac`` reads the min of the
+       ota_gain and phase_margin rows from the locked limits file by name and
+       lists a gain under 66 dB or a margin under 50 deg at any corner as a
+       miss (exit 2), and refuses a missing or garbled file (exit 1).
+       tests/test_mdac.py holds 65.99 and 66.01 dB, 49.99 and 50.01 deg, the
+       worst corner picked in both orders and 55 dB with 30 deg. The present
+       sizes predict 79.1 dB (ff_hot_low) and 72.6 deg (ff_cold) at worst.
    * - DR14
      - The booster's unity-gain frequency is not computed.
      - medium
      - f_boost is printed beside the crossover, and a ratio under 3 is a miss.
-     - A test, and the ratio at every corner. Not built.
+     - A test, and the ratio at every corner. Namset prints gm of M13 over
+       the capacitance on vboost (the gate of M7 and the drains of M13 and
+       M16, from the tables) beside the loop crossover, with vout at 0.9 V,
+       and lists a ratio under 3 as a miss. It predicts 115.4 to 152.4 MHz and
+       ratios of 3.40 (ff_cold) to 3.86 (ss_cold), against the loop bench's
+       3.36 to 3.94 on the extracted stage. tests/test_mdac.py holds the tt
+       figure to a hand sum from the tables (157.7 uS over 190.6 fF, 131.7
+       MHz). The tables' gate capacitance of M7 holds its overlap terms,
+       about twice the operating-point figure of the loop test, and Namset
+       does not model the cascode's follower, so the figure lands near the
+       bench's crossover by two errors that cancel. The ratio at 0.3 and
+       1.5 V is not computed.
    * - DR15
      - The unit search skips its bisection and screens with the current before
        its correction.

@@ -59,6 +59,36 @@ from the locked one in signoff/mdac.limits.toml, naming the field.
        19.7, 8.8 and 8.1 /V, 10 um fingers
      - device sizes
 
+The clock section gives the phase timing that the settling read point must fit.
+p1 falls one non-overlap gap (2 ns) before p2 rises at half the period, and p2
+falls one gap before p1 rises, with 0.5 ns edges. Between the 50 % points of
+its edges p2 lasts half the period less the gap, 48 ns at 10 MHz and 23 ns at
+20 MHz. settling.window is the read point, counted from the 50 % point of the
+rising edge of p2 (40 ns), and settling.time is the time that the solver sizes
+for (37 ns). A read point after the end of p2, an edge longer than the gap or
+a gap that leaves no p2 is refused, so ``namset size mdac --fclk 20e6`` exits
+with 1. Another clock rate needs a copy of the Spec with its own read point.
+
+Besides the rows of the Spec, the sizing lists as a miss a DC gain under the
+min of the ota_gain row of the locked limits file (66 dB, the least of the
+three output levels) and a phase margin under the min of its phase_margin row
+(50 deg), at any corner. The rows are read by name, and a missing or
+unreadable file, a missing or repeated row or a min that is not a number is
+refused. The booster's unity-gain frequency, gm of M13 over the capacitance
+on vboost (the gate of M7 and the drains of M13 and M16) with vout at 0.9 V,
+is printed beside the loop crossover with their ratio, and a ratio under 3 is
+a miss. For the sizes of commit fa36c70 it predicts 115.4 to 152.4 MHz and a
+ratio of 3.40 (ff_cold) to 3.86 (ss_cold), 0.90 to 1.00 of the loop bench's
+ratio at 0.9 V on the extracted stage (``.ci/run`` on commit 4453f67).
+
+The command exits with 0 when every row is met, 2 when it lists a miss and 1
+when it refuses, an argument error included. A negative value after its option
+(``--fclk -10e6``) is read as that option's value, and a bad value is blamed on
+its option. ``from namset import Spec, size_mdac`` gives the Spec and the
+solver in Python, and ``size_mdac(Spec.load('specs/mdac.yaml')).table()`` is
+the sizing table. ``namset tables`` writes make's stamp when the set of tables
+in its folder is complete, so make does not build them again.
+
 The pair's gm/ID stops at 16 /V because above it the pair grows faster than its
 gm. With 20 /V allowed the solver chose a 542 um pair, and the OTA cell grew
 to 185 um by 87 um.
