@@ -130,3 +130,18 @@ def unit_capacitor(cap):
     # cap_cmim of the kit: area term scaled by the corner, 40 aF/um of perimeter
     area = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}[cap] * 1.5e-15
     return area * 6 * 6 + 40e-18 * 4 * 6
+
+
+# KLayout with the kit's PCells, as the Makefile runs it. The kit's PCell library writes its
+# preprocessed modules under fixed names in TMPDIR, so the tests' runs keep a folder of their own.
+@pytest.fixture(scope="session")
+def klayout_environment(tmp_path_factory):
+    for tool in ("klayout", "patch"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    klayout_path = pdk_root / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not klayout_path.is_dir():
+        pytest.fail(f"{klayout_path} does not exist")
+    return dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", KLAYOUT_PATH=str(klayout_path),
+                TMPDIR=str(tmp_path_factory.mktemp("klayout")))

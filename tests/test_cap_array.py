@@ -1,5 +1,4 @@
 import json
-import os
 import random
 import re
 import shutil
@@ -247,15 +246,8 @@ def test_no_argument():
 
 # the generator on the schematic's netlist, with and without the fault patches
 @pytest.fixture(scope="module")
-def environment():
-    for tool in ("klayout", "patch"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH")
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    klayout_path = pdk_root / "ihp-sg13g2" / "libs.tech" / "klayout"
-    if not klayout_path.is_dir():
-        pytest.fail(f"{klayout_path} does not exist")
-    return dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", KLAYOUT_PATH=str(klayout_path))
+def environment(klayout_environment):
+    return klayout_environment
 
 
 def copy_generator(tree):

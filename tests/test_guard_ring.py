@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 import sys
@@ -123,16 +122,8 @@ def test_no_argument():
 
 # the real generator, on the schematic's netlist, with and without the fault patch
 @pytest.fixture(scope="module")
-def generator_inputs(ota_netlist):
-    for tool in ("klayout", "patch"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH")
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    klayout_path = pdk_root / "ihp-sg13g2" / "libs.tech" / "klayout"
-    if not klayout_path.is_dir():
-        pytest.fail(f"{klayout_path} does not exist")
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", KLAYOUT_PATH=str(klayout_path))
-    return environment, ota_netlist
+def generator_inputs(klayout_environment, ota_netlist):
+    return klayout_environment, ota_netlist
 
 
 def generate(tree, environment, netlist):
