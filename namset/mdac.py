@@ -1,3 +1,4 @@
+import bisect
 import math
 import numbers
 import tomllib
@@ -67,10 +68,11 @@ def start_of_amplification(vin, vdac, vcm, cs, cf, c_sum, c_out):
     c_sum is the rest of the summing node (gate and parasitic), c_out the load and OTA output."""
     # node sum: cs (s - vdac) + cf (s - o) + c_sum s = (cs + cf) (vcm - vin) + c_sum vcm
     # node vout: c_out o + cf (o - s) = c_out vcm + cf (vin - vcm)
-    matrix = np.array([[cs + cf + c_sum, -cf], [-cf, c_out + cf]])
-    right = np.array([(cs + cf) * (vcm - vin) + cs * vdac + c_sum * vcm, c_out * vcm + cf * (vin - vcm)])
-    summing, output = np.linalg.solve(matrix, right)
-    return float(summing), float(output)
+    a, b, d = cs + cf + c_sum, -cf, c_out + cf
+    first = (cs + cf) * (vcm - vin) + cs * vdac + c_sum * vcm
+    second = c_out * vcm + cf * (vin - vcm)
+    determinant = a * d - b * b
+    return (first * d - b * second) / determinant, (a * second - b * first) / determinant
 
 
 def settled_output(vin, vdac, cs, cf):
@@ -163,6 +165,16 @@ def step_times(spec, cs, cf, c_sum, c_out, slew_rate, tau):
     return results
 
 
+def longest_settling(steps, spec, cs, cf, c_sum, c_out, slew_rate, tau, error):
+    """The longest of step_times without its record, for the search."""
+    longest = 0.0
+    for level, direction, vin in steps:
+        summing, start = start_of_amplification(vin, level, spec.vcm, cs, cf, c_sum, spec.load + c_out)
+        slewing, linear = settling(settled_output(vin, level, cs, cf) - start, slew_rate, tau, error)
+        longest = max(longest, slewing + linear)
+    return longest
+
+
 def corner_figures(spec, sizes, tables, corner, unit):
     cs, cf = spec.cs_units * unit, spec.cf_units * unit
     levels = (spec.output_low, (spec.output_low + spec.output_high) / 2, spec.output_high)
@@ -206,6 +218,8 @@ class CornerModel:
 
     def __init__(self, spec, tables, corner, kept, design):
         self.corner = corner
+        self.steps = residue_steps(spec)
+        self.settling_error = spec.settling_error
         n, p = tables.of(O.NMOS), tables.of(O.PMOS)
         vdd = corner.vdd
         local = O.design_point(spec, tables, kept, vdd, design["cascode_n"])
@@ -225,6 +239,8 @@ class CornerModel:
         if np.any(np.diff(self.pair_log_density) <= 0):
             raise O.SizingError(f"the pair's current does not rise with VSG at {corner.name}")
         self.pair = {name: np.log(values[name][usable]) for name in ("gm", "cgg", "sid", "sfl")}
+        self._densities = self.pair_log_density.tolist()
+        self._curves = {name: curve.tolist() for name, curve in self.pair.items()}
 
         self.per_ampere = {}
         for role, table in (("cascode_n", n), ("mirror_p", p), ("cascode_p", p)):
@@ -236,9 +252,13 @@ class CornerModel:
 
     def pair_at(self, density):
         x = math.log(density)
-        if not self.pair_log_density[0] <= x <= self.pair_log_density[-1]:
+        nodes = self._densities
+        if not nodes[0] <= x <= nodes[-1]:
             return None
-        return {name: math.exp(np.interp(x, self.pair_log_density, curve)) for name, curve in self.pair.items()}
+        index = min(max(bisect.bisect_right(nodes, x) - 1, 0), len(nodes) - 2)
+        share = (x - nodes[index]) / (nodes[index + 1] - nodes[index])
+        return {name: math.exp(curve[index] + share * (curve[index + 1] - curve[index]))
+                for name, curve in self._curves.items()}
 
 
 def fast_figures(spec, model, tail_current, pair_width, unit, correction=None):
@@ -256,7 +276,8 @@ def fast_figures(spec, model, tail_current, pair_width, unit, correction=None):
     beta = feedback_factor(cs, cf, cgg, spec.sum_parasitic, spec.coupling)
     load_effective = effective_load(spec.load, c_out, cf, beta)
     tau = time_constant(load_effective, beta, gm)
-    steps = step_times(spec, cs, cf, cgg + spec.sum_parasitic, c_out, tail / load_effective, tau)
+    settle = longest_settling(model.steps, spec, cs, cf, cgg + spec.sum_parasitic, c_out, tail / load_effective, tau,
+                              model.settling_error)
     thermal = (2 * pair["sid"] * pair_width + 2 * sink * model.sink_noise[0]
                + 2 * branch * model.per_ampere["mirror_p"]["sid"]) / gm ** 2
     flicker = (2 * pair["sfl"] * pair_width + 2 * sink * model.sink_noise[1]
@@ -265,7 +286,7 @@ def fast_figures(spec, model, tail_current, pair_width, unit, correction=None):
     sampled = sampled_noise(corner.temperature, summing_node(cs, cf, cgg, spec.sum_parasitic, spec.coupling), cs, cf)
     amplifier = amplifier_noise(thermal, flicker, beta, crossover, spec.noise_band) / spec.gain * noise_scale
     current = (tail + 2 * branch + spec.bias_current + spec.booster_current + spec.ibias) * current_scale
-    return {"settle": max(item["time"] for item in steps) * time_scale, "noise": math.hypot(sampled, amplifier),
+    return {"settle": settle * time_scale, "noise": math.hypot(sampled, amplifier),
             "amplifier": amplifier / noise_scale, "sampled": sampled, "current": current / current_scale}
 
 

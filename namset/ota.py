@@ -106,19 +106,23 @@ def current(table, mos, vgs, vds, vsb):
 def gate_voltage(table, mos, target, vds=None, vsb=0.0):
     """VGS at which the device carries target; vds None makes it a diode."""
     grid = table.axes[1]
-    grid = grid[grid >= 0.05]
-    drains = grid if vds is None else vds
-    currents = mos.w * table.lookup("id", mos.l, grid, drains, vsb)
-    above = np.nonzero(currents >= target)[0]
-    if len(above) == 0 or above[0] == 0:
-        raise SizingError(f"{mos.name} ({mos.w:g}/{mos.l:g} um) cannot carry {target * 1e6:.3g} uA "
-                          f"at VDS = {'VGS' if vds is None else f'{vds:.3f} V'} in {table.path.name}")
-    index = int(above[0])
+    grid = grid[grid >= 0.05].tolist()
 
     def excess(vgs):
         return mos.w * table.lookup("id", mos.l, vgs, vgs if vds is None else vds, vsb) - target
 
-    return brentq(excess, grid[index - 1], grid[index], xtol=1e-7)
+    # the current rises with VGS, so the first grid point at or above the target is found by bisection
+    low, high = 0, len(grid) - 1
+    if excess(grid[low]) >= 0 or excess(grid[high]) < 0:
+        raise SizingError(f"{mos.name} ({mos.w:g}/{mos.l:g} um) cannot carry {target * 1e6:.3g} uA "
+                          f"at VDS = {'VGS' if vds is None else f'{vds:.3f} V'} in {table.path.name}")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if excess(grid[middle]) >= 0:
+            high = middle
+        else:
+            low = middle
+    return brentq(excess, grid[low], grid[high], xtol=1e-7)
 
 
 @dataclass
@@ -137,12 +141,32 @@ class Device:
         raise AttributeError(name)
 
 
+def device(mos, vgs, vds, vsb, point):
+    values = {name: (value if name in ("vth", "vdsat") else value * mos.w) for name, value in point.items()}
+    return Device(mos, vgs, vds, vsb, values)
+
+
 def bias(table, mos, vgs, vds, vsb):
     if vds < 0.05:
         raise SizingError(f"{mos.name} has VDS = {vds * 1e3:.0f} mV, below the tables' 50 mV")
-    point = table.point(mos.l, vgs, vds, vsb)
-    values = {name: (value if name in ("vth", "vdsat") else value * mos.w) for name, value in point.items()}
-    return Device(mos, vgs, vds, vsb, values)
+    return device(mos, vgs, vds, vsb, table.point(mos.l, vgs, vds, vsb))
+
+
+def biases(wanted):
+    """Devices from {name: (table, mos, vgs, vds, vsb)}, one table lookup for all devices of a table."""
+    for name, (table, mos, vgs, vds, vsb) in wanted.items():
+        if vds < 0.05:
+            raise SizingError(f"{mos.name} has VDS = {vds * 1e3:.0f} mV, below the tables' 50 mV")
+    found = {}
+    for table in {id(entry[0]): entry[0] for entry in wanted.values()}.values():
+        names = [name for name, entry in wanted.items() if entry[0] is table]
+        columns = list(zip(*(wanted[name][1:] for name in names)))
+        lengths = [mos.l for mos in columns[0]]
+        values = table.points(lengths, columns[1], columns[2], columns[3])
+        for index, name in enumerate(names):
+            mos, vgs, vds, vsb = (column[index] for column in columns)
+            found[name] = device(mos, vgs, vds, vsb, {quantity: float(array[index]) for quantity, array in values.items()})
+    return {name: found[name] for name in wanted}
 
 
 # operating point
@@ -244,31 +268,31 @@ def operating_point(sizes, tables, vdd, vcm, vout, ibias):
     nodes = {"vdd": vdd, "vbp": vbp, "vbnc": vbnc, "vbpc": vbpc, "ibias": vgs17, "fb": fb,
              "fa": fa, "tail": tail, "na": na, "pa": pa, "pb": pb, "vout": vout, "vboost": vboost,
              "btail": btail, "bd": vgs15}
-    devices = {
-        "M1": bias(p, mos["M1"], vsg1, tail - fa, vdd - tail),
-        "M2": bias(p, mos["M2"], vsg1, tail - fb, vdd - tail),
-        "M3": bias(p, mos["M3"], vsg19, vdd - tail, 0.0),
-        "M4": bias(n, mos["M4"], vgs17, fa, 0.0),
-        "M5": bias(n, mos["M5"], vgs17, fb, 0.0),
-        "M6": bias(n, mos["M6"], vgs6, na - fa, fa),
-        "M7": bias(n, mos["M7"], vgs7, vout - fb, fb),
-        "M8": bias(p, mos["M8"], vsg8, vdd - pa, 0.0),
-        "M9": bias(p, mos["M9"], vsg8, vdd - pb, 0.0),
-        "M10": bias(p, mos["M10"], vsg10, pa - na, vdd - pa),
-        "M11": bias(p, mos["M11"], pb - vbpc, pb - vout, vdd - pb),
-        "M12": bias(p, mos["M12"], vsg19, vdd - btail, 0.0),
-        "M13": bias(p, mos["M13"], vsg13, max(btail - vboost, 0.05), booster_body),
-        "M14": bias(p, mos["M14"], vsg14, max(btail - vgs15, 0.05), booster_body),
-        "M15": bias(n, mos["M15"], vgs15, vgs15, 0.0),
-        "M16": bias(n, mos["M16"], vgs15, vboost, 0.0),
-        "M17": bias(n, mos["M17"], vgs17, vgs17, 0.0),
-        "M18": bias(n, mos["M18"], vgs17, vbp, 0.0),
-        "M19": bias(p, mos["M19"], vsg19, vsg19, 0.0),
-        "M20": bias(n, mos["M20"], vgs17, vbpc, 0.0),
-        "M21": bias(p, mos["M21"], vdd - vbpc, vdd - vbpc, 0.0),
-        "M22": bias(p, mos["M22"], vsg19, vdd - vbnc, 0.0),
-        "M23": bias(n, mos["M23"], vbnc, vbnc, 0.0),
-    }
+    devices = biases({
+        "M1": (p, mos["M1"], vsg1, tail - fa, vdd - tail),
+        "M2": (p, mos["M2"], vsg1, tail - fb, vdd - tail),
+        "M3": (p, mos["M3"], vsg19, vdd - tail, 0.0),
+        "M4": (n, mos["M4"], vgs17, fa, 0.0),
+        "M5": (n, mos["M5"], vgs17, fb, 0.0),
+        "M6": (n, mos["M6"], vgs6, na - fa, fa),
+        "M7": (n, mos["M7"], vgs7, vout - fb, fb),
+        "M8": (p, mos["M8"], vsg8, vdd - pa, 0.0),
+        "M9": (p, mos["M9"], vsg8, vdd - pb, 0.0),
+        "M10": (p, mos["M10"], vsg10, pa - na, vdd - pa),
+        "M11": (p, mos["M11"], pb - vbpc, pb - vout, vdd - pb),
+        "M12": (p, mos["M12"], vsg19, vdd - btail, 0.0),
+        "M13": (p, mos["M13"], vsg13, max(btail - vboost, 0.05), booster_body),
+        "M14": (p, mos["M14"], vsg14, max(btail - vgs15, 0.05), booster_body),
+        "M15": (n, mos["M15"], vgs15, vgs15, 0.0),
+        "M16": (n, mos["M16"], vgs15, vboost, 0.0),
+        "M17": (n, mos["M17"], vgs17, vgs17, 0.0),
+        "M18": (n, mos["M18"], vgs17, vbp, 0.0),
+        "M19": (p, mos["M19"], vsg19, vsg19, 0.0),
+        "M20": (n, mos["M20"], vgs17, vbpc, 0.0),
+        "M21": (p, mos["M21"], vdd - vbpc, vdd - vbpc, 0.0),
+        "M22": (p, mos["M22"], vsg19, vdd - vbnc, 0.0),
+        "M23": (n, mos["M23"], vbnc, vbnc, 0.0),
+    })
     m13, m16 = devices["M13"], devices["M16"]
     booster_gain = m13.gm / (m13.gds + m16.gds)
     return OperatingPoint(vout, nodes, devices, booster_gain, notes)

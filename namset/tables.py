@@ -1,6 +1,8 @@
+import bisect
 import hashlib
 import json
 import math
+import mmap
 import os
 import re
 import shutil
@@ -15,7 +17,7 @@ from scipy.optimize import brentq
 from .kit import CORNER_LIBRARY, Kit, KitError
 from .spice import Job, SpiceError, batch, ngspice_version
 
-FORMAT = "namset-table/1"
+FORMAT = "namset-table/2"
 DEVICES = {"sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 85)
@@ -53,7 +55,14 @@ OUTPUT_NAME = re.compile(r"@n\.x(\d+)\.n[\w]+\[(\w+)\]")
 
 HEADER_KEYS = ("format", "device", "kit", "library", "section", "corner", "temperature",
                "models_sha256", "ngspice", "width_um", "fingers", "grid", "quantities",
-               "units", "shape", "data_sha256", "command")
+               "units", "shape", "logarithmic", "chunk_sha256", "command")
+
+# stored as float32 in chunks of one L and one VSB, quantities that are positive over the
+# whole table as their logarithm; the relative error against the float64 sweep stays below
+# STORAGE_ERROR (float32 rounding of a logarithm down to -160). A quantity that changes sign
+# is stored as it is, so a nonzero magnitude under float32's normal range is refused.
+STORAGE_ERROR = 1e-5
+SMALLEST = float(np.finfo(np.float32).tiny)
 
 
 class TableError(Exception):
@@ -90,18 +99,52 @@ def check_device(kit, device):
 
 # storage
 
+def chunk_name(l_index, vsb_index):
+    return f"l{l_index}_vsb{vsb_index}"
+
+
+def encode(chunk):
+    """float32 chunk to bytes: integer differences along VGS, bytes grouped by significance, deflated."""
+    words = np.ascontiguousarray(chunk, dtype=np.float32).view(np.uint32)
+    steps = np.diff(words, axis=1, prepend=np.zeros_like(words[:, :1]))
+    return zlib.compress(np.ascontiguousarray(steps.view(np.uint8).reshape(-1, 4).T).tobytes(), 6)
+
+
+def decode(raw, shape):
+    planes = np.frombuffer(zlib.decompress(raw), dtype=np.uint8).reshape(4, -1).astype(np.uint32)
+    steps = (planes[0] | planes[1] << 8 | planes[2] << 16 | planes[3] << 24).reshape(shape)
+    return np.cumsum(steps, axis=1, dtype=np.uint32).view(np.float32)
+
+
 def write_table(path, header, data):
+    """data as (quantity, L, VGS, VDS, VSB) in float64, as the sweep gives it."""
     path = Path(path)
-    data = np.ascontiguousarray(data, dtype=np.float64)
-    header = dict(header, shape=list(data.shape), data_sha256=hashlib.sha256(data.tobytes()).hexdigest())
+    data = np.asarray(data, dtype=np.float64)
+    logarithmic = [name for index, name in enumerate(header.get("quantities", [])) if np.all(data[index] > 0)]
+    header = dict(header, shape=list(data.shape), logarithmic=logarithmic, chunk_sha256={})
     missing = [key for key in HEADER_KEYS if key not in header]
     if missing:
         raise TableError(f"{path}: header lacks {', '.join(missing)}")
+    for index, name in enumerate(header["quantities"]):
+        values = np.abs(data[index])
+        if name not in logarithmic and np.any((values > 0) & (values < SMALLEST)):
+            raise TableError(f"{path}: {name} changes sign and holds magnitudes down to "
+                             f"{values[values > 0].min():.3g}, below float32's {SMALLEST:.3g}")
+    stored = data.astype(np.float32)
+    for index, name in enumerate(header["quantities"]):
+        if name in logarithmic:
+            stored[index] = np.log(data[index])
+    members = {}
+    for l_index in range(data.shape[1]):
+        for vsb_index in range(data.shape[4]):
+            raw = encode(stored[:, l_index, :, :, vsb_index])
+            members[chunk_name(l_index, vsb_index)] = np.frombuffer(raw, dtype=np.uint8)
+            header["chunk_sha256"][chunk_name(l_index, vsb_index)] = hashlib.sha256(raw).hexdigest()
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(f".{path.name}.part")
     try:
         with open(partial, "wb") as handle:
-            np.savez(handle, header=np.array(json.dumps(header, sort_keys=True)), data=data)
+            np.savez(handle, header=np.array(json.dumps(header, sort_keys=True)), **members)
         os.replace(partial, path)
     finally:
         partial.unlink(missing_ok=True)
@@ -113,9 +156,20 @@ def read_table(path):
     if not path.is_file():
         raise TableError(f"{path}: no such table (namset tables builds it)")
     try:
-        with np.load(path, allow_pickle=False) as archive:
-            text = str(archive["header"])
-            data = archive["data"]
+        archive = np.load(path, allow_pickle=False)
+    except (zipfile.BadZipFile, zlib.error, ValueError, KeyError, EOFError, OSError) as error:
+        raise TableError(f"{path}: truncated or garbled table ({error})") from None
+    try:
+        return checked_table(path, archive)
+    except TableError:
+        archive.close()
+        raise
+
+
+def checked_table(path, archive):
+    try:
+        text = str(archive["header"])
+        chunks = [name for name in archive.files if name != "header"]
     except (zipfile.BadZipFile, zlib.error, ValueError, KeyError, EOFError, OSError) as error:
         raise TableError(f"{path}: truncated or garbled table ({error})") from None
     try:
@@ -128,21 +182,37 @@ def read_table(path):
     if missing:
         raise TableError(f"{path}: header lacks {', '.join(missing)}")
     if header["format"] != FORMAT:
-        raise TableError(f"{path}: format {header['format']!r}, expected {FORMAT!r}")
+        raise TableError(f"{path}: format {header['format']!r}, expected {FORMAT!r} (namset tables rebuilds it)")
     grid = header["grid"]
     try:
         shape = [len(header["quantities"])] + [len(grid[name]) for name in AXES]
     except (KeyError, TypeError):
         raise TableError(f"{path}: header grid lacks one of {', '.join(AXES)}") from None
-    if list(data.shape) != shape or header["shape"] != shape:
-        raise TableError(f"{path}: data of shape {list(data.shape)} do not match the header's grid {shape}")
-    if hashlib.sha256(np.ascontiguousarray(data).tobytes()).hexdigest() != header["data_sha256"]:
-        raise TableError(f"{path}: data do not match the header's checksum")
+    if header["shape"] != shape:
+        raise TableError(f"{path}: header shape {header['shape']} does not match its grid {shape}")
+    names = {chunk_name(l_index, vsb_index) for l_index in range(shape[1]) for vsb_index in range(shape[4])}
+    if set(chunks) != names or set(header["chunk_sha256"]) != names:
+        raise TableError(f"{path}: truncated or garbled table (its chunks do not match the grid {shape})")
+    for name in chunks:
+        check_chunk(path, header, name, read_chunk(path, archive, name))
     for name in AXES:
         nodes = np.asarray(grid[name], dtype=float)
         if len(nodes) > 1 and np.any(np.diff(nodes) <= 0):
             raise TableError(f"{path}: grid {name} is not increasing")
-    return Table(path, header, data)
+    return Table(path, header, archive=archive)
+
+
+def read_chunk(path, archive, name):
+    try:
+        return archive[name].tobytes()
+    except (zipfile.BadZipFile, zlib.error, ValueError, KeyError, EOFError, OSError) as error:
+        raise TableError(f"{path}: truncated or garbled table ({error})") from None
+
+
+def check_chunk(path, header, name, raw):
+    if hashlib.sha256(raw).hexdigest() != header["chunk_sha256"][name]:
+        raise TableError(f"{path}: data do not match the header's checksum (chunk {name})")
+    return raw
 
 
 class Tables:
@@ -193,36 +263,125 @@ class Tables:
 
 
 class Table:
-    """One device at one corner and temperature; values are per um of width except vth and vdsat."""
+    """One device at one corner and temperature; values are per um of width except vth and vdsat.
 
-    def __init__(self, path, header, data):
+    The values sit in a (L, VSB, quantity, VGS, VDS) float32 store whose chunks of one L and
+    one VSB are decoded when a lookup first reaches them, so a solver that reads a few lengths
+    holds only those in memory. A table made from a dense array (tests) is decoded at once."""
+
+    def __init__(self, path, header, data=None, archive=None):
         self.path = Path(path)
         self.header = header
-        self.data = data
         self.axes = tuple(np.asarray(header["grid"][name], dtype=float) for name in AXES)
+        self._nodes = tuple(axis.tolist() for axis in self.axes)
+        self._axis_data = tuple(self._bounds(axis) for axis in range(len(AXES)))
+        self._recent = {}
         self.quantities = tuple(header["quantities"])
-        self._values = {name: data[index] for index, name in enumerate(self.quantities)}
+        self.logarithmic = frozenset(header.get("logarithmic", ()))
+        self._log = np.array([name in self.logarithmic for name in self.quantities])
+        count = (len(self.quantities),)
+        size = tuple(len(axis) for axis in self.axes)
+        self._chunk_shape = count + size[1:3]
+        # an anonymous mapping is not resident until written, so undecoded chunks cost no memory;
+        # np.zeros may take the memory from the heap and clear all of it
+        shape = (size[0], size[3]) + self._chunk_shape
+        self._store = np.frombuffer(mmap.mmap(-1, max(1, math.prod(shape)) * 4), dtype=np.float32,
+                                    count=math.prod(shape)).reshape(shape)
+        self._ready = np.zeros((size[0], size[3]), dtype=bool)
+        self._archive = archive
+        if data is not None:
+            data = np.asarray(data, dtype=np.float64)
+            if list(data.shape) != list(count + size):
+                raise TableError(f"{self.path}: data of shape {list(data.shape)} do not match the grid "
+                                 f"{list(count + size)}")
+            values = np.where(self._log[:, None, None, None, None], np.log(np.where(data > 0, data, 1.0)), data)
+            self._store[...] = np.transpose(values, (1, 4, 0, 2, 3))
+            self._ready[...] = True
 
     def __repr__(self):
         return f"Table({self.path})"
 
+    def _decode(self, l_index, vsb_index):
+        name = chunk_name(l_index, vsb_index)
+        raw = check_chunk(self.path, self.header, name, read_chunk(self.path, self._archive, name))
+        try:
+            self._store[l_index, vsb_index] = decode(raw, self._chunk_shape)
+        except (zlib.error, ValueError) as error:
+            raise TableError(f"{self.path}: garbled chunk {chunk_name(l_index, vsb_index)} ({error})") from None
+        self._ready[l_index, vsb_index] = True
+
+    def _need(self, l_slice, vsb_slice):
+        block = self._ready[l_slice, vsb_slice]
+        if not block.all():
+            for l_index, vsb_index in zip(*np.nonzero(~block)):
+                self._decode(l_slice.start + int(l_index), vsb_slice.start + int(vsb_index))
+
+    @property
+    def data(self):
+        """Every value as (quantity, L, VGS, VDS, VSB) in float64."""
+        self._need(slice(0, len(self.axes[0])), slice(0, len(self.axes[3])))
+        values = np.transpose(self._store, (2, 0, 3, 4, 1)).astype(np.float64)
+        values[self._log] = np.exp(values[self._log])
+        return values
+
     def stored(self, quantity, l_index, vgs_index, vds_index, vsb_index):
-        return float(self.data[self._index(quantity), l_index, vgs_index, vds_index, vsb_index])
+        index = self._index(quantity)
+        self._need(slice(l_index, l_index + 1), slice(vsb_index, vsb_index + 1))
+        value = float(self._store[l_index, vsb_index, index, vgs_index, vds_index])
+        return math.exp(value) if self._log[index] else value
 
     def _index(self, quantity):
         if quantity not in self.quantities:
             raise TableError(f"{self.path} holds no {quantity}; it holds {', '.join(self.quantities)}")
         return self.quantities.index(quantity)
 
+    def _outside(self, axis, value):
+        nodes = self.axes[axis]
+        return TableError(f"{self.path}: {AXES[axis]} = {value:g} is outside the table's {nodes[0]:g} to {nodes[-1]:g}")
+
+    def _bounds(self, axis):
+        """Per axis: its nodes, the range a lookup may take, and each stencil's nodes and denominators."""
+        nodes = self._nodes[axis]
+        span = 1e-9 * max(1.0, abs(nodes[-1]))
+        size = min(4, len(nodes))
+        stencils = []
+        for start in range(len(nodes) - size + 1):
+            near = nodes[start:start + size]
+            stencils.append((near, [math.prod(near[j] - near[k] for k in range(size) if k != j) for j in range(size)]))
+        return nodes, nodes[0] - span, nodes[-1] + span, size, stencils
+
+    def _start(self, axis, x):
+        """First node of the cubic stencil around a scalar x, and its Lagrange weights."""
+        # a solver holds L, VDS and VSB while it searches VGS, so recent stencils are kept
+        key = (axis, x)
+        found = self._recent.get(key)
+        if found is None:
+            if len(self._recent) > 4096:
+                self._recent.clear()
+            found = self._recent[key] = self._weights(axis, x)
+        return found
+
+    def _weights(self, axis, x):
+        nodes, low, high, size, stencils = self._axis_data[axis]
+        if not low <= x <= high:
+            raise self._outside(axis, x)
+        start = min(max(bisect.bisect_left(nodes, x) - size // 2, 0), len(nodes) - size)
+        near, denominators = stencils[start]
+        if size == 4:
+            d0, d1, d2, d3 = x - near[0], x - near[1], x - near[2], x - near[3]
+            low_pair, high_pair = d0 * d1, d2 * d3
+            return start, np.array((d1 * high_pair / denominators[0], d0 * high_pair / denominators[1],
+                                    low_pair * d3 / denominators[2], low_pair * d2 / denominators[3]))
+        return start, np.array([math.prod(x - near[k] for k in range(size) if k != j) / denominators[j]
+                                for j in range(size)])
+
     def _stencil(self, axis, x):
         nodes = self.axes[axis]
-        name = AXES[axis]
         x = np.asarray(x, dtype=float)
         span = 1e-9 * max(1.0, abs(nodes[-1]))
         outside = ~((x >= nodes[0] - span) & (x <= nodes[-1] + span))
         if np.any(outside):
-            bad = x[outside].flat[0] if x.ndim else float(x)
-            raise TableError(f"{self.path}: {name} = {bad:g} is outside the table's {nodes[0]:g} to {nodes[-1]:g}")
+            raise self._outside(axis, x[outside].flat[0] if x.ndim else float(x))
         size = min(4, len(nodes))
         start = np.clip(np.searchsorted(nodes, x) - size // 2, 0, len(nodes) - size)
         index = start[..., None] + np.arange(size)
@@ -232,26 +391,98 @@ class Table:
             for k in range(size):
                 if k != j:
                     weights[..., j] *= (x - near[..., k]) / (near[..., j] - near[..., k])
-        return index, weights
+        return start, weights
+
+    def _combine(self, values, log, weights):
+        """values (..., L, VSB, VGS, VDS) of a stencil, weighted per axis."""
+        values = values.astype(np.float64)
+        linear = self._weigh(values, weights)
+        if log:
+            return np.exp(linear)
+        # positive values span decades in weak inversion, so they are interpolated as logarithms
+        positive = np.all(values > 0, axis=(-4, -3, -2, -1))
+        logarithmic = np.exp(self._weigh(np.log(np.where(values > 0, values, 1.0)), weights))
+        return np.where(positive, logarithmic, linear)
+
+    @staticmethod
+    def _weigh(values, weights):
+        w_l, w_vgs, w_vds, w_vsb = weights
+        values = np.sum(values * w_vds[..., None, None, None, :], axis=-1)
+        values = np.sum(values * w_vgs[..., None, None, :], axis=-1)
+        values = np.sum(values * w_vsb[..., None, :], axis=-1)
+        return np.sum(values * w_l, axis=-1)
 
     def lookup(self, quantity, l, vgs, vds, vsb):
         """quantity at L (um), VGS, VDS and VSB (V, magnitudes for the PMOS); arrays broadcast."""
-        self._index(quantity)
+        index = self._index(quantity)
+        log = bool(self._log[index])
+        if all(isinstance(value, (float, int)) or np.ndim(value) == 0 for value in (l, vgs, vds, vsb)):
+            starts, weights = zip(*(self._start(axis, float(value)) for axis, value in enumerate((l, vgs, vds, vsb))))
+            size = [len(weight) for weight in weights]
+            rows = slice(starts[0], starts[0] + size[0])
+            bodies = slice(starts[3], starts[3] + size[3])
+            self._need(rows, bodies)
+            values = self._store[rows, bodies, index, starts[1]:starts[1] + size[1], starts[2]:starts[2] + size[2]]
+            return self._scalar(values, log, weights)
         coordinates = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, vgs, vds, vsb)))
-        (i0, w0), (i1, w1), (i2, w2), (i3, w3) = (self._stencil(axis, value) for axis, value in enumerate(coordinates))
-        values = self._values[quantity][i0[..., :, None, None, None], i1[..., None, :, None, None],
-                                        i2[..., None, None, :, None], i3[..., None, None, None, :]]
-        weights = np.einsum("...a,...b,...c,...d->...abcd", w0, w1, w2, w3)
-        axes = (-4, -3, -2, -1)
-        linear = np.sum(weights * values, axis=axes)
-        # positive values span decades in weak inversion, so they are interpolated as logarithms
-        positive = np.all(values > 0, axis=axes)
-        logarithmic = np.exp(np.sum(weights * np.log(np.where(values > 0, values, 1.0)), axis=axes))
-        result = np.where(positive, logarithmic, linear)
+        starts, weights = zip(*(self._stencil(axis, value) for axis, value in enumerate(coordinates)))
+        sizes = [weight.shape[-1] for weight in weights]
+        for l_start in np.unique(starts[0]):
+            for vsb_start in np.unique(starts[3]):
+                self._need(slice(int(l_start), int(l_start) + sizes[0]), slice(int(vsb_start), int(vsb_start) + sizes[3]))
+        ranges = [start[..., None] + np.arange(size) for start, size in zip(starts, sizes)]
+        values = self._store[ranges[0][..., :, None, None, None], ranges[3][..., None, :, None, None], index,
+                             ranges[1][..., None, None, :, None], ranges[2][..., None, None, None, :]]
+        result = self._combine(values, log, weights)
         return float(result) if result.ndim == 0 else result
 
+    @staticmethod
+    def _scalar(values, log, weights):
+        """One stencil (L, VSB, VGS, VDS) to one value."""
+        w_l, w_vgs, w_vds, w_vsb = weights
+        values = values.astype(np.float64)
+        if not log and np.all(values > 0):
+            values, log = np.log(values), True
+        result = w_l @ (values @ w_vds @ w_vgs) @ w_vsb
+        return math.exp(result) if log else float(result)
+
     def point(self, l, vgs, vds, vsb):
-        return {name: self.lookup(name, l, vgs, vds, vsb) for name in self.quantities}
+        """Every quantity at one bias, from one stencil."""
+        if any(np.ndim(value) for value in (l, vgs, vds, vsb)):
+            return {name: self.lookup(name, l, vgs, vds, vsb) for name in self.quantities}
+        starts, weights = zip(*(self._start(axis, float(value)) for axis, value in enumerate((l, vgs, vds, vsb))))
+        size = [len(weight) for weight in weights]
+        rows = slice(starts[0], starts[0] + size[0])
+        bodies = slice(starts[3], starts[3] + size[3])
+        self._need(rows, bodies)
+        block = self._store[rows, bodies, :, starts[1]:starts[1] + size[1], starts[2]:starts[2] + size[2]]
+        w_l, w_vgs, w_vds, w_vsb = weights
+        values = block.astype(np.float64)
+        log = self._log | np.all(values > 0, axis=(0, 1, 3, 4))
+        turned = log & ~self._log
+        if turned.any():
+            values[:, :, turned] = np.log(values[:, :, turned])
+        result = w_vsb @ (w_l @ (values @ w_vds @ w_vgs).transpose(1, 0, 2))
+        result = np.where(log, np.exp(np.where(log, result, 0.0)), result)
+        return dict(zip(self.quantities, result.tolist()))
+
+    def points(self, l, vgs, vds, vsb):
+        """Every quantity at many biases (equal-length arrays) in one call, as arrays."""
+        coordinates = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, dtype=float)) for value in (l, vgs, vds, vsb)))
+        starts, weights = zip(*(self._stencil(axis, value) for axis, value in enumerate(coordinates)))
+        sizes = [weight.shape[-1] for weight in weights]
+        for l_start, vsb_start in set(zip(starts[0].ravel().tolist(), starts[3].ravel().tolist())):
+            self._need(slice(l_start, l_start + sizes[0]), slice(vsb_start, vsb_start + sizes[3]))
+        ranges = [start[..., None] + np.arange(size) for start, size in zip(starts, sizes)]
+        values = self._store[ranges[0][..., :, None, None, None], ranges[3][..., None, :, None, None], :,
+                             ranges[1][..., None, None, :, None], ranges[2][..., None, None, None, :]]
+        values = np.moveaxis(values, -1, 0).astype(np.float64)
+        stored = self._log.reshape((-1,) + (1,) * (values.ndim - 1))
+        log = stored[..., 0, 0, 0, 0] | np.all(values > 0, axis=(-4, -3, -2, -1))
+        linear = self._weigh(values, weights)
+        logarithms = np.where(stored, values, np.log(np.where(values > 0, values, 1.0)))
+        result = np.where(log, np.exp(self._weigh(logarithms, weights)), linear)
+        return dict(zip(self.quantities, result))
 
     def gmid(self, gm_id, l, vds, vsb):
         """The device at gm/ID (1/V) for the given L, VDS and VSB, on the falling side of the gm/ID peak."""

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import shutil
@@ -323,3 +324,85 @@ def test_table_names():
     assert len(T.standard_grid()["vds"]) == 19 + 5 + 8
     assert T.standard_grid()["vds"][:3] == [0.05, 0.075, 0.1]
     assert T.standard_grid()["vds"][18] == 0.5
+
+
+# storage and the vectorised lookup
+
+def dense_table(tmp_path, data, quantities=("id", "gm")):
+    grid = {"l": [1.0, 2.0, 3.0, 4.0, 5.0], "vgs": [0.1 * index for index in range(6)],
+            "vds": [0.1, 0.2, 0.3, 0.4], "vsb": [0.0, 0.2, 0.4, 0.6, 0.8]}
+    header = {key: "case" for key in T.HEADER_KEYS}
+    header.update(format=T.FORMAT, grid=grid, quantities=list(quantities), units={}, command="test")
+    return T.read_table(T.write_table(tmp_path / "case.npz", header, data))
+
+
+def test_storage_keeps_values_within_its_error_bound(tmp_path):
+    rng = np.random.default_rng(7)
+    shape = (2, 5, 6, 4, 5)
+    data = np.exp(rng.uniform(-150, -5, shape))
+    data[1] = np.exp(rng.uniform(-80, -5, shape[1:])) * np.where(rng.uniform(size=shape[1:]) < 0.2, -1.0, 1.0)
+    table = dense_table(tmp_path, data)
+    assert table.logarithmic == {"id"}
+    assert np.max(np.abs(table.data / data - 1)) < T.STORAGE_ERROR
+    assert table.stored("id", 4, 5, 3, 4) == pytest.approx(data[0, 4, 5, 3, 4], rel=T.STORAGE_ERROR)
+
+
+def test_storage_refuses_what_float32_would_lose(tmp_path):
+    data = np.ones((2, 5, 6, 4, 5))
+    data[1, 0, 0, 0, 0] = -1.0
+    data[1, 2, 3, 1, 1] = 1e-39
+    with pytest.raises(T.TableError, match="gm changes sign and holds magnitudes down to 1e-39"):
+        dense_table(tmp_path, data)
+    data[1, 2, 3, 1, 1] = 1.2e-38
+    assert dense_table(tmp_path, data).stored("gm", 2, 3, 1, 1) == pytest.approx(1.2e-38, rel=1e-6)
+
+
+def test_chunks_are_decoded_when_a_lookup_reaches_them(table):
+    fresh = T.read_table(SLICE)
+    assert not fresh._ready.any()
+    fresh.lookup("id", 0.6, 0.85, 0.3, 0.4)
+    assert fresh._ready.sum() == 16
+    assert fresh.lookup("id", 0.6, 0.85, 0.3, 0.4) == table.lookup("id", 0.6, 0.85, 0.3, 0.4)
+
+
+@pytest.mark.parametrize("point", [
+    (0.53, 0.8437, 0.2712, 0.5),
+    (0.5, 0.8, 0.225, 0.2),
+    (0.7, 0.9, 0.325, 0.8),
+    (0.61, 0.9, 0.25, 0.31),
+])
+def test_vectorised_lookup_matches_the_scalar_one(table, point):
+    many = table.points(*([value, value] for value in point))
+    one = table.point(*point)
+    for name in T.QUANTITIES:
+        assert many[name].shape == (2,)
+        assert many[name][1] == pytest.approx(one[name], rel=1e-12), name
+        assert table.lookup(name, *point) == pytest.approx(one[name], rel=1e-12), name
+
+
+def test_vectorised_lookup_refuses_a_point_outside_the_grid(table):
+    with pytest.raises(T.TableError, match="vgs = 0.901 is outside"):
+        table.points([0.6, 0.6], [0.85, 0.901], [0.3, 0.3], [0.4, 0.4])
+    with pytest.raises(T.TableError, match="l = 0.499 is outside"):
+        table.points([0.499], [0.85], [0.3], [0.4])
+
+
+def test_vectorised_lookup_takes_the_sign_of_each_stencil(tmp_path):
+    data = np.ones((2, 5, 6, 4, 5))
+    data[1, :, :2] = -1.0
+    table = dense_table(tmp_path, data)
+    assert table.logarithmic == {"id"}
+    found = table.points([2.0, 2.0], [0.05, 0.45], [0.2, 0.2], [0.2, 0.2])
+    assert found["gm"][1] == pytest.approx(1.0, rel=1e-12)
+    assert found["gm"][0] == pytest.approx(table.lookup("gm", 2.0, 0.05, 0.2, 0.2), rel=1e-12)
+    assert found["gm"][0] < 0
+
+
+def test_table_of_the_older_format_is_refused(tmp_path):
+    path = tmp_path / "old.npz"
+    header = {key: "case" for key in T.HEADER_KEYS}
+    header.update(format="namset-table/1", grid={"l": [1.0], "vgs": [0.0], "vds": [0.1], "vsb": [0.0]},
+                  quantities=["id"], shape=[1, 1, 1, 1, 1])
+    np.savez(path, header=np.array(json.dumps(header)), data=np.ones((1, 1, 1, 1, 1)))
+    with pytest.raises(T.TableError, match="format 'namset-table/1', expected 'namset-table/2'"):
+        T.read_table(path)

@@ -17,9 +17,16 @@ table = read_table(good)
 raw = good.read_bytes()
 (cases / "truncated.npz").write_bytes(raw[: len(raw) // 2])
 
+with zipfile.ZipFile(good) as archive:
+    members = {name: archive.read(name) for name in archive.namelist()}
+chunks = {name: content for name, content in members.items() if name != "header.npy"}
+
 # a whole archive whose header is not JSON
 buffer = io.BytesIO()
-np.savez(buffer, header=np.array(json.dumps(table.header)[:-40]), data=table.data)
+np.savez(buffer, header=np.array(json.dumps(table.header)[:-40]))
+with zipfile.ZipFile(buffer, "a") as archive:
+    for name, content in chunks.items():
+        archive.writestr(name, content)
 (cases / "garbled-header.npz").write_bytes(buffer.getvalue())
 
 # a whole archive without its data
@@ -27,12 +34,11 @@ buffer = io.BytesIO()
 np.savez(buffer, header=np.array(json.dumps(table.header)))
 (cases / "no-data.npz").write_bytes(buffer.getvalue())
 
-# one data byte changed, with the zip's own checksum made to agree
-with zipfile.ZipFile(good) as archive:
-    members = {name: archive.read(name) for name in archive.namelist()}
-data = bytearray(members["data.npy"])
+# one data byte changed in the last chunk, with the zip's own checksum made to agree
+last = sorted(chunks)[-1]
+data = bytearray(members[last])
 data[-3] ^= 0x40
-members["data.npy"] = bytes(data)
+members[last] = bytes(data)
 with zipfile.ZipFile(cases / "changed-data.npz", "w") as archive:
     for name, content in members.items():
         archive.writestr(name, content)
