@@ -16,7 +16,7 @@ CELLS := ota mdac
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/gds/ota.gds build/gds/mdac.gds
 
-.PHONY: all netlists layouts check-ring check-array coupling layout-term picture standin setup test signoff pending tables size gains report studies headroom op offset switch-study step-long residue-long clean
+.PHONY: bench all netlists layouts check-ring check-array coupling layout-term picture standin setup test signoff pending tables size gains report studies headroom op offset switch-study step-long residue-long clean
 
 all: netlists layouts check-ring check-array
 
@@ -108,6 +108,11 @@ $(TABLES): namset/tables.py namset/templates/sweep.sp.j2 | setup
 # sizing table of the stage; SIZE_FLAGS=--write puts the sizes into xschem/ota.sch
 size: $(TABLES)
 	$(PYTHON) -m namset size mdac $(SIZE_FLAGS)
+
+# wall time and peak memory of namset size mdac on one core and of namset tables on BENCH_JOBS cores
+BENCH_JOBS ?= 2
+bench: $(TABLES)
+	$(PYTHON) benches/speed.py --jobs $(BENCH_JOBS)
 
 # Namset's OTA gain beside the ota_ac bench of the last sign-off run
 gains: $(TABLES)
