@@ -20,6 +20,8 @@ GM_ID_STEP = 0.5
 TAIL_BISECTIONS = 24
 FULL_ATTEMPTS = 8
 TAIL_STEP = 1.01
+CORRECTION_TOLERANCE = 0.01
+CORRECTIONS = ("noise", "settling time", "current")
 
 # binding rows of the limits file, and the least booster crossover over the loop crossover
 LIMIT_ROWS = {"gain": "ota_gain", "phase_margin": "phase_margin"}
@@ -108,6 +110,18 @@ def mim_unit(side, area, fringe):
     return area * side ** 2 + fringe * 4 * side
 
 
+def output_levels(spec):
+    """vout at the ends and the middle of the output range, where every device is biased."""
+    return (spec.output_low, (spec.output_low + spec.output_high) / 2, spec.output_high)
+
+
+def booster_figure(crossovers, loop_crossover):
+    """(level, crossover, ratio) at the output level where the booster is slowest against the loop."""
+    ratios = {level: value / loop_crossover for level, value in crossovers.items()}
+    level = worst(ratios, "min")
+    return level, crossovers[level], ratios[level]
+
+
 def residue_steps(spec):
     """(segment, direction, vin, vdac) at both ends of the output range in each DAC segment."""
     cases = []
@@ -149,6 +163,8 @@ class CornerFigures:
     current: float
     booster_crossover: float
     booster_ratio: float
+    booster_level: float
+    booster_crossovers: dict
     points: dict = field(repr=False, default_factory=dict)
 
 
@@ -165,7 +181,7 @@ def step_times(spec, cs, cf, c_sum, c_out, slew_rate, tau):
 
 def corner_figures(spec, sizes, tables, corner, unit):
     cs, cf = spec.cs_units * unit, spec.cf_units * unit
-    levels = (spec.output_low, (spec.output_low + spec.output_high) / 2, spec.output_high)
+    levels = output_levels(spec)
     points = {level: O.operating_point(sizes, tables, corner.vdd, spec.vcm, level, spec.ibias) for level in levels}
     middle = points[levels[1]]
     gm = middle["M2"].gm
@@ -181,7 +197,8 @@ def corner_figures(spec, sizes, tables, corner, unit):
     longest = max(steps, key=lambda item: item["time"])
     crossover = beta * gm / (2 * math.pi * load_effective)
     margin = O.phase_margin(crossover, O.poles(middle))
-    booster = O.booster_crossover(middle)
+    boosters = {level: O.booster_crossover(point) for level, point in points.items()}
+    booster_level, booster, booster_ratio = booster_figure(boosters, crossover)
     thermal, flicker, parts = O.input_noise_density(middle)
     sampled = sampled_noise(corner.temperature, c_node, cs, cf)
     amplifier = amplifier_noise(thermal, flicker, beta, crossover, spec.noise_band)
@@ -194,7 +211,7 @@ def corner_figures(spec, sizes, tables, corner, unit):
         slewing=longest["slewing"], linear=longest["linear"], settle=longest["time"], crossover=crossover,
         phase_margin=margin, gains_db=gains, sampled_noise=sampled, amplifier_noise=amplifier / spec.gain,
         noise=noise, noise_parts=parts, current=current, booster_crossover=booster,
-        booster_ratio=booster / crossover, points=points)
+        booster_ratio=booster_ratio, booster_level=booster_level, booster_crossovers=boosters, points=points)
 
 
 # fast model for the search
@@ -266,7 +283,7 @@ def fast_figures(spec, model, tail_current, pair_width, unit, correction=None):
     amplifier = amplifier_noise(thermal, flicker, beta, crossover, spec.noise_band) / spec.gain * noise_scale
     current = (tail + 2 * branch + spec.bias_current + spec.booster_current + spec.ibias) * current_scale
     return {"settle": max(item["time"] for item in steps) * time_scale, "noise": math.hypot(sampled, amplifier),
-            "amplifier": amplifier / noise_scale, "sampled": sampled, "current": current / current_scale}
+            "amplifier": amplifier / noise_scale, "sampled": sampled, "current": current}
 
 
 # the solver
@@ -446,41 +463,20 @@ def size_mdac(spec, tables=None, schematic=None, progress=None):
                 "noise": max(item["noise"] for item in found.values()),
                 "current": max(item["current"] for item in found.values())}
 
-    def meets(candidate):
-        return (candidate is not None and candidate["noise"] <= spec.noise_aim
-                and candidate["current"] <= spec.current_aim)
-
     def search(correction):
-        """The least unit that meets the noise aim within the current aim, found by bisection
-        on the unit side, since noise falls as the unit grows; when no unit does, the unit of least
-        noise among those within the current aim."""
-        cache = {}
+        def at(side):
+            found = least_tail(side, correction)
+            if progress and found:
+                progress(f"  unit {found['side']:.2f} um: tail {found['tail'] * 1e6:.1f} uA at gm/ID "
+                         f"{found['gm_id']:g}, noise {found['noise'] * 1e6:.1f} uV, current "
+                         f"{found['current'] * 1e6:.1f} uA")
+            return found
 
-        def at(index):
-            if index not in cache:
-                cache[index] = least_tail(sides[index], correction)
-                found = cache[index]
-                if progress and found:
-                    progress(f"  unit {found['side']:.2f} um: tail {found['tail'] * 1e6:.1f} uA at gm/ID "
-                             f"{found['gm_id']:g}, noise {found['noise'] * 1e6:.1f} uV, current "
-                             f"{found['current'] * 1e6:.1f} uA")
-            return cache[index]
-
-        if meets(at(len(sides) - 1)):
-            low_index, high_index = -1, len(sides) - 1
-            while high_index - low_index > 1:
-                middle = (low_index + high_index) // 2
-                if meets(at(middle)):
-                    high_index = middle
-                else:
-                    low_index = middle
-            return at(high_index)
-        coarse = range(0, len(sides), max(1, len(sides) // 16))
-        within = [at(index) for index in coarse if at(index) and at(index)["current"] <= spec.current_aim]
-        if not within:
+        chosen = choose_unit(sides, at, spec.noise_aim, spec.current_aim)
+        if chosen is None:
             raise O.SizingError(f"no unit from {low:g} to {high:g} um settles in {spec.settling_time * 1e9:g} ns "
                                 f"within the current aim of {spec.current_aim * 1e6:g} uA")
-        return min(within, key=lambda item: item["noise"])
+        return chosen
 
     # search on the reduced model, then evaluate every device at its real bias and correct the model
     correction = {}
@@ -517,17 +513,87 @@ def size_mdac(spec, tables=None, schematic=None, progress=None):
             # the model has converged but the sized circuit is just slow: more tail, same gm/ID
             chosen = dict(chosen, tail=chosen["tail"] * TAIL_STEP, width=chosen["width"] * TAIL_STEP)
             retry = True
-        correction = fresh
+        previous, correction = correction, fresh
+    else:
+        raise O.SizingError(unconverged(FULL_ATTEMPTS, fresh, previous, settle, spec.settling_time))
     return Sizing(spec=spec, unit_side=chosen["side"], units=units, sizes=sizes, tail_current=chosen["tail"],
                   pair_gm_id=chosen["gm_id"], corners=corners, attempts=attempts, tables=tables,
                   schematic=schematic, limits=limits)
 
 
-def converged(fresh, previous, tolerance=0.01):
+def converged(fresh, previous, tolerance=CORRECTION_TOLERANCE):
     if not previous:
         return False
     return all(abs(new / old - 1) <= tolerance
                for name in fresh for new, old in zip(fresh[name], previous[name]))
+
+
+def unconverged(count, fresh, previous, settle, settling_time):
+    """Why the correction loop ended without a sizing: the largest move of a correction in its
+    last round, or a converged model whose sized circuit is still slow."""
+    start = f"the sizing did not converge in {count} sized circuit{'' if count == 1 else 's'}: "
+    if not previous:
+        return start + "the first gives no correction to compare with"
+    moves = {(name, kind): abs(new / old - 1)
+             for name in fresh for kind, new, old in zip(CORRECTIONS, fresh[name], previous[name])}
+    name, kind = worst(moves, "max")
+    if moves[name, kind] > CORRECTION_TOLERANCE:
+        return start + (f"the {kind} correction at {name} moved by {moves[name, kind] * 100:.2f} % in the last, "
+                        f"against {CORRECTION_TOLERANCE * 100:g} %")
+    return start + (f"the model's corrections agree, but the last sized circuit settles in {settle * 1e9:.2f} ns "
+                    f"against {settling_time * 1e9:g} ns")
+
+
+def choose_unit(sides, at, noise_aim, current_aim):
+    """The largest side within the current aim, found by bisection on the side grid because the current
+    rises with the unit above its least, then below it the least side that meets the noise aim, or when
+    none does, the one of least noise among those tried. at(side) gives a side's noise and corrected
+    current, or None when no tail settles; None when no side is within the aim."""
+    cache = {}
+
+    def tried(index):
+        if index not in cache:
+            cache[index] = at(sides[index])
+        return cache[index]
+
+    def within(index):
+        found = tried(index)
+        return found is not None and found["current"] <= current_aim
+
+    def meets(index):
+        return within(index) and tried(index)["noise"] <= noise_aim
+
+    # a bracket for the largest side: the top itself, or the largest of a coarse grid within the aim
+    top = len(sides) - 1
+    if within(top):
+        largest = top
+    else:
+        stride = max(1, len(sides) // 16)
+        coarse = list(range(0, top, stride))
+        inside = [index for index in coarse if within(index)]
+        if not inside:
+            return None
+        largest = inside[-1]
+        outside = next((index for index in coarse if index > largest), top)
+        while outside - largest > 1:
+            middle = (largest + outside) // 2
+            if within(middle):
+                largest = middle
+            else:
+                outside = middle
+
+    if meets(largest):
+        failing, passing = -1, largest
+        while passing - failing > 1:
+            middle = (failing + passing) // 2
+            if meets(middle):
+                passing = middle
+            else:
+                failing = middle
+        return tried(passing)
+
+    candidates = [index for index in sorted(cache) if index <= largest and within(index)]
+    return tried(min(candidates, key=lambda index: tried(index)["noise"]))
 
 
 def default_schematic(spec):
@@ -544,7 +610,8 @@ def render(sizing):
     spec = sizing.spec
     nominal = sizing_corner(spec)
     figures = sizing.corners[nominal.name]
-    middle = figures.points[(spec.output_low + spec.output_high) / 2]
+    levels = output_levels(spec)
+    middle = figures.points[levels[1]]
     lines = [f"namset size {spec.stage}: gain {spec.gain:g}, output {spec.output_low:g} to {spec.output_high:g} V, "
              f"fclk {spec.fclk / 1e6:g} MHz, load {spec.load * 1e12:g} pF, settling to {spec.settling_accuracy:g} "
              f"of {spec.output_span:g} V in {spec.settling_time * 1e9:g} ns",
@@ -561,9 +628,11 @@ def render(sizing):
         lines.append(f"{name:<8}{ROLE_OF.get(name, 'kept'):<11}{mos.w:>9.2f}{mos.l:>7.2f}{mos.ng:>5d}"
                      f"{device.id * 1e6:>9.2f}{device.gm / device.id:>8.2f}{device.vds:>8.3f}{device.vdsat:>9.3f}")
     lines.append("")
+    gain_labels = "".join(f"{f'A{level:.3g} dB':>9}" for level in levels)
     header = (f"{'corner':<12}{'beta':>7}{'Cg fF':>7}{'CL fF':>7}{'tau ns':>8}{'SR V/us':>9}{'slew ns':>9}"
-              f"{'lin ns':>8}{'set ns':>8}{'A0.3 dB':>9}{'A0.9 dB':>9}{'A1.5 dB':>9}{'PM deg':>8}"
-              f"{'fc MHz':>8}{'fbst MHz':>9}{'fbst/fc':>8}{'kTC uV':>8}{'amp uV':>8}{'tot uV':>8}{'I uA':>8}")
+              f"{'lin ns':>8}{'set ns':>8}{gain_labels}{'PM deg':>8}"
+              f"{'fc MHz':>8}{'fbst MHz':>9}{'fbst/fc':>8}{'at V':>6}{'kTC uV':>8}{'amp uV':>8}{'tot uV':>8}"
+              f"{'I uA':>8}")
     lines.append(header)
     for name, f in sizing.corners.items():
         gains = list(f.gains_db.values())
@@ -571,6 +640,7 @@ def render(sizing):
                      f"{f.slew_rate / 1e6:>9.1f}{f.slewing * 1e9:>9.2f}{f.linear * 1e9:>8.2f}{f.settle * 1e9:>8.2f}"
                      f"{gains[0]:>9.1f}{gains[1]:>9.1f}{gains[2]:>9.1f}{f.phase_margin:>8.1f}"
                      f"{f.crossover / 1e6:>8.1f}{f.booster_crossover / 1e6:>9.1f}{f.booster_ratio:>8.2f}"
+                     f"{f.booster_level:>6.2f}"
                      f"{f.sampled_noise * 1e6:>8.1f}{f.amplifier_noise * 1e6:>8.1f}"
                      f"{f.noise * 1e6:>8.1f}{f.current * 1e6:>8.1f}")
     lines.append("")

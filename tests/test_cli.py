@@ -88,6 +88,20 @@ def test_bad_value_names_its_option(option, value, reason):
         assert run.stderr == f"namset: {option}: {reason}\n"
 
 
+def gain_header(stdout):
+    header = next(line for line in stdout.splitlines() if line.startswith("corner "))
+    return header.split("set ns")[1].split("PM deg")[0].split()
+
+
+def test_gain_columns_follow_the_range():
+    default = size(CASES / "tt.yaml")
+    narrow = size(CASES / "tt.yaml", "--range", "0.4:1.4")
+    assert default.returncode == narrow.returncode == 0, default.stderr + narrow.stderr
+    assert gain_header(default.stdout) == ["A0.3", "dB", "A0.9", "dB", "A1.5", "dB"]
+    assert gain_header(narrow.stdout) == ["A0.4", "dB", "A0.9", "dB", "A1.4", "dB"]
+    assert "output 0.4 to 1.4 V" in narrow.stdout
+
+
 def test_negative_temperature_is_a_value():
     assert cli.joined(["tables", "--temperatures", "-40,27", "--", "-1"]) == ["tables", "--temperatures=-40,27",
                                                                              "--", "-1"]

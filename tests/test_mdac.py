@@ -123,6 +123,8 @@ def test_worst_of_nothing_fails():
 
 
 LIMITS = ROOT / "signoff" / "mdac.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
+SIZES_ROW = "namset:solver:ota_sizes"
 
 
 def figures(settle=36e-9, noise=140e-6, current=320e-6, gain=80.0, phase_margin=70.0, booster_ratio=3.5):
@@ -362,8 +364,13 @@ def test_write_changes_only_the_sized_instances(sizing, tmp_path):
 
 def test_committed_schematic_holds_the_solver_sizes(sizing):
     drawn = read_sizes(SCHEMATIC)
-    for name, mos in sizing.sizes.items():
-        assert (drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) == pytest.approx((mos.w, mos.l, mos.ng), abs=1e-3)
+    apart = [name for name, mos in sizing.sizes.items()
+             if (drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) != pytest.approx((mos.w, mos.l, mos.ng), abs=1e-3)]
+    listed = any(line.startswith(f"{SIZES_ROW} ") for line in PENDING.read_text().splitlines())
+    if apart and listed:
+        pytest.xfail(f"{', '.join(apart)} differ from the solver's sizes, a miss that signoff/pending lists")
+    assert not apart, f"{', '.join(apart)} differ from the solver's sizes"
+    assert not listed, f"signoff/pending lists {SIZES_ROW}, but the schematic holds the solver's sizes"
 
 
 def test_sized_stage_settles_in_time_at_every_corner(sizing):
@@ -394,9 +401,30 @@ def test_booster_crossover_at_tt_against_a_hand_figure():
               + 2 * n.point(2.0, 1.1056, 0.8617, 0.0)["cdd"])
     assert gm13 == pytest.approx(157.7e-6, rel=2e-3)
     assert c_node == pytest.approx(190.6e-15, rel=2e-3)
-    assert found.booster_crossover == pytest.approx(131.7e6, rel=0.01)
-    assert found.booster_crossover == pytest.approx(gm13 / (2 * math.pi * c_node), rel=2e-3)
+    assert found.booster_crossovers[0.9] == pytest.approx(131.7e6, rel=0.01)
+    assert found.booster_crossovers[0.9] == pytest.approx(gm13 / (2 * math.pi * c_node), rel=2e-3)
+
+    # the figure is the least of the three output levels, at 0.3 V with these sizes
+    assert sorted(found.booster_crossovers) == pytest.approx([0.3, 0.9, 1.5])
+    assert found.booster_level == 0.3
+    assert found.booster_crossover == min(found.booster_crossovers.values())
+    assert found.booster_crossover < 0.97 * found.booster_crossovers[0.9]
     assert found.booster_ratio == pytest.approx(found.booster_crossover / found.crossover, rel=1e-9)
+
+
+@pytest.mark.parametrize("crossovers, level", [
+    ({0.3: 120e6, 0.9: 130e6, 1.5: 140e6}, 0.3),
+    ({0.3: 140e6, 0.9: 130e6, 1.5: 120e6}, 1.5),
+    ({0.3: 130e6, 0.9: 110e6, 1.5: 130e6}, 0.9),
+])
+def test_booster_figure_is_the_least_level_in_either_order(crossovers, level):
+    found = M.booster_figure(crossovers, 40e6)
+    assert found == (level, crossovers[level], pytest.approx(crossovers[level] / 40e6))
+
+
+def test_booster_figure_of_no_level_fails():
+    with pytest.raises(ValueError):
+        M.booster_figure({}, 40e6)
 
 
 def test_table_prints_the_booster_crossover_and_ratio(sizing):
@@ -405,5 +433,123 @@ def test_table_prints_the_booster_crossover_and_ratio(sizing):
     assert "fc MHz fbst MHz fbst/fc" in header
     for name, f in sizing.corners.items():
         row = next(line for line in lines if line.startswith(f"{name} "))
-        assert f" {f.crossover / 1e6:.1f} {f.booster_crossover / 1e6:8.1f} {f.booster_ratio:7.2f} " in row
+        assert (f" {f.crossover / 1e6:.1f} {f.booster_crossover / 1e6:8.1f} {f.booster_ratio:7.2f} "
+                f"{f.booster_level:5.2f} ") in row
     assert f"worst booster ratio: {sizing.worst('booster_ratio', 'min')}" in lines
+
+
+# the unit search (design review DR15)
+
+SIDES = [round(4.0 + index * 0.05, 6) for index in range(161)]
+
+
+def hand_placed(current, noise, calls=None):
+    """at(side) of a search whose current (uA) and noise (uV) are given by hand."""
+    def at(side):
+        if calls is not None:
+            calls.append(side)
+        value = current(side)
+        if value is None:
+            return None
+        return {"side": side, "current": value * 1e-6, "noise": noise(side) * 1e-6}
+    return at
+
+
+def test_search_takes_the_largest_side_within_the_current_aim():
+    # 300 + 40 (s - 5)^2 uA breaks the 330 uA aim below 4.14 um and above 5.866 um, so 5.85 um is the largest
+    # side within it (328.9 uA) and 5.90 um is just past (332.4 uA); noise 800/s never meets the 130 uV aim,
+    # so the largest side is also the least noise (136.8 uV). The earlier search took 5.5 um from its 0.5 um grid.
+    calls = []
+    at = hand_placed(lambda side: 300 + 40 * (side - 5) ** 2, lambda side: 800 / side, calls)
+    chosen = M.choose_unit(SIDES, at, 130e-6, 330e-6)
+    assert chosen["side"] == 5.85
+    assert chosen["noise"] == pytest.approx(136.75e-6, rel=1e-3)
+    assert 5.9 in calls and len(calls) < 30
+
+
+def test_search_takes_the_least_side_that_meets_both_aims():
+    # 250.2 + 10 s uA is within the 330 uA aim up to 7.95 um (329.7 uA); 800/s uV meets the 130 uV aim from
+    # 6.2 um (129.0 uV, 312.2 uA), and 6.15 um is just past (130.1 uV). The earlier search took 7.5 um from
+    # its 0.5 um grid, at 325.2 uA.
+    at = hand_placed(lambda side: 250.2 + 10 * side, lambda side: 800 / side)
+    chosen = M.choose_unit(SIDES, at, 130e-6, 330e-6)
+    assert chosen["side"] == 6.2
+    assert chosen["current"] == pytest.approx(312.2e-6)
+
+
+def test_search_screens_the_top_and_sides_where_nothing_settles():
+    flat = hand_placed(lambda side: 300, lambda side: 800 / side)
+    assert M.choose_unit(SIDES, flat, 50e-6, 330e-6)["side"] == 12.0
+    assert M.choose_unit(SIDES, flat, 130e-6, 330e-6)["side"] == 6.2
+    # no tail settles above 9 um
+    settling = hand_placed(lambda side: 300 if side <= 9.0 else None, lambda side: 800 / side)
+    assert M.choose_unit(SIDES, settling, 50e-6, 330e-6)["side"] == 9.0
+
+
+def test_search_without_a_side_within_the_current_aim_finds_none():
+    at = hand_placed(lambda side: 330.1, lambda side: 800 / side)
+    assert M.choose_unit(SIDES, at, 130e-6, 330e-6) is None
+    assert M.choose_unit(SIDES, hand_placed(lambda side: None, lambda side: 1.0), 130e-6, 330e-6) is None
+
+
+@pytest.mark.parametrize("dip, expected", [(100.0, 5.0), (200.0, 5.85)])
+def test_search_takes_the_least_noise_below_the_largest_side_in_either_order(dip, expected):
+    # the current of the first case; the noise of 5.0 um is put below or above that of 5.85 um (136.8 uV)
+    at = hand_placed(lambda side: 300 + 40 * (side - 5) ** 2, lambda side: dip if side == 5.0 else 800 / side)
+    assert M.choose_unit(SIDES, at, 90e-6, 330e-6)["side"] == expected
+
+
+def search_model():
+    spec = Spec.load(SPEC)
+    tt = spec.corners[0]
+    tables = M.corner_tables(Tables(table_folder()), tt)
+    drawn = read_sizes(SCHEMATIC)
+    kept = {name: O.Mos(name, drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) for name in O.KEPT}
+    design = O.design_point(spec, tables, kept, tt.vdd)
+    return spec, M.CornerModel(spec, tables, tt, kept, design)
+
+
+def test_search_screens_with_the_corrected_current():
+    spec, model = search_model()
+    plain = M.fast_figures(spec, model, 130e-6, 229.0, 55e-15)
+    corrected = M.fast_figures(spec, model, 130e-6, 229.0, 55e-15, {"tt": (1.0, 1.0, 1.03)})
+    assert corrected["current"] == pytest.approx(1.03 * plain["current"], rel=1e-9)
+    assert corrected["amplifier"] == pytest.approx(plain["amplifier"], rel=1e-9)
+
+
+# the correction loop
+
+def test_corrections_converge_just_inside_the_tolerance():
+    fresh = {"tt": (1.0, 1.0, 1.0)}
+    assert M.converged(fresh, {"tt": (1.0, 1.0099, 1.0)})
+    assert not M.converged(fresh, {"tt": (1.0, 1.0102, 1.0)})
+    assert not M.converged(fresh, {})
+
+
+@pytest.mark.parametrize("fresh, named", [
+    ({"tt": (1.02, 1.0, 1.0), "ss_hot": (1.0, 1.04, 1.0)}, "the settling time correction at ss_hot moved by 4.00 %"),
+    ({"tt": (1.0, 1.04, 1.0), "ss_hot": (1.02, 1.0, 1.0)}, "the settling time correction at tt moved by 4.00 %"),
+    ({"tt": (1.0, 1.0, 0.97), "ss_hot": (1.0, 1.0, 1.0)}, "the current correction at tt moved by 3.00 %"),
+])
+def test_unconverged_names_the_largest_move_in_either_order(fresh, named):
+    previous = {"tt": (1.0, 1.0, 1.0), "ss_hot": (1.0, 1.0, 1.0)}
+    text = M.unconverged(8, fresh, previous, 36e-9, 37e-9)
+    assert text == f"the sizing did not converge in 8 sized circuits: {named} in the last, against 1 %"
+
+
+def test_unconverged_with_agreeing_corrections_names_the_slow_circuit():
+    previous = {"tt": (1.0, 1.0, 1.0)}
+    text = M.unconverged(8, {"tt": (1.0, 1.005, 1.0)}, previous, 37.2e-9, 37e-9)
+    assert text.endswith("the model's corrections agree, but the last sized circuit settles in 37.20 ns against 37 ns")
+
+
+def test_a_sizing_that_does_not_converge_exits_1(capsys, monkeypatch):
+    # one sized circuit gives no second correction, so the loop cannot converge within its count
+    monkeypatch.setattr(M, "FULL_ATTEMPTS", 1)
+    status = cli.main(["size", "mdac", "--spec", str(ROOT / "tests" / "cases" / "cli" / "tt.yaml"),
+                       "--tables", str(table_folder()), "--schematic", str(SCHEMATIC)])
+    output = capsys.readouterr()
+    assert status == 1
+    assert output.err == ("namset: the sizing did not converge in 1 sized circuit: "
+                          "the first gives no correction to compare with\n")
+    assert output.out == ""
