@@ -253,15 +253,29 @@ signoff/pending until the test runs in CI.
        MHz). The tables' gate capacitance of M7 holds its overlap terms,
        about twice the operating-point figure of the loop test, and Namset
        does not model the cascode's follower, so the figure lands near the
-       bench's crossover by two errors that cancel. The ratio at 0.3 and
-       1.5 V is not computed.
+       bench's crossover by two errors that cancel. Since commit 011ca8b the
+       crossover is computed with vout at 0.3, 0.9 and 1.5 V (the levels of
+       ``--range``) and the least ratio is the figure. For the sizes of
+       fa36c70 it is 3.27 (ff_cold) to 3.73 (ss_cold), at 0.3 V at every
+       corner as on the bench, 0.89 to 1.03 of the loop bench's least on the
+       extracted stage (3.36 to 3.83, ``.ci/run`` on commit 4453f67).
+       tests/test_mdac.py picks the least level in either order.
    * - DR15
      - The unit search skips its bisection and screens with the current before
        its correction.
      - medium
      - Bisection at side_step for the largest side within the aim, with the
        corrected current.
-     - A test of the search against a hand-placed case. Not built.
+     - A test of the search against a hand-placed case. Since commit 011ca8b
+       the search screens with the corrected current, bisects at side_step
+       for the largest unit within the current aim, and below it for the
+       least unit that meets the noise aim, or takes the unit of least noise.
+       tests/test_mdac.py places current and noise against the side by hand,
+       where the earlier search took 5.5 and 7.5 um from its 0.5 um grid and
+       the mended one takes 5.85 and 6.2 um. A correction loop that does not
+       converge in eight sized circuits is refused (exit 1). On the Spec the
+       unit moves from 6.00 to 6.05 um and M1 to M11 widen by 0.4 %, which
+       are not written into xschem/ota.sch yet (signoff/pending).
    * - DR16
      - Stage noise of 170 to 179 uV at the hot corners against 150 uV; Namset
        predicts 441 to 499 uV of amplifier noise.

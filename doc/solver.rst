@@ -75,11 +75,58 @@ three output levels) and a phase margin under the min of its phase_margin row
 (50 deg), at any corner. The rows are read by name, and a missing or
 unreadable file, a missing or repeated row or a min that is not a number is
 refused. The booster's unity-gain frequency, gm of M13 over the capacitance
-on vboost (the gate of M7 and the drains of M13 and M16) with vout at 0.9 V,
-is printed beside the loop crossover with their ratio, and a ratio under 3 is
-a miss. For the sizes of commit fa36c70 it predicts 115.4 to 152.4 MHz and a
-ratio of 3.40 (ff_cold) to 3.86 (ss_cold), 0.90 to 1.00 of the loop bench's
-ratio at 0.9 V on the extracted stage (``.ci/run`` on commit 4453f67).
+on vboost (the gate of M7 and the drains of M13 and M16), is computed with
+vout at each of the three output levels, and its least ratio to the loop
+crossover is the figure. The table prints that ratio (fbst/fc), the booster's
+crossover and the level at which it falls, and a ratio under 3 is a miss. The
+gain columns are headed by the same three levels, which follow ``--range``
+(A0.4, A0.9 and A1.4 for ``--range 0.4:1.4``).
+
+The booster is slowest with vout at 0.3 V at every corner, where M7 has the
+least VDS (0.12 V) and the largest Cgg (187.1 fF against 178.2 fF at 0.9 V at
+tt), while gm13 does not change with the level. The loop bench on the
+extracted stage is also slowest at 0.3 V at every corner. For the sizes of
+commit fa36c70 and a 6.00 um unit, Namset on commit 011ca8b gives the ratios
+below beside the loop bench's (``.ci/run`` on commit 4453f67, doc/mdac.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Namset at 0.3, 0.9, 1.5 V
+     - Loop bench at 0.3, 0.9, 1.5 V
+   * - tt
+     - 3.38, 3.53, 3.59
+     - 3.62, 3.81, 3.85
+   * - ss_hot
+     - 3.64, 3.84, 3.90
+     - 3.52, 3.85, 3.88
+   * - ff_cold
+     - 3.27, 3.40, 3.46
+     - 3.60, 3.70, 3.75
+   * - ss_cold
+     - 3.73, 3.86, 3.91
+     - 3.83, 3.92, 3.94
+   * - ff_hot_low
+     - 3.28, 3.48, 3.54
+     - 3.36, 3.67, 3.70
+   * - sf_hot
+     - 3.45, 3.65, 3.71
+     - 3.43, 3.77, 3.79
+   * - fs_cold
+     - 3.28, 3.41, 3.47
+     - 3.67, 3.78, 3.83
+   * - ss_capbcs
+     - 3.48, 3.64, 3.70
+     - 3.62, 3.80, 3.84
+   * - ff_capwcs
+     - 3.30, 3.46, 3.52
+     - 3.62, 3.81, 3.86
+
+Namset's least ratio is 0.89 (fs_cold) to 1.03 (ss_hot) of the bench's, and
+its worst corner is ff_cold at 3.27 where the bench's is ff_hot_low at 3.36.
+Its capacitance on vboost still holds M7's overlap terms and leaves out the
+cascode's follower, two errors that partly cancel (design review DR14).
 
 The command exits with 0 when every row is met, 2 when it lists a miss and 1
 when it refuses, an argument error included. A negative value after its option
@@ -168,14 +215,30 @@ Cs + Cf, the tail current and the pair's gm/ID are searched on a reduced model
 of each corner (tail and sink currents from their bias diodes, the pair's gm,
 Cgg and noise against current density, and per-ampere figures of the cascodes
 and mirror). For each unit side the least tail current that settles in 37 ns at
-every corner is found by bisection at each pair gm/ID. The unit side is the least
-that meets the noise aim within the current aim, found by bisection, or, when
-no unit does, the one of least noise within the current aim. The OTA is then
-sized and evaluated at every corner at the real bias of every device, the
-reduced model is corrected by the ratio of each corner's noise, settling time
-and current, and the search is repeated until the corrections agree within
-1 %, at most eight times. A sized circuit that is slow by a little gets 1 %
-more tail current at the same gm/ID.
+every corner is found by bisection at each pair gm/ID. Each unit is screened
+with the current of the corrected model.
+
+The unit side is chosen on the side_step grid (50 nm) in two bisections. The
+current falls with the unit at the smallest sides, where the pair's gate
+weighs on beta, and rises above its least, so the units within the current aim
+form one span of sides. The largest side within the aim is found by bisection,
+from the top of the range when it is within the aim, or else from the largest
+side within the aim on a coarse grid of 16 steps (0.5 um). Noise falls as the
+unit grows, so below that side the least side that meets the noise aim is
+found by a second bisection. When none does, the unit is the side of least
+noise among those tried at or below the largest, which is the largest itself
+while noise falls with the unit. tests/test_mdac.py places a current and a
+noise against the side by hand and checks the chosen side, the side just past
+each aim and the least noise picked in both orders.
+
+The OTA is then sized and evaluated at every corner at the real bias of every
+device, the reduced model is corrected by the ratio of each corner's noise,
+settling time and current, and the search is repeated until the corrections
+agree within 1 %, at most eight times. A sized circuit that is slow by a little
+gets 1 % more tail current at the same gm/ID. A sizing that has not converged
+after eight sized circuits is refused (exit 1), and the refusal names the
+correction and corner that moved most in the last round, or the settling time
+of the last circuit when the corrections agree.
 
 The tail, sinks, cascodes and mirror are sized by gm/ID at tt and 27 C. Their
 gates are driven by the bias network, which is kept as drawn with the booster
@@ -311,6 +374,50 @@ analysis of the drawn schematic OTA (tests/test_ota_model.py, commit
 For the sizes of commit fa36c70 it predicts 36.76 ns of settling at ss_hot,
 72.6 deg at ff_cold with the loop crossing at 44.2 MHz, 331.5 uA at
 ff_hot_low and 134.9 uV of noise at ff_hot_low, with every row met.
+
+The earlier search took the unit of least noise from a 0.5 um grid, screened
+with the current before its correction. With the mended search
+(``namset size mdac`` on commit 011ca8b) no unit meets the 130 uV noise aim
+within the 330 uA current aim, so the unit is the largest within the current
+aim, 6.05 um (55.87 fF at typ). Every width of M1 to M11 grows by 0.4 % at
+the same finger counts. These sizes are not yet written into xschem/ota.sch
+(signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - fa36c70 W / L (um), fingers
+     - 011ca8b W / L (um), fingers
+   * - M1, M2
+     - 228.14 / 0.45, 22
+     - 229.02 / 0.45, 22
+   * - M3
+     - 129.48 / 1, 26
+     - 130.00 / 1, 26
+   * - M4, M5
+     - 371.85 / 0.9, 37
+     - 373.33 / 0.9, 37
+   * - M6, M7
+     - 126.23 / 0.45, 13
+     - 126.75 / 0.45, 13
+   * - M8, M9
+     - 108.24 / 0.9, 11
+     - 108.68 / 0.9, 11
+   * - M10, M11
+     - 86.13 / 0.9, 9
+     - 86.49 / 0.9, 9
+
+At the worst corners it predicts 36.74 ns of settling at ss_hot, 72.6 deg at
+ff_cold, 332.7 uA and 134.1 uV at ff_hot_low, and a booster ratio of 3.25 at
+ff_cold, with every row met. The last of the three sized circuits took the
+1 % step of tail current, so the current lies 2.7 uA above its aim. The search
+changes more where the old one went wrong most. On the one-corner Spec of
+tests/cases/cli/tt.yaml the earlier search took 8.50 um (93.3 uV, 318.3 uA)
+and the mended one takes 5.10 um, the least unit that meets both aims (129.4
+uV, 255.5 uA). With the current aim raised to 350 uA on the full Spec it took
+6.50 um (127.9 uV, 342.1 uA at ff_hot_low) and now takes 6.35 um (129.9 uV,
+338.9 uA).
 
 Gain against the extracted OTA
 ------------------------------
