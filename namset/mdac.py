@@ -182,13 +182,13 @@ def step_times(spec, cs, cf, c_sum, c_out, slew_rate, tau):
 
 
 def longest_settling(steps, spec, cs, cf, c_sum, c_out, slew_rate, tau, error):
-    """The longest of step_times without its record, for the search."""
-    longest = 0.0
+    """The longest time of step_times: settling grows with the step, so it is the time of the largest."""
+    largest = 0.0
     for level, direction, vin in steps:
         summing, start = start_of_amplification(vin, level, spec.vcm, cs, cf, c_sum, spec.load + c_out)
-        slewing, linear = settling(settled_output(vin, level, cs, cf) - start, slew_rate, tau, error)
-        longest = max(longest, slewing + linear)
-    return longest
+        largest = max(largest, abs(settled_output(vin, level, cs, cf) - start))
+    slewing, linear = settling(largest, slew_rate, tau, error)
+    return slewing + linear
 
 
 def corner_figures(spec, sizes, tables, corner, unit):
@@ -458,19 +458,28 @@ def size_mdac(spec, tables=None, schematic=None, progress=None):
             results[model.corner.name] = figures
         return results
 
-    def settles(found):
-        return found is not None and max(item["settle"] for item in found.values()) <= spec.settling_time
+    # the corner that last failed to settle is tried first, so most failing tails cost one corner
+    order = list(models)
+
+    def settles(tail, width, units, correction):
+        for model in order:
+            figures = fast_figures(spec, model, tail, width, units[model.corner.name], correction)
+            if figures is None or figures["settle"] > spec.settling_time:
+                order.remove(model)
+                order.insert(0, model)
+                return False
+        return True
 
     def least_tail(side, correction):
         units = units_at(side)
         best = None
         for g, density in densities.items():
             low_tail, high_tail = 1e-6, spec.current_limit
-            if not settles(fast(high_tail, high_tail / 2 / density, units, correction)):
+            if not settles(high_tail, high_tail / 2 / density, units, correction):
                 continue
             for _ in range(TAIL_BISECTIONS):
                 middle = (low_tail + high_tail) / 2
-                if settles(fast(middle, middle / 2 / density, units, correction)):
+                if settles(middle, middle / 2 / density, units, correction):
                     high_tail = middle
                 else:
                     low_tail = middle

@@ -2,7 +2,8 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq
+
+from .tables import solve
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
@@ -113,16 +114,18 @@ def gate_voltage(table, mos, target, vds=None, vsb=0.0):
 
     # the current rises with VGS, so the first grid point at or above the target is found by bisection
     low, high = 0, len(grid) - 1
-    if excess(grid[low]) >= 0 or excess(grid[high]) < 0:
+    low_value, high_value = excess(grid[low]), excess(grid[high])
+    if low_value >= 0 or high_value < 0:
         raise SizingError(f"{mos.name} ({mos.w:g}/{mos.l:g} um) cannot carry {target * 1e6:.3g} uA "
                           f"at VDS = {'VGS' if vds is None else f'{vds:.3f} V'} in {table.path.name}")
     while high - low > 1:
         middle = (low + high) // 2
-        if excess(grid[middle]) >= 0:
-            high = middle
+        value = excess(grid[middle])
+        if value >= 0:
+            high, high_value = middle, value
         else:
-            low = middle
-    return brentq(excess, grid[low], grid[high], xtol=1e-7)
+            low, low_value = middle, value
+    return solve(excess, grid[low], grid[high], tolerance=1e-9, low_value=low_value, high_value=high_value)
 
 
 @dataclass

@@ -12,7 +12,6 @@ from pathlib import Path
 
 import numpy as np
 from jinja2 import Environment, PackageLoader, StrictUndefined
-from scipy.optimize import brentq
 
 from .kit import CORNER_LIBRARY, Kit, KitError
 from .spice import Job, SpiceError, batch, ngspice_version
@@ -95,6 +94,38 @@ def check_device(kit, device):
     kit.device(device)
     if device not in DEVICES:
         raise KitError(f"namset has no sweep for {device}; it sweeps {', '.join(DEVICES)}")
+
+
+def solve(function, low, high, tolerance=1e-9, low_value=None, high_value=None, count=200):
+    """Root of function between low and high, where it changes sign (Illinois false position)."""
+    f_low = function(low) if low_value is None else low_value
+    f_high = function(high) if high_value is None else high_value
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    if (f_low > 0) == (f_high > 0):
+        raise ValueError(f"no sign change between {low:g} and {high:g}")
+    kept = 0
+    previous = None
+    for _ in range(count):
+        x = (low * f_high - high * f_low) / (f_high - f_low)
+        value = function(x)
+        if value == 0 or high - low < tolerance or (previous is not None and abs(x - previous) < tolerance / 2):
+            return x
+        previous = x
+        # the end that stays twice in a row has its value halved, so the bracket closes from both sides
+        if (value > 0) == (f_high > 0):
+            high, f_high = x, value
+            if kept == -1:
+                f_low /= 2
+            kept = -1
+        else:
+            low, f_low = x, value
+            if kept == 1:
+                f_high /= 2
+            kept = 1
+    raise ValueError(f"no root to {tolerance:g} between {low:g} and {high:g} in {count} steps")
 
 
 # storage
@@ -276,6 +307,7 @@ class Table:
         self._nodes = tuple(axis.tolist() for axis in self.axes)
         self._axis_data = tuple(self._bounds(axis) for axis in range(len(AXES)))
         self._recent = {}
+        self._blocks = set()
         self.quantities = tuple(header["quantities"])
         self.logarithmic = frozenset(header.get("logarithmic", ()))
         self._log = np.array([name in self.logarithmic for name in self.quantities])
@@ -311,10 +343,14 @@ class Table:
         self._ready[l_index, vsb_index] = True
 
     def _need(self, l_slice, vsb_slice):
+        key = (l_slice.start, l_slice.stop, vsb_slice.start, vsb_slice.stop)
+        if key in self._blocks:
+            return
         block = self._ready[l_slice, vsb_slice]
         if not block.all():
             for l_index, vsb_index in zip(*np.nonzero(~block)):
                 self._decode(l_slice.start + int(l_index), vsb_slice.start + int(vsb_index))
+        self._blocks.add(key)
 
     @property
     def data(self):
@@ -417,13 +453,15 @@ class Table:
         index = self._index(quantity)
         log = bool(self._log[index])
         if all(isinstance(value, (float, int)) or np.ndim(value) == 0 for value in (l, vgs, vds, vsb)):
-            starts, weights = zip(*(self._start(axis, float(value)) for axis, value in enumerate((l, vgs, vds, vsb))))
-            size = [len(weight) for weight in weights]
-            rows = slice(starts[0], starts[0] + size[0])
-            bodies = slice(starts[3], starts[3] + size[3])
+            l_start, w_l = self._start(0, float(l))
+            vgs_start, w_vgs = self._start(1, float(vgs))
+            vds_start, w_vds = self._start(2, float(vds))
+            vsb_start, w_vsb = self._start(3, float(vsb))
+            rows = slice(l_start, l_start + len(w_l))
+            bodies = slice(vsb_start, vsb_start + len(w_vsb))
             self._need(rows, bodies)
-            values = self._store[rows, bodies, index, starts[1]:starts[1] + size[1], starts[2]:starts[2] + size[2]]
-            return self._scalar(values, log, weights)
+            values = self._store[rows, bodies, index, vgs_start:vgs_start + len(w_vgs), vds_start:vds_start + len(w_vds)]
+            return self._scalar(values, log, (w_l, w_vgs, w_vds, w_vsb))
         coordinates = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, vgs, vds, vsb)))
         starts, weights = zip(*(self._stencil(axis, value) for axis, value in enumerate(coordinates)))
         sizes = [weight.shape[-1] for weight in weights]
@@ -440,9 +478,10 @@ class Table:
     def _scalar(values, log, weights):
         """One stencil (L, VSB, VGS, VDS) to one value."""
         w_l, w_vgs, w_vds, w_vsb = weights
-        values = values.astype(np.float64)
-        if not log and np.all(values > 0):
-            values, log = np.log(values), True
+        if not log:
+            values = values.astype(np.float64)
+            if np.all(values > 0):
+                values, log = np.log(values), True
         result = w_l @ (values @ w_vds @ w_vgs) @ w_vsb
         return math.exp(result) if log else float(result)
 
@@ -500,7 +539,7 @@ class Table:
         else:
             def excess(value):
                 return self.lookup("gm", l, value, vds, vsb) / self.lookup("id", l, value, vds, vsb) - gm_id
-            found = brentq(excess, vgs[index], vgs[index + 1], xtol=1e-9)
+            found = solve(excess, float(vgs[index]), float(vgs[index + 1]), tolerance=1e-11)
         values = self.point(l, found, vds, vsb)
         return dict(values, vgs=found, gm_id=gm_id,
                     ft=values["gm"] / (2 * math.pi * values["cgg"]),

@@ -406,3 +406,32 @@ def test_table_of_the_older_format_is_refused(tmp_path):
     np.savez(path, header=np.array(json.dumps(header)), data=np.ones((1, 1, 1, 1, 1)))
     with pytest.raises(T.TableError, match="format 'namset-table/1', expected 'namset-table/2'"):
         T.read_table(path)
+
+
+# root finder of the lookups
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_solve_finds_a_root_rising_or_falling(sign):
+    found = T.solve(lambda x: sign * (x ** 3 - 2.0), 1.0, 2.0, tolerance=1e-12)
+    assert found == pytest.approx(2.0 ** (1 / 3), abs=1e-11)
+
+
+def test_solve_takes_the_end_values_it_is_given():
+    calls = []
+
+    def rising(x):
+        calls.append(x)
+        return x - 0.3
+
+    assert T.solve(rising, 0.0, 1.0, low_value=-0.3, high_value=0.7) == pytest.approx(0.3, abs=1e-9)
+    assert 0.0 not in calls and 1.0 not in calls
+
+
+def test_solve_refuses_a_range_without_a_sign_change():
+    with pytest.raises(ValueError, match="no sign change between 1 and 2"):
+        T.solve(lambda x: x, 1.0, 2.0)
+
+
+def test_solve_refuses_to_end_unconverged():
+    with pytest.raises(ValueError, match="in 3 steps"):
+        T.solve(lambda x: math.tanh(50 * (x - 0.77)), 0.0, 1.0, tolerance=1e-15, count=3)
