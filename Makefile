@@ -4,10 +4,14 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 PYTHON ?= python3
+# the scripts in layout/ and benches/ import this tree's namset package, as python -m does
+RUN := PYTHONPATH=$(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH)) $(PYTHON)
 # The kit's PCell library writes preprocessed modules under fixed names in TMPDIR, so two KLayout
 # runs at once (the sign-off builds its faults side by side) overwrite each other's. Each copy of
-# the project therefore keeps its own folder.
-KLAYOUT := mkdir -p $(CURDIR)/build/tmp && TMPDIR=$(CURDIR)/build/tmp klayout
+# the project therefore keeps its own folder. KLayout's Python reads KLAYOUT_PYTHONPATH, not
+# PYTHONPATH, and does not look in the script's folder, so the generators find namset and the
+# modules beside them through it.
+KLAYOUT := mkdir -p $(CURDIR)/build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PYTHONPATH=$(CURDIR):$(CURDIR)/layout klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # parallel xschem runs can exit 1 with no netlist unless undo stays in memory
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize xschem]'
@@ -46,10 +50,10 @@ build/gds/mdac.gds: build/xschem/mdac.spice build/gds/ota.gds $(wildcard layout/
 	test -s $@
 
 check-ring: build/gds/ota.gds
-	$(PYTHON) layout/check_guard_ring.py build/gds/ota.gds
+	$(RUN) layout/check_guard_ring.py build/gds/ota.gds
 
 check-array: build/gds/mdac.gds build/xschem/mdac.spice
-	$(PYTHON) layout/check_array.py build/gds/mdac.gds build/xschem/mdac.spice
+	$(RUN) layout/check_array.py build/gds/mdac.gds build/xschem/mdac.spice
 
 build/extracted/mdac.spice: build/gds/mdac.gds build/xschem/mdac.spice
 	signoff extract signoff/mdac.toml mdac
@@ -61,13 +65,13 @@ picture: build/gds/mdac.gds
 
 # wiring from sum to vout and to the Cf bottom plates on the extracted stage
 coupling: build/extracted/mdac.spice
-	$(PYTHON) layout/check_coupling.py build/extracted/mdac.spice --spec specs/mdac.yaml
+	$(RUN) layout/check_coupling.py build/extracted/mdac.spice --spec specs/mdac.yaml
 
 # the layout's part of the gain error at tt, after a sign-off: the residue bench on the schematic
 # against the sign-off's run on the extracted stage
 layout-term:
 	signoff sim signoff/mdac.toml residue --corner tt --schematic
-	$(PYTHON) benches/layout_term.py build/signoff/mdac/spec/values.csv build/signoff/mdac.sim.residue/spec/values.csv
+	$(RUN) benches/layout_term.py build/signoff/mdac/spec/values.csv build/signoff/mdac.sim.residue/spec/values.csv
 
 # a study input, not a signed-off view: the schematic stage around the ota as extracted for its
 # sign-off; signoff sim ... -D stage=standin runs a stage bench on it
@@ -160,12 +164,12 @@ residue-long: netlists layouts standin
 
 # step errors of the stage at ss_hot against the widths of its switches
 switch-study: build/xschem/mdac.spice
-	$(PYTHON) benches/switch_study.py --corner ss_hot
+	$(RUN) benches/switch_study.py --corner ss_hot
 
 offset: build/xschem/ota.spice
-	$(PYTHON) benches/offset_hand.py build/xschem/ota.spice
-	$(PYTHON) benches/offset_hand.py --per-finger build/xschem/ota.spice
-	$(PYTHON) benches/offset_split.py build/xschem/ota.spice
+	$(RUN) benches/offset_hand.py build/xschem/ota.spice
+	$(RUN) benches/offset_hand.py --per-finger build/xschem/ota.spice
+	$(RUN) benches/offset_split.py build/xschem/ota.spice
 
 clean:
 	rm -rf build

@@ -4,9 +4,7 @@ from collections import namedtuple
 from dataclasses import dataclass
 from pathlib import Path
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from namset import netlist as reader  # noqa: E402
+from namset import netlist as reader
 
 CELL = "mdac_caps"
 SUBCIRCUIT = "mdac"

@@ -1,14 +1,11 @@
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(1, str(Path(__file__).resolve().parents[1]))
-import cap_array  # noqa: E402
-import gds  # noqa: E402
-from namset import netlist as reader  # noqa: E402
+import cap_array
+import gds
+from namset import netlist as reader
 
 CELL = cap_array.CELL
 LAYERS = {"MIM": (36, 0), "Vmim": (129, 0), "TopMetal1": (126, 0), "TopVia1": (125, 0), "Metal5": (67, 0),

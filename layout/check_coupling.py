@@ -4,11 +4,10 @@ import re
 import sys
 from pathlib import Path
 
-# the check reads the Spec with its own tree's package, not with whichever tree pip installed
+from namset import netlist as reader
+from namset.spec import Spec, SpecError
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from namset import netlist as reader  # noqa: E402
-from namset.spec import Spec, SpecError  # noqa: E402
 
 CELL = "mdac"
 SUM = "sum"

@@ -1,13 +1,10 @@
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from namset import netlist as reader  # noqa: E402
-from rules import COLUMN, TAP_WELL, TGO_MARGIN, snap  # noqa: E402
-import cap_array  # noqa: E402
+from namset import netlist as reader
+from rules import COLUMN, TAP_WELL, TGO_MARGIN, snap
+import cap_array
 
 SWITCHES = ("xmsum", "xmins", "xminf", "xmdac", "xmfb", "xmrst", "xminvp", "xminvn")
 # the switch row over the array, from the left; the inverter's PMOS sits above the last unit

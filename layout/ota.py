@@ -1,11 +1,8 @@
-import os
 import sys
 from collections import namedtuple
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from namset import netlist as reader  # noqa: E402
-from rules import RING_GAP, TAP, UNIT_GAP, mos_width  # noqa: E402
+from namset import netlist as reader
+from rules import RING_GAP, TAP, UNIT_GAP, mos_width
 
 DEVICES = [f"xm{number}" for number in range(1, 24)]
 

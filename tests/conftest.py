@@ -7,10 +7,10 @@ from pathlib import Path
 
 import pytest
 
+import kit
+import stage_netlist
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import kit  # noqa: E402
-import stage_netlist  # noqa: E402
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
@@ -27,12 +27,23 @@ def header(process="tt", temperature=27, vdd=3.3, seed=None, cap=None):
     return "\n".join(lines) + "\n"
 
 
+# The Makefile runs the scripts of layout/ and benches/ with this tree's namset package ahead of an
+# installed one, and KLayout with this tree's layout/ on KLAYOUT_PYTHONPATH.
+def script_environment(*folders, **variables):
+    paths = [str(ROOT / folder) for folder in folders or (".",)]
+    return dict(os.environ, PYTHONPATH=os.pathsep.join(paths), **variables)
+
+
+def klayout_paths(tree):
+    return os.pathsep.join((str(tree), str(tree / "layout")))
+
+
 def run_command(script, netlist, folder, header_text, *arguments):
     """A command bench as the sign-off starts it; figures holds every value printed under each name."""
     folder.mkdir(exist_ok=True)
     (folder / "header.spice").write_text(header_text)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(folder))
+    environment = script_environment(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(netlist),
+                                     SIGNOFF_DIR=str(folder))
     run = subprocess.run([sys.executable, str(script), *arguments], cwd=ROOT, env=environment,
                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
     figures = {}

@@ -8,22 +8,23 @@ from pathlib import Path
 
 import pytest
 
+import cap_array
+import check_array
+from cases.cap_array import arrays
+from conftest import klayout_paths, script_environment
+from namset.netlist import NetlistError
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "layout" / "check_array.py"
 CASES = ROOT / "tests" / "cases" / "cap_array"
 FAULTS = ROOT / "tests" / "faults"
-sys.path.insert(0, str(ROOT / "layout"))
-sys.path.insert(0, str(CASES))
-import arrays  # noqa: E402
-import cap_array  # noqa: E402
-import check_array  # noqa: E402
-from namset.netlist import NetlistError  # noqa: E402
 
 PASS = "check_array: PASS: mdac_caps: "
 
 
 def run_check(gds, netlist):
-    return subprocess.run([sys.executable, str(CHECK), str(gds), str(netlist)], capture_output=True, text=True,
+    return subprocess.run([sys.executable, str(CHECK), str(gds), str(netlist)], env=script_environment(),
+                          capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
 
 
@@ -240,7 +241,8 @@ def test_missing_netlist(tmp_path):
 
 
 def test_no_argument():
-    run = subprocess.run([sys.executable, str(CHECK)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    run = subprocess.run([sys.executable, str(CHECK)], env=script_environment(), capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
     assert run.returncode == 2 and "usage" in run.stderr
 
 
@@ -264,7 +266,8 @@ def generate(tree, environment, netlist):
     gds = tree / "mdac_caps.gds"
     command = ["klayout", "-zz", "-rd", f"netlist={netlist}", "-rd", f"gds={gds}", "-r",
                str(tree / "layout" / "cap_array.py")]
-    run = subprocess.run(command, cwd=tree, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    run = subprocess.run(command, cwd=tree, env=dict(environment, KLAYOUT_PYTHONPATH=klayout_paths(tree)),
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert run.returncode == 0 and gds.is_file(), run.stdout + run.stderr
     return gds, run.stdout
 
@@ -320,8 +323,9 @@ def sides_of(box, outline):
 
 
 def test_ports_lie_on_the_outline_over_their_nets(environment, tmp_path):
-    command = ["klayout", "-zz", "-rd", f"root={ROOT}", "-rd", f"out={tmp_path}", "-r", str(CASES / "ports.py")]
-    run = subprocess.run(command, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    command = ["klayout", "-zz", "-rd", f"out={tmp_path}", "-r", str(CASES / "ports.py")]
+    run = subprocess.run(command, env=dict(environment, KLAYOUT_PYTHONPATH=klayout_paths(ROOT)), capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL)
     assert run.returncode == 0, run.stdout + run.stderr
     cases = json.loads((tmp_path / "ports.json").read_text())
     assert len(cases) == 5

@@ -4,17 +4,19 @@ from pathlib import Path
 
 import pytest
 
+import check_coupling
+from conftest import script_environment
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "layout" / "check_coupling.py"
 CASES = ROOT / "tests" / "cases" / "coupling"
 SPEC = ROOT / "specs" / "mdac.yaml"
 LOCK = ROOT / "signoff" / "mdac.limits.toml"
-sys.path.insert(0, str(ROOT / "layout"))
-import check_coupling  # noqa: E402
 
 
 def run_check(netlist, *arguments):
-    return subprocess.run([sys.executable, str(CHECK), str(netlist), *arguments], capture_output=True, text=True,
+    return subprocess.run([sys.executable, str(CHECK), str(netlist), *arguments], env=script_environment(),
+                          capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
 
 
@@ -147,7 +149,8 @@ def test_missing_spec(tmp_path):
 
 
 def test_no_argument():
-    run = subprocess.run([sys.executable, str(CHECK)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    run = subprocess.run([sys.executable, str(CHECK)], env=script_environment(), capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
     assert run.returncode != 0 and "usage" in run.stderr
 
 

@@ -5,16 +5,17 @@ from pathlib import Path
 
 import pytest
 
+from cases.guard_ring import rings
+from conftest import klayout_paths, script_environment
+
 ROOT = Path(__file__).resolve().parents[1]
 RULE = ROOT / "layout" / "check_guard_ring.py"
 PATCH = ROOT / "tests" / "faults" / "guard_ring.patch"
-sys.path.insert(0, str(ROOT / "tests" / "cases" / "guard_ring"))
-import rings  # noqa: E402
 
 
 def run_rule(gds):
-    return subprocess.run([sys.executable, str(RULE), str(gds)], capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
+    return subprocess.run([sys.executable, str(RULE), str(gds)], env=script_environment(), capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
 
 
 def passes(gds):
@@ -116,7 +117,8 @@ def test_gds_without_the_pair(tmp_path):
 
 
 def test_no_argument():
-    run = subprocess.run([sys.executable, str(RULE)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    run = subprocess.run([sys.executable, str(RULE)], env=script_environment(), capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
     assert run.returncode != 0 and "usage" in run.stderr
 
 
@@ -130,7 +132,8 @@ def generate(tree, environment, netlist):
     gds = tree / "ota.gds"
     command = ["klayout", "-zz", "-rd", f"netlist={netlist}", "-rd", f"gds={gds}", "-r",
                str(tree / "layout" / "ota.py")]
-    run = subprocess.run(command, cwd=tree, env=environment, capture_output=True, text=True,
+    run = subprocess.run(command, cwd=tree, env=dict(environment, KLAYOUT_PYTHONPATH=klayout_paths(tree)),
+                         capture_output=True, text=True,
                          stdin=subprocess.DEVNULL)
     assert run.returncode == 0 and gds.is_file(), run.stdout + run.stderr
     return gds

@@ -1,10 +1,9 @@
-import os
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, header, run_command
+from conftest import ROOT, header, run_command, script_environment
 import headroom
 import kit
 
@@ -59,7 +58,7 @@ def test_bench_without_servo_fails(tmp_path):
 
 
 def test_missing_environment_fails(tmp_path):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment = {key: value for key, value in script_environment().items() if not key.startswith("SIGNOFF_")}
     run = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert run.returncode != 0 and "SIGNOFF_HEADER is not set" in run.stderr
 

@@ -1,11 +1,10 @@
-import sys
 from pathlib import Path
 
 import pytest
 
+import layout_term
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import layout_term  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "layout_term"
 HEADER = "row,where,value,unit,netlist\n"

@@ -1,11 +1,9 @@
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-from namset import netlist  # noqa: E402
-import mdac  # noqa: E402
+from namset import netlist
+import mdac
 
 STAGE = Path(__file__).parent / "cases" / "mdac_layout" / "stage.spice"
 

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, header
+from conftest import ROOT, header, script_environment
 from namset.spec import Spec
 import kit
 import residue
@@ -37,7 +37,7 @@ def printed(text):
 
 
 def post(path):
-    return subprocess.run([sys.executable, str(SCRIPT), "--data", str(path)], cwd=ROOT,
+    return subprocess.run([sys.executable, str(SCRIPT), "--data", str(path)], cwd=ROOT, env=script_environment(),
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
@@ -118,7 +118,8 @@ def test_good_run_exits_0_and_prints_its_figures():
 
 
 def test_cases_match_their_generator(tmp_path):
-    run = subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], capture_output=True,
+    run = subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)],
+                         env=script_environment(".", "benches"), capture_output=True,
                          text=True, stdin=subprocess.DEVNULL)
     assert run.returncode == 0, run.stderr
     for name in ("good.txt", "offsets.txt", "negative.txt"):

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, script_environment
 from namset import netlist as reader
 import stage_netlist
 
@@ -183,7 +183,7 @@ def test_command_line(tmp_path):
     out = tmp_path / "copy.spice"
     good = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "extracted.spice"), str(out), "--level", "0.9",
                            "--probe", "--schematic", str(CASES / "hierarchical.spice")],
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+                          env=script_environment(), capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert good.returncode == 0, good.stderr
     assert "moved 22 gates of 222.6400 um" in good.stdout and out.is_file()
 
@@ -191,7 +191,7 @@ def test_command_line(tmp_path):
         out.unlink(missing_ok=True)
         bad = subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), str(out), "--level", "0.9",
                               "--probe", "--schematic", str(CASES / "hierarchical.spice")],
-                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
+                             env=script_environment(), capture_output=True, text=True, stdin=subprocess.DEVNULL)
         assert bad.returncode == 1 and bad.stderr.startswith("stage_netlist: "), (case, bad.stderr)
         assert not out.exists()
 

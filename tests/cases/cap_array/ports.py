@@ -1,10 +1,8 @@
 import json
 import os
-import sys
 
-sys.path.insert(0, os.path.join(root, "layout"))  # noqa: F821
-import cap_array  # noqa: E402
-import pya  # noqa: E402
+import cap_array
+import pya
 
 found = []
 for nf_side, sum_side in (("bottom", "left"), ("bottom", "right"), ("bottom", "top"), ("top", "left"),

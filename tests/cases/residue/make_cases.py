@@ -1,15 +1,15 @@
-"""Writes the residue files of tests/test_residue.py: python3 make_cases.py [folder] (this folder unless given)."""
+"""Writes the residue files of tests/test_residue.py into folder, or this folder unless given:
+PYTHONPATH=.:benches python3 tests/cases/residue/make_cases.py [folder], from the top of the repository."""
 import sys
 from pathlib import Path
 
 import numpy as np
 
+import residue
+from namset.spec import Spec
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-import residue  # noqa: E402
-from namset.spec import Spec  # noqa: E402
 
 # relative slope about the residue centre and offset (V) of each dac segment
 CASES = {

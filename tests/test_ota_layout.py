@@ -1,31 +1,11 @@
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-from namset import netlist  # noqa: E402
-import ota  # noqa: E402
+from namset import netlist
+import ota
 
 CASES = Path(__file__).parent / "cases" / "netlist"
-
-
-def test_good_netlist():
-    subcircuit = ota.load(CASES / "good.spice")
-    assert subcircuit.ports == ["vdd", "vss", "ibias", "vinp", "vinn", "vout"]
-    assert len(subcircuit.devices) == 23
-    assert subcircuit.device("XM1") == netlist.Mosfet("xm1", "fa", "vinp", "tail", "vdd", "sg13_hv_pmos",
-                                                      210000, 450, 20)
-    assert subcircuit.device("xm2").w_nm == 210000
-    assert subcircuit.device("xm3").w_nm == 120000 and subcircuit.device("xm3").l_nm == 1000
-    assert subcircuit.device("xm4").source == "vss"
-    assert (subcircuit.device("xm5").w_nm, subcircuit.device("xm5").ng) == (360000, 36)
-    assert (subcircuit.device("xm6").w_nm, subcircuit.device("xm6").l_nm) == (120000, 450)
-    assert subcircuit.device("xm7").finger_nm == 10000
-    assert subcircuit.device("xm18").finger_nm == 4800
-    assert subcircuit.device("xm14").gate == "fa"
-    assert subcircuit.device("xm21").kind == "p"
-    assert (subcircuit.device("xm23").kind, subcircuit.device("xm23").w_nm) == ("n", 800)
 
 
 def test_missing_device_is_named():
@@ -36,41 +16,6 @@ def test_missing_device_is_named():
 def test_extra_device_is_named():
     with pytest.raises(netlist.NetlistError, match="devices the layout does not place: xm24 xm25 xm26$"):
         ota.load(CASES / "extra_device.spice")
-
-
-def test_missing_file():
-    with pytest.raises(netlist.NetlistError, match="cannot read netlist"):
-        ota.load(CASES / "no_such_netlist.spice")
-
-
-def test_missing_subcircuit():
-    with pytest.raises(netlist.NetlistError, match="no subcircuit nokit"):
-        netlist.read_subcircuit(CASES / "good.spice", "nokit")
-
-
-@pytest.mark.parametrize("case, message", [
-    ("garbled_nodes.spice", "four nodes and a model"),
-    ("garbled_value.spice", "cannot read the value"),
-    ("no_ends.spice", "no .ends"),
-    ("ng_fraction.spice", "not a positive whole number"),
-])
-def test_garbled_netlist(case, message):
-    with pytest.raises(netlist.NetlistError, match=message):
-        ota.load(CASES / case)
-
-
-def test_multiplier_other_than_one():
-    with pytest.raises(netlist.NetlistError, match="xm17 has m = 2"):
-        ota.load(CASES / "multiplier.spice")
-
-
-def test_finger_width_off_grid():
-    with pytest.raises(netlist.NetlistError, match="xm6 has a finger width w/ng = 10.005 um"):
-        ota.load(CASES / "finger_off_grid.spice")
-
-
-def test_finger_width_on_grid():
-    assert ota.load(CASES / "finger_on_grid.spice").device("xm6").finger_nm == 10010
 
 
 def test_odd_pair_cannot_be_interdigitated():
@@ -86,16 +31,6 @@ def test_wrong_body():
 def test_wrong_model_for_row():
     with pytest.raises(netlist.NetlistError, match="xm20 is not a nmos device"):
         ota.plan(ota.load(CASES / "model_swapped.spice"))
-
-
-def test_values():
-    assert netlist.parse_value("210u") == pytest.approx(210e-6)
-    assert netlist.parse_value("0.45U") == pytest.approx(0.45e-6)
-    assert netlist.parse_value("1meg") == pytest.approx(1e6)
-    assert netlist.parse_value("2m") == pytest.approx(2e-3)
-    assert netlist.parse_value("'4.8e-6'") == pytest.approx(4.8e-6)
-    with pytest.raises(netlist.NetlistError):
-        netlist.parse_value("{wp}")
 
 
 @pytest.mark.parametrize("ng", [20, 18, 12, 2])

@@ -111,7 +111,10 @@ summing-node coupling check on the extracted stage. After a sign-off, `make
 layout-term` runs the residue bench at tt on the schematic and prints the
 layout's part of the gain error. The Makefile
 exports `PDK=ihp-sg13g2` and `KLAYOUT_PATH`, and creates `$HOME/.xschem`,
-which xschem needs. CI runs `.ci/run`, which does the same on
+which xschem needs. It runs the scripts of layout/ and benches/ with the top
+of the repository on `PYTHONPATH`, so that they import this copy's namset
+package, and KLayout with the top and layout/ on `KLAYOUT_PYTHONPATH`, because
+KLayout's Python does not read `PYTHONPATH`. CI runs `.ci/run`, which does the same on
 a clean clone and prints signoff/pending at the end.
 
 ## Layout of the repository
@@ -120,7 +123,7 @@ a clean clone and prints signoff/pending at the end.
 |---|---|
 | namset/ | the Namset package and its `namset` command |
 | xschem/ | schematics and symbols |
-| layout/ | KLayout generators, run as `klayout -zz -r layout/NAME.py` |
+| layout/ | KLayout generators, run by make as `klayout -zz -r layout/NAME.py`, and the layout checks |
 | benches/ | ngspice testbenches of the specification and the OTA studies |
 | specs/ | the stages' Specs, read by `namset size` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
