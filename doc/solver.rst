@@ -414,13 +414,16 @@ Checks of the model
 
 The stage equations are checked against hand calculations in
 tests/test_mdac.py (sampled noise with the whole summing node, beta, the
-effective load, the time constant, the slewing and linear split, the charge
+effective load, the time constant, the slewing and linear split for rising and
+falling steps and for steps just inside and just outside the error, the charge
 sharing at the start of p2, the integrated amplifier noise and the unit
 capacitor). The operating point, gain and noise density are checked against a
 direct ngspice run of the schematic OTA in tests/test_ota_model.py: tail node
 and PMOS cascode source within 10 mV, tail current and pair gm within 3 %, fa and
 fb within 25 mV and the DC gain within 3 dB at tt, and the input noise density
-within a factor of 1.6 at ss and 85 C. The same file checks that the model's fb
+at 1 MHz at ss_hot within the report's 30 % aim (Namset +5.0 %, commit
+c00ecf5). A density beyond the aim passes only while signoff/pending lists it
+with its figure. The same file checks that the model's fb
 equals its fa, that the bias lines carry no noise weight, and that a fold loop
 that does not settle, or a design point that leaves the sinks below 50 mV, is
 refused.

@@ -90,6 +90,20 @@ def mdac_netlist(tmp_path_factory):
     return xschem_netlist(tmp_path_factory, "mdac")
 
 
+# A comparison with a simulation that lies beyond its aim is a miss. It passes only while signoff/pending
+# lists it under its row with the figure that the test prints, so that a figure that moves fails again.
+def listed_miss(row, figure, pending=ROOT / "signoff" / "pending"):
+    for line in Path(pending).read_text().splitlines():
+        if line.split(maxsplit=1)[:1] == [row]:
+            if figure not in line:
+                pytest.fail(f"{figure} is beyond its aim, and row {row} of signoff/pending does not give it")
+            print(f"listed miss {row}: {figure}")
+            return
+    pytest.fail(f"{figure} is beyond its aim, and signoff/pending has no row {row}")
+
+
+# The only input that the tests take from build/: the full gm/ID tables, which make tables writes there
+# or in $NAMSET_TABLES and make test builds before pytest starts. A missing set fails the test.
 def table_folder():
     folder = Path(os.environ.get("NAMSET_TABLES") or ROOT / "build" / "tables").resolve()
     if not (folder / "sg13_hv_nmos-tt-27C.npz").is_file():

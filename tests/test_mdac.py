@@ -57,13 +57,22 @@ def test_time_constant():
 def test_settling_splits_into_slewing_and_linear():
     tau = 4.969e-9
     slew_rate = 122e-6 / 836.84e-15          # 145.8 V/us, so the linear range is 0.7245 V
-    slewing, linear = M.settling(1.0, slew_rate, tau, 0.6e-3)
-    assert slewing == pytest.approx(1.890e-9, rel=2e-3)      # 1 V / 145.8 V/us - tau
-    assert linear == pytest.approx(35.26e-9, rel=1e-3)       # tau ln(0.7245 / 0.6 mV)
-    slewing, linear = M.settling(-0.5, slew_rate, tau, 0.6e-3)
-    assert slewing == 0
-    assert linear == pytest.approx(33.41e-9, rel=1e-3)       # tau ln(0.5 / 0.6 mV)
-    assert M.settling(0.5e-3, slew_rate, tau, 0.6e-3) == (0.0, 0.0)
+    # rising and falling steps alike
+    for step in (1.0, -1.0):
+        slewing, linear = M.settling(step, slew_rate, tau, 0.6e-3)
+        assert slewing == pytest.approx(1.890e-9, rel=2e-3)      # 1 V / 145.8 V/us - tau
+        assert linear == pytest.approx(35.26e-9, rel=1e-3)       # tau ln(0.7245 / 0.6 mV)
+    for step in (0.5, -0.5):
+        slewing, linear = M.settling(step, slew_rate, tau, 0.6e-3)
+        assert slewing == 0
+        assert linear == pytest.approx(33.41e-9, rel=1e-3)       # tau ln(0.5 / 0.6 mV)
+
+    # a step just inside the error needs no time and one just outside it a little, in either sense
+    for sign in (1, -1):
+        assert M.settling(sign * 0.599e-3, slew_rate, tau, 0.6e-3) == (0.0, 0.0)
+        slewing, linear = M.settling(sign * 0.601e-3, slew_rate, tau, 0.6e-3)
+        assert slewing == 0
+        assert linear == pytest.approx(tau * math.log(0.601 / 0.6), rel=1e-6)
 
 
 def test_charge_sharing_leaves_the_output_below_the_reset_level():

@@ -43,9 +43,24 @@ def test_offset_sense(tmp_path):
     assert found == [pytest.approx(3.0, abs=0.01)]
 
 
-def test_wrong_subcircuit_gives_no_offset(tmp_path):
-    _, found = run_standin("ota_ac/wrong_name.spice", tmp_path)
+WRONG_NAME = "Error: unknown subckt: xdut vdd vss ibias vinp vout vout ota"
+
+
+def refused(run, found, cause):
+    """No offset, and the cause in ngspice's output, so a run that printed nothing fails."""
     assert found == []
+    assert run.returncode != 0 and cause in run.stdout + run.stderr, run.stdout + run.stderr
+
+
+def test_wrong_subcircuit_gives_no_offset(tmp_path):
+    refused(*run_standin("ota_ac/wrong_name.spice", tmp_path), WRONG_NAME)
+
+
+@pytest.mark.parametrize("returncode", [0, 1])
+def test_run_that_printed_nothing_fails(returncode):
+    silent = subprocess.CompletedProcess(["ngspice", "-b", "run.sp"], returncode, "", "")
+    with pytest.raises(AssertionError):
+        refused(silent, offsets(silent.stdout), WRONG_NAME)
 
 
 @pytest.fixture(scope="module")

@@ -69,7 +69,27 @@ def test_output_levels_held(tmp_path):
     assert figures["vout_op"] == pytest.approx([0.3, 0.9, 1.5], abs=0.01)
 
 
-@pytest.mark.parametrize("standin", ["wrong_name.spice", "open_output.spice"])
-def test_broken_standin_gives_no_gain(standin, tmp_path):
-    _, figures = run_bench(standin, tmp_path)
+# what ngspice or the bench prints for each broken stand-in
+CAUSES = {
+    "wrong_name.spice": "Error: unknown subckt: xdut vdd vss ibias vinp vinn vout ota",
+    "open_output.spice": "error: the servo did not hold vout within 10 mV of every level",
+}
+
+
+def refused(run, figures, cause):
+    """A broken stand-in gives no gain and shows why, so a run that printed nothing fails."""
     assert "gain_db" not in figures
+    assert cause in run.stdout + run.stderr, run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("standin", CAUSES)
+def test_broken_standin_gives_no_gain(standin, tmp_path):
+    refused(*run_bench(standin, tmp_path), CAUSES[standin])
+
+
+@pytest.mark.parametrize("stdout", ["", "\nNote: No compatibility mode selected!\n"])
+def test_run_that_printed_nothing_fails(stdout):
+    silent = subprocess.CompletedProcess(["ngspice", "-b", "run.sp"], 0, stdout, "")
+    for cause in CAUSES.values():
+        with pytest.raises(AssertionError):
+            refused(silent, {}, cause)

@@ -5,11 +5,12 @@ import pytest
 
 from namset import ota as O
 from namset.kit import Kit
+from namset.report import NOISE_AIM
 from namset.schematic import read_sizes
 from namset.spice import Job, RunFolder
 from namset.tables import Tables
 
-from conftest import table_folder
+from conftest import listed_miss, table_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -124,9 +125,32 @@ def test_dc_gain_within_3_db(typical):
     assert O.dc_gain_db(point) == pytest.approx(simulated["gain_db"], abs=3.0)
 
 
-def test_input_noise_density_within_a_factor_of_1_6(hot):
+def test_input_noise_density_within_the_aim(hot):
     simulated, point = hot
     thermal, flicker, _ = O.input_noise_density(point)
-    ratio = math.sqrt(thermal + flicker / 1e6) / simulated["density"]
-    print(f"Namset over ngspice at 1 MHz, ss 85 C: {ratio:.3f}")
-    assert 1 / 1.6 < ratio < 1.6
+    deviation = math.sqrt(thermal + flicker / 1e6) / simulated["density"] - 1
+    figure = f"{deviation * 100:+.1f} % at 1 MHz at ss_hot"
+    print(f"Namset's input noise density against ngspice: {figure}")
+    if abs(deviation) > NOISE_AIM:
+        listed_miss("namset:predict:noise_density", figure)
+
+
+@pytest.mark.parametrize("text, listed", [
+    ("namset:predict:noise_density     Namset lies +41.0 % at 1 MHz at ss_hot from ngspice\n", True),
+    ("namset:predict:noise_density     Namset lies +39.0 % at 1 MHz at ss_hot from ngspice\n", False),
+    ("namset:predict:noise             +41.0 % at 1 MHz at ss_hot\n", False),
+    ("", False),
+])
+def test_miss_passes_only_as_listed(text, listed, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\n" + text)
+    if listed:
+        listed_miss("namset:predict:noise_density", "+41.0 % at 1 MHz at ss_hot", pending)
+    else:
+        with pytest.raises(pytest.fail.Exception, match=r"\+41.0 % at 1 MHz at ss_hot is beyond its aim"):
+            listed_miss("namset:predict:noise_density", "+41.0 % at 1 MHz at ss_hot", pending)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        listed_miss("namset:predict:noise_density", "+41.0 %", tmp_path / "pending")
