@@ -7,10 +7,10 @@ from pathlib import Path
 
 import pytest
 
+import kit
+import stage_netlist
+
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import kit  # noqa: E402
-import stage_netlist  # noqa: E402
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
@@ -27,12 +27,23 @@ def header(process="tt", temperature=27, vdd=3.3, seed=None, cap=None):
     return "\n".join(lines) + "\n"
 
 
+# The Makefile runs the scripts of layout/ and benches/ with this tree's namset package ahead of an
+# installed one, and KLayout with this tree's layout/ on KLAYOUT_PYTHONPATH.
+def script_environment(*folders, **variables):
+    paths = [str(ROOT / folder) for folder in folders or (".",)]
+    return dict(os.environ, PYTHONPATH=os.pathsep.join(paths), **variables)
+
+
+def klayout_paths(tree):
+    return os.pathsep.join((str(tree), str(tree / "layout")))
+
+
 def run_command(script, netlist, folder, header_text, *arguments):
     """A command bench as the sign-off starts it; figures holds every value printed under each name."""
     folder.mkdir(exist_ok=True)
     (folder / "header.spice").write_text(header_text)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(folder))
+    environment = script_environment(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(netlist),
+                                     SIGNOFF_DIR=str(folder))
     run = subprocess.run([sys.executable, str(script), *arguments], cwd=ROOT, env=environment,
                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
     figures = {}
@@ -79,6 +90,20 @@ def mdac_netlist(tmp_path_factory):
     return xschem_netlist(tmp_path_factory, "mdac")
 
 
+# A comparison with a simulation that lies beyond its aim is a miss. It passes only while signoff/pending
+# lists it under its row with the figure that the test prints, so that a figure that moves fails again.
+def listed_miss(row, figure, pending=ROOT / "signoff" / "pending"):
+    for line in Path(pending).read_text().splitlines():
+        if line.split(maxsplit=1)[:1] == [row]:
+            if figure not in line:
+                pytest.fail(f"{figure} is beyond its aim, and row {row} of signoff/pending does not give it")
+            print(f"listed miss {row}: {figure}")
+            return
+    pytest.fail(f"{figure} is beyond its aim, and signoff/pending has no row {row}")
+
+
+# The only input that the tests take from build/: the full gm/ID tables, which make tables writes there
+# or in $NAMSET_TABLES and make test builds before pytest starts. A missing set fails the test.
 def table_folder():
     folder = Path(os.environ.get("NAMSET_TABLES") or ROOT / "build" / "tables").resolve()
     if not (folder / "sg13_hv_nmos-tt-27C.npz").is_file():
