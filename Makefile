@@ -116,7 +116,7 @@ size: $(TABLES)
 # wall time and peak memory of namset size mdac on one core and of namset tables on BENCH_JOBS cores
 BENCH_JOBS ?= 2
 bench: $(TABLES)
-	$(PYTHON) benches/speed.py --jobs $(BENCH_JOBS)
+	$(RUN) benches/speed.py --jobs $(BENCH_JOBS)
 
 # Namset's OTA gain beside the ota_ac bench of the last sign-off run
 gains: $(TABLES)
