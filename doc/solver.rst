@@ -216,7 +216,10 @@ of each corner (tail and sink currents from their bias diodes, the pair's gm,
 Cgg and noise against current density, and per-ampere figures of the cascodes
 and mirror). For each unit side the least tail current that settles in 37 ns at
 every corner is found by bisection at each pair gm/ID. Each unit is screened
-with the current of the corrected model.
+with the current of the corrected model. A tail is tried first at the corner
+where the last tail failed to settle, so most failing tails cost one corner.
+The settling time of a corner is that of its largest step, because the time
+grows with the step.
 
 The unit side is chosen on the side_step grid (50 nm) in two bisections. The
 current falls with the unit at the smallest sides, where the pair's gate
@@ -246,6 +249,39 @@ gates are driven by the bias network, which is kept as drawn with the booster
 diodes at their drain voltage. The sinks' drain is vbnc less the VGS of M6 at
 its sized current density. Finger counts are the width over 10 um, even for
 the pair.
+
+Run time
+--------
+
+``make bench`` (benches/speed.py) runs ``namset size mdac`` on one core and
+``namset tables`` on ``BENCH_JOBS`` cores (2 by default), and prints the wall
+time and peak memory of each with the machine's core count. The sizing on one
+core of an 8-core machine, before (main 6e93ded, float64 tables, timed with
+``/usr/bin/time``) and after (f643fd1, ``make bench``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - Peak memory
+   * - 6e93ded
+     - 48.8 s
+     - 935 MB
+   * - f643fd1
+     - 4.74 s
+     - 225 MB
+
+The time went into about 64,000 scalar lookups, each building its stencil
+with array operations, and 600,000 two-by-two solves of the charge sharing.
+The stencil of a scalar lookup is now computed with floats and kept while the
+solver holds L, VDS and VSB, the operating point takes every device of a
+table in one vectorised call, the charge sharing is solved in closed form, and
+an Illinois false-position root finder replaces scipy's brentq, whose import
+alone took 0.5 s. The sizing table is the same to every printed digit before
+and after. The chain of bias voltages in the operating point is still solved
+one device after another, because each device's gate voltage depends on the
+node that the one before it sets.
 
 Refusals
 --------

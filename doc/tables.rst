@@ -86,17 +86,28 @@ Files and checks
 ----------------
 
 A table is a NumPy archive named after device, corner and temperature (for
-example sg13_hv_pmos-ss-m40C.npz for -40 C) with a JSON header and one
-array of shape (quantity, L, VGS, VDS, VSB). The header holds the kit, the
-library and section (cornerMOShv.lib, mos_ss), the temperature, the SHA-256
-of the three hv model files, the ngspice version, the device width and
-fingers, the grid, the quantities with their units, the shape, the SHA-256 of
-the data and the command that wrote it. A table is written to a hidden file
-first and renamed when complete, and a failed sweep writes no table.
+example sg13_hv_pmos-ss-m40C.npz for -40 C) with a JSON header and one member
+for each length and VSB, holding every quantity over the VGS and VDS grid.
+Quantities that are positive over the whole table (all but gm and gmb) are
+stored as their natural logarithm, the rest as they are, all in float32. Each
+member is the float32 words differenced along VGS as integers, grouped by byte
+significance and deflated, which is lossless on the float32 values and takes
+the 30 tables from 1373 MB to 251.5 MB. Against the float64 values of the
+sweep, a stored value is within a relative 1e-5 (float32 rounding of a
+logarithm down to -160 for sfl), and a quantity that changes sign and holds a
+nonzero magnitude under float32's normal range (1.2e-38) is refused when the
+table is written; the least such magnitude in the 30 tables is 1.4e-31 (gm).
+The header holds the kit, the library and section (cornerMOShv.lib, mos_ss),
+the temperature, the SHA-256 of the three hv model files, the ngspice version,
+the device width and fingers, the grid, the quantities with their units, the
+shape, the quantities stored as logarithms, the SHA-256 of every member and
+the command that wrote it. A table is written to a hidden file first and
+renamed when complete, and a failed sweep writes no table.
 
 When Namset loads the table of a device, corner and temperature, it refuses
-it, naming the file, when the file is missing, truncated or garbled, when the
-data do not match their checksum, or when any header field differs from what
+it, naming the file, when the file is missing, truncated or garbled, when a
+member does not match its checksum, when it is of the earlier float64 format
+(namset-table/1), or when any header field differs from what
 the kit, the installed ngspice and the standard grid would give now. An
 unknown device names sg13g2_moshv_mod.lib, an unknown corner names
 cornerMOShv.lib, and a kit folder without ngspice set-up names the missing
@@ -110,7 +121,14 @@ along each axis (cubic), on the logarithm of the values wherever all sixteen
 points in reach are positive, so that weak inversion is followed. Arrays
 broadcast. A point outside the grid is an error, never an extrapolation, and a
 grid point returns the stored value. ``Table.point`` gives every quantity at
-one bias.
+one bias from one stencil, and ``Table.points`` every quantity at many biases
+in one call (the operating point takes all devices of a table at once with
+it). Members are decoded when a lookup first reaches them, into a store that
+is not resident until written, so the sizing holds only the lengths and VSB
+values that it uses (877 of the 2016 members of its 18 tables). Over 300
+random points of the ss, 85 C PMOS table, a lookup on the stored table is
+within a relative 1.2e-5 of the same lookup on the float64 table (cgs, the
+largest), well inside the interpolation's own error below.
 
 ``Table.gmid(gm_id, l, vds, vsb)`` finds the VGS at which gm/ID takes the
 given value, on the falling side of its peak, and returns every quantity there
@@ -178,26 +196,35 @@ Build time and size
 -------------------
 
 ``namset tables --corners all`` (both devices, five corners, three
-temperatures, 240 ngspice runs) on commit 9eb3b83, on a machine with 8 cores,
-timed with ``/usr/bin/time -v``:
+temperatures, 240 ngspice runs) on a machine with 8 cores. The float64 tables
+were timed on commit 9eb3b83 with ``/usr/bin/time -v``, the float32 tables by
+``make bench`` (benches/speed.py, the peak of the command and its ngspice runs)
+on commit f643fd1:
 
 .. list-table::
    :header-rows: 1
 
-   * - Workers
+   * - Tables
+     - Workers
      - Wall time
-     - Peak memory of the command
-     - Tables
-   * - 8 (default, one a core)
+     - Peak memory
+     - Size
+   * - float64 (9eb3b83)
+     - 8
      - 38.8 s
      - 0.30 GB
      - 30 files, 1373 MB
-   * - 2 (``--jobs 2``, as on the CI machine)
+   * - float64 (9eb3b83)
+     - 2
      - 133.6 s
      - 0.30 GB
      - 30 files, 1373 MB
+   * - float32 chunks (f643fd1)
+     - 2
+     - 155.2 s
+     - 0.28 GB
+     - 30 files, 251.5 MB
 
-Both runs wrote the same data (the data checksums of all 30 headers agree).
-Each table is 45.8 MB, because the values are kept in double precision: the
-noise densities of a device that is off fall below the range of single
-precision.
+The chunked tables take 18 % of the space. Their build is about 16 % slower
+with two workers, because the main process encodes each table (about 0.4 s)
+while the workers wait.
