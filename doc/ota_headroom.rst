@@ -26,11 +26,11 @@ once on the extracted cell.
 Results
 -------
 
-After the fold-node change, ``make headroom`` on the working tree of commit
-862b7c5 gave the figures below. The schematic and the extracted cell agree to
+The commands of ``make headroom``, each with ``-j 2`` and a folder of its own
+(``--out``), run on d495eb5 with the sizes that Namset wrote in commit fa36c70,
+gave the figures below. The schematic and the extracted cell agree to
 within 0.01 mV and 0.005 dB, and the table gives the extracted cell's figures.
-VDS, saturation voltage and margin are in mV. CI does not run the study, and
-it was not run again on the sizes that Namset wrote in commit fa36c70.
+VDS, saturation voltage and margin are in mV. CI does not run the study.
 
 .. list-table::
    :header-rows: 1
@@ -42,36 +42,38 @@ it was not run again on the sizes that Namset wrote in commit fa36c70.
      - M9 mirror
      - M11 cascode
    * - ss_hot
-     - 79.13
-     - 171.0, 149.0, +22.0
-     - 128.8, 148.3, -19.5
-     - 228.2, 199.9, +28.3
-     - 2472, 216, +2256
+     - 79.52
+     - 171.1, 149.0, +22.1
+     - 128.7, 148.2, -19.4
+     - 228.0, 200.0, +27.9
+     - 2472, 216, +2257
    * - sf_hot
-     - 79.09
-     - 173.1, 148.7, +24.5
-     - 126.7, 147.9, -21.2
-     - 225.4, 197.0, +28.4
+     - 79.51
+     - 173.2, 148.7, +24.5
+     - 126.7, 147.8, -21.1
+     - 225.2, 197.1, +28.1
      - 2475, 212, +2263
    * - ff_hot_low
-     - 79.15
-     - 171.1, 147.6, +23.5
-     - 128.7, 146.8, -18.1
-     - 226.8, 196.0, +30.8
-     - 2473, 211, +2262
+     - 79.58
+     - 171.2, 147.6, +23.6
+     - 128.7, 146.7, -18.1
+     - 226.6, 196.2, +30.5
+     - 2474, 211, +2262
 
-The sink now sits 22 to 25 mV inside saturation and the boosted cascode 18 to
-21 mV below its saturation voltage, the reverse of the first cut, and the
-booster keeps the gain within 1.1 dB of the first cut's. With the sink in
-saturation the offset no longer depends on a separate reference for fb
-(doc/ota.rst).
+The sink sits 22 to 25 mV inside saturation and the boosted cascode 18 to 21 mV
+below its saturation voltage, the reverse of the first cut, and the booster
+keeps the gain within 0.6 dB of the first cut's. At ss_hot M5 and M7 need 297.2
+mV together and the servo leaves them 299.9 mV. With the sink in saturation the
+offset no longer depends on a separate reference for fb (doc/ota.rst). The sizes
+of commit 862b7c5, before Namset wrote the present ones in fa36c70, gave the
+same voltages to within 0.5 mV and 0.39 to 0.43 dB less gain (``make headroom``
+on the working tree of that commit).
 
 The first cut's figures are from ``make headroom`` in a clean clone of commit
-654291b. The
-schematic and the extracted cell gave the same operating point to within 0.01
-mV, because the extraction adds only wiring capacitance, and the same gain to
-within 0.005 dB. The table gives the extracted cell's figures. VDS, saturation
-voltage and margin are in mV.
+654291b. The schematic and the extracted cell gave the same operating point to
+within 0.01 mV, because the extraction adds only wiring capacitance, and the
+same gain to within 0.005 dB. The table gives the extracted cell's figures. VDS,
+saturation voltage and margin are in mV.
 
 .. list-table::
    :header-rows: 1
