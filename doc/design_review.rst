@@ -7,9 +7,12 @@ landed OTA simulated in a stage of ideal capacitors and hv switches, DR11
 to DR18 from the review of the landed solver and of the stage's noise, and
 DR19 to DR24 from the review of the fold-node change, in which the extracted
 OTA was run inside the schematic stage. Each names the failing case, the
-change made to the plan and the test or run that covers it. A test that belongs
-to a part not yet built is named with its status, and the part stays listed in
-signoff/pending until the test runs in CI.
+change made to the plan and the test or run that covers it. The figures of the
+failing cases, and those of the reviews quoted below the table, are the
+reviews' own, and the runs that made them are not recorded here. The figures
+of the last column name their runs. A test that belongs to a part not yet
+built is named with its status, and the part stays listed in signoff/pending
+until the test runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -72,12 +75,15 @@ signoff/pending until the test runs in CI.
        ss_hot, sf_hot and ff_hot_low on the schematic and on the extracted
        cell (Output branch at the bottom of the range, run on commit 654291b).
        The gain at 0.3 V is 79.3, 79.9 and 80.2 dB there, so the booster holds
-       66 dB, while the sink M5 is 35, 27 and 17 mV out of saturation. The
+       66 dB, while the sink M5 is 35, 27 and 17 mV out of saturation. Run on
+       d495eb5, with the booster on fa and Namset's sizes, the study gives
+       79.5 to 79.6 dB with M5 22 to 25 mV inside saturation. The
        printout is tested against node voltages and 2 ID / gm in
        tests/test_headroom.py. ``namset gains``, which CI runs after the
        sign-off, prints Namset's predicted gain beside the extracted OTA's at
        every corner and level (doc/solver.rst gives the figures). At 0.3 V
-       and 85 C the prediction lies within 3 dB at all three hot corners.
+       and 85 C the prediction lies within 3 dB at all three hot corners
+       (``.ci/run`` on 7e4adda).
    * - DR4
      - Noise at ff_hot_low with 16 capacitor units. The sinks carry 2.2 times
        the pair current, so the OTA noise factor is about 4.8, and the sampled
@@ -173,7 +179,7 @@ signoff/pending until the test runs in CI.
        driven by the complement of p2, so the output is 0.912 V at the start
        of p2 at ss_hot, and with the switches of doc/mdac.rst the error at
        40 ns is 0.0278 % up and 0.0202 % down (commit 6fcddcd). The crossover
-       stays at 23.3 MHz.
+       stays at 23.3 MHz, in a run that is not recorded.
    * - DR9
      - The booster's own loop crosses over at 1.05 to 1.15 times the main
        loop's crossover, not the three times that avoids a slow doublet.
@@ -212,7 +218,8 @@ signoff/pending until the test runs in CI.
        margin, tau and the noise sum.
      - A test with a hand Ron at ss_hot. Not built. The study of the switch
        sizes in doc/mdac.rst measures 6.51 kOhm um for the feedback switch at
-       ss_hot, which tests/test_switch_study.py compares with the tables.
+       ss_hot, which tests/test_switch_study.py compares with the tables
+       (6511.8 against 6500.8 Ohm um, run on d495eb5).
    * - DR12
      - fclk = 20 MHz is accepted and still sized for 37 ns of settling.
      - medium
@@ -238,7 +245,8 @@ signoff/pending until the test runs in CI.
        miss (exit 2), and refuses a missing or garbled file (exit 1).
        tests/test_mdac.py holds 65.99 and 66.01 dB, 49.99 and 50.01 deg, the
        worst corner picked in both orders and 55 dB with 30 deg. The present
-       sizes predict 79.1 dB (ff_hot_low) and 72.6 deg (ff_cold) at worst.
+       sizes predict 79.1 dB (ff_hot_low) and 72.6 deg (ff_cold) at worst
+       (``namset size mdac``, run on d495eb5).
    * - DR14
      - The booster's unity-gain frequency is not computed.
      - medium
@@ -247,8 +255,9 @@ signoff/pending until the test runs in CI.
        the capacitance on vboost (the gate of M7 and the drains of M13 and
        M16, from the tables) beside the loop crossover, with vout at 0.9 V,
        and lists a ratio under 3 as a miss. It predicts 115.4 to 152.4 MHz and
-       ratios of 3.40 (ff_cold) to 3.86 (ss_cold), against the loop bench's
-       3.36 to 3.94 on the extracted stage. tests/test_mdac.py holds the tt
+       ratios of 3.40 (ff_cold) to 3.86 (ss_cold) (``namset size mdac``, run
+       on d495eb5), against the loop bench's 3.36 to 3.94 on the extracted
+       stage (``.ci/run`` on 4453f67). tests/test_mdac.py holds the tt
        figure to a hand sum from the tables (157.7 uS over 190.6 fF, 131.7
        MHz). The tables' gate capacitance of M7 holds its overlap terms,
        about twice the operating-point figure of the loop test, and Namset
@@ -305,8 +314,11 @@ signoff/pending until the test runs in CI.
      - The report's tau column against the step bench at every corner.
        ``namset report mdac`` gives Namset 0.95 to 1.95 times the step
        bench's tau_ns, beyond 30 % at eight corners (+94.5 % at tt, commit
-       940ea7a). The loop bench measures 23.3 MHz at ss_hot on the schematic
-       against Namset's 31.0 MHz. The two-pole prediction is not built.
+       940ea7a). The loop bench measured 23.3 MHz at ss_hot on the schematic
+       against Namset's 31.0 MHz, in a run that is not recorded. In
+       ``.ci/run`` on 7e4adda the bench gives 30.7 to 32.1 MHz there, and
+       ``namset size mdac`` on d495eb5 31.0 MHz. The two-pole prediction is not
+       built.
 
    * - DR19
      - Current at ff_hot_low, 337.6 uA against the 350 uA of the
@@ -352,7 +364,8 @@ signoff/pending until the test runs in CI.
        the OTA layout next to M7, the tracks of vboost, bd and the inputs
        were thinned, and M13 and M14 went from 30 / 0.8 um in two fingers to
        40 / 0.8 um in four (doc/ota.rst). The wiring on vboost fell to
-       23.7 fF. On the stand-in of commit 7e4adda the ratio is 3.06 to 3.61
+       23.7 fF (the extracted OTA of ``signoff sim``, run on d495eb5). On the
+       stand-in of commit 7e4adda the ratio is 3.06 to 3.61
        (least at ff_hot_low with the output at 0.3 V) and the booster's own
        margin 38.4 to 54.8 deg, and on the schematic 3.46 to 4.11 in
        ``.ci/run`` on 7e4adda. ota_gain and its stretch row, drc, lvs, pex,
@@ -378,9 +391,10 @@ signoff/pending until the test runs in CI.
        (specs/mdac.yaml), and the solver's sizes were written with it. The
        extracted stage puts 85.4 fF on sum, 37.6 fF of it to vss, much of
        that from the array's TopMetal1 bar and buses, so the route estimate
-       was low. Its loop crosses over at 36.7 MHz at tt against 38.9 MHz on
-       the schematic. The Spec is not updated and Namset's beta is not
-       compared with the loop bench (signoff/pending).
+       was low (``make coupling``, run on d495eb5). Its loop crosses over at
+       36.7 MHz at tt (run on d495eb5) against 38.9 MHz on the schematic
+       (``.ci/run`` on 7e4adda). The Spec is not updated and Namset's beta is
+       not compared with the loop bench (signoff/pending).
    * - DR23
      - Loop bench at ss_cold on the stage around the extracted OTA of
        818a419. The direct operating point, gmin and source stepping fail,
@@ -403,8 +417,8 @@ signoff/pending until the test runs in CI.
        start (loop and sampling state at tt and fs_cold), a case whose
        operating point comes from the fallback, which fails, and one with
        M1 at 70 % of its width, whose vout is 23.4 mV off 0.3 V and fails
-       the bench. The sign-off of 7e4adda has no transient-operating-point
-       note.
+       the bench (run on d495eb5). The sign-off of 7e4adda has no
+       transient-operating-point note.
    * - DR24
      - CI time with extracted netlists. The extracted OTA has 233 finger
        devices against 23, one step run took 267 s at tt on one core
@@ -419,13 +433,16 @@ signoff/pending until the test runs in CI.
        1 ns. ``make step-long`` (1 us at 50 ps) and ``make residue-long``
        (100 ps) run the long forms. At tt the short and long forms agree to
        0.0002 % in settling and 0.003 % in gain error on the stand-in, and
-       to 0.0001 % and 0.0002 % on the schematic.
+       to 0.0001 % and 0.0002 % on the schematic, in runs that are not
+       recorded.
 
 The same review of the landed OTA saw the sinks 16 to 36 mV short of
-saturation at the hot corners. The headroom study confirms it for M5 with the
-output at 0.3 V (17 to 35 mV) and shows that the gain holds. The OTA offset
-study traces part of the offset to the same cause: the replica and the vbp
-branch reach the offset through the sinks' low output resistance.
+saturation at the hot corners. The headroom study of the first cut confirmed
+it for M5 with the output at 0.3 V (17 to 35 mV, commit 654291b) and showed
+that the gain holds. The OTA offset study traced part of that OTA's offset to
+the same cause: the replica and the vbp branch reached the offset through the
+sinks' low output resistance (commit 654291b). Both studies run on d495eb5
+find the sinks in saturation and no such part.
 
 The budget review found no fault in the current (about 310 uA), the phase
 margin (65 to 75 deg by hand), the area (about 0.012 mm2) or the lookup tables.
@@ -502,9 +519,9 @@ and the stand-in's OTA is the extracted one. On the extracted stage the
 fault's build must rebuild the layout too.
 
 The extracted stage adds to that run its own drc, lvs and pex, which take
-10.8 s together for the OTA on two cores, the faults cf_large and cs_open,
-each of which rebuilds the layout and runs the residue bench at nine corners
-(about 155 s each), the lvs entry of cs_open, and the wiring of the cap array
+10.8 s together for the OTA on two cores (in a run that is not recorded), the
+faults cf_large and cs_open, each of which rebuilds the layout and runs the
+residue bench at nine corners (about 155 s each), the lvs entry of cs_open, and the wiring of the cap array
 and the switches. Taking 30 s for the stage's drc, lvs and pex, 15 s for the
 lvs fault, 30 s for the layout rebuild of tail_quarter and a quarter more
 for every stage bench run (230 s), the whole .ci/run on the extracted stage

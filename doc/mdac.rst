@@ -82,7 +82,8 @@ Devices
 
 Every switch is an sg13_hv_nmos device of L = 0.45 um with its body on vss
 and its gate driven from 0 V to vdd. The capacitor unit is the one that
-``namset size mdac`` chose (doc/solver.rst), 54.96 fF at typ.
+``namset size mdac`` chose (doc/solver.rst), 54.96 fF at typ (``namset size
+mdac``, run on d495eb5).
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +200,13 @@ steps. The reset switch holds the output within 12.5 mV of vcm at the start
 of p2 while the OTA, whose inverting input sits about 94 mV below vcm in the
 gap, pushes against it.
 
+The resistances, the sampling time constant, the feedback switch's pole and
+lag and the levels in the gap given in the two paragraphs above came with the
+study, before the fold-node change (the 23.3 MHz crossover is that OTA's), and
+the run that gave them is not recorded. tests/test_switch_study.py, run
+on d495eb5, prints 6511.8 Ohm um for the feedback switch by simulation
+against 6500.8 Ohm um from the tables.
+
 Layout
 ------
 
@@ -206,7 +214,8 @@ layout/mdac.py draws the stage as cell mdac from the netlist that xschem
 writes, with every size read from it. The OTA is read from build/gds/ota.gds
 and placed at the right, the cap array of layout/cap_array.py at the left, and
 the switches between them. The cell is 156.96 um by 85.16 um, 13367 um2 (the
-stretch row of 20000 um2 is met), with the OTA's 80.88 um by 85.16 um.
+stretch row of 20000 um2 is met), with the OTA's 80.88 um by 85.16 um, as
+``make layouts`` prints them (run on d495eb5).
 
 .. figure:: mdac_layout.png
 
@@ -267,14 +276,14 @@ and ibias on the bottom edge, vout at the top of its column, and sum on
 TopMetal1. The 24 dummy units are shorted, so LVS drops them and the schematic
 holds none.
 
-layout/check_array.py reads the GDS, sorts every MIM unit of mdac_caps by
-the nets of its plates and fails unless the Cs and Cf counts and the unit size
-equal the netlist's, every ring position holds a dummy tied to vss on both
-plates, and the centroids of Cs and Cf lie within 0.1 um of each other. Moving
-one Cf unit by one pitch moves the Cf centroid by more than 1.3 um, while a
-common-centroid array on the 1 nm grid is off by 1 nm at most. ``make all``
-runs it, and it prints 18 Cs units, 6 Cf units, 6.000 um by 6.000 um, a
-centroid difference of 0.000 um and 24 dummies.
+layout/check_array.py reads the GDS, sorts every MIM unit of mdac_caps by the
+nets of its plates and fails unless the Cs and Cf counts and the unit size equal
+the netlist's, every ring position holds a dummy tied to vss on both plates, and
+the centroids of Cs and Cf lie within 0.1 um of each other. Moving one Cf unit
+by one pitch moves the Cf centroid by more than 1.3 um, while a common-centroid
+array on the 1 nm grid is off by 1 nm at most. ``make all`` runs it, and on
+d495eb5 it prints 18 Cs units, 6 Cf units, 6.000 um by 6.000 um, a centroid
+difference of 0.000 um and 24 dummies.
 
 ``make coupling`` sums the wiring capacitance from sum to vout and from sum to
 the Cf bottom plates (nf) in the extracted stage (build/extracted/mdac.spice,
@@ -336,21 +345,22 @@ source, and two more AC runs give the booster's own crossover and margin with
 the stage's loop closed.
 
 The operating points of the loop and noise benches start from node sets. For
-each level the bench first runs a transient of the same circuit from rest,
-every node at 0 V and the supply ramped up over 100 ns, for 1 us, with the
-servo's inductor replaced by 100 kOhm so that the output reaches its level in
-a few R Cf. The node voltages at its end become .nodeset lines for every node
-of the stage except sum and the nodes that the servo and the probes tie to
-it, because two node sets across a source fight by their rounding error and
-stall Newton's method. From that start ngspice converges by Newton's method
-alone in about ten iterations. The loop bench prints the largest change of
-any set node over the last 100 ns of the transient (start_drift_low_mv and
-so on), which is 1.1 uV or less on the stand-in. Both benches refuse an
+each level the bench first runs a transient of the same circuit from rest, every
+node at 0 V and the supply ramped up over 100 ns, for 1 us, with the servo's
+inductor replaced by 100 kOhm so that the output reaches its level in a few R
+Cf. The node voltages at its end become .nodeset lines for every node of the
+stage except sum and the nodes that the servo and the probes tie to it, because
+two node sets across a source fight by their rounding error and stall Newton's
+method. From that start ngspice converges by Newton's method alone, in about ten
+iterations in a run that is not recorded. The loop bench prints the largest
+change of any set node over the last 100 ns of the transient (start_drift_low_mv
+and so on), which is 0.1 uV or less on the extracted stage at the nine corners
+(``signoff sim signoff/mdac.toml loop``, run on d495eb5). Both benches refuse an
 operating point that ngspice reached only through its transient fallback, and
-the level check stays as it was. Without the start, the loop bench on the
-stage around the extracted OTA of commit 818a419 failed at ss_cold with
-"Transient op failed, timestep too small" and left vout at 0.94 or 1.21 V at
-other slow or cold points (DR23).
+the level check stays as it was. Without the start, the loop bench on the stage
+around the extracted OTA of commit 818a419 failed at ss_cold with "Transient op
+failed, timestep too small" and left vout at 0.94 or 1.21 V at other slow or
+cold points (DR23).
 
 The step, supply and residue decks also start from rest. Each transient
 starts with every node at 0 V (uic) and the supply ramping up over 100 ns, so
@@ -392,28 +402,28 @@ fitted residue against 4 Vin* - 3 Vdac at the centre of the residue range,
 0.9 V, where a gain error adds nothing. A missing, truncated or non-numeric
 file stops the post script with an error.
 
-The noise bench copies the netlist with stage_netlist.py twice, and starts
-each of its operating points from node sets as the loop bench does. For the
-sampled part every drain and source on sum (the sum switch) is moved to a node
-of its own, and a 0 V source between that node and sum feeds a copy of the
-switch current into 1 uF with a noiseless leak. The voltage on it is the
-charge delivered to sum over 1 uF. A .noise analysis with p1 and p1e on then
-gives the rms charge that the sum switch freezes when it opens, from 1 kHz to
-10 GHz, and the gain from vin to the same node at 1 kHz gives the capacitance
-that vin charges, Cs + Cf. Their ratio is the sampled noise referred to the
-input. No capacitance of the stage is typed into the bench. For the
-amplification phase the copy holds the DC servo at 0.3, 0.9 and 1.5 V in
-turn, with p2 on and p1, p1e off. The output noise from 1 kHz to 10 GHz is
-divided by 4. The device parts that ngspice integrates for each noise source
-are summed into groups (the roles of the OTA, the switches, the capacitors),
-and the bench refuses a run whose parts do not add up to the total within
-1 %. The line that ngspice prints for a whole kit device is not used, because
-for these OSDI devices it does not equal the sum of the device's sources (at
-ff_hot_low, 136.1 uV for the feedback switch against 10.2 uV from its
-sources). The sinks are found from the netlist as the NMOS devices from the
-drains of the input pair to vss, so every finger of an extracted sink is
-counted. The largest amplifier part of the three levels and the sampled part
-give input_noise_uv as their root sum of squares.
+The noise bench copies the netlist with stage_netlist.py twice, and starts each
+of its operating points from node sets as the loop bench does. For the sampled
+part every drain and source on sum (the sum switch) is moved to a node of its
+own, and a 0 V source between that node and sum feeds a copy of the switch
+current into 1 uF with a noiseless leak. The voltage on it is the charge
+delivered to sum over 1 uF. A .noise analysis with p1 and p1e on then gives the
+rms charge that the sum switch freezes when it opens, from 1 kHz to 10 GHz, and
+the gain from vin to the same node at 1 kHz gives the capacitance that vin
+charges, Cs + Cf. Their ratio is the sampled noise referred to the input. No
+capacitance of the stage is typed into the bench. For the amplification phase
+the copy holds the DC servo at 0.3, 0.9 and 1.5 V in turn, with p2 on and p1,
+p1e off. The output noise from 1 kHz to 10 GHz is divided by 4. The device parts
+that ngspice integrates for each noise source are summed into groups (the roles
+of the OTA, the switches, the capacitors), and the bench refuses a run whose
+parts do not add up to the total within 1 %. The line that ngspice prints for a
+whole kit device is not used, because for these OSDI devices it does not equal
+the sum of the device's sources (at ff_hot_low, 136.1 uV for the feedback switch
+against 10.2 uV from its sources, in a run that is not recorded). The sinks are
+found from the netlist as the NMOS devices from the drains of the input pair to
+vss, so every finger of an extracted sink is counted. The largest amplifier part
+of the three levels and the sampled part give input_noise_uv as their root sum
+of squares.
 
 The benches' own figures are compared with hand calculations on stand-ins
 (tests/test_stage_benches.py, tests/test_residue.py, tests/test_noise.py) and
@@ -423,7 +433,8 @@ Results after extraction
 ------------------------
 
 The sign-off runs every row of the stage on the netlist that Magic extracts
-from build/gds/mdac.gds, with 880.2 fF of wiring capacitance. The figures are
+from build/gds/mdac.gds, with 880.2 fF of wiring capacitance (the same in the
+extraction of ``make coupling``, run on d495eb5). The figures are
 from ``.ci/run`` on a clean clone of commit 4453f67, where drc, lvs (55
 devices and 10 ports) and pex passed on mdac and every row is met. The worst
 figures are a margin of 77.98 deg at ff_cold, 0.0068 % of settling error at
@@ -509,24 +520,28 @@ The margin is the least of the three output levels. The gain error over the
 ten mismatch samples at tt runs from -0.1734 % (sample 3) to +0.0138 %
 (sample 4).
 
-Against the schematic, the extracted stage has 85.4 fF of wiring on sum (37.6
-fF of it to vss, 15.4 fF to vdd, 13.2 fF to ns and 4.7 fF to nf), so its
-feedback factor is lower. Its loop crosses over at 36.7 MHz at tt with the
-output at 1.5 V against 38.9 MHz on the schematic, the margin rises by 2.1 deg
-at tt (79.83 against 77.74 deg in ``.ci/run`` on commit b9dd0da) and the
-booster ratio rises with it, to 3.36 at least. ``make layout-term`` puts the
-layout's part of the gain error at -0.0643 % at tt (-0.0841 % extracted
-against -0.0198 % on the schematic). The coupling check gives 0.0089 fF from
-sum to vout and 4.690 fF from sum to nf, 4.699 fF against the budget of
-0.2 fF, so it fails. Each unit's TopMetal1 crosses the Metal5 rim of its own
-bottom plate, which couples the plates outside the MIM (about 0.30 fF for one
-cmim PCell extracted alone), and the Cs units carry the same, so most of the
-4.69 fF scales Cs and Cf alike. The part that the Cs units do not match is
-0.299 fF, about 0.05 fF per Cf unit. Extra capacitance on Cf alone changes
-the gain by -(Cs / (Cs + Cf)) / Cf, -0.23 % per fF with the six units of
-54.96 fF, so 0.299 fF gives about -0.068 %, close to the layout term. The miss stands in signoff/pending. The noise falls
-against the schematic (135.1 against 146.4 uV at ff_hot_low) with the
-extracted OTA, as it did on the stand-in.
+Against the schematic, the extracted stage has 85.4 fF of wiring on sum (37.6 fF
+of it to vss, 15.4 fF to vdd, 13.2 fF to ns and 4.7 fF to nf, in
+build/extracted/mdac.spice as ``make coupling`` extracts it, run on d495eb5), so
+its feedback factor is lower. Its loop crosses over at 36.7 MHz at tt with the
+output at 1.5 V (``signoff sim signoff/mdac.toml loop``, run on d495eb5) against
+38.9 MHz on the schematic (``.ci/run`` on 7e4adda), the margin rises by 2.1 deg
+at tt (79.83 against 77.74 deg in ``.ci/run`` on commit b9dd0da) and the booster
+ratio rises with it, to 3.36 at least. ``make layout-term`` in ``.ci/run`` on
+4453f67 puts the layout's part of the gain error at -0.0643 % at tt (-0.0841 %
+extracted against -0.0198 % on the schematic). The coupling check (``make
+coupling``, run on d495eb5) gives 0.0089 fF from sum to vout and 4.690 fF from
+sum to nf, 4.699 fF against the budget of 0.2 fF, so it fails. Each unit's
+TopMetal1 crosses the Metal5 rim of its own bottom plate, which couples the
+plates outside the MIM (about 0.30 fF for one cmim PCell extracted alone, in a
+run that is not recorded), and the Cs units carry the same, so most of the 4.69
+fF scales Cs and Cf alike. The part that the Cs units do not match is 0.299 fF,
+about 0.05 fF per Cf unit. Extra capacitance on Cf alone changes the gain by
+-(Cs / (Cs + Cf)) / Cf, -0.23 % per fF with the six units of 54.96 fF, so 0.299
+fF gives about -0.068 %, close to the layout term. The miss stands in
+signoff/pending. The noise falls against the schematic (135.1 against 146.4 uV
+at ff_hot_low, ``.ci/run`` on 4453f67 and on 7e4adda) with the extracted OTA, as
+it did on the stand-in.
 
 The faults of the stage are caught on the extracted stage: cf_large by
 gain_error with -15.01 % at ss_hot, cs_open by lvs (one cap_cmim top plate
@@ -535,7 +550,8 @@ ff_hot_low. The tail_quarter fault's build failed in that run, because its
 patch gave M3 fingers of 5.395 um, off the 10 nm grid, which the OTA
 generator refuses. The patch now keeps the 26 fingers at 1.25 um. Its step
 bench on the extracted stage gives 5.45 % at ss_hot (``signoff sim
-signoff/mdac.toml step --corner ss_hot`` on a patched clone).
+signoff/mdac.toml step --corner ss_hot`` on a clone of d495eb5 with the patch
+applied and ``make netlists layouts`` run).
 
 Results on the schematic
 ------------------------
@@ -964,41 +980,40 @@ Checks of the benches
 ---------------------
 
 The figures of this section are printed by the tests named when pytest runs
-with -s. They were read from such a run of those tests on the working tree of
-commit 862b7c5, before the OTA was resized in commit fa36c70, and were not
-read again for the present sizes.
+with -s. They were read from such a run of the whole test suite on d495eb5,
+with the sizes that Namset wrote in commit fa36c70.
 
 Margin against a small step (tests/test_loop.py, tt, output at 0.9 V). A
 step of 10 mV on vdac in the loop bench's configuration overshoots by
-0.060 % and decays with 2.59 ns from 10 % to 1 % of the step. A two-pole loop
-with the bench's 78.0 deg at 38.3 MHz has a damping of 1.072, no overshoot
-and a slower closed-loop time constant of 2.77 ns. A margin of half the
+0.029 % and decays with 2.58 ns from 10 % to 1 % of the step. A two-pole loop
+with the bench's 78.0 deg at 38.6 MHz has a damping of 1.072, no overshoot
+and a slower closed-loop time constant of 2.74 ns. A margin of half the
 measured one would give an overshoot of 20 % or more. Without the servo the
-operating point puts the output at 1.12 V, 216 mV off its level, which the
+operating point puts the output at 0.18 V, 721 mV off its level, which the
 bench refuses (DR1). The transient of this test runs with a print step of
 20 ps and a largest step of 10 ps, because with a 5 ps print step its first
 step after the operating point did not converge once the booster took fa.
 
 Booster crossover against gm over C (tests/test_loop.py, tt, output at
-0.9 V). The operating point gives gm = 141.4 uS for M13 and 92.3 fF on
-vboost (the gate of M7 and the drains of M13 and M16), which is 243.8 MHz.
-The loop bench's booster crossover is 146.1 MHz, 0.60 of it, because the
+0.9 V). The operating point gives gm = 158.2 uS for M13 and 94.3 fF on
+vboost (the gate of M7 and the drains of M13 and M16), which is 267.1 MHz.
+The loop bench's booster crossover is 152.6 MHz, 0.57 of it, because the
 source of M7 follows its gate with a gain under one and the pole at fb and the
 booster's mirror take gain and phase near the crossover. The test accepts
 0.45 to 0.9, which a factor of 2 either way leaves.
 
 Time constant against the operating point (tests/test_stage_benches.py,
-ss_hot). The operating point at 0.9 V gives gm = 0.878 mS for the inverting
-input device, beta = 0.209 with its gate capacitance and the kit's unit
-capacitor at wcs, and 880 fF of load (0.5 pF, 93 fF of drains on vout and Cf
-in series with the rest of sum), so load / (beta gm) is 4.81 ns. The step
-bench gives 2.37 ns up and 3.33 ns down, 0.69 of the hand figure for the
+ss_hot). The operating point at 0.9 V gives gm = 0.887 mS for the inverting
+input device, beta = 0.208 with its gate capacitance and the kit's unit
+capacitor at wcs, and 882 fF of load (0.5 pF, 95.5 fF of drains on vout and
+Cf in series with the rest of sum), so load / (beta gm) is 4.78 ns. The step
+bench gives 2.26 ns up and 3.22 ns down, 0.67 of the hand figure for the
 larger. The second pole speeds up the dominant closed-loop pole (DR18), and
 the test accepts 0.45 to 1.0, which a factor of 2 either way leaves.
 
 Current against the devices (tests/test_stage_benches.py, tt). In the
-sampling phase the eight devices fed from vdd carry 304.6 uA, 314.6 uA with
-ibias, against 317.6 uA from the supply bench. The rest is the charge of the
+sampling phase the eight devices fed from vdd carry 307.7 uA, 317.7 uA with
+ibias, against 320.7 uA from the supply bench. The rest is the charge of the
 clock edges. The amplification phase draws 13.6 uA more, while the output
 slews and settles on the step up.
 
@@ -1006,10 +1021,10 @@ Sampled noise against the summing node (tests/test_noise.py, ff_hot_low and
 ss_hot). C_node is summed from the netlist: the 24 cap_cmim units with the
 kit's capacitance at the corner, and from the operating point of the sampling
 phase the gate of the inverting input device and the side of the sum switch
-on sum. At ff_hot_low the units give 1189.4 fF and the devices 307.1 fF, so
-sqrt(kT C_node) / (Cs + Cf) is 72.32 uV against the bench's 72.84 uV
-(ratio 1.007). At ss_hot the figures are 1448.6 fF, 289.9 fF, 64.00 uV and
-64.25 uV (1.004). The test accepts 10 %, and the capacitance that vin charges
+on sum. At ff_hot_low the units give 1189.4 fF and the devices 310.6 fF, so
+sqrt(kT C_node) / (Cs + Cf) is 72.41 uV against the bench's 72.91 uV
+(ratio 1.007). At ss_hot the figures are 1448.6 fF, 293.2 fF, 64.06 uV and
+64.30 uV (1.004). The test accepts 10 %, and the capacitance that vin charges
 in the bench (1189.7 and 1449.0 fF) must match the units within 1 %. The
 sum leaves out the gate-bulk overlap of the input device, which the
 operating point does not give.

@@ -41,37 +41,43 @@ Gain at the bottom of the output range
 --------------------------------------
 
 With vout at 0.3 V the sink M5 and the cascode M7 share 0.3 V, and each needs
-about 0.15 V at 85 C, so M7 is gain-boosted. The booster is a
-five-transistor amplifier with a PMOS input (M12 to M16), because its inputs
-sit near 0.15 V. M13 senses the sink drain fb, M14 the mirror-side sink drain
-fa, and the output vboost drives the gate of M7. The booster therefore holds
-fb at fa. Any noise or drift that moves the fold nodes (the bias lines vbnc,
-vbp and ibias, the tail) moves fa and fb together, and the sink currents that
-it changes cancel through the mirror M8 and M9. Only the booster's own
-input-referred noise appears between fb and fa, and it reaches vout through
-the conductance at fb. The wells of the booster's input devices are tied to
-vdd, so their sources sit more than 1 V above the inputs, which leaves M13 in
-saturation with vboost near 0.8 V. The mirror-side cascode M6 is not boosted,
-because the mirror input is a low-impedance node.
+about 0.15 V at 85 C (147 to 149 mV of saturation voltage in the headroom study,
+run on d495eb5), so M7 is gain-boosted. The booster is a five-transistor
+amplifier with a PMOS input (M12 to M16), because its inputs sit near 0.15 V.
+M13 senses the sink drain fb, M14 the mirror-side sink drain fa, and the output
+vboost drives the gate of M7. The booster therefore holds fb at fa. Any noise or
+drift that moves the fold nodes (the bias lines vbnc, vbp and ibias, the tail)
+moves fa and fb together, and the sink currents that it changes cancel through
+the mirror M8 and M9. Only the booster's own input-referred noise appears
+between fb and fa, and it reaches vout through the conductance at fb. The wells
+of the booster's input devices are tied to vdd, so their sources sit more than 1
+V above the inputs, which leaves M13 in saturation with vboost near 0.8 V (0.73
+to 0.93 V over the corners and levels in ``make op``, run on d495eb5). The
+mirror-side cascode M6 is not boosted, because the mirror input is a
+low-impedance node.
 
-The booster's own loop (vboost, the gate of M7, fb as its source, back
-through M13) must cross over well above the stage's loop, or a slow doublet
-shows in the settling. Its unity-gain frequency is about gm13 over the
-capacitance on vboost, mostly the gate of M7 (88 fF at tt). M13 and M14 are
-short (0.8 um) and wide enough for about 13 uA each at moderate inversion,
-and the mirror M15 and M16 is short and narrow (2 um by 2 um), so that its
-pole at bd stays well above the crossover. M13 and M14 have four fingers, so
-that each unit of two fingers in the layout shares its drain strip, which
-halves the junction on vboost against single fingers. After extraction the
-wiring adds about 24 fF to vboost, and at 30 um in two fingers the booster
-crossed over at only 2.83 times the stage's loop at ff_hot_low with the output
-at 0.3 V. At 40 um in four fingers it is 3.06 times there and 3.06 to 3.61
-times over the nine corners and three levels, with 38.4 to 54.8 deg of its
-own margin, least at ff_cold (doc/design_review.rst, DR21). The booster's gain, gm13 over
-gds13 + gds16 from the operating point at 0.9 V, is 40.9 dB at ff_hot_low and
-42 to 43 dB at tt, ss_hot and ff_cold, set by the length of M13 and of the
-mirror. A longer input pair raises
-it, and the gain at 0.3 V with it, but adds capacitance on fb and bd and
+The booster's own loop (vboost, the gate of M7, fb as its source, back through
+M13) must cross over well above the stage's loop, or a slow doublet shows in the
+settling. Its unity-gain frequency is about gm13 over the capacitance on vboost,
+mostly the gate of M7 (94.3 fF in all at tt with the drains of M13 and M16, as
+tests/test_loop.py prints it, run on d495eb5). M13 and M14 are short (0.8 um)
+and wide enough for about 13 uA each at moderate inversion, and the mirror M15
+and M16 is short and narrow (2 um by 2 um), so that its pole at bd stays well
+above the crossover. M13 and M14 have four fingers, so that each unit of two
+fingers in the layout shares its drain strip, which halves the junction on
+vboost against single fingers. After extraction the wiring adds 23.7 fF to
+vboost (the extracted OTA of ``signoff sim``, run on d495eb5). At 30 um in two
+fingers the booster crossed over at only 2.83 times the stage's loop at
+ff_hot_low with the output at 0.3 V, in a run that is not recorded. At 40 um in
+four fingers it is 3.06 times there and 3.06 to 3.61 times over the nine corners
+and three levels on the stand-in of commit 7e4adda, with 38.4 to 54.8 deg of its
+own margin, least at ff_cold (doc/design_review.rst, DR21). On the extracted
+stage it is 3.36 times there and 3.36 to 3.94 times over the corners and levels
+(``signoff sim signoff/mdac.toml loop``, run on d495eb5). The booster's gain,
+gm13 over gds13 + gds16 at 0.9 V, is 42.6 dB at ff_hot_low and 43.7 to 44.3 dB
+at tt, ss_hot and ff_cold in Namset's operating point (``namset size mdac``, run
+on d495eb5), set by the length of M13 and of the mirror. A longer input pair
+raises it, and the gain at 0.3 V with it, but adds capacitance on fb and bd and
 takes phase from the booster's loop.
 
 Bias
@@ -83,11 +89,12 @@ two 5 uA branches. The cascode gates come from wide-swing diodes, M21 for vbpc
 and M23 for vbnc. M23 has the length of the cascode M6 (0.45 um), so that the
 two threshold voltages track over process, and it works at a higher current
 density, so that fa = vbnc - VGS6 is its overdrive less that of M6. That sets
-fa at 0.12 to 0.17 V over the nine corners, 15 to 40 mV above the saturation
-voltage of the sinks at every corner (doc/ota_operating_point.rst). A diode at
-1 um length, as in the first cut, put fa 14 mV below that voltage at ss_hot and
-59 mV above it at ff_cold, because the thresholds of the two lengths move apart
-over process.
+fa at 0.125 to 0.171 V over the nine corners, 17 to 40 mV above the saturation
+voltage of the sinks at every corner (``make op``, run on d495eb5,
+doc/ota_operating_point.rst). A diode at 1 um length, as in the first cut, put
+fa 14 mV below that voltage at ss_hot and 59 mV above it at ff_cold, because
+the thresholds of the two lengths move apart over process. The run that gave
+those two figures is not recorded.
 
 Sizes
 -----
@@ -96,8 +103,9 @@ M1 to M11 are sized by ``namset size mdac`` (doc/solver.rst) and written into
 xschem/ota.sch by its ``--write``. The bias network and the booster are drawn
 by hand and were chosen in ngspice runs of the stage's benches at the nine
 corners of the specification (doc/mdac.rst). The layout reads every size from
-the netlist of the schematic. The currents are from the operating point of the
-schematic stage at tt with the output held at 0.9 V.
+the netlist of the schematic. The currents are from an operating point of the
+schematic stage at tt with the output held at 0.9 V, in a run that is not
+recorded.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +182,8 @@ schematic stage at tt with the output held at 0.9 V.
      - 5.3
 
 M18 has 0.4 of the width of M17 for half its current, because its drain sits
-near 2.4 V, where the output conductance of the hv device adds current that
-the smaller width takes back.
+near 2.4 V (vbp, 2.41 V at tt in ``make op``, run on d495eb5), where the output
+conductance of the hv device adds current that the smaller width takes back.
 
 Layout
 ------
@@ -210,7 +218,8 @@ unless the n-tap active around the pair is closed, encloses every gate of the
 pair, lies in NWell outside pSD, and carries contacts under Metal1 along each
 side with no run longer than 1 um without one. The ring that ``.ci/run``
 built on a clean clone of commit 7e4adda is 78.28 um by 15.43 um with 690
-contacts on each long side and 117 on each short one. The sign-off's
+contacts on each long side and 117 on each short one, and ``make`` on d495eb5
+builds the same. The sign-off's
 guard_ring fault deletes the ring from the generator and must make the rule
 fail.
 
@@ -279,20 +288,24 @@ the sizes and layout of commit 862b7c5 the same rows gave 79.09 dB at sf_hot,
 commit). Before the fold-node change they gave 79.66 dB at ss_hot, 7083 um2
 and -7.06 to +7.00 mV (``.ci/run`` on commit bc97fa1). The replica's sink M26
 and the vbp branch that fed it were among the largest parts of that offset
-(doc/ota_offset.rst, which splits the OTA before the change).
+(doc/ota_offset.rst, which splits the offset of the present OTA and gives the
+largest parts before the change).
 
 Every node has a defined DC level and every device but M7 at 0.3 V sits above
 its saturation voltage at the nine corners (doc/ota_operating_point.rst). At
 0.3 V the boosted cascode M7 is 18 to 21 mV below its saturation voltage at
 ss_hot, sf_hot and ff_hot_low, and the booster keeps the gain there at
-79.5 dB or more.
+79.5 dB or more (doc/ota_headroom.rst, run on d495eb5).
 
 The booster's loop, broken at the gate of M7 by the loop bench of the stage,
-crosses over at 3.46 to 4.11 times the stage's loop at every corner and level,
-with 38.8 to 55.4 deg of its own margin (doc/mdac.rst). The least ratio is at
-ff_hot_low with the output at 0.3 V, and the least margin at ff_cold with the
-output at 1.5 V. With the booster pair of commit 862b7c5 (30 / 0.8 um in two
-fingers) the crossover at tt was 0.60 of gm13 over the 92 fF on vboost
-(tests/test_loop.py on that commit), which was not read again for the present
-pair. Before the fold-node change the ratio was 1.10 to 1.30 (the same bench
-on commit bcc633e).
+crosses over at 3.46 to 4.11 times the stage's loop at every corner and level on
+the schematic stage, with 38.8 to 55.4 deg of its own margin (``.ci/run`` on
+7e4adda, doc/mdac.rst), and at 3.36 to 3.94 times with 38.7 to 54.7 deg on the
+extracted stage (``signoff sim signoff/mdac.toml loop``, run on d495eb5). The
+least ratio is at ff_hot_low with the output at 0.3 V, and the least margin at
+ff_cold with the output at 1.5 V. At tt with the output at 0.9 V the crossover
+is 0.57 of gm13 over the capacitance on vboost (152.6 MHz against 158.2 uS over
+94.3 fF, tests/test_loop.py run on d495eb5). With the booster pair of commit
+862b7c5 (30 / 0.8 um in two fingers) it was 0.60 of gm13 over 92 fF
+(tests/test_loop.py on that commit). Before the fold-node change the ratio was
+1.10 to 1.30 (the same bench on commit bcc633e).

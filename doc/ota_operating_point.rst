@@ -66,7 +66,8 @@ Results
 -------
 
 The figures are from ``make op`` in ``.ci/run`` on a clean clone of commit
-7e4adda, on the schematic. Margins are VDS less vdss in mV, least over the
+7e4adda, on the schematic, and ``make op`` run on d495eb5 gave the same
+figures. Margins are VDS less vdss in mV, least over the
 devices that are held to vdss, with the device in parentheses. The M7 column
 is the excused margin of the boosted cascode at 0.3 V. The node impedance of
 vbpc does not depend on the output level.
@@ -190,6 +191,9 @@ with the output level. The earlier OTA fails at every corner.
      - 1393
      - impedance
 
-The extracted view is not in ``make op``. The bench runs on the extracted
-netlist of the earlier layout (233 devices, about 80 s a corner), but the
-layout of this OTA was not extracted for these figures.
+The extracted view is not in ``make op``. ``signoff sim signoff/mdac.toml
+operating_point`` without ``--schematic``, run on d495eb5, runs the bench on the
+extracted OTA (239 devices, 78 s at tt on one core). Every check passes at the
+nine corners there, and each figure of the table above comes within 0.02 mV
+and 0.01 kohm of the schematic's, because the extraction adds only wiring
+capacitance.

@@ -78,8 +78,9 @@ refused. The booster's unity-gain frequency, gm of M13 over the capacitance
 on vboost (the gate of M7 and the drains of M13 and M16) with vout at 0.9 V,
 is printed beside the loop crossover with their ratio, and a ratio under 3 is
 a miss. For the sizes of commit fa36c70 it predicts 115.4 to 152.4 MHz and a
-ratio of 3.40 (ff_cold) to 3.86 (ss_cold), 0.90 to 1.00 of the loop bench's
-ratio at 0.9 V on the extracted stage (``.ci/run`` on commit 4453f67).
+ratio of 3.40 (ff_cold) to 3.86 (ss_cold) (run on d495eb5), 0.90 to 1.00 of
+the loop bench's ratio at 0.9 V on the extracted stage (``.ci/run`` on commit
+4453f67).
 
 The command exits with 0 when every row is met, 2 when it lists a miss and 1
 when it refuses, an argument error included. A negative value after its option
@@ -90,8 +91,9 @@ the sizing table. ``namset tables`` writes make's stamp when the set of tables
 in its folder is complete, so make does not build them again.
 
 The pair's gm/ID stops at 16 /V because above it the pair grows faster than its
-gm. With 20 /V allowed the solver chose a 542 um pair, and the OTA cell grew
-to 185 um by 87 um.
+gm. With 20 /V allowed in a copy of the Spec, run on d495eb5, the solver
+chooses a 519 um pair in 52 fingers and a 7 um unit, and the OTA cell that
+``make`` draws from them is 137 um by 85 um, against 81 um by 85 um.
 
 Equations
 ---------
@@ -113,7 +115,8 @@ At the start of p2 the output, reset to vcm, shares charge with the bottom
 plate of Cf, and Cs steps from Vin* to vdac. Solving the two charge equations
 gives the output before the OTA moves, so the step that the OTA must settle is
 found for both ends of the residue in each of the three DAC segments. The
-largest at ss_hot is 0.77 V, up to 1.5 V from 0.73 V with vdac at 0.3 V. A step larger than the
+largest at ss_hot is 0.77 V, up to 1.5 V from 0.73 V with vdac at 0.3 V
+(``size_mdac``, run on d495eb5). A step larger than the
 slew rate times tau slews until that much is left, and then settles linearly to
 0.6 mV.
 
@@ -308,8 +311,8 @@ input-referred density at 1 MHz, ss and 85 C is 1.05 times that of a noise
 analysis of the drawn schematic OTA (tests/test_ota_model.py, commit
 862b7c5).
 
-For the sizes of commit fa36c70 it predicts 36.76 ns of settling at ss_hot,
-72.6 deg at ff_cold with the loop crossing at 44.2 MHz, 331.5 uA at
+For the sizes of commit fa36c70 it predicts (run on d495eb5) 36.76 ns of
+settling at ss_hot, 72.6 deg at ff_cold with the loop crossing at 44.2 MHz, 331.5 uA at
 ff_hot_low and 134.9 uV of noise at ff_hot_low, with every row met.
 
 Gain against the extracted OTA
@@ -343,8 +346,9 @@ ff_cold and fs_cold, where Namset is 9.6 and 9.8 dB high. Before the
 fold-node change (``.ci/run`` on commit bc97fa1, with the replica) six missed,
 the same two by 10.8 and 11.1 dB. A direct simulation of the schematic OTA at
 tt with vout at 0.9 V (commit 862b7c5) puts fa at 159 mV and fb at 161 mV
-against Namset's 176 mV for both, and tests/test_ota_model.py holds the two
-gains within 3 dB (90.77 dB simulated, 90.80 dB Namset).
+against Namset's 176 mV for both (the same on d495eb5, with ``make op`` and
+``namset size mdac``), and tests/test_ota_model.py holds the two gains within
+3 dB (90.77 dB simulated, 90.80 dB Namset, in a run that is not recorded).
 
 Predicted against simulated
 ---------------------------

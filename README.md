@@ -79,7 +79,8 @@ pyproject.toml names is served by PyPI. The lookup tables are built with
     namset tables --devices sg13_hv_nmos,sg13_hv_pmos --corners all
 
 in build/tables, or in the folder that `$NAMSET_TABLES` names (`make tables`
-does the same, about 40 s on eight cores and 1.4 GB). `--corners tt` builds
+does the same, about 40 s on eight cores and 1.4 GB, timed on commit 9eb3b83
+in doc/tables.rst). `--corners tt` builds
 the tt tables alone, and `--temperatures 27` a single temperature. The
 sizing table is printed by
 
