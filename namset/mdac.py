@@ -8,7 +8,7 @@ import numpy as np
 
 from . import ota as O
 from .kit import Kit
-from .schematic import read_sizes, write_sizes
+from .schematic import CAP_SYMBOL, MOS_SYMBOLS, SchematicError, planned_edits, read_caps, read_sizes, write_sizes
 from .spec import SpecError
 from .tables import TableError, Tables
 
@@ -24,6 +24,14 @@ TAIL_STEP = 1.01
 # binding rows of the limits file, and the least booster crossover over the loop crossover
 LIMIT_ROWS = {"gain": "ota_gain", "phase_margin": "phase_margin"}
 BOOSTER_RATIO = 3.0
+STAGE_SYMBOLS = (*MOS_SYMBOLS, CAP_SYMBOL)
+
+# the clock on the gate of each switch; Minvp and Minvn form the inverter that makes p2b and pass no signal
+PHASES = {"Msum": "p1e", "Mins": "p1", "Minf": "p1", "Mdac": "p2", "Mfb": "p2", "Mrst": "p2b"}
+LOOP_SWITCHES = ("Mfb", "Mdac")
+
+# frequency points per decade of the switch noise integral
+NOISE_POINTS = 200
 
 
 # stage equations
@@ -119,6 +127,160 @@ def residue_steps(spec):
     return cases
 
 
+# switches
+
+def passed_voltages(spec):
+    """The voltages that each switch passes: vcm, Vin* of every residue step, the DAC levels and the
+    output range."""
+    vin = tuple(sorted({round(vin, 9) for _, _, vin in residue_steps(spec)}))
+    middle = (spec.output_low + spec.output_high) / 2
+    return {"Msum": (spec.vcm,), "Mins": vin, "Minf": vin, "Mdac": tuple(spec.dac_levels),
+            "Mfb": (spec.output_low, middle, spec.output_high), "Mrst": (spec.vcm,)}
+
+
+def channel_resistance(table, length, vgs, vsb):
+    """Ohm um of an NMOS channel at VDS = 0. The tables start at 50 mV across the channel, and gds
+    falls linearly with VDS in the triode region, so their first two points are carried back to zero."""
+    near_vds, far_vds = table.axes[2][:2]
+    near, far = (float(table.lookup("gds", length, vgs, vds, vsb)) for vds in (near_vds, far_vds))
+    conductance = near + (near - far) * near_vds / (far_vds - near_vds)
+    return 1 / conductance if conductance > 0 else math.inf
+
+
+def switch_resistance(table, name, switch, vdd, voltage):
+    """On-resistance (Ohm) of an NMOS switch with vdd on its gate and its body on vss, passing voltage."""
+    try:
+        value = channel_resistance(table, switch.l, vdd - voltage, voltage) / switch.w
+    except TableError as error:
+        raise O.SizingError(f"switch {name} ({switch.w:g}/{switch.l:g} um) passing {voltage:g} V with "
+                            f"{vdd:g} V on its gate: {error}") from None
+    if not math.isfinite(value):
+        raise O.SizingError(f"switch {name} ({switch.w:g}/{switch.l:g} um) does not conduct when it passes "
+                            f"{voltage:g} V with {vdd:g} V on its gate")
+    return value
+
+
+def largest_resistance(table, name, switch, vdd, voltages):
+    """The largest on-resistance over the voltages that a switch passes, and the voltage where it is."""
+    return max((switch_resistance(table, name, switch, vdd, voltage), voltage) for voltage in voltages)
+
+
+def ota_response(poles):
+    """The OTA's transconductance over its low-frequency value, as numerator and denominator in s:
+    the folding node and PMOS cascode poles, and the mirror pole with its zero at twice its frequency."""
+    omega = {name: 2 * math.pi * value for name, value in poles.items()}
+    denominator = (1.0,)
+    for name in ("fold", "cascode_p", "mirror"):
+        denominator = np.polynomial.polynomial.polymul(denominator, (1.0, 1 / omega[name]))
+    return np.array((1.0, 1 / (2 * omega["mirror"]))), denominator
+
+
+class AmplificationLoop:
+    """The stage in p2 with the OTA as a transconductor gm into vout: c_load on vout, Cf from vout
+    through the feedback switch to sum, Cs from sum through the DAC switch to vdac, c_rest from sum
+    to ground and the coupling from sum to vout. The loop gain is gm N(s) / (s D(s)) times the OTA's
+    own response, ota (numerator, denominator in s), flat unless given."""
+
+    def __init__(self, gm, c_load, cs, cf, c_rest, coupling, r_feedback=0.0, r_dac=0.0, ota=None):
+        self.gm = gm
+        self.cs, self.cf, self.c_rest, self.coupling = cs, cf, c_rest, coupling
+        self.r_feedback, self.r_dac = r_feedback, r_dac
+        self.ota = ota or (np.array((1.0,)), np.array((1.0,)))
+        feedback = cf + coupling
+        rest = cs + c_rest
+        # polynomials in s, lowest power first
+        self.numerator = np.polynomial.polynomial.polymul((1.0, r_dac * cs), (feedback, coupling * cf * r_feedback))
+        self.denominator = np.array((
+            c_load * (feedback + rest) + feedback * rest,
+            r_feedback * cf * (c_load * (coupling + rest) + coupling * rest)
+            + r_dac * cs * (c_load * (feedback + c_rest) + feedback * c_rest),
+            r_feedback * r_dac * cf * cs * (c_load * (coupling + c_rest) + coupling * c_rest)))
+        self.closed = self.with_ota(np.concatenate(([0.0], self.denominator)), gm * self.numerator)
+
+    def with_ota(self, rest, transconductance):
+        """rest + transconductance with gm carrying the OTA's response, over the OTA's denominator."""
+        zeros, poles = self.ota
+        return np.polynomial.polynomial.polyadd(np.polynomial.polynomial.polymul(rest, poles),
+                                                np.polynomial.polynomial.polymul(transconductance, zeros))
+
+    def tau(self):
+        """Time constant of the slowest closed-loop pole, of the envelope for a complex pair."""
+        roots = np.polynomial.polynomial.polyroots(np.trim_zeros(self.closed, "b"))
+        slowest = max(root.real for root in roots)
+        if not slowest < 0:
+            raise O.SizingError(f"the amplification loop has a pole at {slowest:g} 1/s, not in the left half-plane")
+        return -1 / slowest
+
+    def lag(self, frequency):
+        """Phase (deg) that the switches take from the loop at frequency; a lead is negative."""
+        s = 2j * math.pi * frequency
+        value = np.polynomial.polynomial.polyval(s, self.numerator) / self.numerator[0]
+        value /= np.polynomial.polynomial.polyval(s, self.denominator) / self.denominator[0]
+        return -math.degrees(np.angle(value))
+
+    def pole(self):
+        """The switches' pole (Hz) when there is one switch: the resistance with the capacitance
+        that it charges while the OTA's output is a current source."""
+        if self.denominator[2] != 0 or self.denominator[1] == 0:
+            raise ValueError("the pole is given for one switch at a time")
+        return self.denominator[0] / (2 * math.pi * self.denominator[1])
+
+    def noise(self, temperature, band):
+        """Output noise power (V^2) of the 4kTR of each switch over band, through the closed loop."""
+        low, high = band
+        frequency = np.logspace(math.log10(low), math.log10(high),
+                                int(NOISE_POINTS * math.log10(high / low)) + 1)
+        s = 2j * math.pi * frequency
+        closed = np.polynomial.polynomial.polyval(s, self.closed)
+        gm, cs, cf, c_rest, coupling = self.gm, self.cs, self.cf, self.c_rest, self.coupling
+        # the source in series with each switch, to vout
+        feedback = cf * self.with_ota((0.0, c_rest + cs, c_rest * cs * self.r_dac), (gm, gm * self.r_dac * cs))
+        dac = cs * self.with_ota((0.0, coupling + cf, coupling * cf * self.r_feedback),
+                                 (-gm, -gm * cf * self.r_feedback))
+        kt4 = 4 * BOLTZMANN * (temperature + CELSIUS)
+        powers = {}
+        for name, resistance, transfer in (("Mfb", self.r_feedback, feedback), ("Mdac", self.r_dac, dac)):
+            density = kt4 * resistance * np.abs(np.polynomial.polynomial.polyval(s, transfer) / closed) ** 2
+            powers[name] = float(np.trapezoid(density * frequency, np.log(frequency)))
+        return powers
+
+
+@dataclass
+class SwitchFigures:
+    name: str
+    phase: str
+    w: float
+    l: float
+    voltage: float
+    resistance: float
+    pole: float = math.nan
+    zero: float = math.nan
+    capacitance: float = math.nan
+    lag: float = math.nan
+    tau_shift: float = math.nan
+    noise: float = math.nan
+
+
+def switch_figures(spec, switches, table, corner, loop_of, crossover, noise):
+    """Each switch at its largest on-resistance over the voltages that it passes; for the two in the
+    loop, its pole, the phase that it takes at the crossover and the change of tau, each switch alone."""
+    found = {}
+    for name, voltages in passed_voltages(spec).items():
+        switch = switches[name]
+        resistance, voltage = largest_resistance(table, name, switch, corner.vdd, voltages)
+        figures = SwitchFigures(name, PHASES[name], switch.w, switch.l, voltage, resistance)
+        if name in LOOP_SWITCHES:
+            alone = loop_of(**{"Mfb": {"r_feedback": resistance}, "Mdac": {"r_dac": resistance}}[name])
+            figures.pole = alone.pole()
+            figures.capacitance = 1 / (2 * math.pi * figures.pole * resistance)
+            figures.zero = 1 / (2 * math.pi * resistance * alone.cs) if name == "Mdac" else math.nan
+            figures.lag = alone.lag(crossover)
+            figures.tau_shift = alone.tau() - loop_of().tau()
+            figures.noise = noise[name]
+        found[name] = figures
+    return found
+
+
 # figures at one corner
 
 @dataclass
@@ -149,21 +311,33 @@ class CornerFigures:
     current: float
     booster_crossover: float
     booster_ratio: float
+    tau_loop: float = math.nan
+    ota_margin: float = math.nan
+    switch_lag: float = math.nan
+    ota_noise: float = math.nan
+    switch_noise: float = math.nan
+    switches: dict = field(repr=False, default_factory=dict)
     points: dict = field(repr=False, default_factory=dict)
 
 
-def step_times(spec, cs, cf, c_sum, c_out, slew_rate, tau):
+def step_times(spec, cs, cf, c_sum, c_out, slew_rate, tau, tau_of=None):
+    """Slewing and settling of every residue step; tau_of(vdac, final) gives a step its own tau."""
     results = []
     for level, direction, vin in residue_steps(spec):
         summing, start = start_of_amplification(vin, level, spec.vcm, cs, cf, c_sum, spec.load + c_out)
         final = settled_output(vin, level, cs, cf)
-        slewing, linear = settling(final - start, slew_rate, tau, spec.settling_error)
+        here = tau_of(level, final) if tau_of else tau
+        slewing, linear = settling(final - start, slew_rate, here, spec.settling_error)
         results.append({"vdac": level, "direction": direction, "vin": vin, "start": start, "final": final,
-                        "step": final - start, "slewing": slewing, "linear": linear, "time": slewing + linear})
+                        "step": final - start, "tau": here, "slewing": slewing, "linear": linear,
+                        "time": slewing + linear})
     return results
 
 
-def corner_figures(spec, sizes, tables, corner, unit):
+def corner_figures(spec, sizes, tables, corner, unit, switches=None):
+    """Figures of the sized stage at one corner; switches are the stage's switch sizes, the Spec's
+    unless given."""
+    switches = spec.switches if switches is None else switches
     cs, cf = spec.cs_units * unit, spec.cf_units * unit
     levels = (spec.output_low, (spec.output_low + spec.output_high) / 2, spec.output_high)
     points = {level: O.operating_point(sizes, tables, corner.vdd, spec.vcm, level, spec.ibias) for level in levels}
@@ -174,27 +348,61 @@ def corner_figures(spec, sizes, tables, corner, unit):
     beta = feedback_factor(cs, cf, cgg, spec.sum_parasitic, spec.coupling)
     c_out = O.output_capacitance(middle) + spec.output_parasitic
     load_effective = effective_load(spec.load, c_out, cf, beta)
-    tau = time_constant(load_effective, beta, gm)
+    tau_loop = time_constant(load_effective, beta, gm)
     tail = middle["M3"].id
     slew_rate = tail / load_effective
-    steps = step_times(spec, cs, cf, cgg + spec.sum_parasitic, c_out, slew_rate, tau)
-    longest = max(steps, key=lambda item: item["time"])
     crossover = beta * gm / (2 * math.pi * load_effective)
-    margin = O.phase_margin(crossover, O.poles(middle))
+
+    # the switches in the loop: each step ends with the feedback switch at the settled output and the
+    # DAC switch at its level. tau is the single-pole figure (DR18), so the switches' change of the slowest
+    # closed-loop pole is taken in the loop with a single-pole OTA too; the noise takes the OTA's poles.
+    nmos = tables.of(O.NMOS)
+    ota_poles = O.poles(middle)
+
+    def loop_of(r_feedback=0.0, r_dac=0.0, ota=None):
+        return AmplificationLoop(gm, spec.load + c_out, cs, cf, cgg + spec.sum_parasitic, spec.coupling,
+                                 r_feedback, r_dac, ota)
+
+    def resistances(vdac, vout):
+        return {"r_feedback": switch_resistance(nmos, "Mfb", switches["Mfb"], corner.vdd, vout),
+                "r_dac": switch_resistance(nmos, "Mdac", switches["Mdac"], corner.vdd, vdac)}
+
+    ideal = loop_of().tau()
+
+    def tau_of(vdac, vout):
+        return tau_loop + loop_of(**resistances(vdac, vout)).tau() - ideal
+
+    steps = step_times(spec, cs, cf, cgg + spec.sum_parasitic, c_out, slew_rate, tau_loop, tau_of)
+    longest = max(steps, key=lambda item: item["time"])
+    switch_lag = max(loop_of(**resistances(item["vdac"], item["final"])).lag(crossover) for item in steps)
+    ota_margin = O.phase_margin(crossover, ota_poles)
     booster = O.booster_crossover(middle)
     thermal, flicker, parts = O.input_noise_density(middle)
     sampled = sampled_noise(corner.temperature, c_node, cs, cf)
-    amplifier = amplifier_noise(thermal, flicker, beta, crossover, spec.noise_band)
+    ota = amplifier_noise(thermal, flicker, beta, crossover, spec.noise_band)
+
+    # switch noise with each switch at its largest resistance
+    voltages = passed_voltages(spec)
+    largest = {"r_feedback": largest_resistance(nmos, "Mfb", switches["Mfb"], corner.vdd, voltages["Mfb"])[0],
+               "r_dac": largest_resistance(nmos, "Mdac", switches["Mdac"], corner.vdd, voltages["Mdac"])[0]}
+    powers = loop_of(**largest, ota=ota_response(ota_poles)).noise(corner.temperature, spec.noise_band)
+    switch_noise = math.sqrt(sum(powers.values()))
+    amplifier = math.hypot(ota, switch_noise)
+    found = switch_figures(spec, switches, nmos, corner, loop_of, crossover,
+                           {name: math.sqrt(power) / spec.gain for name, power in powers.items()})
+
     noise = math.sqrt(sampled ** 2 + (amplifier / spec.gain) ** 2)
     current = max(O.supply_current(point) for point in points.values()) + spec.ibias
     gains = {level: O.dc_gain_db(point) for level, point in points.items()}
     return CornerFigures(
         corner=corner, cs=cs, cf=cf, cgg=cgg, c_node=c_node, beta=beta, c_out=c_out,
-        load_effective=load_effective, gm=gm, tau=tau, slew_rate=slew_rate, tail=tail, steps=steps,
-        slewing=longest["slewing"], linear=longest["linear"], settle=longest["time"], crossover=crossover,
-        phase_margin=margin, gains_db=gains, sampled_noise=sampled, amplifier_noise=amplifier / spec.gain,
-        noise=noise, noise_parts=parts, current=current, booster_crossover=booster,
-        booster_ratio=booster / crossover, points=points)
+        load_effective=load_effective, gm=gm, tau=max(item["tau"] for item in steps), slew_rate=slew_rate,
+        tail=tail, steps=steps, slewing=longest["slewing"], linear=longest["linear"], settle=longest["time"],
+        crossover=crossover, phase_margin=ota_margin - switch_lag, gains_db=gains, sampled_noise=sampled,
+        amplifier_noise=amplifier / spec.gain, noise=noise, noise_parts=parts, current=current,
+        booster_crossover=booster, booster_ratio=booster / crossover, tau_loop=tau_loop, ota_margin=ota_margin,
+        switch_lag=switch_lag, ota_noise=ota / spec.gain, switch_noise=switch_noise / spec.gain, switches=found,
+        points=points)
 
 
 # fast model for the search
@@ -316,6 +524,7 @@ class Sizing:
     tables: object
     schematic: Path
     limits: dict
+    stage: Path = None
 
     def worst(self, name, sense):
         return worst({key: getattr(figures, name) for key, figures in self.corners.items()}, sense)
@@ -329,10 +538,26 @@ class Sizing:
     def table(self):
         return render(self)
 
-    def write(self, path=None):
+    def write(self, path=None, stage=None):
+        """Write M1 to M11 into the OTA schematic, and the capacitor unit and the Spec's switch sizes into
+        the stage schematic. Both files are checked before either is written. Returns the changes
+        made to each."""
         path = Path(path) if path else self.schematic
+        stage = Path(stage) if stage else self.stage
         wanted = {name: {"w": mos.w, "l": mos.l, "ng": mos.ng} for name, mos in self.sizes.items() if name in O.SIZED}
-        return write_sizes(path, wanted)
+        units = self.stage_sizes(stage)
+        planned_edits(path, wanted)
+        planned_edits(stage, units, STAGE_SYMBOLS)
+        return write_sizes(path, wanted), write_sizes(stage, units, symbols=STAGE_SYMBOLS)
+
+    def stage_sizes(self, stage):
+        caps = read_caps(stage)
+        count = self.spec.cs_units + self.spec.cf_units
+        if len(caps) != count:
+            raise SchematicError(f"{stage}: {len(caps)} cap_cmim instances, not the {count} units of Cs and Cf")
+        sizes = {name: {"w": self.unit_side, "l": self.unit_side} for name in caps}
+        sizes.update({name: {"w": switch.w, "l": switch.l} for name, switch in self.spec.switches.items()})
+        return sizes
 
 
 def misses(spec, figures, limits):
@@ -386,7 +611,7 @@ def default_limits(spec):
     return Path(__file__).resolve().parents[1] / "signoff" / f"{spec.stage}.limits.toml"
 
 
-def size_mdac(spec, tables=None, schematic=None, progress=None):
+def size_mdac(spec, tables=None, schematic=None, progress=None, stage=None):
     kit = Kit(spec.kit)
     limits = read_limits(default_limits(spec))
     tables = tables if tables is not None else Tables(kit=kit)
@@ -520,7 +745,7 @@ def size_mdac(spec, tables=None, schematic=None, progress=None):
         correction = fresh
     return Sizing(spec=spec, unit_side=chosen["side"], units=units, sizes=sizes, tail_current=chosen["tail"],
                   pair_gm_id=chosen["gm_id"], corners=corners, attempts=attempts, tables=tables,
-                  schematic=schematic, limits=limits)
+                  schematic=schematic, limits=limits, stage=Path(stage) if stage else schematic.with_name("mdac.sch"))
 
 
 def converged(fresh, previous, tolerance=0.01):
@@ -538,6 +763,33 @@ def default_schematic(spec):
 # printout
 
 ROLE_OF = {name: role for role, names in O.ROLES.items() for name in names}
+
+
+def switch_corner(corners):
+    """The corner of the largest feedback switch resistance."""
+    return worst({name: f.switches["Mfb"].resistance for name, f in corners.items()}, "max")
+
+
+def switch_block(sizing):
+    name = switch_corner(sizing.corners)
+    f = sizing.corners[name]
+    lines = [f"switches at {name}, the corner of the largest feedback switch resistance, each at the largest "
+             f"resistance over the voltages it passes with {f.corner.vdd:g} V on its gate; pole, zero, phase at the "
+             f"{f.crossover / 1e6:.1f} MHz crossover (a lag positive), tau change and output noise over the gain "
+             f"of each loop switch alone:",
+             f"{'switch':<8}{'clock':<6}{'W um':>7}{'L um':>6}{'passes V':>9}{'Ron Ohm':>9}{'Ron Ohm um':>11}"
+             f"{'C fF':>7}{'pole MHz':>10}{'zero MHz':>10}{'lag deg':>9}{'tau ns':>8}{'noise uV':>9}"]
+    for switch in f.switches.values():
+        row = (f"{switch.name:<8}{switch.phase:<6}{switch.w:>7.2f}{switch.l:>6.2f}{switch.voltage:>9.3f}"
+               f"{switch.resistance:>9.1f}{switch.resistance * switch.w:>11.0f}")
+        if switch.name in LOOP_SWITCHES:
+            zero = f"{switch.zero / 1e6:>10.1f}" if math.isfinite(switch.zero) else f"{'':>10}"
+            row += (f"{switch.capacitance * 1e15:>7.1f}{switch.pole / 1e6:>10.1f}{zero}{switch.lag:>+9.2f}"
+                    f"{switch.tau_shift * 1e9:>+8.3f}{switch.noise * 1e6:>9.1f}")
+        lines.append(row.rstrip())
+    lines.append(f"both loop switches at their steps: {f.switch_lag:+.2f} deg at the crossover (largest lag of the "
+                 f"steps), tau {f.tau_loop * 1e9:.3f} to {f.tau * 1e9:.3f} ns, noise {f.switch_noise * 1e6:.1f} uV")
+    return lines
 
 
 def render(sizing):
@@ -561,17 +813,19 @@ def render(sizing):
         lines.append(f"{name:<8}{ROLE_OF.get(name, 'kept'):<11}{mos.w:>9.2f}{mos.l:>7.2f}{mos.ng:>5d}"
                      f"{device.id * 1e6:>9.2f}{device.gm / device.id:>8.2f}{device.vds:>8.3f}{device.vdsat:>9.3f}")
     lines.append("")
-    header = (f"{'corner':<12}{'beta':>7}{'Cg fF':>7}{'CL fF':>7}{'tau ns':>8}{'SR V/us':>9}{'slew ns':>9}"
-              f"{'lin ns':>8}{'set ns':>8}{'A0.3 dB':>9}{'A0.9 dB':>9}{'A1.5 dB':>9}{'PM deg':>8}"
-              f"{'fc MHz':>8}{'fbst MHz':>9}{'fbst/fc':>8}{'kTC uV':>8}{'amp uV':>8}{'tot uV':>8}{'I uA':>8}")
+    header = (f"{'corner':<12}{'beta':>7}{'Cg fF':>7}{'CL fF':>7}{'tau ns':>8}{'sw ns':>7}{'SR V/us':>9}{'slew ns':>9}"
+              f"{'lin ns':>8}{'set ns':>8}{'A0.3 dB':>9}{'A0.9 dB':>9}{'A1.5 dB':>9}{'PM deg':>8}{'sw deg':>8}"
+              f"{'fc MHz':>8}{'fbst MHz':>9}{'fbst/fc':>8}{'kTC uV':>8}{'amp uV':>8}{'sw uV':>7}{'tot uV':>8}"
+              f"{'I uA':>8}")
     lines.append(header)
     for name, f in sizing.corners.items():
         gains = list(f.gains_db.values())
         lines.append(f"{name:<12}{f.beta:>7.4f}{f.cgg * 1e15:>7.1f}{f.load_effective * 1e15:>7.0f}{f.tau * 1e9:>8.3f}"
+                     f"{(f.tau - f.tau_loop) * 1e9:>+7.3f}"
                      f"{f.slew_rate / 1e6:>9.1f}{f.slewing * 1e9:>9.2f}{f.linear * 1e9:>8.2f}{f.settle * 1e9:>8.2f}"
-                     f"{gains[0]:>9.1f}{gains[1]:>9.1f}{gains[2]:>9.1f}{f.phase_margin:>8.1f}"
+                     f"{gains[0]:>9.1f}{gains[1]:>9.1f}{gains[2]:>9.1f}{f.phase_margin:>8.1f}{f.switch_lag:>+8.2f}"
                      f"{f.crossover / 1e6:>8.1f}{f.booster_crossover / 1e6:>9.1f}{f.booster_ratio:>8.2f}"
-                     f"{f.sampled_noise * 1e6:>8.1f}{f.amplifier_noise * 1e6:>8.1f}"
+                     f"{f.sampled_noise * 1e6:>8.1f}{f.amplifier_noise * 1e6:>8.1f}{f.switch_noise * 1e6:>7.1f}"
                      f"{f.noise * 1e6:>8.1f}{f.current * 1e6:>8.1f}")
     lines.append("")
     for label, key, sense in (("settling", "settle", "max"), ("noise", "noise", "max"),
@@ -585,6 +839,8 @@ def render(sizing):
     noisy = sizing.corners[sizing.worst("noise", "max")]
     parts = sorted(noisy.noise_parts.items(), key=lambda item: -item[1])
     lines.append("  " + ", ".join(f"{name} {math.sqrt(value) * 1e9:.2f}" for name, value in parts))
+    lines.append("")
+    lines += switch_block(sizing)
     found = sizing.misses()
     lines.append("misses: " + ("; ".join(found) if found else "none"))
     return "\n".join(lines) + "\n"

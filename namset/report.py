@@ -7,6 +7,7 @@ from . import ota as O
 from .kit import Kit
 from .mdac import corner_figures, corner_tables, mim_unit
 from .schematic import read_caps, read_sizes
+from .spec import Switch
 
 LEVELS = ("gain_low_db", "gain_mid_db", "gain_high_db")
 PRINTED = re.compile(r"^\s*(\w+)\s*=(.*)$")
@@ -140,13 +141,24 @@ def unit_side(schematic, count=None):
     return w
 
 
+def drawn_switches(spec, stage):
+    """The switch sizes of the stage schematic, for every switch that the Spec names."""
+    drawn = read_sizes(stage)
+    missing = [name for name in spec.switches if name not in drawn]
+    if missing:
+        raise ReportError(f"{stage}: no switch {', '.join(missing)}")
+    return {name: Switch(drawn[name]["w"], drawn[name]["l"]) for name in spec.switches}
+
+
 def predicted_stage(spec, tables, schematic, stage):
-    """Namset's figures of the drawn stage at every corner of the Spec."""
+    """Namset's figures of the drawn stage at every corner of the Spec, with the unit and the switches
+    of the stage schematic."""
     sizes = drawn_ota(schematic)
     side = unit_side(stage, spec.cs_units + spec.cf_units)
+    switches = drawn_switches(spec, stage)
     mim = Kit(spec.kit).mim
     return {corner.name: corner_figures(spec, sizes, corner_tables(tables, corner), corner,
-                                        mim_unit(side, *mim[corner.cap]))
+                                        mim_unit(side, *mim[corner.cap]), switches)
             for corner in spec.corners}
 
 

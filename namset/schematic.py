@@ -1,7 +1,7 @@
 """Read and write the MOS sizes of an xschem schematic, changing nothing else in the file.
 
 Only components whose symbol is one of MOS_SYMBOLS are looked at, and CAP_SYMBOL when the
-capacitors are read. Their attribute block
+capacitors are read or written. Their attribute block
 (`{name=M1 w=210u ...}` after the component line) is split into key=value tokens as xschem
 writes them: tokens are separated by white space, a value is either a run of non-blank
 characters or a double-quoted string with backslash escapes. Anything else in such a block
@@ -186,20 +186,16 @@ def new_text(block, key, value):
     return str(int(value))
 
 
-def write_sizes(path, sizes, out=None):
-    """Write the sizes {instance: {"w": um, "l": um, "ng": int}} into the schematic.
-
-    Only the text of those values changes. The file goes to out when given, else back to
-    path, through a temporary file and os.replace; on any error nothing is written. Returns
-    (instance, attribute, old text, new text) for each value that changed, in file order.
-    """
+def planned_edits(path, sizes, symbols=MOS_SYMBOLS):
+    """The file's text and the edits that write_sizes would make, without writing."""
     path = Path(path)
     text = load(path)
-    found = blocks(path, text)
+    found = blocks(path, text, symbols)
+    kind = "MOS" if set(symbols) <= set(MOS_SYMBOLS) else "MOS or cap_cmim"
     edits = []
     for name, values in sizes.items():
         if name not in found:
-            raise SchematicError(f"{path}: {name}: no such MOS instance in the schematic")
+            raise SchematicError(f"{path}: {name}: no such {kind} instance in the schematic")
         block = found[name]
         if block.text("m") != "1":
             block.fail(f"m={block.values['m']!r}; only m=1 devices can be sized")
@@ -211,6 +207,18 @@ def write_sizes(path, sizes, out=None):
                 start, end = block.spans[key]
                 edits.append((start, end, (name, key, block.values[key], replacement)))
     edits.sort()
+    return text, edits
+
+
+def write_sizes(path, sizes, out=None, symbols=MOS_SYMBOLS):
+    """Write the sizes {instance: {"w": um, "l": um, "ng": int}} into the schematic.
+
+    Only the text of those values changes. The file goes to out when given, else back to
+    path, through a temporary file and os.replace; on any error nothing is written. Returns
+    (instance, attribute, old text, new text) for each value that changed, in file order.
+    """
+    path = Path(path)
+    text, edits = planned_edits(path, sizes, symbols)
     for start, end, (_, _, _, replacement) in reversed(edits):
         text = text[:start] + replacement + text[end:]
     target = Path(out) if out is not None else path

@@ -10,6 +10,8 @@ import yaml
 
 CAPS = ("typ", "bcs", "wcs")
 ROLES = ("pair", "tail", "sink", "cascode_n", "mirror_p", "cascode_p")
+# the switches of the stage and the inverter that makes p2b, by their instance names in xschem/mdac.sch
+SWITCHES = ("Msum", "Mins", "Minf", "Mdac", "Mfb", "Mrst", "Minvp", "Minvn")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9}
 QUANTITY = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([fpnumkMG]?)")
 
@@ -36,6 +38,7 @@ LAYOUT = {
     "assumptions": {name: name for name in ASSUMPTIONS},
     "capacitors": {"cf_units": "cf_units", "unit_side": "unit_side", "side_step": "side_step"},
     "ota": {**{role: role for role in ROLES}, "finger_width": "finger_width"},
+    "switches": "switches",
 }
 
 
@@ -104,6 +107,12 @@ class Corner:
 class Device:
     l: float
     gm_id: object = None
+
+
+@dataclass(frozen=True)
+class Switch:
+    w: float
+    l: float
 
 
 class _Fields:
@@ -195,6 +204,16 @@ class _Fields:
         value = self.mapping(name, value, ROLES)
         return {role: self.device(f"{name}.{role}", value[role]) for role in ROLES}
 
+    def switches(self, name, value):
+        value = self.mapping(name, value, SWITCHES)
+        found = {}
+        for switch in SWITCHES:
+            at = f"{name}.{switch}"
+            item = self.mapping(at, value[switch], ("w", "l"))
+            found[switch] = Switch(w=self.number(f"{at}.w", item["w"], "positive"),
+                                   l=self.number(f"{at}.l", item["l"], "positive"))
+        return found
+
     def lock(self, name, value, base):
         if value is None:
             return None
@@ -243,6 +262,7 @@ class Spec:
     side_step: float
     ota: dict
     finger_width: float
+    switches: dict
 
     def replace(self, **changes):
         known = {item.name for item in dataclasses.fields(self)}
@@ -277,6 +297,7 @@ class Spec:
             "cf_units": fields.whole(NAMES["cf_units"], self.cf_units, 1),
             "unit_side": fields.pair(NAMES["unit_side"], self.unit_side, "positive"),
             "ota": fields.ota("ota", self.ota),
+            "switches": fields.switches(NAMES["switches"], self.switches),
         }
         for name in ("vcm", "fclk", "clock_gap", "clock_edge", "load", "settling_accuracy", "settling_window",
                      "settling_time", "noise_limit", "noise_aim", "current_limit", "current_aim", "ibias", *ASSUMPTIONS,

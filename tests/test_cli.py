@@ -1,4 +1,6 @@
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +8,8 @@ from pathlib import Path
 import pytest
 
 from namset import cli
+from namset.schematic import read_caps, read_sizes
+from namset.spec import Spec
 from namset.tables import CORNERS, DEVICES, TEMPERATURES, table_name
 
 from conftest import table_folder
@@ -91,6 +95,46 @@ def test_bad_value_names_its_option(option, value, reason):
 def test_negative_temperature_is_a_value():
     assert cli.joined(["tables", "--temperatures", "-40,27", "--", "-1"]) == ["tables", "--temperatures=-40,27",
                                                                              "--", "-1"]
+
+
+# --write into copies of the first-cut schematics, which hold other sizes than any the solver gives
+
+FIRST_CUT = ROOT / "tests" / "cases" / "write"
+
+
+def first_cut(folder):
+    return [Path(shutil.copy(FIRST_CUT / name, folder / name)) for name in ("ota.sch", "mdac.sch")]
+
+
+def test_write_sets_both_schematics(tmp_path):
+    ota, stage = first_cut(tmp_path)
+    run = namset("size", "mdac", "--spec", CASES / "tt.yaml", "--schematic", ota, "--stage", stage, "--write",
+                 tables=table_folder())
+    assert run.returncode == 0, run.stderr
+    last = run.stdout.splitlines()[-1]
+    assert re.fullmatch(rf"wrote \d+ values into {re.escape(str(ota))} and 64 into {re.escape(str(stage))}", last)
+
+    printed = {line.split()[0]: line.split() for line in run.stdout.splitlines() if re.match(r"M\d+ ", line)}
+    written = read_sizes(ota)
+    for number in range(1, 12):
+        name = f"M{number}"
+        assert (written[name]["w"], written[name]["l"], written[name]["ng"]) == (
+            float(printed[name][2]), float(printed[name][3]), int(printed[name][4])), name
+    side = float(re.search(r"unit cap_cmim (\S+) x ", run.stdout)[1])
+    assert {(cap["w"], cap["l"]) for cap in read_caps(stage).values()} == {(side, side)}
+    switches = read_sizes(stage)
+    for name, switch in Spec.load(CASES / "tt.yaml").switches.items():
+        assert (switches[name]["w"], switches[name]["l"]) == (switch.w, switch.l), name
+
+
+def test_write_with_a_missing_stage_exits_1_and_writes_nothing(tmp_path):
+    ota, _ = first_cut(tmp_path)
+    before = ota.read_bytes()
+    run = namset("size", "mdac", "--spec", CASES / "tt.yaml", "--schematic", ota, "--stage", tmp_path / "none.sch",
+                 "--write", tables=table_folder())
+    assert run.returncode == 1
+    assert run.stderr == f"namset: {tmp_path / 'none.sch'}: cannot be read: No such file or directory\n"
+    assert ota.read_bytes() == before
 
 
 # the API as the mission writes it

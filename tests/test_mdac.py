@@ -10,7 +10,7 @@ from namset import cli
 from namset import mdac as M
 from namset import ota as O
 from namset.kit import KitError
-from namset.schematic import read_sizes
+from namset.schematic import SchematicError, read_caps, read_sizes
 from namset.spec import Spec, SpecError
 from namset.tables import TableError, Tables
 
@@ -345,25 +345,85 @@ def test_table_holds_every_corner_and_device(sizing):
     assert "\nM24 " not in text
 
 
-def test_write_changes_only_the_sized_instances(sizing, tmp_path):
-    copy = tmp_path / "ota.sch"
-    original = SCHEMATIC.read_text()
-    copy.write_text(original)
-    sizing.write(copy)
-    written = read_sizes(copy)
-    for name, mos in sizing.sizes.items():
-        assert written[name]["w"] == pytest.approx(mos.w, abs=1e-3)
-        assert written[name]["l"] == pytest.approx(mos.l, abs=1e-3)
-        assert written[name]["ng"] == mos.ng
-    changed = [line for line in difflib.ndiff(original.splitlines(), copy.read_text().splitlines())
-               if line.startswith(("+ ", "- "))]
-    assert all(line[2:].startswith(("w=", "l=", "ng=")) for line in changed)
+FIRST_CUT = ROOT / "tests" / "cases" / "write"
+STAGE = ROOT / "xschem" / "mdac.sch"
 
 
+def changed_lines(before, after):
+    return [line for line in difflib.ndiff(before.splitlines(), after.splitlines()) if line.startswith(("+ ", "- "))]
+
+
+def test_write_sets_the_first_cut_to_the_solver_sizes(sizing, tmp_path):
+    # the first-cut copies hold other sizes than the solver's in every instance written, so a write
+    # that does nothing fails here
+    ota, stage = (Path(shutil.copy(FIRST_CUT / name, tmp_path / name)) for name in ("ota.sch", "mdac.sch"))
+    before = {path: path.read_text() for path in (ota, stage)}
+    first = read_sizes(ota)
+    assert all(first[name]["w"] != pytest.approx(mos.w, abs=1e-3) for name, mos in sizing.sizes.items()
+               if name in O.SIZED)
+    first_caps = read_caps(stage)
+    assert all(cap["w"] != pytest.approx(sizing.unit_side, abs=1e-3) for cap in first_caps.values())
+
+    changed_ota, changed_stage = sizing.write(ota, stage)
+    written = read_sizes(ota)
+    for name in O.SIZED:
+        mos = sizing.sizes[name]
+        assert (written[name]["w"], written[name]["l"], written[name]["ng"]) == pytest.approx(
+            (mos.w, mos.l, mos.ng), abs=1e-3), name
+    for name in O.KEPT:
+        assert written[name] == first[name]
+    assert all(line[2:].startswith(("w=", "l=", "ng=")) for line in changed_lines(before[ota], ota.read_text()))
+    assert len(changed_ota) == len(changed_lines(before[ota], ota.read_text())) // 2
+
+    # the stage: every unit at the solver's side, every switch at the Spec's size, and no other byte
+    # changed, which the committed stage (6 um units, the Spec's switches) shows once its unit is replaced
+    caps = read_caps(stage)
+    assert len(caps) == 24
+    assert all((cap["w"], cap["l"], cap["m"]) == (pytest.approx(sizing.unit_side), pytest.approx(sizing.unit_side), 1)
+               for cap in caps.values())
+    switches = read_sizes(stage)
+    for name, switch in sizing.spec.switches.items():
+        assert (switches[name]["w"], switches[name]["l"], switches[name]["ng"]) == (switch.w, switch.l, 1), name
+    side = f"{sizing.unit_side:.3f}".rstrip("0").rstrip(".") + "u"
+    assert stage.read_text() == STAGE.read_text().replace("w=6u l=6u", f"w={side} l={side}")
+    assert len(changed_stage) == 24 * 2 + 16
+
+
+def test_write_refuses_a_stage_without_its_units_and_writes_nothing(sizing, tmp_path):
+    ota, stage = (Path(shutil.copy(FIRST_CUT / name, tmp_path / name)) for name in ("ota.sch", "mdac.sch"))
+    text = stage.read_text()
+    start = text.index("C {sg13g2_pr/cap_cmim.sym} 800 -600")
+    stage.write_text(text[:start] + text[text.index("\n", start) + 1:])
+    before = ota.read_bytes(), stage.read_bytes()
+    with pytest.raises(SchematicError, match="23 cap_cmim instances, not the 24 units of Cs and Cf"):
+        sizing.write(ota, stage)
+    assert (ota.read_bytes(), stage.read_bytes()) == before
+
+
+def test_write_refuses_a_stage_without_a_switch_and_writes_nothing(sizing, tmp_path):
+    ota, stage = (Path(shutil.copy(FIRST_CUT / name, tmp_path / name)) for name in ("ota.sch", "mdac.sch"))
+    stage.write_text(stage.read_text().replace("{name=Mrst\n", "{name=Mreset\n"))
+    before = ota.read_bytes(), stage.read_bytes()
+    with pytest.raises(SchematicError, match="Mrst: no such MOS or cap_cmim instance"):
+        sizing.write(ota, stage)
+    assert (ota.read_bytes(), stage.read_bytes()) == before
+
+
+def test_write_refuses_a_missing_stage_and_writes_nothing(sizing, tmp_path):
+    ota = Path(shutil.copy(FIRST_CUT / "ota.sch", tmp_path / "ota.sch"))
+    before = ota.read_bytes()
+    with pytest.raises(SchematicError, match="mdac.sch: cannot be read"):
+        sizing.write(ota, tmp_path / "mdac.sch")
+    assert ota.read_bytes() == before
+
+
+# listed miss namset:solver:resize in signoff/pending
+@pytest.mark.xfail(strict=True, reason="with the switches in tau the solver asks for other sizes than the committed ones")
 def test_committed_schematic_holds_the_solver_sizes(sizing):
     drawn = read_sizes(SCHEMATIC)
     for name, mos in sizing.sizes.items():
         assert (drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) == pytest.approx((mos.w, mos.l, mos.ng), abs=1e-3)
+    assert all(cap["w"] == pytest.approx(sizing.unit_side, abs=1e-3) for cap in read_caps(STAGE).values())
 
 
 def test_sized_stage_settles_in_time_at_every_corner(sizing):
@@ -407,3 +467,24 @@ def test_table_prints_the_booster_crossover_and_ratio(sizing):
         row = next(line for line in lines if line.startswith(f"{name} "))
         assert f" {f.crossover / 1e6:.1f} {f.booster_crossover / 1e6:8.1f} {f.booster_ratio:7.2f} " in row
     assert f"worst booster ratio: {sizing.worst('booster_ratio', 'min')}" in lines
+
+
+# switches (design review DR11)
+
+def test_table_prints_the_switches_at_the_worst_corner(sizing):
+    lines = sizing.table().splitlines()
+    start = lines.index(next(line for line in lines if line.startswith("switches at ")))
+    assert lines[start].startswith("switches at ss_hot, the corner of the largest feedback switch resistance")
+    f = sizing.corners["ss_hot"]
+    rows = {line.split()[0]: line.split() for line in lines[start + 2:start + 8]}
+    assert set(rows) == set(M.PHASES)
+    for name, switch in f.switches.items():
+        assert float(rows[name][5]) == pytest.approx(switch.resistance, abs=0.05), name
+        assert float(rows[name][6]) == pytest.approx(switch.resistance * switch.w, abs=0.5), name
+    feedback, dac = rows["Mfb"], rows["Mdac"]
+    assert float(feedback[8]) == pytest.approx(f.switches["Mfb"].pole / 1e6, abs=0.05)
+    assert float(feedback[9]) == pytest.approx(f.switches["Mfb"].lag, abs=0.005)
+    assert float(dac[9]) == pytest.approx(f.switches["Mdac"].zero / 1e6, abs=0.05)
+    assert float(dac[10]) == pytest.approx(f.switches["Mdac"].lag, abs=0.005)
+    header = next(line for line in lines if line.startswith("corner "))
+    assert " tau ns  sw ns " in header and " PM deg  sw deg " in header and " amp uV  sw uV " in header

@@ -208,6 +208,21 @@ def test_missing_unit_fails(tmp_path):
         R.unit_side(copy, 24)
 
 
+def test_switches_are_read_from_the_stage(tmp_path, figures):
+    copy = tmp_path / "mdac.sch"
+    copy.write_text(STAGE.read_text().replace("{name=Mdac\nw=10u\n", "{name=Mdac\nw=2u\n"))
+    assert R.drawn_switches(Spec.load(SPEC), copy)["Mdac"].w == 2.0
+    narrow = R.predicted_stage(Spec.load(SPEC), Tables(table_folder()), OTA, copy)
+    assert narrow["tt"].tau > figures["tt"].tau + 0.3e-9
+
+
+def test_stage_without_a_switch_fails(tmp_path):
+    copy = tmp_path / "mdac.sch"
+    copy.write_text(STAGE.read_text().replace("{name=Mfb\n", "{name=Mfeedback\n"))
+    with pytest.raises(R.ReportError, match="mdac.sch: no switch Mfb"):
+        R.drawn_switches(Spec.load(SPEC), copy)
+
+
 def test_missing_noise_log_fails(signoff, figures):
     (signoff / "spec" / "noise" / "ff_hot_low" / "command.log").unlink()
     with pytest.raises(R.ReportError, match="ff_hot_low/command.log: no such log"):
@@ -235,7 +250,8 @@ def test_hand_check_at_tt(signoff, figures):
     text, _ = R.stage_table(spec, figures, simulated, netlists, signoff)
     row = next(line.split() for line in text.splitlines() if line.startswith("tt "))
     tt = figures["tt"]
-    assert float(row[1]) * 1e-9 == pytest.approx(tt.load_effective / (tt.beta * tt.gm), rel=1e-3)
+    assert tt.tau_loop == pytest.approx(tt.load_effective / (tt.beta * tt.gm), rel=1e-9)
+    assert float(row[1]) * 1e-9 == pytest.approx(tt.tau, rel=1e-3)
     assert float(row[7]) * 1e-6 == pytest.approx(math.hypot(tt.sampled_noise, tt.amplifier_noise), rel=1e-3)
 
 
@@ -249,7 +265,7 @@ def test_report_on_the_stand_in(capsys):
     status, out = report(STAND_IN, capsys)
     assert status == 2
     assert f"tau: tau_ns of {STAND_IN / 'spec' / 'step' / '<corner>' / 'run.log'}, on the schematic netlist" in out
-    assert "  miss: tt tau, predicted 4.271 ns, simulated 2.218 ns, +92.6 %" in out
+    assert "  miss: tt tau, predicted 4.359 ns, simulated 2.218 ns, +96.5 %" in out
 
 
 def test_report_without_misses(signoff, figures, capsys):

@@ -63,3 +63,14 @@ ota:
   mirror_p: {l: 0.9, gm_id: 8.8}
   cascode_p: {l: 0.9, gm_id: 8.1}
   finger_width: 10.0
+
+# width and length (um) of the switches of xschem/mdac.sch and of the inverter that makes p2b
+switches:
+  Msum: {w: 2.0, l: 0.45}
+  Mins: {w: 10.0, l: 0.45}
+  Minf: {w: 10.0, l: 0.45}
+  Mdac: {w: 10.0, l: 0.45}
+  Mfb: {w: 10.0, l: 0.45}
+  Mrst: {w: 10.0, l: 0.45}
+  Minvp: {w: 4.0, l: 0.45}
+  Minvn: {w: 2.0, l: 0.45}
