@@ -105,7 +105,7 @@ $(TABLES): namset/tables.py namset/templates/sweep.sp.j2 | setup
 	$(PYTHON) -m namset tables --devices sg13_hv_nmos,sg13_hv_pmos --corners all
 	test -f $@
 
-# sizing table of the stage; SIZE_FLAGS=--write puts the sizes into xschem/ota.sch
+# sizing table of the stage; SIZE_FLAGS=--write puts the sizes into xschem/ota.sch and xschem/mdac.sch
 size: $(TABLES)
 	$(PYTHON) -m namset size mdac $(SIZE_FLAGS)
 

@@ -210,9 +210,14 @@ signoff/pending until the test runs in CI.
      - medium
      - Switch sizes are Spec fields, and Ron from the nmos table enters the
        margin, tau and the noise sum.
-     - A test with a hand Ron at ss_hot. Not built. The study of the switch
-       sizes in doc/mdac.rst measures 6.51 kOhm um for the feedback switch at
-       ss_hot, which tests/test_switch_study.py compares with the tables.
+     - tests/test_switches.py: the feedback switch at ss_hot against the
+       hand figure (6501 Ohm um from the table) and an ngspice operating
+       point of the drawn device, the pole, phase, tau and noise of each loop
+       switch against hand figures, the switch noise against the noise bench
+       and the DAC switch's change of tau against the step bench. ``namset
+       size mdac`` prints each switch's Ron, pole and phase at ss_hot
+       (doc/solver.rst, commit d2da431). The sizing's change of tau is about
+       half the step bench's, which stays listed with DR18.
    * - DR12
      - fclk = 20 MHz is accepted and still sized for 37 ns of settling.
      - medium

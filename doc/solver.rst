@@ -13,7 +13,13 @@ by the command and by the API::
 
 The command reads specs/mdac.yaml and replaces the values given on its line.
 With ``--write`` the sizes of M1 to M11 go into the w, l and ng attributes of
-their instances in xschem/ota.sch, and no other byte of the file changes. The
+their instances in xschem/ota.sch, and the chosen capacitor unit and the
+Spec's switch sizes go into the w and l attributes of the 24 cap_cmim units
+and the switches of xschem/mdac.sch (``--stage`` names another stage
+schematic, by default mdac.sch beside the OTA schematic). No other byte of
+either file changes, and both files are checked before either is written, so
+a stage schematic that is missing or lacks a unit or a switch stops the write
+with nothing written. The
 command exits with 0 when every row of the Spec is predicted to be met, 2 when
 the table lists a miss and 1 when it refuses to run. ``make size`` runs it
 (``SIZE_FLAGS=--write`` writes).
@@ -58,6 +64,11 @@ from the locked one in signoff/mdac.limits.toml, naming the field.
      - L of each role, pair gm/ID from 10 to 16 /V, cascodes and mirror at
        19.7, 8.8 and 8.1 /V, 10 um fingers
      - device sizes
+   * - switches
+     - W and L of Msum (2 / 0.45 um), Mins, Minf, Mdac, Mfb, Mrst (10 / 0.45
+       um) and of the p2b inverter Minvp, Minvn (4 / 0.45 and 2 / 0.45 um),
+       as drawn in xschem/mdac.sch
+     - switch resistance in tau, the margin and the noise
 
 The clock section gives the phase timing that the settling read point must fit.
 p1 falls one non-overlap gap (2 ns) before p2 rises at half the period, and p2
@@ -140,6 +151,141 @@ current that reaches the output:
 Here g_fb is the conductance at fb (the sink and the pair's drain). The
 booster's input-referred noise appears between fa and fb, so it moves fb
 against fa and drives a current g_fb times that voltage through M7 to vout.
+
+Switches
+--------
+
+Every switch of the stage is an sg13_hv_nmos with vdd on its gate and its
+body on vss. Its on-resistance is read from the nmos table of the corner at
+VGS = vdd - V and VSB = V, where V is the voltage that it passes. The tables
+start at 50 mV across the channel, and gds falls linearly with VDS in the
+triode region, so gds at the first two points is carried back to VDS = 0.
+Each switch is taken at the largest resistance over the voltages that it
+passes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Clock
+     - Passes
+   * - Msum
+     - p1e
+     - vcm
+   * - Mins, Minf
+     - p1
+     - Vin* of the residue steps, up to 0.975 V
+   * - Mdac
+     - p2
+     - the DAC levels, up to 0.8 V
+   * - Mfb
+     - p2
+     - the output range, up to 1.5 V
+   * - Mrst
+     - p2b
+     - vcm
+
+The inverter Minvp, Minvn passes no signal. Its sizes are held in the Spec
+and written with the others.
+
+In p2 only the feedback switch, between vout and the Cf plates, and the DAC
+switch, between vdac and the Cs plates, conduct, and both carry the loop's
+current. With the OTA as a transconductor gm into vout, the nodal equations
+of the load and OTA drains on vout, Cf through Rfb, Cs through Rdac, the gate
+and wiring on sum and the coupling give the loop gain gm N(s) / (s D(s)). Alone,
+the feedback switch adds a pole at 1 / (2 pi Rfb C), where C is the load, Cf
+and the rest of sum in series, the capacitance that Rfb charges while the
+OTA's output is a current source. The DAC switch adds a zero at
+1 / (2 pi Rdac Cs) and a pole at 1 / (2 pi Rdac C'), where C' is Cs in series
+with the rest of sum and with Cf in series with the load. The zero lies below
+the pole, so the DAC switch gives the loop a phase lead, yet its zero becomes
+a slow closed-loop pole.
+
+Each residue step ends with the feedback switch at the settled output and the
+DAC switch at the step's level, and the switches enter at those resistances.
+The phase margin is the OTA's estimate less the switches' phase at the
+crossover, taking the largest lag of the steps. Each step's tau is the
+single-pole tau plus the change that the switches make to the slowest root of
+s D(s) + gm N(s), and the table's tau is the largest of the steps. The 4kTR of
+both switches, each at its largest resistance, is integrated over the band
+through the closed loop with the OTA's own poles (the fold, PMOS cascode and
+mirror poles of the margin estimate) and added to the amplifier noise.
+
+The table gives the change of tau (sw ns), the switches' phase (sw deg, a lag
+positive) and their noise (sw uV) at every corner. A block after it gives at
+the corner of the largest feedback switch resistance (ss_hot) each switch's
+resistance, and for the two loop switches alone the capacitance that each
+charges, its pole and zero, its phase at the crossover, its change of tau and
+its noise. For the drawn OTA and unit (commit d2da431) it reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Passes (V)
+     - Ron (Ohm, Ohm um)
+     - Pole, zero (MHz)
+     - Phase at 31.0 MHz (deg)
+     - Change of tau (ns)
+   * - Mfb, 10 / 0.45 um
+     - 1.5
+     - 650.1, 6501
+     - 1240.2
+     - +1.43
+     - -0.132
+   * - Mdac, 10 / 0.45 um
+     - 0.8
+     - 275.1, 2751
+     - 1569.5, 532.5
+     - -2.20
+     - +0.201
+   * - Msum, 2 / 0.45 um
+     - 0.9
+     - 1480.5, 2961
+     -
+     -
+     -
+   * - Mins, Minf, 10 / 0.45 um
+     - 0.975
+     - 315.0, 3150
+     -
+     -
+     -
+   * - Mrst, 10 / 0.45 um
+     - 0.9
+     - 296.1, 2961
+     -
+     -
+     -
+
+At ss_hot the two switches move the margin by +0.26 deg (a lead of the steps'
+largest lag, the up step to 1.5 V with vdac at 0.3 V), tau from 5.135 to
+5.296 ns and the settling from 36.76 to 36.94 ns, and add 18.3 uV of noise at
+the input, which takes the total from 127.4 to 128.7 uV. Over the nine
+corners tau grows by 0.047 to 0.161 ns, the margin by 0.10 to 0.62 deg and the
+noise by 0.7 to 1.3 uV, for the drawn sizes.
+
+tests/test_switches.py checks the parts. The feedback switch at ss_hot has
+6501 Ohm um against the design review's hand figure of 7.0 kOhm um (the
+review of the solver, DR11), and 650.1 Ohm against 661.7 Ohm from an ngspice
+operating point of the drawn 10 um device with 1 mV across it; the DAC switch
+at 0.8 V has 275.1 Ohm against 277.8 Ohm. The pole, phase and closed-loop
+time constant of each switch alone, and of an OTA pole, are checked against
+hand figures on round values, and the noise of each switch without the OTA
+against kT/C of the loop that it sits in. The noise bench at ss_hot puts the
+switches at 17.03, 17.75 and 18.57 uV with vout at 0.3, 0.9 and 1.5 V and
+vdac at 0.5 V, and Namset at 16.50, 16.85 and 17.61 uV. With the DAC switch
+narrowed from 10 to 2 um at ss_hot the step bench's tau grows by 1.689 ns on
+the up step and 1.739 ns on the down step. The same loop with the OTA's own
+poles gives 1.394 and 1.505 ns, while the single-pole loop of the sizing
+gives 0.670 and 0.879 ns, about half. That test is kept as an expected
+failure and listed in signoff/pending with DR18, because the sizing's tau
+is still the single-pole figure. With the feedback switch at 2 um the step
+bench's tau grows from 2.26 to 5.69 ns on the up step and falls from 3.22 to
+2.60 ns on the down step (a run of the step deck of tests/test_switches.py
+with Mfb resized, commit d2da431), against -0.60 and -0.17 ns from the
+sizing. The phase of the 2 um switch is 7.1 deg there, and the loop bench has
+not been run with it.
 
 Operating point
 ---------------
@@ -312,6 +458,45 @@ For the sizes of commit fa36c70 it predicts 36.76 ns of settling at ss_hot,
 72.6 deg at ff_cold with the loop crossing at 44.2 MHz, 331.5 uA at
 ff_hot_low and 134.9 uV of noise at ff_hot_low, with every row met.
 
+With the switches in tau, the margin and the noise (commit d2da431) the same
+sizes give 36.94 ns at ss_hot, 73.0 deg at ff_cold, 331.5 uA and 135.9 uV at
+ff_hot_low. ``namset size mdac`` on that commit no longer keeps them. The
+6.00 um unit needs 330.3 uA in the search's reduced model, just over the
+330 uA aim, so the search falls back to the unit of least noise within the
+aim, 5.50 um (46.25 fF at typ), with a tail of 127 uA at gm/ID 16 /V. It
+predicts 36.99 ns at ss_hot, 73.2 deg at ff_cold, 322.0 uA and 144.0 uV at
+ff_hot_low, every row met and the noise 14 uV over its aim. These sizes were
+not written, and xschem/ota.sch and xschem/mdac.sch keep those of fa36c70 and
+the 6.00 um unit (signoff/pending):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - fa36c70 W / L (um), fingers
+     - d2da431 W / L (um), fingers
+   * - M1, M2
+     - 228.14 / 0.45, 22
+     - 220.44 / 0.45, 22
+   * - M3
+     - 129.48 / 1, 26
+     - 125.25 / 1, 25
+   * - M4, M5
+     - 371.85 / 0.9, 37
+     - 359.28 / 0.9, 36
+   * - M6, M7
+     - 126.23 / 0.45, 13
+     - 121.92 / 0.45, 12
+   * - M8, M9
+     - 108.24 / 0.9, 11
+     - 104.6 / 0.9, 10
+   * - M10, M11
+     - 86.13 / 0.9, 9
+     - 83.2 / 0.9, 8
+   * - unit
+     - 6.00 um
+     - 5.50 um
+
 Gain against the extracted OTA
 ------------------------------
 
@@ -416,8 +601,8 @@ The stage equations are checked against hand calculations in
 tests/test_mdac.py (sampled noise with the whole summing node, beta, the
 effective load, the time constant, the slewing and linear split, the charge
 sharing at the start of p2, the integrated amplifier noise and the unit
-capacitor). The operating point, gain and noise density are checked against a
-direct ngspice run of the schematic OTA in tests/test_ota_model.py: tail node
+capacitor), and the switches in tests/test_switches.py (above). The operating
+point, gain and noise density are checked against a direct ngspice run of the schematic OTA in tests/test_ota_model.py: tail node
 and PMOS cascode source within 10 mV, tail current and pair gm within 3 %, fa and
 fb within 25 mV and the DC gain within 3 dB at tt, and the input noise density
 within a factor of 1.6 at ss and 85 C. The same file checks that the model's fb

@@ -86,7 +86,8 @@ sizing table is printed by
     namset size mdac --gain 4 --range 0.3:1.5 --fclk 10e6 --cload 0.5p --settle 5e-4
 
 (`make size`), which exits with 2 when it predicts a miss; `--write` puts the
-sizes into xschem/ota.sch. After a sign-off, `namset gains` (`make gains`)
+sizes of M1 to M11 into xschem/ota.sch and the capacitor unit and the Spec's
+switch sizes into xschem/mdac.sch. After a sign-off, `namset gains` (`make gains`)
 prints Namset's OTA gain beside the extracted one at every corner, and
 `namset report mdac` (`make report`) Namset's time constant, gain and noise of
 the stage beside the simulated ones, with the misses listed.
