@@ -538,7 +538,7 @@ the full Spec it took 6.50 um (127.9 uV, 342.1 uA at ff_hot_low) and now takes
 The switches alone (commit d2da431, with the earlier search) moved the 6.00 um
 unit to 330.3 uA in the search's reduced model, just over the aim, and that
 search fell back to 5.50 um. With both repairs (``namset size mdac`` on commit
-MERGEHASH) the unit is 5.95 um and M1 to M11 are 0.3 % wider than drawn at the
+8129e18) the unit is 5.95 um and M1 to M11 are 0.3 % wider than drawn at the
 same finger counts. At the worst corners it predicts 36.74 ns of settling at
 ss_hot, 73.0 deg at ff_cold, 332.4 uA and 136.7 uV at ff_hot_low and a
 booster ratio of 3.25 at ff_cold, every row met, the noise 6.7 uV over its aim
@@ -551,7 +551,7 @@ fa36c70 and the 6.00 um unit (signoff/pending):
 
    * - Device
      - fa36c70 W / L (um), fingers
-     - MERGEHASH W / L (um), fingers
+     - 8129e18 W / L (um), fingers
    * - M1, M2
      - 228.14 / 0.45, 22
      - 228.80 / 0.45, 22
