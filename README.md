@@ -79,14 +79,16 @@ pyproject.toml names is served by PyPI. The lookup tables are built with
     namset tables --devices sg13_hv_nmos,sg13_hv_pmos --corners all
 
 in build/tables, or in the folder that `$NAMSET_TABLES` names (`make tables`
-does the same, about 40 s on eight cores and 1.4 GB). `--corners tt` builds
+does the same, about 40 s on eight cores and 1.4 GB, timed on commit 9eb3b83
+in doc/tables.rst). `--corners tt` builds
 the tt tables alone, and `--temperatures 27` a single temperature. The
 sizing table is printed by
 
     namset size mdac --gain 4 --range 0.3:1.5 --fclk 10e6 --cload 0.5p --settle 5e-4
 
 (`make size`), which exits with 2 when it predicts a miss; `--write` puts the
-sizes into xschem/ota.sch. After a sign-off, `namset gains` (`make gains`)
+sizes of M1 to M11 into xschem/ota.sch and the capacitor unit and the Spec's
+switch sizes into xschem/mdac.sch. After a sign-off, `namset gains` (`make gains`)
 prints Namset's OTA gain beside the extracted one at every corner, and
 `namset report mdac` (`make report`) Namset's time constant, gain and noise of
 the stage beside the simulated ones, with the misses listed.
