@@ -142,9 +142,11 @@ def encode(chunk):
 
 
 def decode(raw, shape):
-    planes = np.frombuffer(zlib.decompress(raw), dtype=np.uint8).reshape(4, -1).astype(np.uint32)
-    steps = (planes[0] | planes[1] << 8 | planes[2] << 16 | planes[3] << 24).reshape(shape)
-    return np.cumsum(steps, axis=1, dtype=np.uint32).view(np.float32)
+    planes = np.frombuffer(zlib.decompress(raw), dtype=np.uint8).reshape(4, -1)
+    steps = np.empty(planes.shape[1], dtype=np.uint32)
+    for index, plane in enumerate(planes):
+        steps.view(np.uint8).reshape(-1, 4)[:, index] = plane
+    return np.cumsum(steps.reshape(shape), axis=1, dtype=np.uint32).view(np.float32)
 
 
 def write_table(path, header, data):
@@ -234,10 +236,15 @@ def checked_table(path, archive):
 
 
 def read_chunk(path, archive, name):
+    """The bytes of one member, read past its .npy header without parsing it (a uint8 vector)."""
     try:
-        return archive[name].tobytes()
+        raw = archive.zip.read(f"{name}.npy")
     except (zipfile.BadZipFile, zlib.error, ValueError, KeyError, EOFError, OSError) as error:
         raise TableError(f"{path}: truncated or garbled table ({error})") from None
+    if raw[:6] != b"\x93NUMPY" or len(raw) < 12:
+        raise TableError(f"{path}: truncated or garbled table (member {name} is not an array)")
+    size = 2 if raw[6] == 1 else 4
+    return raw[8 + size + int.from_bytes(raw[8:8 + size], "little"):]
 
 
 def check_chunk(path, header, name, raw):
