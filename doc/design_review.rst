@@ -287,8 +287,9 @@ until the test runs in CI.
        where the earlier search took 5.5 and 7.5 um from its 0.5 um grid and
        the mended one takes 5.85 and 6.2 um. A correction loop that does not
        converge in eight sized circuits is refused (exit 1). On the Spec the
-       unit moves from 6.00 to 6.05 um and M1 to M11 widen by 0.4 %, which
-       are not written into xschem/ota.sch yet (signoff/pending).
+       unit moves from 6.00 to 6.05 um and M1 to M11 widen by 0.4 %, and with
+       the switches in the loop as well (commit 8129e18) to 5.95 um and 0.3 %,
+       which are not written into the schematics yet (signoff/pending).
    * - DR16
      - Stage noise of 170 to 179 uV at the hot corners against 150 uV; Namset
        predicts 441 to 499 uV of amplifier noise.
