@@ -124,7 +124,7 @@ def size_command(arguments):
 
     tables = Tables(arguments.tables, Kit(spec.kit)) if arguments.tables else None
     progress = (lambda text: print(text, file=sys.stderr, flush=True)) if arguments.verbose else None
-    sizing = size_mdac(spec, tables, arguments.schematic, progress, arguments.stage)
+    sizing = size_mdac(spec, tables, arguments.schematic, progress, arguments.stage_schematic)
     print(sizing.table(), end="")
     if arguments.write:
         ota, stage = sizing.write()
@@ -184,7 +184,7 @@ def parser():
     size.add_argument("--settle", type=quantity, help="settling error as a fraction of the output range")
     size.add_argument("--tables", default=None, help="folder of the tables (default $NAMSET_TABLES or build/tables)")
     size.add_argument("--schematic", default=None, help="the OTA schematic (default xschem/ota.sch beside the Spec)")
-    size.add_argument("--stage", default=None,
+    size.add_argument("--stage", default=None, dest="stage_schematic",
                       help="the stage schematic that --write sets (default mdac.sch beside the OTA schematic)")
     size.add_argument("--write", action="store_true",
                       help="write M1 to M11 into the OTA schematic, the capacitor unit and switches into the stage's")
