@@ -95,7 +95,7 @@ def test_plan_refuses(cs, cf, rows, columns, message):
 # netlist
 
 def test_load_the_schematic(mdac_netlist):
-    assert cap_array.load(mdac_netlist) == (6000, 6000, 18, 6)
+    assert cap_array.load(mdac_netlist) == (5950, 5950, 18, 6)
 
 
 def write(tmp_path, lines):
@@ -279,10 +279,10 @@ def generated(environment, mdac_netlist, tmp_path_factory):
 
 def test_generated_array_passes(generated, mdac_netlist):
     gds, printed = generated
-    assert printed.splitlines()[-1].startswith("mdac_caps: 68.28 x 48.40 um, 8 x 6 units of 6 x 6 um at a pitch of "
-                                               "7.80 and 9.96 um across and 7.80 um down")
+    assert printed.splitlines()[-1].startswith("mdac_caps: 68.06 x 48.12 um, 8 x 6 units of 5.95 x 5.95 um at a pitch "
+                                               "of 7.75 and 9.97 um across and 7.75 um down")
     assert passes(gds, mdac_netlist) == (
-        PASS + "18 Cs units (sum to ns), 6 Cf units (sum to nf), unit 6.000 x 6.000 um, centroid difference 0.000 um "
+        PASS + "18 Cs units (sum to ns), 6 Cf units (sum to nf), unit 5.950 x 5.950 um, centroid difference 0.000 um "
         "(at most 0.1 um), 24 dummies tied to vss")
 
 
@@ -300,8 +300,8 @@ def test_generated_array_follows_the_plan(generated):
 
 
 @pytest.mark.parametrize("fault, message", [
-    ("cf_large", "6 of 48 MIM units differ in size from the netlist's unit of 6.000 x 6.000 um; the worst, at "
-                 "(21.360, 19.200) um, is 6.710 x 6.710 um"),
+    ("cf_large", "6 of 48 MIM units differ in size from the netlist's unit of 5.950 x 5.950 um; the worst, at "
+                 "(21.295, 19.075) um, is 6.650 x 6.650 um"),
     ("cs_open", "17 Cs units (sum to ns) and 6 Cf units (sum to nf), the netlist has 18 and 6; 1 unit on other nets"),
 ])
 def test_fault_patch(environment, mdac_netlist, tmp_path, fault, message):

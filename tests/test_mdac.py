@@ -449,9 +449,13 @@ def test_sized_stage_settles_in_time_at_every_corner(sizing):
 
 # booster speed (design review DR14)
 
+# the OTA as drawn in fa36c70 (git show d54a5ff:xschem/ota.sch), which the hand figures below follow
+FA36C70 = ROOT / "tests" / "cases" / "schematic" / "ota-fa36c70.sch"
+
+
 def test_booster_crossover_at_tt_against_a_hand_figure():
     spec = Spec.load(SPEC)
-    drawn = read_sizes(SCHEMATIC)
+    drawn = read_sizes(FA36C70)
     sizes = {name: O.Mos(name, drawn[name]["w"], drawn[name]["l"], drawn[name]["ng"]) for name in O.DEVICES}
     tt = spec.corners[0]
     tables = M.corner_tables(Tables(table_folder()), tt)

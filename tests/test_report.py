@@ -184,8 +184,8 @@ def test_last_tau_is_taken(signoff):
 
 def test_unequal_cap_units_fail(tmp_path):
     copy = tmp_path / "mdac.sch"
-    copy.write_text(STAGE.read_text().replace("{name=Cf2 model=cap_cmim w=6u l=6u", "{name=Cf2 model=cap_cmim w=6u l=6.5u"))
-    with pytest.raises(R.ReportError, match="not all one unit.*6 x 6.5 um m=1: Cf2"):
+    copy.write_text(STAGE.read_text().replace("{name=Cf2 model=cap_cmim w=5.95u l=5.95u", "{name=Cf2 model=cap_cmim w=5.95u l=6.5u"))
+    with pytest.raises(R.ReportError, match="not all one unit.*5.95 x 6.5 um m=1: Cf2"):
         R.unit_side(copy)
 
 
@@ -197,8 +197,8 @@ def test_stage_without_caps_fails(tmp_path):
 
 
 def test_drawn_unit():
-    assert R.unit_side(STAGE) == 6.0
-    assert R.unit_side(STAGE, 24) == 6.0
+    assert R.unit_side(STAGE) == 5.95
+    assert R.unit_side(STAGE, 24) == 5.95
 
 
 def test_missing_unit_fails(tmp_path):
@@ -265,7 +265,7 @@ def test_report_on_the_stand_in(capsys):
     status, out = report(STAND_IN, capsys)
     assert status == 2
     assert f"tau: tau_ns of {STAND_IN / 'spec' / 'step' / '<corner>' / 'run.log'}, on the schematic netlist" in out
-    assert "  miss: tt tau, predicted 4.359 ns, simulated 2.218 ns, +96.5 %" in out
+    assert "  miss: tt tau, predicted 4.340 ns, simulated 2.218 ns, +95.7 %" in out
 
 
 def test_report_without_misses(signoff, figures, capsys):

@@ -23,30 +23,30 @@ C {ipin.sym} -200 -460 0 0 {name=p7 lab=p1}
 C {ipin.sym} -200 -420 0 0 {name=p8 lab=p1e}
 C {ipin.sym} -200 -380 0 0 {name=p9 lab=p2}
 C {opin.sym} -160 -340 0 0 {name=p10 lab=vout}
-C {sg13g2_pr/cap_cmim.sym} 40 -600 0 0 {name=Cs1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 80 -600 0 0 {name=Cs2 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 120 -600 0 0 {name=Cs3 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 160 -600 0 0 {name=Cs4 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 200 -600 0 0 {name=Cs5 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 240 -600 0 0 {name=Cs6 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 -600 0 0 {name=Cs7 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 320 -600 0 0 {name=Cs8 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 360 -600 0 0 {name=Cs9 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 400 -600 0 0 {name=Cs10 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 440 -600 0 0 {name=Cs11 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 480 -600 0 0 {name=Cs12 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 520 -600 0 0 {name=Cs13 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 560 -600 0 0 {name=Cs14 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=Cs15 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 640 -600 0 0 {name=Cs16 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 680 -600 0 0 {name=Cs17 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 720 -600 0 0 {name=Cs18 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 800 -600 0 0 {name=Cf1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 840 -600 0 0 {name=Cf2 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 880 -600 0 0 {name=Cf3 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 920 -600 0 0 {name=Cf4 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 960 -600 0 0 {name=Cf5 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=Cf6 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 40 -600 0 0 {name=Cs1 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 -600 0 0 {name=Cs2 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 -600 0 0 {name=Cs3 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 -600 0 0 {name=Cs4 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -600 0 0 {name=Cs5 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 -600 0 0 {name=Cs6 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 -600 0 0 {name=Cs7 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 -600 0 0 {name=Cs8 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 -600 0 0 {name=Cs9 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -600 0 0 {name=Cs10 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 -600 0 0 {name=Cs11 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 -600 0 0 {name=Cs12 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 -600 0 0 {name=Cs13 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -600 0 0 {name=Cs14 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=Cs15 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 -600 0 0 {name=Cs16 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 -600 0 0 {name=Cs17 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -600 0 0 {name=Cs18 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -600 0 0 {name=Cf1 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 -600 0 0 {name=Cf2 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 -600 0 0 {name=Cf3 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 -600 0 0 {name=Cf4 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 -600 0 0 {name=Cf5 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=Cf6 model=cap_cmim w=5.95u l=5.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -630 0 1 {name=l1 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 40 -570 0 0 {name=l2 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1000 -570 0 1 {name=l3 sig_type=std_logic lab=nf}

@@ -131,7 +131,7 @@ C {ipin.sym} 1220 -380 0 0 {name=p4 lab=vinp}
 C {ipin.sym} 1220 -330 0 0 {name=p5 lab=vinn}
 C {opin.sym} 2300 -350 0 0 {name=p6 lab=vout}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -380 0 0 {name=M1
-w=228.14u
+w=228.8u
 l=0.45u
 ng=22
 m=1
@@ -139,7 +139,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 -380 0 1 {name=M2
-w=228.14u
+w=228.8u
 l=0.45u
 ng=22
 m=1
@@ -147,7 +147,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1470 -520 0 0 {name=M3
-w=129.48u
+w=130u
 l=1u
 ng=26
 m=1
@@ -155,7 +155,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -90 0 1 {name=M4
-w=371.85u
+w=372.96u
 l=0.9u
 ng=37
 m=1
@@ -163,7 +163,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -90 0 0 {name=M5
-w=371.85u
+w=372.96u
 l=0.9u
 ng=37
 m=1
@@ -171,7 +171,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -260 0 1 {name=M6
-w=126.23u
+w=126.62u
 l=0.45u
 ng=13
 m=1
@@ -179,7 +179,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -260 0 1 {name=M7
-w=126.23u
+w=126.62u
 l=0.45u
 ng=13
 m=1
@@ -187,7 +187,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -560 0 1 {name=M8
-w=108.24u
+w=108.57u
 l=0.9u
 ng=11
 m=1
@@ -195,7 +195,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -560 0 0 {name=M9
-w=108.24u
+w=108.57u
 l=0.9u
 ng=11
 m=1
@@ -203,7 +203,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -440 0 1 {name=M10
-w=86.13u
+w=86.4u
 l=0.9u
 ng=9
 m=1
@@ -211,7 +211,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -440 0 0 {name=M11
-w=86.13u
+w=86.4u
 l=0.9u
 ng=9
 m=1
