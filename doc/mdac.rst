@@ -82,8 +82,8 @@ Devices
 
 Every switch is an sg13_hv_nmos device of L = 0.45 um with its body on vss
 and its gate driven from 0 V to vdd. The capacitor unit is the one that
-``namset size mdac`` chose (doc/solver.rst), 54.96 fF at typ (``namset size
-mdac``, run on d495eb5).
+``namset size mdac`` chose (doc/solver.rst), 5.95 um by 5.95 um and 54.06 fF at
+typ (``namset size mdac``, run on 75c2e18).
 
 .. list-table::
    :header-rows: 1
@@ -213,9 +213,9 @@ Layout
 layout/mdac.py draws the stage as cell mdac from the netlist that xschem
 writes, with every size read from it. The OTA is read from build/gds/ota.gds
 and placed at the right, the cap array of layout/cap_array.py at the left, and
-the switches between them. The cell is 156.96 um by 85.16 um, 13367 um2 (the
-stretch row of 20000 um2 is met), with the OTA's 80.88 um by 85.16 um, as
-``make layouts`` prints them (run on d495eb5).
+the switches between them. The cell is 156.74 um by 85.31 um, 13371 um2 (the
+stretch row of 20000 um2 is met), with the OTA's 80.88 um by 85.31 um, as
+``make layouts`` prints them (run on 75c2e18).
 
 .. figure:: mdac_layout.png
 
@@ -240,7 +240,7 @@ stretch row of 20000 um2 is met), with the OTA's 80.88 um by 85.16 um, as
    * - XMsum
      - x 73.1 to 74.8, y 42.9 to 45.9, beside the OTA's inverting input
 
-The cap array has the 24 units of the netlist, 6 um by 6 um, in four rows of
+The cap array has the 24 units of the netlist, 5.95 um by 5.95 um, in four rows of
 six inside a ring of 24 dummy units. From the top row down the order is
 (S in Cs, F in Cf, D a dummy)::
 
@@ -261,8 +261,8 @@ plates on Metal5 shield them from sum, to a bar beyond the ring, and the Cs
 tracks run the same way to a bar of their own. Both leave the array on its
 top side toward the switch row. The dummies' Metal5 plates form one vss ring,
 and each dummy's top plate is tied to it through TopVia1. The unit pitch is
-7.80 um down and 7.80 um or 9.96 um across, where a gap holds a sum bus. The
-array is 68.28 um by 48.40 um.
+7.75 um down and 7.75 um or 9.97 um across, where a gap holds a sum bus. The
+array is 68.06 um by 48.12 um (``make layouts``, run on 75c2e18).
 
 sum leaves the array's bar on TopMetal1, rises in the gap between the array
 and the OTA to the height of the OTA's inverting input and drops there through

@@ -103,9 +103,8 @@ M1 to M11 are sized by ``namset size mdac`` (doc/solver.rst) and written into
 xschem/ota.sch by its ``--write``. The bias network and the booster are drawn
 by hand and were chosen in ngspice runs of the stage's benches at the nine
 corners of the specification (doc/mdac.rst). The layout reads every size from
-the netlist of the schematic. The currents are from an operating point of the
-schematic stage at tt with the output held at 0.9 V, in a run that is not
-recorded.
+the netlist of the schematic. The currents are Namset's at tt with the output
+held at 0.9 V (``namset size mdac``, run on 75c2e18).
 
 .. list-table::
    :header-rows: 1
@@ -117,34 +116,34 @@ recorded.
      - Current (uA)
    * - M1, M2
      - input pair
-     - 228.14 / 0.45
+     - 228.8 / 0.45
      - 22
-     - 67.2
+     - 65.9
    * - M3
      - tail
-     - 129.48 / 1
+     - 130 / 1
      - 26
-     - 134.6
+     - 131.8
    * - M4, M5
      - sinks
-     - 371.85 / 0.9
+     - 372.96 / 0.9
      - 37
-     - 132.9
+     - 138.2
    * - M6, M7
      - NMOS cascodes (M7 boosted)
-     - 126.23 / 0.45
+     - 126.62 / 0.45
      - 13
-     - 65.7
+     - 72.4
    * - M8, M9
      - PMOS mirror
-     - 108.24 / 0.9
+     - 108.57 / 0.9
      - 11
-     - 65.8
+     - 72.4
    * - M10, M11
      - PMOS cascodes
-     - 86.13 / 0.9
+     - 86.4 / 0.9
      - 9
-     - 65.8
+     - 72.3
    * - M12
      - booster tail
      - 25 / 1

@@ -579,8 +579,8 @@ same finger counts. At the worst corners it predicts 36.74 ns of settling at
 ss_hot, 73.0 deg at ff_cold, 332.4 uA and 136.7 uV at ff_hot_low and a
 booster ratio of 3.25 at ff_cold, every row met, the noise 6.7 uV over its aim
 and the current 2.4 uA over its aim after the 1 % step of tail current. These
-sizes are not written yet, so xschem/ota.sch and xschem/mdac.sch keep those of
-fa36c70 and the 6.00 um unit (signoff/pending):
+sizes were written into xschem/ota.sch and xschem/mdac.sch by ``namset size
+mdac --write`` in commit 75c2e18 and replace those of fa36c70:
 
 .. list-table::
    :header-rows: 1
