@@ -33,8 +33,9 @@ STAGE_SYMBOLS = (*MOS_SYMBOLS, CAP_SYMBOL)
 PHASES = {"Msum": "p1e", "Mins": "p1", "Minf": "p1", "Mdac": "p2", "Mfb": "p2", "Mrst": "p2b"}
 LOOP_SWITCHES = ("Mfb", "Mdac")
 
-# frequency points per decade of the switch noise integral
+# frequency points per decade of the switch noise integral, and of the OTA's devices
 NOISE_POINTS = 200
+DEVICE_NOISE_POINTS = 40
 
 
 # stage equations
@@ -70,6 +71,35 @@ def amplifier_noise(thermal, flicker, beta, crossover, band):
     pink = flicker / beta ** 2 * 0.5 * math.log(high ** 2 * (1 + (low / crossover) ** 2)
                                                  / (low ** 2 * (1 + (high / crossover) ** 2)))
     return math.sqrt(white + pink)
+
+
+def device_noise(op, c_load, cs, cf, c_rest, coupling, band):
+    """Output noise power (V^2) of each OTA device in p2, with ideal switches: its thermal and flicker
+    current through its own node to the OTA's output, then through the closed loop, whose output
+    impedance is (the capacitance around sum) / (s times the series of the load and sum's capacitors
+    plus gm Cf times the OTA's own response)."""
+    low, high = band
+    frequency = np.logspace(math.log10(low), math.log10(high),
+                            int(DEVICE_NOISE_POINTS * math.log10(high / low)) + 1)
+    s = 2j * math.pi * frequency
+    transfer, signal = O.noise_transfers(op, s)
+    feedback, rest = cf + coupling, cs + c_rest
+    series = c_load * (feedback + rest) + feedback * rest
+    impedance = np.abs((feedback + rest) / (s * series + op["M1"].gm * feedback * signal)) ** 2
+    powers = {}
+    for name, density in O.noise_currents(op, frequency).items():
+        spectrum = density * np.abs(transfer[name]) ** 2 * impedance
+        powers[name] = float(np.trapezoid(spectrum * frequency, np.log(frequency)))
+    return powers
+
+
+def noise_groups(powers):
+    """Device powers summed by the noise bench's groups."""
+    groups = {}
+    for name, power in powers.items():
+        group = O.NOISE_GROUPS[name]
+        groups[group] = groups.get(group, 0.0) + power
+    return groups
 
 
 def start_of_amplification(vin, vdac, vcm, cs, cf, c_sum, c_out):
@@ -336,6 +366,8 @@ class CornerFigures:
     switch_noise: float = math.nan
     switches: dict = field(repr=False, default_factory=dict)
     points: dict = field(repr=False, default_factory=dict)
+    noise_groups: dict = field(default_factory=dict)
+    noise_level: float = math.nan
 
 
 def step_times(spec, cs, cf, c_sum, c_out, slew_rate, tau, tau_of=None):
@@ -408,7 +440,14 @@ def corner_figures(spec, sizes, tables, corner, unit, switches=None):
     booster_level, booster, booster_ratio = booster_figure(boosters, crossover)
     thermal, flicker, parts = O.input_noise_density(middle)
     sampled = sampled_noise(corner.temperature, c_node, cs, cf)
-    ota = amplifier_noise(thermal, flicker, beta, crossover, spec.noise_band)
+
+    # the OTA's devices at each output level, as the noise bench takes them; the worst level counts
+    levels_noise = {level: device_noise(point, spec.load + O.output_capacitance(point) + spec.output_parasitic,
+                                        cs, cf, point["M2"].cgg + spec.sum_parasitic, spec.coupling,
+                                        spec.noise_band)
+                    for level, point in points.items()}
+    noise_level = worst({level: sum(powers.values()) for level, powers in levels_noise.items()}, "max")
+    ota = math.sqrt(sum(levels_noise[noise_level].values()))
 
     # switch noise with each switch at its largest resistance
     voltages = passed_voltages(spec)
@@ -420,6 +459,8 @@ def corner_figures(spec, sizes, tables, corner, unit, switches=None):
     found = switch_figures(spec, switches, nmos, corner, loop_of, crossover,
                            {name: math.sqrt(power) / spec.gain for name, power in powers.items()})
 
+    groups = {name: math.sqrt(power) / spec.gain for name, power in noise_groups(levels_noise[noise_level]).items()}
+    groups["switches"] = switch_noise / spec.gain
     noise = math.sqrt(sampled ** 2 + (amplifier / spec.gain) ** 2)
     current = max(O.supply_current(point) for point in points.values()) + spec.ibias
     gains = {level: O.dc_gain_db(point) for level, point in points.items()}
@@ -432,7 +473,7 @@ def corner_figures(spec, sizes, tables, corner, unit, switches=None):
         booster_crossover=booster, booster_ratio=booster_ratio, booster_level=booster_level,
         booster_crossovers=boosters, tau_loop=tau_loop, ota_margin=ota_margin,
         switch_lag=switch_lag, ota_noise=ota / spec.gain, switch_noise=switch_noise / spec.gain, switches=found,
-        points=points)
+        points=points, noise_groups=groups, noise_level=noise_level)
 
 
 # fast model for the search
@@ -935,10 +976,12 @@ def render(sizing):
     gain_corner = worst({name: min(f.gains_db.values()) for name, f in sizing.corners.items()}, "min")
     lines.append(f"worst gain: {gain_corner}")
     lines.append("")
-    lines.append("noise parts at the worst noise corner, input-referred thermal density (nV/rtHz):")
-    noisy = sizing.corners[sizing.worst("noise", "max")]
-    parts = sorted(noisy.noise_parts.items(), key=lambda item: -item[1])
-    lines.append("  " + ", ".join(f"{name} {math.sqrt(value) * 1e9:.2f}" for name, value in parts))
+    noisy_name = sizing.worst("noise", "max")
+    noisy = sizing.corners[noisy_name]
+    lines.append(f"noise groups at {noisy_name}, the worst noise corner, with vout at {noisy.noise_level:g} V, "
+                 f"input-referred uV (namset report mdac sets them beside the noise bench):")
+    lines.append("  " + ", ".join(f"{name} {value * 1e6:.1f}" for name, value in noisy.noise_groups.items())
+                 + f"; sampled {noisy.sampled_noise * 1e6:.1f}, total {noisy.noise * 1e6:.1f}")
     lines.append("")
     lines += switch_block(sizing)
     found = sizing.misses()

@@ -25,6 +25,8 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("layout", "schematic")
 SPLIT_CORNER = "ff_hot_low"
 SPLIT_LINES = ("amplifier_mid_uv", "sink_m4_uv", "sink_m5_uv")
+BENCH_LEVELS = {"low": 0, "mid": 1, "high": 2}
+NOISE_GROUPS = ("pair", "tail", "sink", "cascode_n", "mirror_p", "cascode_p", "booster", "bias", "switches")
 
 
 class ReportError(Exception):
@@ -285,12 +287,46 @@ def noise_split(spec, figures, signoff):
                           f"of {amplifier:g} uV")
     simulated_share = (sink_m4 ** 2 + sink_m5 ** 2) / amplifier ** 2
     middle = (spec.output_low + spec.output_high) / 2
-    return [f"amplifier noise at {SPLIT_CORNER}, input-referred, vout {middle:g} V "
-            f"(simulated: {log})",
+    return [f"amplifier noise at {SPLIT_CORNER}, input-referred, simulated with vout at {middle:g} V ({log}), "
+            f"Namset at its worst output level, {here.noise_level:g} V",
             f"{'':<28}{'Namset':>10}{'simulated':>11}",
             f"{'amplifier part uV':<28}{here.amplifier_noise * 1e6:>10.1f}{amplifier:>11.1f}",
             f"{'share of M4 and M5 %':<28}{share * 100:>10.1f}{simulated_share * 100:>11.1f}",
             "Namset's share is of the thermal densities, the simulated one of the integrated noise."]
+
+
+def bench_groups(log):
+    """The noise bench's groups (uV) at its worst output level, with that level's index, the
+    sampled part and the total."""
+    found = printed(log, [f"amplifier_{name}_uv" for name in BENCH_LEVELS])
+    level = max(BENCH_LEVELS, key=lambda name: found[f"amplifier_{name}_uv"])
+    names = [f"{group}_{level}_uv" for group in NOISE_GROUPS] + ["sampled_noise_uv", "input_noise_uv"]
+    values = printed(log, names)
+    groups = {group: values[f"{group}_{level}_uv"] for group in NOISE_GROUPS}
+    return BENCH_LEVELS[level], groups, values["sampled_noise_uv"], values["input_noise_uv"]
+
+
+def noise_groups_table(spec, figures, signoff):
+    """Namset's noise groups at the corner of its largest noise beside the noise bench's at the same
+    corner, each at its own worst output level, as text lines."""
+    corner = max(figures, key=lambda name: figures[name].noise)
+    here = figures[corner]
+    log = Path(signoff) / "spec" / "noise" / corner / "command.log"
+    index, groups, sampled, total = bench_groups(log)
+    missing = [group for group in NOISE_GROUPS if group not in here.noise_groups]
+    if missing:
+        raise ReportError(f"Namset's noise at {corner} has no group {', '.join(missing)}")
+    levels = output_levels(spec)
+    lines = [f"noise groups at {corner}, the corner of Namset's largest noise, input-referred uV "
+             f"(simulated: {log})",
+             f"{'':<16}{'Namset':>9}{'sim':>9}{'diff %':>8}"]
+    rows = [(group, here.noise_groups[group] * 1e6, groups[group]) for group in NOISE_GROUPS]
+    rows += [("sampled", here.sampled_noise * 1e6, sampled), ("total", here.noise * 1e6, total)]
+    for name, guess, found in rows:
+        difference = f"{(guess / found - 1) * 100:>+8.1f}" if found > 0 else f"{'':>8}"
+        lines.append(f"{name:<16}{guess:>9.1f}{found:>9.1f}{difference}")
+    lines.append(f"worst output level: Namset {here.noise_level:g} V, simulated {levels[index]:g} V")
+    return lines
 
 
 def stage_table(spec, figures, simulated, netlists, signoff):
@@ -321,4 +357,6 @@ def stage_table(spec, figures, simulated, netlists, signoff):
     lines.append(f"{len(misses)} of {len(rows)} beyond their aim")
     lines.append("")
     lines += noise_split(spec, figures, signoff)
+    lines.append("")
+    lines += noise_groups_table(spec, figures, signoff)
     return "\n".join(lines) + "\n", misses

@@ -52,10 +52,11 @@ let pair_gm = @n.xdut.xm2.nsg13_hv_pmos[gm]
 print fb fa tail pb tail_current pair_gm
 ac dec 10 1 1e9
 meas ac gain_db find vdb(vout) at=10
-noise v(vout) vin lin 1 1e6 1e6 1
+noise v(vout) vin lin 2 1e6 10e6 1
 setplot noise1
-let density = inoise_spectrum
-print density
+let density = inoise_spectrum[0]
+let density_10 = inoise_spectrum[1]
+print density density_10
 .endc
 .end
 """
@@ -125,14 +126,23 @@ def test_dc_gain_within_3_db(typical):
     assert O.dc_gain_db(point) == pytest.approx(simulated["gain_db"], abs=3.0)
 
 
-def test_input_noise_density_within_the_aim(hot):
+@pytest.mark.parametrize("frequency, printed", [(1e6, "density"), (10e6, "density_10")])
+def test_input_noise_density_within_the_aim(hot, frequency, printed):
     simulated, point = hot
-    thermal, flicker, _ = O.input_noise_density(point)
-    deviation = math.sqrt(thermal + flicker / 1e6) / simulated["density"] - 1
-    figure = f"{deviation * 100:+.1f} % at 1 MHz at ss_hot"
-    print(f"Namset's input noise density against ngspice: {figure}")
+    density, _ = O.input_noise_spectrum(point, frequency)
+    deviation = math.sqrt(density[0]) / simulated[printed] - 1
+    figure = f"{deviation * 100:+.1f} % at {frequency / 1e6:g} MHz at ss_hot"
+    print(f"Namset's input noise density {math.sqrt(density[0]) * 1e9:.2f} nV/rtHz against ngspice's "
+          f"{simulated[printed] * 1e9:.2f} nV/rtHz: {figure}")
     if abs(deviation) > NOISE_AIM:
         listed_miss("namset:predict:noise_density", figure)
+
+
+def test_flat_density_at_1_mhz_is_the_spectrum_there(hot):
+    _, point = hot
+    thermal, flicker, _ = O.input_noise_density(point)
+    density, _ = O.input_noise_spectrum(point, 1e6)
+    assert density[0] == pytest.approx(thermal + flicker / 1e6, rel=0.03)
 
 
 @pytest.mark.parametrize("text, listed", [

@@ -291,3 +291,38 @@ def test_refusal_exits_with_1(signoff, capsys):
 def test_mixed_netlists_are_named():
     assert R.where_from({"tt": "layout", "ss_hot": "schematic", "ff_cold": "layout"}) == \
         "the layout netlist at tt, ff_cold; the schematic netlist at ss_hot"
+
+
+def test_noise_groups_beside_the_bench(signoff, figures):
+    lines = R.noise_groups_table(Spec.load(SPEC), figures, signoff)
+    here = figures["ff_hot_low"]
+    assert lines[0].startswith("noise groups at ff_hot_low, the corner of Namset's largest noise")
+    rows = {line.split()[0]: line.split()[1:] for line in lines[2:-1]}
+    # stand-in groups at the middle level, its largest amplifier part: pair 50 uV, sink 80 uV
+    assert rows["pair"] == [f"{here.noise_groups['pair'] * 1e6:.1f}", "50.0",
+                            f"{(here.noise_groups['pair'] * 1e6 / 50 - 1) * 100:+.1f}"]
+    assert rows["sink"][1] == "80.0"
+    assert rows["total"][:2] == [f"{here.noise * 1e6:.1f}", "140.0"]
+    assert lines[-1] == f"worst output level: Namset {here.noise_level:g} V, simulated 0.9 V"
+
+
+@pytest.mark.parametrize("low, high, level", [(130, 115, "low"), (110, 130, "high")])
+def test_bench_groups_at_its_worst_level_in_both_orders(signoff, low, high, level):
+    log = signoff / "spec" / "noise" / "ff_hot_low" / "command.log"
+    edit(log, "amplifier_low_uv = 1.1000000000e+02", f"amplifier_low_uv = {low}")
+    edit(log, "amplifier_high_uv = 1.1500000000e+02", f"amplifier_high_uv = {high}")
+    with pytest.raises(R.ReportError, match=f"no pair_{level}_uv"):
+        R.bench_groups(log)
+
+
+def test_missing_bench_group_fails(signoff, figures):
+    edit(signoff / "spec" / "noise" / "ff_hot_low" / "command.log", "booster_mid_uv", "boost_mid_uv")
+    with pytest.raises(R.ReportError, match="no booster_mid_uv"):
+        R.noise_groups_table(Spec.load(SPEC), figures, signoff)
+
+
+def test_garbled_bench_group_fails(signoff, figures):
+    edit(signoff / "spec" / "noise" / "ff_hot_low" / "command.log", "bias_mid_uv = 2.0000000000e+01",
+         "bias_mid_uv = n/a")
+    with pytest.raises(R.ReportError, match="is not a number"):
+        R.noise_groups_table(Spec.load(SPEC), figures, signoff)

@@ -10,4 +10,5 @@ sha256 0ddee90e, as listed in that run's report.json).
 
 The noise figures are not simulated. The noise rows of values.csv (140 uV at every corner) and
 the whole of spec/noise/ff_hot_low/command.log are made up, with the names that benches/noise.py
-prints, in round numbers whose differences and shares the tests state directly.
+prints, in round numbers whose differences and shares the tests state directly. The groups are
+given at the middle level only, the largest of the three amplifier parts.
