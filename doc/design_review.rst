@@ -306,8 +306,11 @@ until the test runs in CI.
        sf_hot. After it (``.ci/run`` on commit 862b7c5) the worst is 145.6 uV
        at ff_hot_low, with the bias group at 16.6 to 22.3 uV and the booster
        at 31.4 to 40.4 uV at 0.9 V, and ``namset report mdac`` puts Namset
-       7.8 to 9.7 % below the bench at every corner. Namset's sum still
-       integrates the densities flat over the band.
+       7.8 to 9.7 % below the bench at every corner. Namset's sum now
+       follows each device's spectrum through the node that it enters and
+       the closed loop (commit 0f97751), and lies 1.7 to 2.6 % below the
+       bench on the schematic stage at tt, ss_hot and ff_hot_low (bench on
+       05a081e), its sampled part 0.4 to 0.6 % above (doc/solver.rst).
    * - DR17
      - The replica node rd has no defined DC level, and its kick after the up
        step at ff_hot_low decays over about 100 ns.

@@ -177,29 +177,50 @@ largest at ss_hot is 0.77 V, up to 1.5 V from 0.73 V with vdac at 0.3 V
 slew rate times tau slews until that much is left, and then settles linearly to
 0.6 mV.
 
-The amplification-phase noise is the input-referred density of the OTA divided
-by beta squared, integrated over the band through a single pole at the closed
-loop's bandwidth, and divided by the gain. The density sums the thermal and
-flicker density of every device, each weighted by the share of its drain
-current that reaches the output:
+The amplification-phase noise is a sum over the OTA's devices. The drain
+noise current of each device, thermal plus flicker (sid + sfl/f from the
+tables at its bias), reaches the OTA's output current through the node that it
+enters, and the output current reaches vout through the closed loop of p2. The
+loop's impedance at vout is (Cs + Cf + Cc + Cgg + Cp) / (s C + gm Cf H(s)),
+where C is the load in series with the capacitors around sum and H(s) is the
+pair's signal transfer, half through fb and half through fa and the mirror.
+The output power of each device is integrated with the trapezoid rule on a
+log grid of 40 points a decade from 1 kHz to 10 GHz, at each of the three
+output levels as the noise bench does, and the worst level counts. The switches
+are ideal in this sum, and their own noise is added from the loop with them
+(below). The transfers are:
 
 .. list-table::
    :header-rows: 1
 
    * - Devices
-     - Weight
-   * - M1, M2, M4, M5, M8, M9
-     - 1
+     - Transfer to the OTA's output current
+   * - M1, M2
+     - half through fb and half through fa, as the signal
+   * - M4, M5
+     - the fa path (pole at fa, mirror pole, PMOS cascode pole), the fb path (fold pole)
+   * - M8, M9
+     - mirror and PMOS cascode poles, PMOS cascode pole
    * - M6, M7, M10, M11
-     - through the degeneration of the node below each cascode
+     - Y / (Y + gm + gmb), with Y = g + sC of the node below each, then the path above it; gm7 carries the booster's gain, which falls from its crossover
    * - M13 to M16 (booster)
-     - (g_fb / gm13)^2
-   * - M3, M12, M17 to M23
-     - 0, because they move fa and fb together and cancel in the mirror
+     - referred to the booster's input by gm13, as a voltage between fa and fb that fb follows within the booster's crossover and that drives (g_fb + s C_fb) through M7
+   * - M3 and the ibias and vbp lines (M17, M18, M19)
+     - a current into both fold nodes, which reaches the output as the difference of the fb and fa paths, through the pole of each line (gm17 and gm19 over the gates on it)
+   * - M12, M20 to M23
+     - 0: the booster's tail moves both of its inputs, and the cascode gate lines are left out
 
-Here g_fb is the conductance at fb (the sink and the pair's drain). The
-booster's input-referred noise appears between fa and fb, so it moves fb
-against fa and drives a current g_fb times that voltage through M7 to vout.
+At low frequency the transfers are the flat weights of the earlier model
+((g_fb / gm13)^2 for the booster, the degeneration for the cascodes), and the
+tail and bias lines cancel, while above a few MHz the fa path falls behind the
+fb path and they do not. The search keeps its reduced model, which integrates
+the 1 MHz densities of the pair, sinks and mirror flat over the closed-loop
+band, and corrects it by the ratio of each corner's full figure (below).
+``namset size mdac`` prints, after the worst corners, the input-referred noise
+of each of the noise bench's groups (pair, tail, sinks, NMOS cascodes, mirror,
+PMOS cascodes, booster with M12, bias with M17 to M23, and the switches) at the
+worst noise corner and its worst output level, with the sampled part and the
+total.
 
 Switches
 --------
@@ -705,8 +726,122 @@ Namset's tau is the single-pole figure, 0.68 to 2.11 times the step bench's
 fold-node change (``.ci/run`` on commit 940ea7a) it was 2.4 to 3.7 times the
 bench's, because the replica and bias terms that led it were integrated flat
 from their 1 MHz densities over the closed-loop band, while their noise falls
-about fivefold by 10 MHz (DR16). Those terms now cancel through the mirror,
-and Namset still integrates the remaining densities flat over the band.
+about fivefold by 10 MHz (DR16). Those terms now cancel through the mirror at
+low frequency, and the noise sum follows each device's spectrum (Equations).
+
+The report also sets Namset's noise groups beside the noise bench's at the
+corner of Namset's largest noise, each at its own worst output level, from the
+bench's command.log in the sign-off folder.
+
+Noise against the noise bench
+-----------------------------
+
+The noise bench was run on the schematic stage at three corners
+(``signoff sim signoff/mdac.toml noise --schematic --corner C -j 2`` on commit
+05a081e), and its figures are kept in tests/cases/noise/schematic_bench.toml.
+tests/test_noise_model.py compares Namset's total with them within 30 % and
+the sampled part within 10 %, and a figure past its aim passes only while
+signoff/pending lists it. Namset's figures are those of ``namset report mdac``
+for the drawn stage, before (commit 05a081e, 1 MHz densities integrated flat)
+and after (commit 0f97751) the per-device sum:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bench total uV
+     - Namset before
+     - Namset after
+     - Bench sampled uV
+     - Namset sampled
+   * - tt
+     - 129.0
+     - 118.3 (-8.3 %)
+     - 125.7 (-2.6 %)
+     - 62.74
+     - 62.98 (+0.4 %)
+   * - ss_hot
+     - 139.4
+     - 128.7 (-7.7 %)
+     - 136.4 (-2.2 %)
+     - 64.30
+     - 64.71 (+0.6 %)
+   * - ff_hot_low
+     - 146.4
+     - 135.9 (-7.2 %)
+     - 143.9 (-1.7 %)
+     - 72.91
+     - 73.20 (+0.4 %)
+
+On the extracted stage (the same command without ``--schematic``, with the
+layouts of the worktree at commit 0f97751, whose layout sources are those of
+05a081e) the bench gives 119.1, 129.5 and 135.1 uV at tt, ss_hot and
+ff_hot_low, of which 60.73, 62.76 and 70.43 uV are sampled. Namset's drawn
+stage lies 5.5, 5.3 and 6.5 % above these totals (the flat sum of 05a081e
+-0.7, -0.6 and +0.6 %) and 3.1 to 3.9 % above the sampled parts. On the
+extracted netlist the bench puts every OTA device in its group other, so its
+groups are compared on the schematic only.
+
+The bench's worst output level is 1.5 V at the three corners, and so is
+Namset's. The groups at ff_hot_low, input-referred, at 1.5 V (commit 0f97751
+against the same bench run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Bench uV
+     - Namset uV
+   * - pair (M1, M2)
+     - 54.3
+     - 55.9
+   * - tail (M3)
+     - 8.8
+     - 10.4
+   * - sinks (M4, M5)
+     - 89.5
+     - 85.2
+   * - NMOS cascodes (M6, M7)
+     - 15.2
+     - 11.4
+   * - mirror (M8, M9)
+     - 45.5
+     - 51.5
+   * - PMOS cascodes (M10, M11)
+     - 11.8
+     - 8.8
+   * - booster (M12 to M16)
+     - 42.2
+     - 35.3
+   * - bias (M17 to M23)
+     - 23.4
+     - 21.4
+   * - switches
+     - 17.5
+     - 17.0
+
+At the three corners the pair lies within 3 % of the bench, the sinks 5 to 6 %
+low, the bias 3 to 8 % low, the switches 1 to 4 % low, the mirror 12 to 13 %
+high, the tail 18 to 19 % high and the booster 16 to 18 % low. The cascodes
+are furthest: the NMOS cascodes 25 to 28 % low and the PMOS cascodes 25 to
+31 % low (-31.0 % at ss_hot), so the degeneration by the node below each
+carries less of their noise than the bench finds. The groups are printed, not
+held to an aim. The open-loop density of the
+schematic OTA at ss_hot with vout at 0.9 V against an ngspice noise analysis
+(tests/test_ota_model.py, commit 0f97751) is 14.26 against 13.58 nV/rtHz at
+1 MHz (+5.0 %) and 12.78 against 13.02 nV/rtHz at 10 MHz (-1.8 %).
+
+For the search the reduced model's amplifier noise is corrected by the ratio
+of the full figure, as before. ``namset size mdac`` on commit 0f97751 takes
+4.92 s and 261 MB on one core (``/usr/bin/time``, against 4.55 s on 05a081e)
+and chooses the same sizes as before (the 5.95 um unit and the widths of
+8129e18 below). It still finds no unit that meets the 130 uV noise aim within
+the 330 uA current aim: the worst corner is ff_hot_low with 144.7 uV (136.7 uV
+with the flat model), under the 150 uV limit. With the current aim raised to
+350 uA in a copy of the Spec, on the same commit, it takes a 6.80 um unit with
+133.1 uV at ff_hot_low, still over the noise aim, and that sized circuit draws
+352.3 uA at ff_hot_low, over the 350 uA limit, with a booster ratio of 2.95 at
+ff_cold.
 
 Checks of the model
 -------------------
@@ -720,8 +855,8 @@ capacitor), and the switches in tests/test_switches.py (above). The operating
 point, gain and noise density are checked against a direct ngspice run of the schematic OTA in tests/test_ota_model.py: tail node
 and PMOS cascode source within 10 mV, tail current and pair gm within 3 %, fa and
 fb within 25 mV and the DC gain within 3 dB at tt, and the input noise density
-at 1 MHz at ss_hot within the report's 30 % aim (Namset +5.0 %, commit
-c00ecf5). A density beyond the aim passes only while signoff/pending lists it
+at 1 MHz and 10 MHz at ss_hot within the report's 30 % aim (Namset +5.0 % and
+-1.8 %, commit 0f97751). A density beyond the aim passes only while signoff/pending lists it
 with its figure. The same file checks that the model's fb
 equals its fa, that the bias lines carry no noise weight, and that a fold loop
 that does not settle, or a design point that leaves the sinks below 50 mV, is

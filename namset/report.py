@@ -45,8 +45,9 @@ def finite(text):
         return math.nan
 
 
-def printed(path, names):
-    """The last value that a bench printed as "name = number" in its log, for each of names."""
+def printed(path, names, required=True):
+    """The last value that a bench printed as "name = number" in its log, for each of names;
+    with required False, those of names that it printed."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: no such log (the sign-off writes it)")
@@ -60,7 +61,7 @@ def printed(path, names):
                 raise ReportError(f"{path}: {line.strip()!r} is not a number")
             found[match[1]] = value
     missing = [name for name in names if name not in found]
-    if missing:
+    if missing and required:
         raise ReportError(f"{path}: no {', '.join(missing)}")
     return found
 
@@ -300,9 +301,13 @@ def bench_groups(log):
     sampled part and the total."""
     found = printed(log, [f"amplifier_{name}_uv" for name in BENCH_LEVELS])
     level = max(BENCH_LEVELS, key=lambda name: found[f"amplifier_{name}_uv"])
-    names = [f"{group}_{level}_uv" for group in NOISE_GROUPS] + ["sampled_noise_uv", "input_noise_uv"]
-    values = printed(log, names)
-    groups = {group: values[f"{group}_{level}_uv"] for group in NOISE_GROUPS}
+    values = printed(log, ["sampled_noise_uv", "input_noise_uv"])
+    # on an extracted netlist the bench puts the OTA's devices in other (namset:bench:noise_groups)
+    named = printed(log, [f"{group}_{level}_uv" for group in (*NOISE_GROUPS, "other")], required=False)
+    groups = {group: named.get(f"{group}_{level}_uv") for group in (*NOISE_GROUPS, "other")}
+    missing = [group for group in NOISE_GROUPS if groups[group] is None]
+    if missing and groups["other"] is None:
+        raise ReportError(f"{log}: no {', '.join(f'{group}_{level}_uv' for group in missing)}, and no other_{level}_uv")
     return BENCH_LEVELS[level], groups, values["sampled_noise_uv"], values["input_noise_uv"]
 
 
@@ -323,8 +328,17 @@ def noise_groups_table(spec, figures, signoff):
     rows = [(group, here.noise_groups[group] * 1e6, groups[group]) for group in NOISE_GROUPS]
     rows += [("sampled", here.sampled_noise * 1e6, sampled), ("total", here.noise * 1e6, total)]
     for name, guess, found in rows:
+        if found is None:
+            lines.append(f"{name:<16}{guess:>9.1f}{'-':>9}")
+            continue
         difference = f"{(guess / found - 1) * 100:>+8.1f}" if found > 0 else f"{'':>8}"
         lines.append(f"{name:<16}{guess:>9.1f}{found:>9.1f}{difference}")
+    if groups["other"] is not None:
+        lines.append(f"{'other (simulated only)':<25}{groups['other']:>9.1f}")
+        ungrouped = [group for group in NOISE_GROUPS if groups[group] is None]
+        if ungrouped:
+            lines.append(f"the bench grouped no device as {', '.join(ungrouped)}; those devices are in other, "
+                         f"whose names it does not know (namset:bench:noise_groups)")
     lines.append(f"worst output level: Namset {here.noise_level:g} V, simulated {levels[index]:g} V")
     return lines
 

@@ -64,6 +64,13 @@ def test_one_flat_source_against_the_single_pole_formula(point, monkeypatch):
     assert sum(power for name, power in powers.items() if name != "M2") == 0.0
 
 
+def test_grid_is_fine_enough(point, monkeypatch):
+    coarse = sum(M.device_noise(point, 0.6e-12, 0.9e-12, 0.3e-12, 0.3e-12, 0.0, (1e3, 1e10)).values())
+    monkeypatch.setattr(M, "DEVICE_NOISE_POINTS", 400)
+    fine = sum(M.device_noise(point, 0.6e-12, 0.9e-12, 0.3e-12, 0.3e-12, 0.0, (1e3, 1e10)).values())
+    assert coarse == pytest.approx(fine, rel=1e-3)
+
+
 def test_transfers_at_low_frequency_are_the_flat_weights(point):
     transfer, signal = O.noise_transfers(point, np.array([2j * math.pi]))
     weights = O.noise_weights(point)

@@ -317,7 +317,7 @@ def test_bench_groups_at_its_worst_level_in_both_orders(signoff, low, high, leve
 
 def test_missing_bench_group_fails(signoff, figures):
     edit(signoff / "spec" / "noise" / "ff_hot_low" / "command.log", "booster_mid_uv", "boost_mid_uv")
-    with pytest.raises(R.ReportError, match="no booster_mid_uv"):
+    with pytest.raises(R.ReportError, match="no booster_mid_uv, and no other_mid_uv"):
         R.noise_groups_table(Spec.load(SPEC), figures, signoff)
 
 
@@ -326,3 +326,13 @@ def test_garbled_bench_group_fails(signoff, figures):
          "bias_mid_uv = n/a")
     with pytest.raises(R.ReportError, match="is not a number"):
         R.noise_groups_table(Spec.load(SPEC), figures, signoff)
+
+
+def test_ungrouped_devices_of_an_extracted_stage_are_named(signoff, figures):
+    log = signoff / "spec" / "noise" / "ff_hot_low" / "command.log"
+    edit(log, "pair_mid_uv = 5.0000000000e+01\n", "other_mid_uv = 9.0000000000e+01\n")
+    lines = R.noise_groups_table(Spec.load(SPEC), figures, signoff)
+    assert next(line for line in lines if line.startswith("pair ")).split()[1:] == [
+        f"{figures['ff_hot_low'].noise_groups['pair'] * 1e6:.1f}", "-"]
+    assert "other (simulated only)        90.0" in lines
+    assert any(line.startswith("the bench grouped no device as pair;") for line in lines)
