@@ -729,9 +729,17 @@ from their 1 MHz densities over the closed-loop band, while their noise falls
 about fivefold by 10 MHz (DR16). Those terms now cancel through the mirror at
 low frequency, and the noise sum follows each device's spectrum (Equations).
 
-The report also sets Namset's noise groups beside the noise bench's at the
-corner of Namset's largest noise, each at its own worst output level, from the
-bench's command.log in the sign-off folder.
+Below the stage table the report gives the noise at every corner: Namset's
+total, sampled part and amplifier part beside those that the noise bench
+printed in its command.log at that corner (spec/noise/<corner>/ in the
+sign-off folder). The total must lie within 30 % and the sampled part within
+10 %, and a part beyond its aim is a miss, which makes the command exit with 2
+as the other misses do. The report then sets Namset's noise groups beside the
+bench's at the corner of Namset's largest noise, each at its own worst output
+level. On an extracted netlist the bench groups every device as other
+(signoff/pending), and the report marks the groups that it did not print. The
+printout above predates these tables, and no full sign-off has been run with
+them yet.
 
 Noise against the noise bench
 -----------------------------

@@ -26,6 +26,9 @@ NETLISTS = ("layout", "schematic")
 SPLIT_CORNER = "ff_hot_low"
 SPLIT_LINES = ("amplifier_mid_uv", "sink_m4_uv", "sink_m5_uv")
 BENCH_LEVELS = {"low": 0, "mid": 1, "high": 2}
+BENCH_PARTS = {"total": "input_noise", "sampled": "sampled_noise", "amplifier": "amplifier_noise"}
+NOISE_PART_AIMS = {"total": NOISE_AIM, "sampled": 0.10}
+PART_WIDTHS = {"total": 8, "sampled": 9, "amplifier": 11}
 NOISE_GROUPS = ("pair", "tail", "sink", "cascode_n", "mirror_p", "cascode_p", "booster", "bias", "switches")
 
 
@@ -311,6 +314,43 @@ def bench_groups(log):
     return BENCH_LEVELS[level], groups, values["sampled_noise_uv"], values["input_noise_uv"]
 
 
+def bench_noise(signoff, corner):
+    """The noise bench's total, sampled and amplifier parts (V rms) at one corner."""
+    log = Path(signoff) / "spec" / "noise" / corner / "command.log"
+    found = printed(log, [f"{name}_uv" for name in BENCH_PARTS.values()])
+    return {kind: found[f"{name}_uv"] * 1e-6 for kind, name in BENCH_PARTS.items()}
+
+
+def noise_corner_table(figures, signoff):
+    """Namset's noise against the noise bench's at every corner: the total and the sampled part
+    against their aims, the amplifier part beside them. Returns text lines and the misses."""
+    lines = [f"noise at every corner, input-referred uV (simulated: "
+             f"{Path(signoff) / 'spec' / 'noise' / '<corner>' / 'command.log'})",
+             f"{'corner':<12}{'total':>8}{'sim':>8}{'diff %':>8}{'sampled':>9}{'sim':>8}{'diff %':>8}"
+             f"{'amplifier':>11}{'sim':>8}{'diff %':>8}"]
+    misses = []
+    for corner, here in figures.items():
+        found = bench_noise(signoff, corner)
+        predicted = {"total": here.noise, "sampled": here.sampled_noise, "amplifier": here.amplifier_noise}
+        cells = ""
+        for kind in BENCH_PARTS:
+            if not found[kind] > 0:
+                raise ReportError(f"the noise bench's {kind} part at {corner} is {found[kind] * 1e6:g} uV, "
+                                  f"so no ratio can be taken")
+            difference = predicted[kind] / found[kind] - 1
+            cells += f"{predicted[kind] * 1e6:>{PART_WIDTHS[kind]}.1f}"
+            cells += f"{found[kind] * 1e6:>8.1f}{difference * 100:>+8.1f}"
+            if kind in NOISE_PART_AIMS and abs(difference) > NOISE_PART_AIMS[kind]:
+                misses.append((corner, f"noise {kind}", predicted[kind], found[kind], difference))
+        lines.append(f"{corner:<12}{cells}")
+    aims = ", ".join(f"{kind} {aim * 100:g} %" for kind, aim in NOISE_PART_AIMS.items())
+    lines.append(f"aims: {aims}; {len(misses)} of {len(figures) * len(NOISE_PART_AIMS)} beyond them")
+    for corner, kind, guess, found, difference in misses:
+        lines.append(f"  miss: {corner} {kind}, predicted {guess * 1e6:.1f} uV, simulated {found * 1e6:.1f} uV, "
+                     f"{difference * 100:+.1f} %")
+    return lines, misses
+
+
 def noise_groups_table(spec, figures, signoff):
     """Namset's noise groups at the corner of its largest noise beside the noise bench's at the same
     corner, each at its own worst output level, as text lines."""
@@ -370,7 +410,10 @@ def stage_table(spec, figures, simulated, netlists, signoff):
                      f"{difference_text(kind, difference)}")
     lines.append(f"{len(misses)} of {len(rows)} beyond their aim")
     lines.append("")
+    noise_lines, noise_misses = noise_corner_table(figures, signoff)
+    lines += noise_lines
+    lines.append("")
     lines += noise_split(spec, figures, signoff)
     lines.append("")
     lines += noise_groups_table(spec, figures, signoff)
-    return "\n".join(lines) + "\n", misses
+    return "\n".join(lines) + "\n", misses + noise_misses

@@ -2,6 +2,7 @@ import math
 import re
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -276,10 +277,15 @@ def test_report_without_misses(signoff, figures, capsys):
                   f"settling,{name},0.02,%,schematic",
                   f"noise,{name},{f.noise * 0.8e6:.3f},uV,schematic"]
         (signoff / "spec" / "step" / name / "run.log").write_text(f"tau_ns = {f.tau * 1.2e9:.4f}\n")
+        log = signoff / "spec" / "noise" / name / "command.log"
+        log.write_text(f"input_noise_uv = {f.noise * 0.8e6:.3f}\nsampled_noise_uv = {f.sampled_noise * 0.95e6:.3f}\n"
+                       f"amplifier_noise_uv = {f.amplifier_noise * 0.8e6:.3f}\n"
+                       + (log.read_text() if name == "ff_hot_low" else ""))
     (signoff / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     status, out = report(signoff, capsys)
     assert status == 0
     assert "0 of 27 beyond their aim" in out
+    assert "aims: total 30 %, sampled 10 %; 0 of 18 beyond them" in out
 
 
 def test_refusal_exits_with_1(signoff, capsys):
@@ -336,3 +342,49 @@ def test_ungrouped_devices_of_an_extracted_stage_are_named(signoff, figures):
         f"{figures['ff_hot_low'].noise_groups['pair'] * 1e6:.1f}", "-"]
     assert "other (simulated only)        90.0" in lines
     assert any(line.startswith("the bench grouped no device as pair;") for line in lines)
+
+
+def corner_noise(folder, total=140.0, sampled=72.0, amplifier=120.0):
+    log = folder / "spec" / "noise" / "tt" / "command.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(f"input_noise_uv = {total}\nsampled_noise_uv = {sampled}\namplifier_noise_uv = {amplifier}\n")
+    return log
+
+
+def predicted_noise(total=140e-6, sampled=72e-6, amplifier=120e-6):
+    return {"tt": SimpleNamespace(noise=total, sampled_noise=sampled, amplifier_noise=amplifier)}
+
+
+@pytest.mark.parametrize("kind, scale, missed", [
+    ("sampled", 1.099, False), ("sampled", 1.101, True), ("sampled", 0.901, False), ("sampled", 0.899, True),
+    ("total", 1.299, False), ("total", 1.301, True), ("total", 0.701, False), ("total", 0.699, True),
+    ("amplifier", 2.0, False),
+])
+def test_noise_parts_just_inside_and_past_their_aims(tmp_path, kind, scale, missed):
+    corner_noise(tmp_path)
+    figures = predicted_noise(**{kind: {"total": 140e-6, "sampled": 72e-6, "amplifier": 120e-6}[kind] * scale})
+    lines, misses = R.noise_corner_table(figures, tmp_path)
+    assert [row[1] for row in misses] == ([f"noise {kind}"] if missed else [])
+    assert lines[2].split()[0] == "tt"
+
+
+def test_noise_table_hand_figures(tmp_path):
+    corner_noise(tmp_path, 150.0, 80.0, 100.0)
+    lines, _ = R.noise_corner_table(predicted_noise(120e-6, 72e-6, 110e-6), tmp_path)
+    assert lines[2].split() == ["tt", "120.0", "150.0", "-20.0", "72.0", "80.0", "-10.0", "110.0", "100.0", "+10.0"]
+
+
+def test_missing_corner_noise_log_fails(tmp_path):
+    with pytest.raises(R.ReportError, match="tt/command.log: no such log"):
+        R.noise_corner_table(predicted_noise(), tmp_path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("sampled_noise_uv = 72.0\n", "", "no sampled_noise_uv"),
+    ("input_noise_uv = 140.0", "input_noise_uv = 14o", "is not a number"),
+    ("amplifier_noise_uv = 120.0", "amplifier_noise_uv = 0", "amplifier part at tt is 0 uV"),
+])
+def test_garbled_corner_noise_log_fails(tmp_path, old, new, message):
+    edit(corner_noise(tmp_path), old, new)
+    with pytest.raises(R.ReportError, match=message):
+        R.noise_corner_table(predicted_noise(), tmp_path)
