@@ -834,15 +834,23 @@ high, the tail 18 to 19 % high and the booster 16 to 18 % low. The cascodes
 are furthest: the NMOS cascodes 25 to 28 % low and the PMOS cascodes 25 to
 31 % low (-31.0 % at ss_hot), so the degeneration by the node below each
 carries less of their noise than the bench finds. The groups are printed, not
-held to an aim. The open-loop density of the
+held to an aim. The bench counts every noise source of the kit's device model,
+while the tables hold the channel's thermal and flicker noise only, so the
+induced gate noise (igig) and the noise of the bulk and well resistances
+(rbulk, rwell) are left out of Namset's sum. For M7 at ss_hot with vout at
+1.5 V the bench's log (noise_1.5.out of the run above) gives 51.2 uV at vout
+from its channel, 20.1 uV of induced gate noise, 12.9 uV from rbulk and
+14.7 uV from rwell, against Namset's 39.4 uV for the channel. The booster's
+M13 carries 44.1 uV of induced gate noise beside 78.7 uV from its channel
+(Namset 84.9 uV). The open-loop density of the
 schematic OTA at ss_hot with vout at 0.9 V against an ngspice noise analysis
 (tests/test_ota_model.py, commit 0f97751) is 14.26 against 13.58 nV/rtHz at
 1 MHz (+5.0 %) and 12.78 against 13.02 nV/rtHz at 10 MHz (-1.8 %).
 
 For the search the reduced model's amplifier noise is corrected by the ratio
-of the full figure, as before. ``namset size mdac`` on commit 0f97751 takes
-4.92 s and 261 MB on one core (``/usr/bin/time``, against 4.55 s on 05a081e)
-and chooses the same sizes as before (the 5.95 um unit and the widths of
+of the full figure, as before. ``namset size mdac`` on commit 0d159c1 takes
+4.52 to 5.02 s in three runs and 261 MB on one core (``/usr/bin/time``),
+against 4.69 to 4.97 s on 05a081e in runs taken in turn with them, and chooses the same sizes as before (the 5.95 um unit and the widths of
 8129e18 below). It still finds no unit that meets the 130 uV noise aim within
 the 330 uA current aim: the worst corner is ff_hot_low with 144.7 uV (136.7 uV
 with the flat model), under the 150 uV limit. With the current aim raised to
