@@ -872,7 +872,11 @@ point, gain and noise density are checked against a direct ngspice run of the sc
 and PMOS cascode source within 10 mV, tail current and pair gm within 3 %, fa and
 fb within 25 mV and the DC gain within 3 dB at tt, and the input noise density
 at 1 MHz and 10 MHz at ss_hot within the report's 30 % aim (Namset +5.0 % and
--1.8 %, commit 0f97751). A density beyond the aim passes only while signoff/pending lists it
+-1.8 %, commit 0f97751). tests/test_noise_model.py checks the per-device sum:
+one device with a flat transfer against the single-pole formula, the
+transfers at 1 Hz against the flat weights, the tail and bias lines cancelling
+at 1 kHz and not at 100 MHz, the grid against one ten times finer, the groups
+in both orders, and the comparison with the noise bench above. A density beyond the aim passes only while signoff/pending lists it
 with its figure. The same file checks that the model's fb
 equals its fa, that the bias lines carry no noise weight, and that a fold loop
 that does not settle, or a design point that leaves the sinks below 50 mV, is
