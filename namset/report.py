@@ -25,6 +25,11 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("layout", "schematic")
 SPLIT_CORNER = "ff_hot_low"
 SPLIT_LINES = ("amplifier_mid_uv", "sink_m4_uv", "sink_m5_uv")
+BENCH_LEVELS = {"low": 0, "mid": 1, "high": 2}
+BENCH_PARTS = {"total": "input_noise", "sampled": "sampled_noise", "amplifier": "amplifier_noise"}
+NOISE_PART_AIMS = {"total": NOISE_AIM, "sampled": 0.10}
+PART_WIDTHS = {"total": 8, "sampled": 9, "amplifier": 11}
+NOISE_GROUPS = ("pair", "tail", "sink", "cascode_n", "mirror_p", "cascode_p", "booster", "bias", "switches")
 
 
 class ReportError(Exception):
@@ -43,8 +48,9 @@ def finite(text):
         return math.nan
 
 
-def printed(path, names):
-    """The last value that a bench printed as "name = number" in its log, for each of names."""
+def printed(path, names, required=True):
+    """The last value that a bench printed as "name = number" in its log, for each of names;
+    with required False, those of names that it printed."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: no such log (the sign-off writes it)")
@@ -58,7 +64,7 @@ def printed(path, names):
                 raise ReportError(f"{path}: {line.strip()!r} is not a number")
             found[match[1]] = value
     missing = [name for name in names if name not in found]
-    if missing:
+    if missing and required:
         raise ReportError(f"{path}: no {', '.join(missing)}")
     return found
 
@@ -285,12 +291,96 @@ def noise_split(spec, figures, signoff):
                           f"of {amplifier:g} uV")
     simulated_share = (sink_m4 ** 2 + sink_m5 ** 2) / amplifier ** 2
     middle = (spec.output_low + spec.output_high) / 2
-    return [f"amplifier noise at {SPLIT_CORNER}, input-referred, vout {middle:g} V "
-            f"(simulated: {log})",
+    return [f"amplifier noise at {SPLIT_CORNER}, input-referred, simulated with vout at {middle:g} V ({log}), "
+            f"Namset at its worst output level, {here.noise_level:g} V",
             f"{'':<28}{'Namset':>10}{'simulated':>11}",
             f"{'amplifier part uV':<28}{here.amplifier_noise * 1e6:>10.1f}{amplifier:>11.1f}",
             f"{'share of M4 and M5 %':<28}{share * 100:>10.1f}{simulated_share * 100:>11.1f}",
             "Namset's share is of the thermal densities, the simulated one of the integrated noise."]
+
+
+def bench_groups(log):
+    """The noise bench's groups (uV) at its worst output level, with that level's index, the
+    sampled part and the total."""
+    found = printed(log, [f"amplifier_{name}_uv" for name in BENCH_LEVELS])
+    level = max(BENCH_LEVELS, key=lambda name: found[f"amplifier_{name}_uv"])
+    values = printed(log, ["sampled_noise_uv", "input_noise_uv"])
+    # on an extracted netlist the bench puts the OTA's devices in other (namset:bench:noise_groups)
+    named = printed(log, [f"{group}_{level}_uv" for group in (*NOISE_GROUPS, "other")], required=False)
+    groups = {group: named.get(f"{group}_{level}_uv") for group in (*NOISE_GROUPS, "other")}
+    missing = [group for group in NOISE_GROUPS if groups[group] is None]
+    if missing and groups["other"] is None:
+        raise ReportError(f"{log}: no {', '.join(f'{group}_{level}_uv' for group in missing)}, and no other_{level}_uv")
+    return BENCH_LEVELS[level], groups, values["sampled_noise_uv"], values["input_noise_uv"]
+
+
+def bench_noise(signoff, corner):
+    """The noise bench's total, sampled and amplifier parts (V rms) at one corner."""
+    log = Path(signoff) / "spec" / "noise" / corner / "command.log"
+    found = printed(log, [f"{name}_uv" for name in BENCH_PARTS.values()])
+    return {kind: found[f"{name}_uv"] * 1e-6 for kind, name in BENCH_PARTS.items()}
+
+
+def noise_corner_table(figures, signoff):
+    """Namset's noise against the noise bench's at every corner: the total and the sampled part
+    against their aims, the amplifier part beside them. Returns text lines and the misses."""
+    lines = [f"noise at every corner, input-referred uV (simulated: "
+             f"{Path(signoff) / 'spec' / 'noise' / '<corner>' / 'command.log'})",
+             f"{'corner':<12}{'total':>8}{'sim':>8}{'diff %':>8}{'sampled':>9}{'sim':>8}{'diff %':>8}"
+             f"{'amplifier':>11}{'sim':>8}{'diff %':>8}"]
+    misses = []
+    for corner, here in figures.items():
+        found = bench_noise(signoff, corner)
+        predicted = {"total": here.noise, "sampled": here.sampled_noise, "amplifier": here.amplifier_noise}
+        cells = ""
+        for kind in BENCH_PARTS:
+            if not found[kind] > 0:
+                raise ReportError(f"the noise bench's {kind} part at {corner} is {found[kind] * 1e6:g} uV, "
+                                  f"so no ratio can be taken")
+            difference = predicted[kind] / found[kind] - 1
+            cells += f"{predicted[kind] * 1e6:>{PART_WIDTHS[kind]}.1f}"
+            cells += f"{found[kind] * 1e6:>8.1f}{difference * 100:>+8.1f}"
+            if kind in NOISE_PART_AIMS and abs(difference) > NOISE_PART_AIMS[kind]:
+                misses.append((corner, f"noise {kind}", predicted[kind], found[kind], difference))
+        lines.append(f"{corner:<12}{cells}")
+    aims = ", ".join(f"{kind} {aim * 100:g} %" for kind, aim in NOISE_PART_AIMS.items())
+    lines.append(f"aims: {aims}; {len(misses)} of {len(figures) * len(NOISE_PART_AIMS)} beyond them")
+    for corner, kind, guess, found, difference in misses:
+        lines.append(f"  miss: {corner} {kind}, predicted {guess * 1e6:.1f} uV, simulated {found * 1e6:.1f} uV, "
+                     f"{difference * 100:+.1f} %")
+    return lines, misses
+
+
+def noise_groups_table(spec, figures, signoff):
+    """Namset's noise groups at the corner of its largest noise beside the noise bench's at the same
+    corner, each at its own worst output level, as text lines."""
+    corner = max(figures, key=lambda name: figures[name].noise)
+    here = figures[corner]
+    log = Path(signoff) / "spec" / "noise" / corner / "command.log"
+    index, groups, sampled, total = bench_groups(log)
+    missing = [group for group in NOISE_GROUPS if group not in here.noise_groups]
+    if missing:
+        raise ReportError(f"Namset's noise at {corner} has no group {', '.join(missing)}")
+    levels = output_levels(spec)
+    lines = [f"noise groups at {corner}, the corner of Namset's largest noise, input-referred uV "
+             f"(simulated: {log})",
+             f"{'':<16}{'Namset':>9}{'sim':>9}{'diff %':>8}"]
+    rows = [(group, here.noise_groups[group] * 1e6, groups[group]) for group in NOISE_GROUPS]
+    rows += [("sampled", here.sampled_noise * 1e6, sampled), ("total", here.noise * 1e6, total)]
+    for name, guess, found in rows:
+        if found is None:
+            lines.append(f"{name:<16}{guess:>9.1f}{'-':>9}")
+            continue
+        difference = f"{(guess / found - 1) * 100:>+8.1f}" if found > 0 else f"{'':>8}"
+        lines.append(f"{name:<16}{guess:>9.1f}{found:>9.1f}{difference}")
+    if groups["other"] is not None:
+        lines.append(f"{'other (simulated only)':<25}{groups['other']:>9.1f}")
+        ungrouped = [group for group in NOISE_GROUPS if groups[group] is None]
+        if ungrouped:
+            lines.append(f"the bench grouped no device as {', '.join(ungrouped)}; those devices are in other, "
+                         f"whose names it does not know (namset:bench:noise_groups)")
+    lines.append(f"worst output level: Namset {here.noise_level:g} V, simulated {levels[index]:g} V")
+    return lines
 
 
 def stage_table(spec, figures, simulated, netlists, signoff):
@@ -320,5 +410,10 @@ def stage_table(spec, figures, simulated, netlists, signoff):
                      f"{difference_text(kind, difference)}")
     lines.append(f"{len(misses)} of {len(rows)} beyond their aim")
     lines.append("")
+    noise_lines, noise_misses = noise_corner_table(figures, signoff)
+    lines += noise_lines
+    lines.append("")
     lines += noise_split(spec, figures, signoff)
-    return "\n".join(lines) + "\n", misses
+    lines.append("")
+    lines += noise_groups_table(spec, figures, signoff)
+    return "\n".join(lines) + "\n", misses + noise_misses
