@@ -198,7 +198,7 @@ def parser():
     gains.add_argument("--schematic", default=None)
     gains.set_defaults(run=gains_command)
 
-    report = commands.add_parser("report", help="predicted tau, gain and noise of a stage beside its sign-off")
+    report = commands.add_parser("report", help="predicted tau, crossover, gain and noise of a stage beside its sign-off")
     report.add_argument("stage", choices=["mdac"])
     report.add_argument("--spec", default="specs/mdac.yaml")
     report.add_argument("--signoff", default="build/signoff/mdac", help="the sign-off's folder of the design")

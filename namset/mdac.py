@@ -36,6 +36,11 @@ LOOP_SWITCHES = ("Mfb", "Mdac")
 # frequency points per decade of the switch noise integral
 NOISE_POINTS = 200
 
+# crossover search: the first fall through 1 within a factor of CROSSOVER_RANGE of the single-pole figure
+CROSSOVER_RANGE = 1e3
+CROSSOVER_STEP = 1.05
+CROSSOVER_BISECTIONS = 40
+
 
 # stage equations
 
@@ -227,6 +232,36 @@ class AmplificationLoop:
             raise O.SizingError(f"the amplification loop has a pole at {slowest:g} 1/s, not in the left half-plane")
         return -1 / slowest
 
+    def gain(self, frequency):
+        """Loop gain at frequency (Hz), the OTA's response included."""
+        s = 2j * math.pi * frequency
+        zeros, poles = self.ota
+        value = self.gm * np.polynomial.polynomial.polyval(s, self.numerator) * np.polynomial.polynomial.polyval(s, zeros)
+        return value / (s * np.polynomial.polynomial.polyval(s, self.denominator)
+                        * np.polynomial.polynomial.polyval(s, poles))
+
+    def crossover(self):
+        """The lowest frequency (Hz) where the loop gain falls to 1."""
+        single = self.gm * self.numerator[0] / (2 * math.pi * self.denominator[0])
+        if not single > 0:
+            raise O.SizingError(f"the amplification loop has no gain, gm {self.gm:g} S")
+        low = single / CROSSOVER_RANGE
+        if not abs(self.gain(low)) > 1:
+            raise O.SizingError(f"the amplification loop's gain is below 1 at {low:g} Hz")
+        high = low
+        while abs(self.gain(high)) > 1:
+            high *= CROSSOVER_STEP
+            if high > single * CROSSOVER_RANGE:
+                raise O.SizingError(f"the amplification loop's gain stays above 1 up to {high:g} Hz")
+        low = high / CROSSOVER_STEP
+        for _ in range(CROSSOVER_BISECTIONS):
+            middle = math.sqrt(low * high)
+            if abs(self.gain(middle)) > 1:
+                low = middle
+            else:
+                high = middle
+        return math.sqrt(low * high)
+
     def lag(self, frequency):
         """Phase (deg) that the switches take from the loop at frequency; a lead is negative."""
         s = 2j * math.pi * frequency
@@ -379,13 +414,15 @@ def corner_figures(spec, sizes, tables, corner, unit, switches=None):
     tau_loop = time_constant(load_effective, beta, gm)
     tail = middle["M3"].id
     slew_rate = tail / load_effective
-    crossover = beta * gm / (2 * math.pi * load_effective)
+    single_pole = beta * gm / (2 * math.pi * load_effective)
 
-    # the switches in the loop: each step ends with the feedback switch at the settled output and the
-    # DAC switch at its level. tau is the single-pole figure (DR18), so the switches' change of the slowest
-    # closed-loop pole is taken in the loop with a single-pole OTA too; the noise takes the OTA's poles.
+    # the loop of the amplification phase with the OTA's poles and the switches (DR18): each step ends with
+    # the feedback switch at the settled output and the DAC switch at its level, and takes the slowest
+    # closed-loop pole of that loop as its tau. The crossover is taken as the loop bench holds the stage,
+    # at the middle output and DAC levels.
     nmos = tables.of(O.NMOS)
     ota_poles = O.poles(middle)
+    ota_loop = ota_response(ota_poles)
 
     def loop_of(r_feedback=0.0, r_dac=0.0, ota=None):
         return AmplificationLoop(gm, spec.load + c_out, cs, cf, cgg + spec.sum_parasitic, spec.coupling,
@@ -395,20 +432,19 @@ def corner_figures(spec, sizes, tables, corner, unit, switches=None):
         return {"r_feedback": switch_resistance(nmos, "Mfb", switches["Mfb"], corner.vdd, vout),
                 "r_dac": switch_resistance(nmos, "Mdac", switches["Mdac"], corner.vdd, vdac)}
 
-    ideal = loop_of().tau()
-
     def tau_of(vdac, vout):
-        return tau_loop + loop_of(**resistances(vdac, vout)).tau() - ideal
+        return loop_of(**resistances(vdac, vout), ota=ota_loop).tau()
 
     steps = step_times(spec, cs, cf, cgg + spec.sum_parasitic, c_out, slew_rate, tau_loop, tau_of)
     longest = max(steps, key=lambda item: item["time"])
+    crossover = loop_of(**resistances(spec.dac_levels[1], levels[1]), ota=ota_loop).crossover()
     switch_lag = max(loop_of(**resistances(item["vdac"], item["final"])).lag(crossover) for item in steps)
     ota_margin = O.phase_margin(crossover, ota_poles)
     boosters = {level: O.booster_crossover(point) for level, point in points.items()}
     booster_level, booster, booster_ratio = booster_figure(boosters, crossover)
     thermal, flicker, parts = O.input_noise_density(middle)
     sampled = sampled_noise(corner.temperature, c_node, cs, cf)
-    ota = amplifier_noise(thermal, flicker, beta, crossover, spec.noise_band)
+    ota = amplifier_noise(thermal, flicker, beta, single_pole, spec.noise_band)
 
     # switch noise with each switch at its largest resistance
     voltages = passed_voltages(spec)
@@ -417,7 +453,7 @@ def corner_figures(spec, sizes, tables, corner, unit, switches=None):
     powers = loop_of(**largest, ota=ota_response(ota_poles)).noise(corner.temperature, spec.noise_band)
     switch_noise = math.sqrt(sum(powers.values()))
     amplifier = math.hypot(ota, switch_noise)
-    found = switch_figures(spec, switches, nmos, corner, loop_of, crossover,
+    found = switch_figures(spec, switches, nmos, corner, lambda **given: loop_of(**given, ota=ota_loop), crossover,
                            {name: math.sqrt(power) / spec.gain for name, power in powers.items()})
 
     noise = math.sqrt(sampled ** 2 + (amplifier / spec.gain) ** 2)
@@ -885,7 +921,8 @@ def switch_block(sizing):
                     f"{switch.tau_shift * 1e9:>+8.3f}{switch.noise * 1e6:>9.1f}")
         lines.append(row.rstrip())
     lines.append(f"both loop switches at their steps: {f.switch_lag:+.2f} deg at the crossover (largest lag of the "
-                 f"steps), tau {f.tau_loop * 1e9:.3f} to {f.tau * 1e9:.3f} ns, noise {f.switch_noise * 1e6:.1f} uV")
+                 f"steps), tau {f.tau * 1e9:.3f} ns in the loop with the OTA's poles and the switches against "
+                 f"{f.tau_loop * 1e9:.3f} ns single-pole, noise {f.switch_noise * 1e6:.1f} uV")
     return lines
 
 
@@ -912,7 +949,7 @@ def render(sizing):
                      f"{device.id * 1e6:>9.2f}{device.gm / device.id:>8.2f}{device.vds:>8.3f}{device.vdsat:>9.3f}")
     lines.append("")
     gain_labels = "".join(f"{f'A{level:.3g} dB':>9}" for level in levels)
-    header = (f"{'corner':<12}{'beta':>7}{'Cg fF':>7}{'CL fF':>7}{'tau ns':>8}{'sw ns':>7}{'SR V/us':>9}{'slew ns':>9}"
+    header = (f"{'corner':<12}{'beta':>7}{'Cg fF':>7}{'CL fF':>7}{'tau ns':>8}{'1p ns':>7}{'SR V/us':>9}{'slew ns':>9}"
               f"{'lin ns':>8}{'set ns':>8}{gain_labels}{'PM deg':>8}{'sw deg':>8}"
               f"{'fc MHz':>8}{'fbst MHz':>9}{'fbst/fc':>8}{'at V':>6}{'kTC uV':>8}{'amp uV':>8}{'sw uV':>7}{'tot uV':>8}"
               f"{'I uA':>8}")
@@ -920,7 +957,7 @@ def render(sizing):
     for name, f in sizing.corners.items():
         gains = list(f.gains_db.values())
         lines.append(f"{name:<12}{f.beta:>7.4f}{f.cgg * 1e15:>7.1f}{f.load_effective * 1e15:>7.0f}{f.tau * 1e9:>8.3f}"
-                     f"{(f.tau - f.tau_loop) * 1e9:>+7.3f}"
+                     f"{f.tau_loop * 1e9:>7.3f}"
                      f"{f.slew_rate / 1e6:>9.1f}{f.slewing * 1e9:>9.2f}{f.linear * 1e9:>8.2f}{f.settle * 1e9:>8.2f}"
                      f"{gains[0]:>9.1f}{gains[1]:>9.1f}{gains[2]:>9.1f}{f.phase_margin:>8.1f}{f.switch_lag:>+8.2f}"
                      f"{f.crossover / 1e6:>8.1f}{f.booster_crossover / 1e6:>9.1f}{f.booster_ratio:>8.2f}"

@@ -15,11 +15,15 @@ NUMBER = re.compile(r"\s*(\S+)\s*")
 
 # predicted against simulated
 TAU_AIM = 0.30
+CROSSOVER_AIM = 0.30
 GAIN_AIM_DB = 3.0
 NOISE_AIM = 0.30
-AIMS = {"tau": TAU_AIM, "gain": GAIN_AIM_DB, "noise": NOISE_AIM}
-RELATIVE = ("tau", "noise")
-SHOWN = {"tau": (1e9, "ns", 3), "gain": (1.0, "dB", 1), "noise": (1e6, "uV", 1)}
+AIMS = {"tau": TAU_AIM, "crossover": CROSSOVER_AIM, "gain": GAIN_AIM_DB, "noise": NOISE_AIM}
+RELATIVE = ("tau", "crossover", "noise")
+SHOWN = {"tau": (1e9, "ns", 3), "crossover": (1e-6, "MHz", 2), "gain": (1.0, "dB", 1), "noise": (1e6, "uV", 1)}
+
+# the loop bench's crossover with vout at the middle of the output range, where Namset takes its own
+CROSSOVER_LINE = "crossover_mid_mhz"
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("layout", "schematic")
@@ -163,7 +167,8 @@ def predicted_stage(spec, tables, schematic, stage):
 
 
 def predicted_figures(figures):
-    return {name: {"tau": f.tau, "gain": min(f.gains_db.values()), "noise": f.noise} for name, f in figures.items()}
+    return {name: {"tau": f.tau, "crossover": f.crossover, "gain": min(f.gains_db.values()), "noise": f.noise}
+            for name, f in figures.items()}
 
 
 def read_values(path):
@@ -199,7 +204,7 @@ def value_at(values, path, row, corner, unit):
 
 
 def simulated_stage(spec, signoff):
-    """The sign-off's tau (s), gain (dB) and noise (V rms) at every corner of the Spec,
+    """The sign-off's tau (s), crossover (Hz), gain (dB) and noise (V rms) at every corner of the Spec,
     with the netlist that produced each figure."""
     folder = Path(signoff) / "spec"
     path = folder / "values.csv"
@@ -209,14 +214,17 @@ def simulated_stage(spec, signoff):
         gain, netlists["gain"][corner] = value_at(values, path, "ota_gain", corner, "dB")
         noise, netlists["noise"][corner] = value_at(values, path, "noise", corner, "uV")
         _, netlists["tau"][corner] = value_at(values, path, "settling", corner, "%")
+        _, netlists["crossover"][corner] = value_at(values, path, "phase_margin", corner, "deg")
         tau = printed(folder / "step" / corner / "run.log", ("tau_ns",))["tau_ns"]
-        simulated[corner] = {"tau": tau * 1e-9, "gain": gain, "noise": noise * 1e-6}
+        crossover = printed(folder / "loop" / corner / "command.log", (CROSSOVER_LINE,))[CROSSOVER_LINE]
+        simulated[corner] = {"tau": tau * 1e-9, "crossover": crossover * 1e6, "gain": gain, "noise": noise * 1e-6}
     return simulated, netlists
 
 
 def compare_stage(predicted, simulated):
     """Rows of (corner, kind, predicted, simulated, difference) and the rows beyond their aim.
-    The difference is predicted / simulated - 1 for tau and noise and predicted - simulated for gain."""
+    The difference is predicted / simulated - 1 for tau, crossover and noise and predicted - simulated
+    for gain."""
     if set(predicted) != set(simulated):
         raise ReportError(f"corners differ: predicted {sorted(predicted)}, simulated {sorted(simulated)}")
     rows, misses = [], []
@@ -300,15 +308,18 @@ def stage_table(spec, figures, simulated, netlists, signoff):
     folder = Path(signoff) / "spec"
     lines = [f"predicted (Namset) and simulated ({signoff}) stage figures",
              f"tau: tau_ns of {folder / 'step' / '<corner>' / 'run.log'}, on {where_from(netlists['tau'])}",
+             f"crossover: {CROSSOVER_LINE} of {folder / 'loop' / '<corner>' / 'command.log'}, "
+             f"on {where_from(netlists['crossover'])}",
              f"gain: ota_gain rows of {folder / 'values.csv'}, on {where_from(netlists['gain'])}",
              f"noise: noise rows of {folder / 'values.csv'}, on {where_from(netlists['noise'])}",
              "",
-             f"{'corner':<12}{'tau ns':>9}{'sim':>8}{'diff %':>8}{'gain dB':>10}{'sim':>7}{'diff':>7}"
-             f"{'noise uV':>11}{'sim':>8}{'diff %':>8}"]
+             f"{'corner':<12}{'tau ns':>9}{'sim':>8}{'diff %':>8}{'fc MHz':>9}{'sim':>8}{'diff %':>8}"
+             f"{'gain dB':>10}{'sim':>7}{'diff':>7}{'noise uV':>11}{'sim':>8}{'diff %':>8}"]
     for corner in predicted:
         cells = {row[1]: row for row in rows if row[0] == corner}
-        tau, gain, noise = cells["tau"], cells["gain"], cells["noise"]
+        tau, crossover, gain, noise = cells["tau"], cells["crossover"], cells["gain"], cells["noise"]
         lines.append(f"{corner:<12}{tau[2] * 1e9:>9.3f}{tau[3] * 1e9:>8.3f}{tau[4] * 100:>+8.1f}"
+                     f"{crossover[2] / 1e6:>9.2f}{crossover[3] / 1e6:>8.2f}{crossover[4] * 100:>+8.1f}"
                      f"{gain[2]:>10.1f}{gain[3]:>7.1f}{gain[4]:>+7.1f}"
                      f"{noise[2] * 1e6:>11.1f}{noise[3] * 1e6:>8.1f}{noise[4] * 100:>+8.1f}")
     lines.append("")

@@ -640,4 +640,4 @@ def test_table_prints_the_switches_at_the_worst_corner(sizing):
     assert float(dac[9]) == pytest.approx(f.switches["Mdac"].zero / 1e6, abs=0.05)
     assert float(dac[10]) == pytest.approx(f.switches["Mdac"].lag, abs=0.005)
     header = next(line for line in lines if line.startswith("corner "))
-    assert " tau ns  sw ns " in header and " PM deg  sw deg " in header and " amp uV  sw uV " in header
+    assert " tau ns  1p ns " in header and " PM deg  sw deg " in header and " amp uV  sw uV " in header

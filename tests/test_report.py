@@ -89,24 +89,26 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new))
 
 
-def single(tau=4e-9, gain=80.0, noise=100e-6):
-    return {"tt": {"tau": tau, "gain": gain, "noise": noise}}
+def single(tau=4e-9, crossover=40e6, gain=80.0, noise=100e-6):
+    return {"tt": {"tau": tau, "crossover": crossover, "gain": gain, "noise": noise}}
 
 
 @pytest.mark.parametrize("kind, predicted, missed", [
     ("tau", 1.299 * 4e-9, False), ("tau", 1.301 * 4e-9, True),
     ("tau", 0.701 * 4e-9, False), ("tau", 0.699 * 4e-9, True),
+    ("crossover", 1.299 * 40e6, False), ("crossover", 1.301 * 40e6, True),
+    ("crossover", 0.701 * 40e6, False), ("crossover", 0.699 * 40e6, True),
     ("gain", 82.99, False), ("gain", 83.01, True), ("gain", 77.01, False), ("gain", 76.99, True),
     ("noise", 1.299 * 100e-6, False), ("noise", 1.301 * 100e-6, True),
     ("noise", 0.701 * 100e-6, False), ("noise", 0.699 * 100e-6, True),
 ])
 def test_stage_aims_just_inside_and_past(kind, predicted, missed):
     rows, misses = R.compare_stage(single(**{kind: predicted}), single())
-    assert len(rows) == 3
+    assert len(rows) == 4
     assert [row[1] for row in misses] == ([kind] if missed else [])
 
 
-@pytest.mark.parametrize("kind, small, large", [("tau", 5.6e-9, 6.4e-9), ("gain", 85.0, 90.0),
+@pytest.mark.parametrize("kind, small, large", [("tau", 5.6e-9, 6.4e-9), ("crossover", 56e6, 64e6), ("gain", 85.0, 90.0),
                                                 ("noise", 140e-6, 180e-6)])
 def test_worst_of_unequal_misses_in_both_orders(kind, small, large):
     simulated = {"tt": single()["tt"], "ss_hot": single()["tt"]}
@@ -130,9 +132,11 @@ def test_zero_simulated_noise_fails():
 
 def test_stand_in_is_read(signoff):
     simulated, netlists = R.simulated_stage(Spec.load(SPEC), signoff)
-    assert simulated["tt"] == pytest.approx({"tau": 2.2178724320e-9, "gain": 83.58717, "noise": 140e-6})
+    assert simulated["tt"] == pytest.approx({"tau": 2.2178724320e-9, "crossover": 38.6117e6, "gain": 83.58717,
+                                             "noise": 140e-6})
     assert set(netlists["gain"].values()) == {"layout"}
     assert set(netlists["tau"].values()) == {"schematic"}
+    assert set(netlists["crossover"].values()) == {"schematic"}
 
 
 def test_missing_values_fail(signoff):
@@ -152,6 +156,7 @@ def test_missing_values_fail(signoff):
      "2 ota_gain rows at tt"),
     ("noise,tt,140.0,uV", "noise,tt,140.0,mV", "noise at tt is in 'mV', not uV"),
     ("settling,fs_cold,0.0018333333333,%,schematic\n", "", "no settling rows at fs_cold"),
+    ("phase_margin,sf_hot,77.939,deg,schematic\n", "", "no phase_margin rows at sf_hot"),
 ])
 def test_garbled_values_fail(signoff, old, new, message):
     edit(signoff / "spec" / "values.csv", old, new)
@@ -172,6 +177,21 @@ def test_missing_step_log_fails(signoff):
 ])
 def test_garbled_step_log_fails(signoff, old, new, message):
     edit(signoff / "spec" / "step" / "ss_cold" / "run.log", old, new)
+    with pytest.raises(R.ReportError, match=message):
+        R.simulated_stage(Spec.load(SPEC), signoff)
+
+
+def test_missing_loop_log_fails(signoff):
+    (signoff / "spec" / "loop" / "ff_cold" / "command.log").unlink()
+    with pytest.raises(R.ReportError, match="ff_cold/command.log: no such log"):
+        R.simulated_stage(Spec.load(SPEC), signoff)
+
+
+@pytest.mark.parametrize("new, message", [("", "no crossover_mid_mhz"),
+                                          ("crossover_mid_mhz = 47.7x\n", "is not a number"),
+                                          ("crossover_mhz = 47.7789\n", "no crossover_mid_mhz")])
+def test_garbled_loop_log_fails(signoff, new, message):
+    (signoff / "spec" / "loop" / "ff_cold" / "command.log").write_text(new)
     with pytest.raises(R.ReportError, match=message):
         R.simulated_stage(Spec.load(SPEC), signoff)
 
@@ -252,7 +272,8 @@ def test_hand_check_at_tt(signoff, figures):
     tt = figures["tt"]
     assert tt.tau_loop == pytest.approx(tt.load_effective / (tt.beta * tt.gm), rel=1e-9)
     assert float(row[1]) * 1e-9 == pytest.approx(tt.tau, rel=1e-3)
-    assert float(row[7]) * 1e-6 == pytest.approx(math.hypot(tt.sampled_noise, tt.amplifier_noise), rel=1e-3)
+    assert float(row[4]) * 1e6 == pytest.approx(tt.crossover, rel=1e-3)
+    assert float(row[10]) * 1e-6 == pytest.approx(math.hypot(tt.sampled_noise, tt.amplifier_noise), rel=1e-3)
 
 
 def report(signoff, capsys):
@@ -265,7 +286,9 @@ def test_report_on_the_stand_in(capsys):
     status, out = report(STAND_IN, capsys)
     assert status == 2
     assert f"tau: tau_ns of {STAND_IN / 'spec' / 'step' / '<corner>' / 'run.log'}, on the schematic netlist" in out
-    assert "  miss: tt tau, predicted 4.359 ns, simulated 2.218 ns, +96.5 %" in out
+    assert (f"crossover: crossover_mid_mhz of {STAND_IN / 'spec' / 'loop' / '<corner>' / 'command.log'}, "
+            f"on the schematic netlist") in out
+    assert "  miss: ss_capbcs tau, predicted 2.296 ns, simulated 4.666 ns, -50.8 %" in out
 
 
 def test_report_without_misses(signoff, figures, capsys):
@@ -274,12 +297,14 @@ def test_report_without_misses(signoff, figures, capsys):
     for name, f in figures.items():
         lines += [f"ota_gain,{name},{min(f.gains_db.values()) + 1:.5f},dB,layout",
                   f"settling,{name},0.02,%,schematic",
+                  f"phase_margin,{name},75.0,deg,schematic",
                   f"noise,{name},{f.noise * 0.8e6:.3f},uV,schematic"]
         (signoff / "spec" / "step" / name / "run.log").write_text(f"tau_ns = {f.tau * 1.2e9:.4f}\n")
+        (signoff / "spec" / "loop" / name / "command.log").write_text(f"crossover_mid_mhz = {f.crossover * 0.8e-6:.4f}\n")
     (signoff / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     status, out = report(signoff, capsys)
     assert status == 0
-    assert "0 of 27 beyond their aim" in out
+    assert "0 of 36 beyond their aim" in out
 
 
 def test_refusal_exits_with_1(signoff, capsys):

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from conftest import header, run_command, table_folder
+from conftest import header, listed_miss, run_command, table_folder
 import kit
 import switch_study
 from namset import mdac as M
@@ -257,7 +257,8 @@ def test_a_narrow_feedback_switch_costs_margin(drawn):
     _, _, figures = drawn
     narrow = with_switch(drawn, "Mfb", 2.0)
     assert narrow.switches["Mfb"].lag == pytest.approx(7.0, abs=1.0)
-    assert narrow.phase_margin == pytest.approx(figures.phase_margin - (narrow.switch_lag - figures.switch_lag))
+    assert narrow.phase_margin == pytest.approx(narrow.ota_margin - narrow.switch_lag)
+    assert narrow.crossover < figures.crossover
     assert narrow.phase_margin < figures.phase_margin - 5
 
 
@@ -308,8 +309,6 @@ def test_dac_switch_tau_with_the_ota_poles_against_the_step_bench(drawn, dac_ste
         assert namset == pytest.approx(simulated, rel=0.3)
 
 
-# listed miss namset:predict:switch_tau in signoff/pending
-@pytest.mark.xfail(strict=True, reason="the sizing's tau takes the switches in a single-pole loop, DR18")
 def test_dac_switch_tau_of_the_sizing_against_the_step_bench(drawn, dac_steps):
     _, _, figures = drawn
     narrow = with_switch(drawn, "Mdac", 2.0)
@@ -321,6 +320,25 @@ def test_dac_switch_tau_of_the_sizing_against_the_step_bench(drawn, dac_steps):
         print(f"{direction} step: the sizing's tau {namset * 1e9:+.3f} ns, simulated "
               f"{(slow[index] - base[index]) * 1e9:+.3f} ns")
         assert namset == pytest.approx(slow[index] - base[index], rel=0.3)
+
+
+def test_feedback_switch_tau_of_the_sizing_against_the_step_bench(drawn, dac_steps, mdac_netlist, tmp_path):
+    _, _, figures = drawn
+    narrow = with_switch(drawn, "Mfb", 2.0)
+    base, _ = dac_steps
+    slow = step_taus(mdac_netlist, tmp_path / "narrow", {"Mfb": 2.0})
+    parts, missed = [], False
+    for direction, vdac, _, index in STEPS:
+        step = lambda found: next(item for item in found.steps
+                                  if item["direction"] == direction and abs(item["vdac"] - vdac) < 1e-9)
+        namset = step(narrow)["tau"] - step(figures)["tau"]
+        simulated = slow[index] - base[index]
+        parts.append(f"{direction} {namset * 1e9:+.2f} ns against {simulated * 1e9:+.2f} ns")
+        missed = missed or abs(namset / simulated - 1) > 0.3
+    figure = "feedback switch 10 to 2 um at ss_hot: " + ", ".join(parts)
+    print(f"the sizing's tau against the step bench, {figure}")
+    if missed:
+        listed_miss("namset:predict:switch_tau", figure)
 
 
 @pytest.mark.parametrize("first, second, expected", [(600.0, 650.0, "ss_hot"), (650.0, 600.0, "tt")])
