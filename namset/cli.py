@@ -175,7 +175,8 @@ def parser():
     cut.set_defaults(run=slice_command)
 
     size = commands.add_parser("size", help="size a stage from the tables at every corner of its Spec")
-    size.add_argument("stage", choices=["mdac"])
+    # the positional stage has its own dest, because --stage is the schematic that --write sets
+    size.add_argument("kind", metavar="stage", choices=["mdac"])
     size.add_argument("--spec", default="specs/mdac.yaml", help="the stage's Spec (default specs/mdac.yaml)")
     size.add_argument("--gain", type=int, help="closed-loop gain, 1 + Cs/Cf")
     size.add_argument("--range", type=span, metavar="LOW:HIGH", help="output range (V)")

@@ -141,6 +141,14 @@ def test_write_sets_both_schematics(tmp_path):
         assert (switches[name]["w"], switches[name]["l"]) == (switch.w, switch.l), name
 
 
+def test_write_without_stage_sets_the_stage_beside_the_ota(tmp_path):
+    ota, stage = first_cut(tmp_path)
+    run = namset("size", "mdac", "--spec", CASES / "tt.yaml", "--schematic", ota, "--write", tables=table_folder())
+    assert run.returncode == 0, run.stderr
+    assert re.fullmatch(rf"wrote \d+ values into {re.escape(str(ota))} and 64 into {re.escape(str(stage))}",
+                        run.stdout.splitlines()[-1])
+
+
 def test_write_with_a_missing_stage_exits_1_and_writes_nothing(tmp_path):
     ota, _ = first_cut(tmp_path)
     before = ota.read_bytes()
