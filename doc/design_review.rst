@@ -118,8 +118,11 @@ until the test runs in CI.
        tau_ns against Namset's prediction. The step bench runs on the schematic
        at every corner in CI. At ss_hot tau_ns is 3.59 ns against 4.91 ns for
        load / (beta gm) from the operating point and 5.13 ns from Namset
-       (tests/test_stage_benches.py, doc/mdac.rst, commit 6fcddcd). Namset's
-       single-pole tau is DR18. The extracted stage waits for its layout.
+       (tests/test_stage_benches.py, doc/mdac.rst, commit 6fcddcd). With tau
+       from the loop with the OTA's poles and the switches, Namset gives
+       3.345 ns at ss_hot against the step bench's 3.217 ns on the schematic
+       (+4.0 %; tests/test_tau_model.py on 99df369, benches run on 05a081e).
+       The extracted stage is not compared with that model.
    * - DR6
      - Residue after extraction at a bcs corner. Coupling from sum to vout costs
        0.5 % of gain per fF and to the Cf bottom plates 0.375 % per fF, so a
@@ -222,8 +225,11 @@ until the test runs in CI.
        switch against hand figures, the switch noise against the noise bench
        and the DAC switch's change of tau against the step bench. ``namset
        size mdac`` prints each switch's Ron, pole and phase at ss_hot
-       (doc/solver.rst, commit d2da431). The sizing's change of tau is about
-       half the step bench's, which stays listed with DR18.
+       (doc/solver.rst, commit d2da431). With the loop of DR18 the sizing's
+       change of tau for the DAC switch at 2 um is +1.394 and +1.505 ns
+       against the bench's +1.689 and +1.739 ns; for the feedback switch at
+       2 um it is +0.02 ns on the up step against +3.43 ns, which stays
+       listed (commit 99df369).
    * - DR12
      - fclk = 20 MHz is accepted and still sized for 37 ns of settling.
      - medium
@@ -289,7 +295,9 @@ until the test runs in CI.
        converge in eight sized circuits is refused (exit 1). On the Spec the
        unit moves from 6.00 to 6.05 um and M1 to M11 widen by 0.4 %, and with
        the switches in the loop as well (commit 8129e18) to 5.95 um and 0.3 %,
-       which are not written into the schematics yet (signoff/pending).
+       and with tau from the loop with the OTA's poles (commit 99df369) to
+       6.30 um with M1 to M11 27.1 % narrower, which are not written into the
+       schematics yet (signoff/pending).
    * - DR16
      - Stage noise of 170 to 179 uV at the hot corners against 150 uV; Namset
        predicts 441 to 499 uV of amplifier noise.
@@ -336,8 +344,15 @@ until the test runs in CI.
        940ea7a). The loop bench measured 23.3 MHz at ss_hot on the schematic
        against Namset's 31.0 MHz, in a run that is not recorded. In
        ``.ci/run`` on 7e4adda the bench gives 30.7 to 32.1 MHz there, and
-       ``namset size mdac`` on d495eb5 31.0 MHz. The two-pole prediction is not
-       built.
+       ``namset size mdac`` on d495eb5 31.0 MHz. tau and the crossover now
+       come from the loop with the OTA's poles and the switches (commit
+       99df369). Against the step and loop benches of the stage schematic
+       (run on 05a081e, tests/test_tau_model.py) the crossover lies -5.3 to
+       -10.9 % from the bench at every corner and tau -3.7 to +14.6 % at seven
+       corners. ff_cold and fs_cold lie -59.8 and -58.9 % below, where the
+       bench's up step reaches its last 0.1 % crossing late, and the up step
+       alone lies +30 to +55 % above the bench at seven corners. Both stay
+       listed.
 
    * - DR19
      - Current at ff_hot_low, 337.6 uA against the 350 uA of the

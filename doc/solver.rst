@@ -250,22 +250,40 @@ with the rest of sum and with Cf in series with the load. The zero lies below
 the pole, so the DAC switch gives the loop a phase lead, yet its zero becomes
 a slow closed-loop pole.
 
-Each residue step ends with the feedback switch at the settled output and the
-DAC switch at the step's level, and the switches enter at those resistances.
-The phase margin is the OTA's estimate less the switches' phase at the
-crossover, taking the largest lag of the steps. Each step's tau is the
-single-pole tau plus the change that the switches make to the slowest root of
-s D(s) + gm N(s), and the table's tau is the largest of the steps. The 4kTR of
-both switches, each at its largest resistance, is integrated over the band
-through the closed loop with the OTA's own poles (the fold, PMOS cascode and
-mirror poles of the margin estimate) and added to the amplifier noise.
+The OTA's transconductance carries its own poles, those of the margin
+estimate: the fold and PMOS cascode poles, and the mirror pole with its zero at
+twice its frequency. As Z(s) / P(s) they make the loop gain
+gm N(s) Z(s) / (s D(s) P(s)), and the closed-loop poles are the roots of
+s D(s) P(s) + gm N(s) Z(s). Each residue step ends with the feedback switch at
+the settled output and the DAC switch at the step's level, and its tau is the
+time constant of the slowest closed-loop pole of the loop with those
+resistances, of the envelope when the slowest poles are a complex pair. The
+table's tau is the largest of the steps, and it sets the linear part of each
+step's settling. The non-dominant poles make the slowest closed-loop pole
+faster than the single-pole figure, the effective load over beta gm, and for
+the drawn stage at ss_hot tau is 3.345 ns against 5.135 ns (design review
+DR18).
 
-The table gives the change of tau (sw ns), the switches' phase (sw deg, a lag
-positive) and their noise (sw uV) at every corner. A block after it gives at
-the corner of the largest feedback switch resistance (ss_hot) each switch's
+The crossover (fc) is the lowest frequency where the magnitude of that loop
+gain falls to 1, with vout at the middle of the output range and the DAC switch
+at the middle DAC level (0.9 and 0.5 V, where the loop bench holds the stage
+for its middle level). It is found on a grid of 5 % steps from a thousandth of
+the single-pole crossover beta gm / (2 pi C) and refined by bisection. The
+phase margin is the OTA's estimate at that crossover less the switches' phase
+there, taking the largest lag of the steps, and the booster ratio is taken
+against it. The amplifier noise keeps the single pole at beta gm / (2 pi C)
+for its band. The 4kTR of both switches, each at its largest resistance, is
+integrated over the band through the closed loop with the OTA's own poles and
+added to the amplifier noise.
+
+The table gives the single-pole tau (1p ns) beside tau, the switches' phase
+(sw deg, a lag positive) and their noise (sw uV) at every corner. A block
+after it gives at the corner of the largest feedback switch resistance
+(ss_hot) each switch's
 resistance, and for the two loop switches alone the capacitance that each
 charges, its pole and zero, its phase at the crossover, its change of tau and
-its noise. For the drawn OTA and unit (commit d2da431) it reads:
+its noise, the change of tau taken in the loop with the OTA's poles. For the
+drawn OTA and unit (commit 99df369) it reads:
 
 .. list-table::
    :header-rows: 1
@@ -274,20 +292,20 @@ its noise. For the drawn OTA and unit (commit d2da431) it reads:
      - Passes (V)
      - Ron (Ohm, Ohm um)
      - Pole, zero (MHz)
-     - Phase at 31.0 MHz (deg)
+     - Phase at 30.2 MHz (deg)
      - Change of tau (ns)
    * - Mfb, 10 / 0.45 um
      - 1.5
      - 650.1, 6501
      - 1240.2
-     - +1.43
-     - -0.132
+     - +1.40
+     - -0.242
    * - Mdac, 10 / 0.45 um
      - 0.8
      - 275.1, 2751
      - 1569.5, 532.5
-     - -2.20
-     - +0.201
+     - -2.15
+     - +0.601
    * - Msum, 2 / 0.45 um
      - 0.9
      - 1480.5, 2961
@@ -307,12 +325,12 @@ its noise. For the drawn OTA and unit (commit d2da431) it reads:
      -
      -
 
-At ss_hot the two switches move the margin by +0.26 deg (a lead of the steps'
-largest lag, the up step to 1.5 V with vdac at 0.3 V), tau from 5.135 to
-5.296 ns and the settling from 36.76 to 36.94 ns, and add 18.3 uV of noise at
-the input, which takes the total from 127.4 to 128.7 uV. Over the nine
-corners tau grows by 0.047 to 0.161 ns, the margin by 0.10 to 0.62 deg and the
-noise by 0.7 to 1.3 uV, for the drawn sizes.
+At ss_hot the two switches move the margin by +0.25 deg (a lead of the steps'
+largest lag, the up step to 1.5 V with vdac at 0.3 V), and add 18.3 uV of noise
+at the input, which takes the total from 127.4 to 128.7 uV (commit d2da431).
+tau at ss_hot is 3.345 ns, the down step to 0.3 V with vdac at 0.8 V, and the
+settling 22.96 ns, against 5.296 and 36.94 ns when tau was the single-pole
+figure plus the switches' change (commit 99df369 against 05a081e).
 
 tests/test_switches.py checks the parts. The feedback switch at ss_hot has
 6501 Ohm um against the design review's hand figure of 7.0 kOhm um (the
@@ -325,16 +343,14 @@ against kT/C of the loop that it sits in. The noise bench at ss_hot puts the
 switches at 17.03, 17.75 and 18.57 uV with vout at 0.3, 0.9 and 1.5 V and
 vdac at 0.5 V, and Namset at 16.50, 16.85 and 17.61 uV. With the DAC switch
 narrowed from 10 to 2 um at ss_hot the step bench's tau grows by 1.689 ns on
-the up step and 1.739 ns on the down step. The same loop with the OTA's own
-poles gives 1.394 and 1.505 ns, while the single-pole loop of the sizing
-gives 0.670 and 0.879 ns, about half. That test is kept as an expected
-failure and listed in signoff/pending with DR18, because the sizing's tau
-is still the single-pole figure. With the feedback switch at 2 um the step
-bench's tau grows from 2.26 to 5.69 ns on the up step and falls from 3.22 to
-2.60 ns on the down step (a run of the step deck of tests/test_switches.py
-with Mfb resized, commit d2da431), against -0.60 and -0.17 ns from the
-sizing. The phase of the 2 um switch is 7.1 deg there, and the loop bench has
-not been run with it.
+the up step and 1.739 ns on the down step, and the sizing's tau, now the loop
+with the OTA's own poles, by 1.394 and 1.505 ns, within 30 %. The single-pole
+loop that the sizing took before gave 0.670 and 0.879 ns, about half. With the
+feedback switch at 2 um the step bench's tau grows by 3.43 ns on the up step
+and falls by 0.61 ns on the down step, against +0.02 and -0.54 ns from the
+sizing (tests/test_switches.py, commit 99df369). The linear loop does not
+follow the up step there, which stands in signoff/pending. The phase of the
+2 um switch is 7.1 deg, and the loop bench has not been run with it.
 
 Operating point
 ---------------
@@ -390,6 +406,13 @@ gets 1 % more tail current at the same gm/ID. A sizing that has not converged
 after eight sized circuits is refused (exit 1), and the refusal names the
 correction and corner that moved most in the last round, or the settling time
 of the last circuit when the corrections agree.
+
+The reduced model keeps the single-pole tau, the effective load over beta gm,
+and its settling correction carries the loop with the OTA's poles and the
+switches. For the sizing of commit 99df369 that correction is 0.644 (ff_cold)
+to 0.753 (ss_hot), where it was 0.981 (ff_hot_low) to 1.020 (fs_cold) with
+the single-pole tau (commit 05a081e), and the search converges in 5 sized
+circuits instead of 3.
 
 The tail, sinks, cascodes and mirror are sized by gm/ID at tt and 27 C. Their
 gates are driven by the bias network, which is kept as drawn with the booster
@@ -610,6 +633,45 @@ fa36c70 and the 6.00 um unit (signoff/pending):
      - 6.00 um
      - 5.95 um
 
+With tau and the crossover from the loop with the OTA's poles and the switches
+(``namset size mdac`` on commit 99df369), the settling of each candidate is
+about 0.7 of the reduced model's, so the search takes a 6.30 um unit and a
+tail of 95.7 uA at tt instead of 131.8 uA, with every width of M1 to M11
+27.1 % narrower:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - 99df369 W / L (um), fingers
+   * - M1, M2
+     - 166.24 / 0.45, 16
+   * - M3
+     - 94.43 / 1, 19
+   * - M4, M5
+     - 270.81 / 0.9, 27
+   * - M6, M7
+     - 91.98 / 0.45, 9
+   * - M8, M9
+     - 78.88 / 0.9, 8
+   * - M10, M11
+     - 62.76 / 0.9, 6
+   * - unit
+     - 6.30 um
+
+It predicts 36.23 ns of settling at ss_hot, 76.6 deg at ff_cold, 254.9 uA and
+129.9 uV at ff_hot_low and a booster ratio of 5.69 at ff_cold, every row met.
+Written into a copy of the schematics (``namset size mdac --write``) and run
+through the step bench on the copy's schematic stage (``signoff sim
+signoff/mdac.toml step --schematic -j 2``), the stage settles to 0.049625 % at
+40 ns at ss_hot against the 0.05 % of the specification, and to 0.0053 to
+0.028 % at the other corners. The bench's tau at ss_hot is 5.372 ns against
+Namset's 5.171 ns, yet the stage reaches the error only at about 40 ns where
+Namset puts it at 36.23 ns, so the 3 ns that the 37 ns target keeps before
+the read point are used up (runs on 99df369, outside CI).
+These sizes are not written into xschem/ and not signed off, and the extracted
+stage, with more wiring on sum (DR22), would settle later still.
+
 Gain against the extracted OTA
 ------------------------------
 
@@ -648,17 +710,21 @@ against Namset's 176 mV for both (the same on d495eb5, with ``make op`` and
 Predicted against simulated
 ---------------------------
 
-``namset report mdac`` (``make report``) prints Namset's time constant, DC
-gain and noise of the drawn stage at every corner beside the last sign-off.
+``namset report mdac`` (``make report``) prints Namset's time constant,
+crossover, DC gain and noise of the drawn stage at every corner beside the last
+sign-off.
 The OTA sizes come from xschem/ota.sch and the capacitor unit from
 xschem/mdac.sch, whose cap_cmim instances must all be one square unit. The
 simulated gain and noise are the ota_gain and noise rows of
-build/signoff/mdac/spec/values.csv, and tau is tau_ns of the step bench's log
-at each corner. The report names the netlist that gave each kind. The aims
-are 30 % for tau and noise and 3 dB for the gain, and the command exits with 2
-when any figure lies beyond its aim, 1 when a file is missing or garbled. CI
+build/signoff/mdac/spec/values.csv, tau is tau_ns of the step bench's log
+at each corner, and the crossover is crossover_mid_mhz of the loop bench's
+log, the loop held with vout at 0.9 V, on the netlist of the phase_margin
+rows. The report names the netlist that gave each kind. The aims are 30 % for
+tau, the crossover and noise and 3 dB for the gain, and the command exits with
+2 when any figure lies beyond its aim, 1 when a file is missing or garbled. CI
 runs it after the sign-off. The printout below is from ``.ci/run`` on a clean
-clone of commit 7e4adda.
+clone of commit 7e4adda, before tau and the crossover were taken from the loop
+with the OTA's poles, so it has no crossover column.
 
 ::
 
@@ -699,14 +765,90 @@ clone of commit 7e4adda.
     share of M4 and M5 %              55.0       50.1
     Namset's share is of the thermal densities, the simulated one of the integrated noise.
 
-Namset's tau is the single-pole figure, 0.68 to 2.11 times the step bench's
-(DR18), and stands in signoff/pending with the two gain misses. Its noise lies
+Namset's tau there is the single-pole figure, 0.68 to 2.11 times the step
+bench's (DR18). Its noise lies
 7.9 to 9.9 % below the bench at every corner, within the 30 % aim. Before the
 fold-node change (``.ci/run`` on commit 940ea7a) it was 2.4 to 3.7 times the
 bench's, because the replica and bias terms that led it were integrated flat
 from their 1 MHz densities over the closed-loop band, while their noise falls
 about fivefold by 10 MHz (DR16). Those terms now cancel through the mirror,
 and Namset still integrates the remaining densities flat over the band.
+
+With tau and the crossover from the loop with the OTA's poles and the
+switches (commit 99df369), tests/test_tau_model.py compares the drawn stage
+with the step and loop benches of the stage schematic, run on commit 05a081e
+(``signoff sim signoff/mdac.toml step --schematic -j 2`` and the same for
+loop, kept in tests/cases/predict/stage_benches.csv). Before is the model of
+05a081e, the single-pole tau plus the switches' change, with its crossover at
+beta gm / (2 pi C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau before, now, bench (ns)
+     - tau now against bench
+     - fc before, now, bench (MHz)
+     - fc now against bench
+   * - tt
+     - 4.359, 2.290, 2.144
+     - +6.8 %
+     - 37.26, 36.15, 38.61
+     - -6.4 %
+   * - ss_hot
+     - 5.296, 3.345, 3.217
+     - +4.0 %
+     - 31.00, 30.23, 31.92
+     - -5.3 %
+   * - ff_cold
+     - 3.651, 2.133, 5.311
+     - -59.8 %
+     - 44.16, 42.58, 47.78
+     - -10.9 %
+   * - ss_cold
+     - 4.122, 2.098, 2.178
+     - -3.7 %
+     - 39.52, 38.42, 41.11
+     - -6.5 %
+   * - ff_hot_low
+     - 4.895, 2.506, 2.463
+     - +1.7 %
+     - 33.19, 32.25, 34.41
+     - -6.3 %
+   * - sf_hot
+     - 5.059, 2.901, 2.763
+     - +5.0 %
+     - 32.31, 31.44, 33.42
+     - -5.9 %
+   * - fs_cold
+     - 3.782, 2.109, 5.135
+     - -58.9 %
+     - 42.73, 41.32, 45.62
+     - -9.4 %
+   * - ss_capbcs
+     - 4.436, 2.296, 2.288
+     - +0.4 %
+     - 36.55, 35.50, 37.96
+     - -6.5 %
+   * - ff_capwcs
+     - 4.307, 2.290, 1.998
+     - +14.6 %
+     - 37.76, 36.60, 39.20
+     - -6.6 %
+
+tau now lies within 30 % of the bench at seven corners, where the single-pole
+figure lay +64.6 to +115.6 % above it. At ff_cold and fs_cold the bench's tau
+is its up step's, 5.31 and 5.13 ns against 3.64 and 0.98 ns on the down step,
+because the up step reaches its last 0.1 % crossing late on a tail of a few
+thousandths of a percent that the linear loop does not hold. Step by step,
+the down step lies within 15 % at the other seven corners, while the up step
+lies +30 to +55 % above the bench at those seven, so the bench's up step
+settles faster than the small-signal loop around the settled operating point
+(taking the OTA's operating point at 1.5 V instead of 0.9 V moves Namset's
+tau by less than 1 %). The crossover lies 2.5 to 3.6 % lower than the
+single-pole figure and 5.3 to 10.9 % below the bench's. These misses stand in
+signoff/pending (namset:predict:tau, namset:predict:step_tau). The extracted
+stage is not compared with this model yet.
 
 Checks of the model
 -------------------
@@ -716,7 +858,12 @@ tests/test_mdac.py (sampled noise with the whole summing node, beta, the
 effective load, the time constant, the slewing and linear split for rising and
 falling steps and for steps just inside and just outside the error, the charge
 sharing at the start of p2, the integrated amplifier noise and the unit
-capacitor), and the switches in tests/test_switches.py (above). The operating
+capacitor), and the switches in tests/test_switches.py (above). The loop's
+tau and crossover are checked in tests/test_tau_model.py against two hand
+loops, wu / (s (1 + s / wp)): with wp = 4 wu the closed-loop poles meet at
+-2 wu, so tau is 2.1 ns for a single-pole 4.2 ns, and the crossover is
+36.823 MHz, and with wp = 2 wu the pair at -wu +/- j wu gives an envelope of
+4.2 ns and a crossover of 34.490 MHz. The operating
 point, gain and noise density are checked against a direct ngspice run of the schematic OTA in tests/test_ota_model.py: tail node
 and PMOS cascode source within 10 mV, tail current and pair gm within 3 %, fa and
 fb within 25 mV and the DC gain within 3 dB at tt, and the input noise density
