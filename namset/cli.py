@@ -175,7 +175,8 @@ def parser():
     cut.set_defaults(run=slice_command)
 
     size = commands.add_parser("size", help="size a stage from the tables at every corner of its Spec")
-    size.add_argument("stage", choices=["mdac"])
+    # the positional stage has its own dest, because --stage is the schematic that --write sets
+    size.add_argument("kind", metavar="stage", choices=["mdac"])
     size.add_argument("--spec", default="specs/mdac.yaml", help="the stage's Spec (default specs/mdac.yaml)")
     size.add_argument("--gain", type=int, help="closed-loop gain, 1 + Cs/Cf")
     size.add_argument("--range", type=span, metavar="LOW:HIGH", help="output range (V)")
@@ -198,7 +199,7 @@ def parser():
     gains.add_argument("--schematic", default=None)
     gains.set_defaults(run=gains_command)
 
-    report = commands.add_parser("report", help="predicted tau, gain and noise of a stage beside its sign-off")
+    report = commands.add_parser("report", help="predicted tau, crossover, gain and noise of a stage beside its sign-off")
     report.add_argument("stage", choices=["mdac"])
     report.add_argument("--spec", default="specs/mdac.yaml")
     report.add_argument("--signoff", default="build/signoff/mdac", help="the sign-off's folder of the design")
