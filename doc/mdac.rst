@@ -433,14 +433,16 @@ Results after extraction
 ------------------------
 
 The sign-off runs every row of the stage on the netlist that Magic extracts
-from build/gds/mdac.gds, with 880.2 fF of wiring capacitance (the same in the
-extraction of ``make coupling``, run on d495eb5). The figures are
-from ``.ci/run`` on a clean clone of commit 4453f67, where drc, lvs (55
-devices and 10 ports) and pex passed on mdac and every row is met. The worst
-figures are a margin of 77.98 deg at ff_cold, 0.0068 % of settling error at
-sf_hot, a gain error of -0.0977 % at ff_hot_low and -0.1734 % in the worst
-mismatch sample, a noise of 135.1 uV and a current of 342.0 uA, both at
-ff_hot_low. The stage's bounding box is 13367 um2.
+from build/gds/mdac.gds, with 880.2 fF of wiring capacitance. The figures are
+from ``.ci/run`` on a clean clone of commit 75c2e18 (the 5.95 um unit and the
+OTA written by ``namset size mdac --write``), where drc, lvs (55 devices and 10
+ports) and pex passed on mdac and every row is met. The worst figures are a
+margin of 77.89 deg at ff_cold, 0.0069 % of settling error at sf_hot, a gain
+error of -0.1003 % at ff_hot_low and -0.1376 % in the worst mismatch sample, a
+noise of 135.8 uV and a current of 342.7 uA, both at ff_hot_low. The stage's
+bounding box is 13371 um2. The same run of commit 4453f67, with the 6.00 um
+unit and the OTA of fa36c70, gave 77.98 deg, 0.0068 %, -0.0977 %, -0.1734 %,
+135.1 uV, 342.0 uA and 13367 um2.
 
 .. list-table::
    :header-rows: 1
@@ -453,72 +455,72 @@ ff_hot_low. The stage's bounding box is 13367 um2.
      - Noise (uV)
      - Current (uA)
    * - tt
-     - 79.83
-     - 3.62, 3.81, 3.85
-     - 0.0051
-     - -0.0841
-     - 119.1
-     - 335.5
+     - 79.74
+     - 3.59, 3.78, 3.82
+     - 0.0050
+     - -0.0860
+     - 119.7
+     - 336.2
    * - ss_hot
-     - 80.48
-     - 3.52, 3.85, 3.88
-     - 0.0058
-     - -0.0829
-     - 129.5
-     - 338.0
+     - 80.39
+     - 3.49, 3.82, 3.85
+     - 0.0061
+     - -0.0846
+     - 130.1
+     - 338.7
    * - ff_cold
-     - 77.98
-     - 3.60, 3.70, 3.75
-     - 0.0048
-     - -0.0970
-     - 106.8
-     - 330.6
-   * - ss_cold
-     - 79.41
-     - 3.83, 3.92, 3.94
+     - 77.89
+     - 3.57, 3.68, 3.73
      - 0.0047
-     - -0.0778
-     - 104.0
-     - 316.3
+     - -0.0933
+     - 107.4
+     - 331.3
+   * - ss_cold
+     - 79.31
+     - 3.80, 3.89, 3.91
+     - 0.0046
+     - -0.0797
+     - 104.5
+     - 316.9
    * - ff_hot_low
-     - 79.63
-     - 3.36, 3.67, 3.70
-     - 0.0068
-     - -0.0977
-     - 135.1
-     - 342.0
+     - 79.55
+     - 3.34, 3.64, 3.68
+     - 0.0067
+     - -0.1003
+     - 135.8
+     - 342.7
    * - sf_hot
-     - 79.94
-     - 3.43, 3.77, 3.79
-     - 0.0068
-     - -0.0894
-     - 131.8
-     - 339.4
+     - 79.85
+     - 3.41, 3.74, 3.77
+     - 0.0069
+     - -0.0914
+     - 132.5
+     - 340.1
    * - fs_cold
-     - 78.76
-     - 3.67, 3.78, 3.83
-     - 0.0058
-     - -0.0877
-     - 104.0
-     - 328.3
+     - 78.67
+     - 3.65, 3.75, 3.80
+     - 0.0056
+     - -0.0871
+     - 104.5
+     - 329.0
    * - ss_capbcs
-     - 79.80
-     - 3.62, 3.80, 3.84
+     - 79.72
+     - 3.59, 3.78, 3.81
      - 0.0049
-     - -0.0924
-     - 123.6
-     - 332.3
+     - -0.0961
+     - 124.3
+     - 333.0
    * - ff_capwcs
-     - 79.82
-     - 3.62, 3.81, 3.86
+     - 79.73
+     - 3.60, 3.78, 3.83
      - 0.0053
-     - -0.0777
-     - 115.1
-     - 339.2
+     - -0.0794
+     - 115.7
+     - 339.9
 
 The margin is the least of the three output levels. The gain error over the
-ten mismatch samples at tt runs from -0.1734 % (sample 3) to +0.0138 %
-(sample 4).
+ten mismatch samples at tt runs from -0.1376 % (sample 10) to -0.0396 %
+(sample 7).
 
 Against the schematic, the extracted stage has 85.4 fF of wiring on sum (37.6 fF
 of it to vss, 15.4 fF to vdd, 13.2 fF to ns and 4.7 fF to nf, in

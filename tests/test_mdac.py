@@ -361,7 +361,11 @@ STAGE = ROOT / "xschem" / "mdac.sch"
 
 
 def changed_lines(before, after):
-    return [line for line in difflib.ndiff(before.splitlines(), after.splitlines()) if line.startswith(("+ ", "- "))]
+    """Lines that differ at the same place; a write keeps every line where it was, so the counts must agree.
+    an alignment by difflib can pair the equal lines of neighbouring instances the other way round."""
+    before, after = before.splitlines(), after.splitlines()
+    assert len(before) == len(after), f"{len(before)} lines before the write, {len(after)} after"
+    return [line for old, new in zip(before, after) if old != new for line in (f"- {old}", f"+ {new}")]
 
 
 def test_write_sets_the_first_cut_to_the_solver_sizes(sizing, tmp_path):
@@ -387,7 +391,7 @@ def test_write_sets_the_first_cut_to_the_solver_sizes(sizing, tmp_path):
     assert len(changed_ota) == len(changed_lines(before[ota], ota.read_text())) // 2
 
     # the stage: every unit at the solver's side, every switch at the Spec's size, and no other byte
-    # changed, which the committed stage (6 um units, the Spec's switches) shows once its unit is replaced
+    # changed, which the committed stage (5.95 um units, the Spec's switches) shows once its unit is replaced
     caps = read_caps(stage)
     assert len(caps) == 24
     assert all((cap["w"], cap["l"], cap["m"]) == (pytest.approx(sizing.unit_side), pytest.approx(sizing.unit_side), 1)
@@ -396,7 +400,7 @@ def test_write_sets_the_first_cut_to_the_solver_sizes(sizing, tmp_path):
     for name, switch in sizing.spec.switches.items():
         assert (switches[name]["w"], switches[name]["l"], switches[name]["ng"]) == (switch.w, switch.l, 1), name
     side = f"{sizing.unit_side:.3f}".rstrip("0").rstrip(".") + "u"
-    assert stage.read_text() == STAGE.read_text().replace("w=6u l=6u", f"w={side} l={side}")
+    assert stage.read_text() == STAGE.read_text().replace("w=5.95u l=5.95u", f"w={side} l={side}")
     assert len(changed_stage) == 24 * 2 + 16
 
 

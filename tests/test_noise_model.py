@@ -130,13 +130,13 @@ def test_sampled_part_against_the_noise_bench(corner, figures):
 
 def test_case_without_a_figure_fails(tmp_path):
     copy = tmp_path / "bench.toml"
-    copy.write_text(BENCH.read_text().replace("sampled = 64.2993\n", ""))
+    copy.write_text(BENCH.read_text().replace("sampled = 64.9513\n", ""))
     with pytest.raises(ValueError, match="ss_hot has no number for sampled"):
         bench_case(copy)
 
 
 def test_garbled_case_fails(tmp_path):
     copy = tmp_path / "bench.toml"
-    copy.write_text(BENCH.read_text().replace("total = 129.0014", "total = 129.0014 uV"))
+    copy.write_text(BENCH.read_text().replace("total = 129.6964", "total = 129.6964 uV"))
     with pytest.raises(tomllib.TOMLDecodeError):
         bench_case(copy)

@@ -289,7 +289,7 @@ def test_report_on_the_stand_in(capsys):
     assert f"tau: tau_ns of {STAND_IN / 'spec' / 'step' / '<corner>' / 'run.log'}, on the schematic netlist" in out
     assert (f"crossover: crossover_mid_mhz of {STAND_IN / 'spec' / 'loop' / '<corner>' / 'command.log'}, "
             f"on the schematic netlist") in out
-    assert "  miss: ss_capbcs tau, predicted 2.296 ns, simulated 4.666 ns, -50.8 %" in out
+    assert "  miss: ss_capbcs tau, predicted 2.298 ns, simulated 4.666 ns, -50.8 %" in out
 
 
 def test_report_without_misses(signoff, figures, capsys):
