@@ -847,6 +847,14 @@ and after (commit 0f97751) the per-device sum:
      - 72.91
      - 73.20 (+0.4 %)
 
+The table above is for the sizes of fa36c70. With the sizes written in
+75c2e18 the bench was run again at the same three corners on commit 6a5a31d
+(``-j 6``), and tests/cases/noise/schematic_bench.toml now holds that run. The
+bench gives 129.7, 140.1 and 147.2 uV at tt, ss_hot and ff_hot_low and Namset
+126.4, 137.1 and 144.7 uV (-2.5, -2.1 and -1.7 %), with the sampled parts
+63.40, 64.95 and 73.69 uV against Namset's 63.63, 65.37 and 73.97 uV (+0.4,
++0.6 and +0.4 %).
+
 On the extracted stage (the same command without ``--schematic``, with the
 layouts of the worktree at commit 0f97751, whose layout sources are those of
 05a081e) the bench gives 119.1, 129.5 and 135.1 uV at tt, ss_hot and
@@ -986,6 +994,13 @@ beta gm / (2 pi C):
      - +14.6 %
      - 37.76, 36.60, 39.20
      - -6.6 %
+
+With the sizes written in 75c2e18 both benches were run again on commit
+6a5a31d (``-j 6``), and tests/cases/predict/stage_benches.csv now holds that
+run. Namset's tau against the bench is then +9.0 % at tt, +4.2 % at ss_hot,
+-59.7 % at ff_cold, -1.6 % at ss_cold, +3.4 % at ff_hot_low, +4.5 % at
+sf_hot, -58.9 % at fs_cold, +2.1 % at ss_capbcs and +17.4 % at ff_capwcs, and
+the crossover lies 5.3 to 11.0 % below the loop bench's (-6.5 % at tt).
 
 tau now lies within 30 % of the bench at seven corners, where the single-pole
 figure lay +64.6 to +115.6 % above it. At ff_cold and fs_cold the bench's tau
