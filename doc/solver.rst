@@ -464,6 +464,12 @@ core of an 8-core machine, before (main 6e93ded, float64 tables, timed with
      - 4.74 s
      - 225 MB
 
+After the predictions moved to the loop with the OTA's poles and the
+per-device noise sum (commit 6a5a31d), the search's settling correction starts
+at 0.64 to 0.75 instead of about 1, and the solver sizes seven circuits where
+it sized three. The same command then takes 9.6 to 10.0 s on one core and
+268 MB (``/usr/bin/time``), over the aim of 5 s (signoff/pending).
+
 The time went into about 64,000 scalar lookups, each building its stencil
 with array operations, and 600,000 two-by-two solves of the charge sharing.
 The stencil of a scalar lookup is now computed with floats and kept while the
