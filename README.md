@@ -79,8 +79,8 @@ pyproject.toml names is served by PyPI. The lookup tables are built with
     namset tables --devices sg13_hv_nmos,sg13_hv_pmos --corners all
 
 in build/tables, or in the folder that `$NAMSET_TABLES` names (`make tables`
-does the same, about 40 s on eight cores and 1.4 GB, timed on commit 9eb3b83
-in doc/tables.rst). `--corners tt` builds
+does the same, 155 s on two cores and 251.5 MB, timed by `make bench` on
+commit f643fd1 in doc/tables.rst). `--corners tt` builds
 the tt tables alone, and `--temperatures 27` a single temperature. The
 sizing table is printed by
 
@@ -91,7 +91,10 @@ sizes of M1 to M11 into xschem/ota.sch and the capacitor unit and the Spec's
 switch sizes into xschem/mdac.sch. After a sign-off, `namset gains` (`make gains`)
 prints Namset's OTA gain beside the extracted one at every corner, and
 `namset report mdac` (`make report`) Namset's time constant, gain and noise of
-the stage beside the simulated ones, with the misses listed.
+the stage beside the simulated ones, with the misses listed. `make bench`
+prints the wall time and peak memory of `namset size mdac` on one core and of
+`namset tables` on `BENCH_JOBS` cores (2 by default); it rebuilds the tables
+in build/bench/tables and removes them.
 
 `make all` builds without signing off and runs the guard-ring rule on the
 built OTA and the array check on the built stage, and `make pending` prints the open items. `make op` runs the
