@@ -123,6 +123,7 @@ def test_design_point_with_no_room_below_the_cascode_fails():
 
 def test_dc_gain_within_3_db(typical):
     simulated, point = typical
+    print(f"DC gain at tt, vout 0.9 V: {simulated['gain_db']:.2f} dB simulated, {O.dc_gain_db(point):.2f} dB Namset")
     assert O.dc_gain_db(point) == pytest.approx(simulated["gain_db"], abs=3.0)
 
 
