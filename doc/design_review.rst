@@ -182,7 +182,10 @@ until the test runs in CI.
        driven by the complement of p2, so the output is 0.912 V at the start
        of p2 at ss_hot, and with the switches of doc/mdac.rst the error at
        40 ns is 0.0278 % up and 0.0202 % down (commit 6fcddcd). The crossover
-       stays at 23.3 MHz, in a run that is not recorded.
+       stayed at 23.3 MHz, in a run that is not recorded. With the present
+       OTA the loop bench gives 30.8 to 32.3 MHz at ss_hot on the schematic
+       over the three levels (``signoff sim signoff/mdac.toml loop
+       --schematic --corner ss_hot``, run on 4c4a871).
    * - DR9
      - The booster's own loop crosses over at 1.05 to 1.15 times the main
        loop's crossover, not the three times that avoids a slow doublet.
@@ -347,7 +350,10 @@ until the test runs in CI.
        940ea7a). The loop bench measured 23.3 MHz at ss_hot on the schematic
        against Namset's 31.0 MHz, in a run that is not recorded. In
        ``.ci/run`` on 7e4adda the bench gives 30.7 to 32.1 MHz there, and
-       ``namset size mdac`` on d495eb5 31.0 MHz. tau and the crossover now
+       ``namset size mdac`` on d495eb5 31.0 MHz. With the sizes of 75c2e18
+       the bench gives 30.8 to 32.3 MHz there (``signoff sim
+       signoff/mdac.toml loop --schematic --corner ss_hot``, run on
+       4c4a871). tau and the crossover now
        come from the loop with the OTA's poles and the switches (commit
        99df369). Against the step and loop benches of the stage schematic
        (run on 05a081e, tests/test_tau_model.py) the crossover lies -5.3 to
@@ -468,10 +474,15 @@ until the test runs in CI.
        below. The sign-off runs the step deck with p2 held for 200 ns at
        steps of at most 100 ps and the residue deck at steps of at most
        1 ns. ``make step-long`` (1 us at 50 ps) and ``make residue-long``
-       (100 ps) run the long forms. At tt the short and long forms agree to
-       0.0002 % in settling and 0.003 % in gain error on the stand-in, and
-       to 0.0001 % and 0.0002 % on the schematic, in runs that are not
-       recorded.
+       (100 ps) run the long forms. At tt the short and long forms agreed
+       to 0.0002 % in settling and 0.003 % in gain error on the stand-in,
+       and to 0.0001 % and 0.0002 % on the schematic, in runs that are not
+       recorded. Run again on 4c4a871 with ``signoff sim`` as the two
+       targets run it, at tt with no mismatch sample, they agree to 0.0001 %
+       in settling (0.0042 against 0.0041 %) and 0.0017 % in gain error
+       (-0.0204 against -0.0187 %) on the stand-in, and to less than
+       0.0001 % in settling (0.0018 % in both) and 0.0001 % in gain error
+       (-0.0199 against -0.0198 %) on the schematic.
 
 The same review of the landed OTA saw the sinks 16 to 36 mV short of
 saturation at the hot corners. The headroom study of the first cut confirmed
@@ -555,7 +566,7 @@ was not caught there, because its build rebuilds the schematic netlists only
 and the stand-in's OTA is the extracted one. On the extracted stage the
 fault's build must rebuild the layout too.
 
-The extracted stage adds to that run its own drc, lvs and pex, which take
+The extracted stage adds to that run its own drc, lvs and pex, which took
 10.8 s together for the OTA on two cores (in a run that is not recorded), the
 faults cf_large and cs_open, each of which rebuilds the layout and runs the
 residue bench at nine corners (about 155 s each), the lvs entry of cs_open, and the wiring of the cap array
@@ -563,7 +574,11 @@ and the switches. Taking 30 s for the stage's drc, lvs and pex, 15 s for the
 lvs fault, 30 s for the layout rebuild of tail_quarter and a quarter more
 for every stage bench run (230 s), the whole .ci/run on the extracted stage
 is estimated at about 2120 s, 35 minutes on two cores, against the 45 minutes
-that the budget allows.
+that the budget allows. On the drawn stage the drc, lvs and pex of the OTA and
+the stage together take 15.4 s by the sign-off's own count (11.4 s drc, 2.1 s
+lvs, 1.9 s pex) and 12.2 s of wall time on two cores (``signoff run
+signoff/mdac.toml --only drc,lvs,pex`` under taskset, run on 4c4a871). That
+run does not time the OTA alone.
 
 The stage was then drawn. On it each stage bench takes, at tt on one core,
 19.6 s (loop), 38.9 s (step), 36.9 s (residue), 19.3 s (noise) and 19.2 s

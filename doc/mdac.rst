@@ -145,8 +145,9 @@ Switch sizes
 The switches were sized at ss_hot, where the channel resistance is highest and
 the OTA slowest. ``make switch-study`` runs the step bench there with the sum
 switch at 2, 5 and 10 um and the other five switches at 5, 10 and 20 um. The
-figures below are from that study in a clean clone of commit a9feba1, with the
-OTA before its fold-node change, and the study was not run again after it.
+first table gives that study in a clean clone of commit a9feba1, with the OTA
+before its fold-node change. The second gives ``make switch-study`` run again
+on 4c4a871, with the present OTA and capacitor unit.
 
 .. list-table::
    :header-rows: 1
@@ -176,36 +177,70 @@ OTA before its fold-node change, and the study was not run again after it.
      - 0.754
      - 0.0210, 0.0454
 
+.. list-table::
+   :header-rows: 1
+
+   * - Sum, other switches (um)
+     - Residue offset (mV)
+     - sum at the start of p2, up step (V)
+     - Error at 40 ns, up and down (%)
+   * - 2, 10
+     - +10.3
+     - 0.804
+     - 0.0053, 0.0009
+   * - 5, 10
+     - +26.3
+     - 0.801
+     - 0.0055, 0.0008
+   * - 10, 10
+     - +50.7
+     - 0.796
+     - 0.0058, 0.0008
+   * - 2, 5
+     - +10.2
+     - 0.839
+     - 0.0052, 0.0008
+   * - 2, 20
+     - +10.4
+     - 0.752
+     - 0.0057, 0.0032
+
 The sum switch sets the offset of the residue. Its channel charge is left on
 sum when p1e opens, about 5 mV of residue for each um of width, so 10 um
-gives +61 mV and 2 um +21 mV at ss_hot. The residue then reaches 1.52 V at the
-top of the range instead of 1.5 V, and the down step ends at 0.32 V. The
-error at 40 ns of the down step is higher with the narrow switch, because the
-output then ends nearer 0.3 V, where the sink and the cascode share the least
-headroom. The sum switch only has to hold sum at vcm during p1. With 3.17
-kOhm um at ss_hot it has 1.6 kOhm, and with the input switch the sampling
-network has a time constant of about 2.8 ns, a seventeenth of p1e.
+gives +50.7 mV and 2 um +10.3 mV at ss_hot (+61 and +21 mV in the study of
+a9feba1). With 2 um the residue reaches 1.510 V at the top of the range
+instead of 1.5 V, and the down step ends at 0.311 V. In the study of a9feba1
+the error at 40 ns of the down step was higher with the narrow switch (0.0202
+against 0.0146 %), because the output then ended nearer 0.3 V, where the sink
+and the cascode share the least headroom. On the present design the three
+widths lie within 0.0001 % there. The sum switch only has to hold sum at vcm
+during p1. With 3.17 kOhm um at ss_hot it has 1.59 kOhm.
 
 The other switches sit in the loop or on the plates. The feedback switch
 passes up to 1.5 V with 3.0 V on its gate, 6.51 kOhm um at ss_hot (checked
-against the tables in tests/test_switch_study.py), so 10 um give 651 Ohm.
-With Cf in series with the rest of the summing node (about 287 fF) that is a
-pole near 850 MHz, 1.6 deg of lag at the 23.3 MHz crossover. The DAC switch
-has 296 Ohm at 0.8 V. Wider switches lower the resistance but inject more
-charge onto the floating plates when p1 opens, which pulls sum from 0.90 V to
-0.75 V at 20 um and makes the down step start with a kick the wrong way
-(0.045 % at 40 ns). Narrower ones add resistance and leave the output further
-from vcm at the start of p2. 10 um is the best of the three at ss_hot in both
-steps. The reset switch holds the output within 12.5 mV of vcm at the start
-of p2 while the OTA, whose inverting input sits about 94 mV below vcm in the
-gap, pushes against it.
+against the tables in tests/test_switch_study.py), so 10 um give 651 Ohm. The
+DAC switch has 296 Ohm at 0.8 V and the input switches 337 Ohm at 0.975 V.
+Wider switches lower the resistance but inject more charge onto the floating
+plates when p1 opens, which pulls sum from 0.90 V to 0.752 V at the start of
+p2 with 20 um and makes the down step start with a kick the wrong way (0.0032
+% at 40 ns, 0.045 % in the study of a9feba1). Narrower ones add resistance
+and leave the output further from vcm at the start of p2. In the study of
+a9feba1, 10 um was the best of the three at ss_hot in both steps. On the
+present design 5 um is lower than 10 um by 0.0001 % at 40 ns in each step,
+and the five stay at 10 um. The reset switch holds the output within 16.5 mV
+of vcm at the start of p2 (12.5 mV in the study of a9feba1) while the OTA,
+whose inverting input sits 96 to 98 mV below vcm at the end of the gap (about
+94 mV then), pushes against it.
 
-The resistances, the sampling time constant, the feedback switch's pole and
-lag and the levels in the gap given in the two paragraphs above came with the
-study, before the fold-node change (the 23.3 MHz crossover is that OTA's), and
-the run that gave them is not recorded. tests/test_switch_study.py, run
-on d495eb5, prints 6511.8 Ohm um for the feedback switch by simulation
-against 6500.8 Ohm um from the tables.
+The resistances and the levels at the start of p2 above are those of ``make
+switch-study`` run on 4c4a871, and the figures marked as the study of a9feba1
+are that study's. The study's hand estimates, before the fold-node change,
+were not redone: a sampling time constant of about 2.8 ns with the input
+switch, a seventeenth of p1e, and a pole of the feedback switch near 850 MHz
+with Cf in series with the rest of the summing node (about 287 fF), 1.6 deg of
+lag at that OTA's crossover of 23.3 MHz. tests/test_switch_study.py, run on
+d495eb5, prints 6511.8 Ohm um for the feedback switch by simulation against
+6500.8 Ohm um from the tables.
 
 Layout
 ------
@@ -351,8 +386,11 @@ inductor replaced by 100 kOhm so that the output reaches its level in a few R
 Cf. The node voltages at its end become .nodeset lines for every node of the
 stage except sum and the nodes that the servo and the probes tie to it, because
 two node sets across a source fight by their rounding error and stall Newton's
-method. From that start ngspice converges by Newton's method alone, in about ten
-iterations in a run that is not recorded. The loop bench prints the largest
+method. From that start ngspice converges by Newton's method alone, in 12
+iterations at each of the three levels at ss_hot on the schematic (the decks
+that ``signoff sim signoff/mdac.toml loop --schematic --corner ss_hot`` leaves
+in its run folder, run again with ``rusage totiter`` after op, on 4c4a871).
+The loop bench prints the largest
 change of any set node over the last 100 ns of the transient (start_drift_low_mv
 and so on), which is 0.1 uV or less on the extracted stage at the nine corners
 (``signoff sim signoff/mdac.toml loop``, run on d495eb5). Both benches refuse an
@@ -418,8 +456,11 @@ that ngspice integrates for each noise source are summed into groups (the roles
 of the OTA, the switches, the capacitors), and the bench refuses a run whose
 parts do not add up to the total within 1 %. The line that ngspice prints for a
 whole kit device is not used, because for these OSDI devices it does not equal
-the sum of the device's sources (at ff_hot_low, 136.1 uV for the feedback switch
-against 10.2 uV from its sources, in a run that is not recorded). The sinks are
+the sum of the device's sources. At ff_hot_low with the output at 0.9 V its
+line gives 139.0 uV for the feedback switch against 10.3 uV from its sources,
+both referred to the input (noise_0.9.out of ``signoff sim signoff/mdac.toml
+noise --schematic --corner ff_hot_low``, run on 4c4a871). An earlier run, not
+recorded, gave 136.1 against 10.2 uV. The sinks are
 found from the netlist as the NMOS devices from the drains of the input pair to
 vss, so every finger of an extracted sink is counted. The largest amplifier part
 of the three levels and the sampled part give input_noise_uv as their root sum
@@ -535,10 +576,14 @@ extracted against -0.0198 % on the schematic). The coupling check (``make
 coupling``, run on d495eb5) gives 0.0089 fF from sum to vout and 4.690 fF from
 sum to nf, 4.699 fF against the budget of 0.2 fF, so it fails. Each unit's
 TopMetal1 crosses the Metal5 rim of its own bottom plate, which couples the
-plates outside the MIM (about 0.30 fF for one cmim PCell extracted alone, in a
-run that is not recorded), and the Cs units carry the same, so most of the 4.69
-fF scales Cs and Cf alike. The part that the Cs units do not match is 0.299 fF,
-about 0.05 fF per Cf unit. Extra capacitance on Cf alone changes the gain by
+plates outside the MIM, and the Cs units carry the same, so most of the 4.69
+fF scales Cs and Cf alike. One 5.95 um cmim PCell as layout/cap_array.py draws
+it, with a label on each plate, extracted alone by ``signoff extract`` gives
+0.307 fF from plate to plate beside the cap_cmim device (run on 645703a, with a
+KLayout script and a sign-off configuration of that one cell that are not
+committed). An earlier run of the same kind, not recorded, gave about 0.30
+fF. The part that the Cs units do not match is 0.299 fF, about 0.05 fF per Cf
+unit. Extra capacitance on Cf alone changes the gain by
 -(Cs / (Cs + Cf)) / Cf, -0.23 % per fF with the six units of 54.96 fF, so 0.299
 fF gives about -0.068 %, close to the layout term. The miss stands in
 signoff/pending. The noise falls against the schematic (135.1 against 146.4 uV

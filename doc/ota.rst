@@ -68,8 +68,9 @@ fingers in the layout shares its drain strip, which halves the junction on
 vboost against single fingers. After extraction the wiring adds 23.7 fF to
 vboost (the extracted OTA of ``signoff sim``, run on d495eb5). At 30 um in two
 fingers the booster crossed over at only 2.83 times the stage's loop at
-ff_hot_low with the output at 0.3 V, in a run that is not recorded. At 40 um in
-four fingers it is 3.06 times there and 3.06 to 3.61 times over the nine corners
+ff_hot_low with the output at 0.3 V. The run that gave that ratio is not
+recorded, and the 30 um pair is no longer drawn, so it was not run again. At
+40 um in four fingers it is 3.06 times there and 3.06 to 3.61 times over the nine corners
 and three levels on the stand-in of commit 7e4adda, with 38.4 to 54.8 deg of its
 own margin, least at ff_cold (doc/design_review.rst, DR21). On the extracted
 stage it is 3.36 times there and 3.36 to 3.94 times over the corners and levels
@@ -94,7 +95,8 @@ voltage of the sinks at every corner (``make op``, run on d495eb5,
 doc/ota_operating_point.rst). A diode at 1 um length, as in the first cut, put
 fa 14 mV below that voltage at ss_hot and 59 mV above it at ff_cold, because
 the thresholds of the two lengths move apart over process. The run that gave
-those two figures is not recorded.
+those two figures is not recorded, and the 1 um diode is no longer drawn, so it
+was not run again.
 
 Sizes
 -----

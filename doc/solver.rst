@@ -732,7 +732,10 @@ the same two by 10.8 and 11.1 dB. A direct simulation of the schematic OTA at
 tt with vout at 0.9 V (commit 862b7c5) puts fa at 159 mV and fb at 161 mV
 against Namset's 176 mV for both (the same on d495eb5, with ``make op`` and
 ``namset size mdac``), and tests/test_ota_model.py holds the two gains within
-3 dB (90.77 dB simulated, 90.80 dB Namset, in a run that is not recorded).
+3 dB. Its gain test prints 91.05 dB simulated and 90.99 dB Namset for the
+present sizes (``pytest -s tests/test_ota_model.py -k dc_gain``, run on
+645703a). An earlier run,
+not recorded, gave 90.77 and 90.80 dB.
 
 Predicted against simulated
 ---------------------------

@@ -189,7 +189,8 @@ slices, gives the same figures, and the largest difference over all twelve
 quantities is 0.15 % for the NMOS (sfl) and 0.44 % for the PMOS (gds). A
 coarser first grid (VSB in steps of 0.3 V, no L = 0.55 um) was 2.6 % off in
 the PMOS gds at L = 0.55 um and VSB = 0.45 V, which is why the grid is as
-above. The run of that grid is not recorded. The same test file checks sid and
+above. The run of that grid is not recorded, and the grid is no longer
+built, so it was not run again. The same test file checks sid and
 sfl against an ngspice noise analysis of the NMOS at that bias. Its deck, run
 on d495eb5, gives the table's sid + sfl/f 0.15 % above the analysis at 10 Hz
 (the test asks for 2 %), and at 1 GHz the analysis 3.9 % above sid, because
