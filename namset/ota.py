@@ -149,12 +149,6 @@ def device(mos, vgs, vds, vsb, point):
     return Device(mos, vgs, vds, vsb, values)
 
 
-def bias(table, mos, vgs, vds, vsb):
-    if vds < 0.05:
-        raise SizingError(f"{mos.name} has VDS = {vds * 1e3:.0f} mV, below the tables' 50 mV")
-    return device(mos, vgs, vds, vsb, table.point(mos.l, vgs, vds, vsb))
-
-
 def biases(wanted):
     """Devices from {name: (table, mos, vgs, vds, vsb)}, one table lookup for all devices of a table."""
     for name, (table, mos, vgs, vds, vsb) in wanted.items():
